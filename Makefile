@@ -1,0 +1,47 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/channel.toml
+TYPICAL := tt_27C_1v80
+export TMPDIR := /tmp
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup counter main test signoff pending trim-hold-grid clean
+
+all: main
+
+# PYTHON ENVIRONMENT
+# A venv of its own keeps pip away from the interpreter that signoff shares.
+setup: build/venv/.done
+
+build/venv/.done: requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# COUNTER NETLIST
+counter: build/counter/counter.spice
+
+build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spice.py
+	mkdir -p build/counter
+	yosys -q -s synth/counter.ys
+	python3 scripts/counter_spice.py build/counter/counter_synth.v $@
+
+# MAIN JOB
+main: setup counter
+	signoff sim $(CONFIG) channel --corner $(TYPICAL)
+	signoff sim $(CONFIG) response --corner $(TYPICAL)
+
+# TESTS AND SIGN-OFF
+test: setup counter
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+signoff: setup counter
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build/counter build/signoff

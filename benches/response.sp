@@ -1,0 +1,49 @@
+Spacor channel response to one 32 uA pulse
+.include circuits/frontend.sp
+.include build/counter/counter.spice
+.include circuits/channel.sp
+
+* SUPPLY AND BIAS
+vsupply vdd 0 pwl(0 0 200n {vdd})
+ibench 0 ibias pwl(0 0 200n {ibias})
+vhalf half 0 {vdd/2}
+vvref vref 0 {vref}
+
+* CODE AND CONTROL PINS
+vthr3 thr3_drive 0 pwl(0 0 200n {vdd})
+vlow low_drive 0 0
+vrst rst_drive 0 pwl(0 0 400n 0 400.2n {vdd})
+rthr3 thr3_drive thr3 1k
+rthr2 low_drive thr2 1k
+rthr1 low_drive thr1 1k
+rthr0 low_drive thr0 1k
+rtrim4 low_drive trim4 1k
+rtrim3 low_drive trim3 1k
+rtrim2 low_drive trim2 1k
+rtrim1 low_drive trim1 1k
+rtrim0 low_drive trim0 1k
+rinhibit low_drive inhibit 1k
+rrst rst_drive rst_n 1k
+
+* DETECTOR
+* The pulse is a controlled source so that its level can be measured as a
+* voltage (1 V per uA).
+vpulse pulse 0 pulse(0 32 1u 2n 2n 3n 1)
+gdetector in 0 pulse 0 1u
+cdetector in 0 2p
+
+xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
+
+.control
+set num_threads=1
+save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias.vm
+tran 10p 1.03u 0.99u 1n
+meas tran t_thr when v(pulse)=16 rise=1
+meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
+meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias.vm) fall=1
+let delay_ns = (t_hit - t_thr)*1e9
+let x_cross_ns = (t_x - t_thr)*1e9
+echo "delay_ns = $&delay_ns"
+echo "x_cross_ns = $&x_cross_ns"
+.endc
+.end

@@ -1,0 +1,87 @@
+Spacor channel input impedance at idle
+.include circuits/frontend.sp
+.include build/counter/counter.spice
+.include circuits/channel.sp
+
+* SUPPLY AND BIAS
+* Each ramped source carries its settled value as its DC value, so that the
+* operating point for the AC run is the state that the ramp reaches.
+vsupply vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+ibench 0 ibias dc {ibias} pwl(0 0 200n {ibias})
+vvref vref 0 {vref}
+
+* CODE AND CONTROL PINS
+vthr3 thr3_drive 0 dc {vdd} pwl(0 0 200n {vdd})
+vtrim4 trim4_drive 0 dc 0
+vlow low_drive 0 0
+vrst rst_drive 0 dc {vdd} pwl(0 0 400n 0 400.2n {vdd})
+rthr3 thr3_drive thr3 1k
+rthr2 low_drive thr2 1k
+rthr1 low_drive thr1 1k
+rthr0 low_drive thr0 1k
+rtrim4 trim4_drive trim4 1k
+rtrim3 low_drive trim3 1k
+rtrim2 low_drive trim2 1k
+rtrim1 low_drive trim1 1k
+rtrim0 low_drive trim0 1k
+rinhibit low_drive inhibit 1k
+rrst rst_drive rst_n 1k
+
+* DETECTOR AND PROBE
+vpulse pulse 0 0
+gdetector in 0 pulse 0 1u
+cdetector in 0 2p
+iprobe 0 in dc 0 ac 1
+
+xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
+
+.control
+set num_threads=1
+save in xdut.xfrontend.g xdut.xfrontend.x xdut.xfrontend.xamp.tail
+
+* IDLE FROM THE RAMP
+tran 1n 800n 790n
+meas tran in_ramp find v(in) at=799n
+meas tran g_ramp find v(xdut.xfrontend.g) at=799n
+meas tran x_ramp find v(xdut.xfrontend.x) at=799n
+
+* OPERATING POINT
+op
+let vin_v = v(in)
+let tail_vsd_v = v(vdd) - v(xdut.xfrontend.xamp.tail)
+let m1_margin_v = @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sink_margin_v = @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_cascode_margin_v = @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_v = tail_vsd_v + @m.xdut.xfrontend.xamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+let op_error_v = abs(v(in) - in_ramp) + abs(v(xdut.xfrontend.g) - g_ramp) + abs(v(xdut.xfrontend.x) - x_ramp)
+
+* INPUT IMPEDANCE
+ac lin 1 10meg 10meg
+let zin = mag(v(in))
+let zin_ohm = zin[0]
+
+* TRIM SINK ON
+* The 4 uA sink of the trim DAC only conducts with trim4 set, so its margin
+* comes from a second operating point with that bit high.
+alter vtrim4 dc = $&v(vdd)
+op
+let trim_sink_margin_v = @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+let trim_sink_cascode_margin_v = @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vdsat]
+
+* REPORT
+echo "vin_v = $&vin_v"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "tail_margin_v = $&tail_margin_v"
+echo "m1_margin_v = $&m1_margin_v"
+echo "sink_margin_v = $&sink_margin_v"
+echo "sink_cascode_margin_v = $&sink_cascode_margin_v"
+echo "trim_sink_margin_v = $&trim_sink_margin_v"
+echo "trim_sink_cascode_margin_v = $&trim_sink_cascode_margin_v"
+echo "op_error_v = $&op_error_v"
+if op_error_v lt 0.005
+  echo "zin_ohm = $&zin_ohm"
+else
+  echo "operating point differs from the ramp by $&op_error_v V, no zin_ohm"
+end
+.endc
+.end

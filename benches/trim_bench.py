@@ -1,0 +1,314 @@
+import argparse
+import json
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim import procedure  # noqa: E402
+from trim.ngspice import NgSpice, SimulationError  # noqa: E402
+
+INCLUDES = [
+    ROOT / "circuits" / "frontend.sp",
+    ROOT / "build" / "counter" / "counter.spice",
+    ROOT / "circuits" / "channel.sp",
+]
+
+TRIM_TEMP_C = 27.0
+TRIM_VDD_V = 1.8
+HOLD_GRID = [(0.0, 1.7), (0.0, 1.9), (85.0, 1.7), (85.0, 1.9)]
+TEMP_TOLERANCE_C = 0.01
+VDD_TOLERANCE_V = 0.001
+
+THRESHOLD_CODE = 8  # 16 uA from the 2 uA units
+RAMP_NS = 20
+# The bias needs about 1 us after the ramp to come within 1 mV of its final
+# levels, so rst_n is held low that long and the first pulse follows it.
+RESET_RELEASE_NS = 1000
+FIRST_PULSE_NS = 1010
+PULSE_SPACING_NS = 20
+READ_BEFORE_NEXT_NS = 1
+PIN_EDGE_NS = 0.2
+MAX_STEP_NS = 1
+
+
+# ENVIRONMENT AND PHASES
+@dataclass
+class Phase:
+    name: str
+    temp_c: float
+    vdd_v: float
+
+
+@dataclass
+class Setting:
+    corner: str
+    temp_c: float
+    vdd_v: float
+    vref_v: float
+    ibias_a: float
+    seed: str
+    header: Path
+    netlist: Path
+    directory: Path
+
+
+# SIGNOFF_SEED is absent on a nominal run without mismatch
+REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS",
+            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting_from_environment(environment):
+    missing = [name for name in REQUIRED if not environment.get(name)]
+    if missing:
+        raise BenchError("environment lacks " + ", ".join(missing))
+    try:
+        setting = Setting(
+            corner=environment["SIGNOFF_CORNER"],
+            temp_c=float(environment["SIGNOFF_TEMP"]),
+            vdd_v=float(environment["SIGNOFF_VDD"]),
+            vref_v=float(environment["SIGNOFF_VREF"]),
+            ibias_a=float(environment["SIGNOFF_IBIAS"]),
+            seed=environment.get("SIGNOFF_SEED", "none"),
+            header=Path(environment["SIGNOFF_HEADER"]),
+            netlist=Path(environment["SIGNOFF_NETLIST"]),
+            directory=Path(environment["SIGNOFF_DIR"]),
+        )
+    except ValueError as error:
+        raise BenchError(f"unreadable corner value: {error}") from error
+    for path in (setting.header, setting.netlist):
+        if not path.is_file():
+            raise BenchError(f"missing file {path}")
+    return setting
+
+
+def phases(setting):
+    return [Phase("trim", TRIM_TEMP_C, TRIM_VDD_V), Phase("hold", setting.temp_c, setting.vdd_v)]
+
+
+def phase_problems(phase, measured_temp_c, measured_vdd_v):
+    problems = []
+    if abs(measured_temp_c - phase.temp_c) > TEMP_TOLERANCE_C:
+        problems.append(f"{phase.name} phase ran at {measured_temp_c:g} C, not {phase.temp_c:g} C")
+    if abs(measured_vdd_v - phase.vdd_v) > VDD_TOLERANCE_V:
+        problems.append(f"{phase.name} phase ran at {measured_vdd_v:g} V, not {phase.vdd_v:g} V")
+    return problems
+
+
+# DECK
+def deck(setting, includes=INCLUDES):
+    for path in includes:
+        if not Path(path).is_file():
+            raise BenchError(f"missing file {path}")
+    ramp = f"{RAMP_NS}n"
+    release = RESET_RELEASE_NS
+    lines = [
+        "* Spacor trim bench, one mismatch sample",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        *[f".include {Path(path).resolve()}" for path in includes],
+        "",
+        "* BENCH PARAMETERS",
+        ".param t4=0 t3=0 t2=0 t1=0 t0=0",
+        ".param " + " ".join(f"a{k}=0" for k in range(procedure.MAX_PULSES)),
+        "",
+        "* SUPPLY, REFERENCE AND BIAS",
+        f"vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})",
+        f"vvref vref_drive 0 pwl(0 0 {ramp} {setting.vref_v})",
+        "rvref vref_drive vref 1k",
+        f"iibias 0 ibias pwl(0 0 {ramp} {setting.ibias_a})",
+        "",
+        "* CODE AND CONTROL PINS",
+    ]
+    threshold_bits = [(THRESHOLD_CODE >> bit) & 1 for bit in (3, 2, 1, 0)]
+    for bit, level in zip((3, 2, 1, 0), threshold_bits):
+        lines += [f"vthr{bit} thr{bit}_drive 0 pwl(0 0 {ramp} {{{level}*vdd}})",
+                  f"rthr{bit} thr{bit}_drive thr{bit} 1k"]
+    for bit in (4, 3, 2, 1, 0):
+        lines += [f"vtrim{bit} trim{bit}_drive 0 pwl(0 0 {ramp} {{t{bit}*vdd}})",
+                  f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
+    lines += [
+        "vinhibit inhibit_drive 0 0",
+        "rinhibit inhibit_drive inhibit 1k",
+        f"vrst rst_drive 0 pwl(0 0 {release}n 0 {release + PIN_EDGE_NS}n {{vdd}})",
+        "rrst rst_drive rst_n 1k",
+        "",
+        "* DETECTOR",
+        f"idetector in 0 pwl({detector_points()})",
+        "cdetector in 0 2p",
+        "",
+        "xchannel in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n "
+        "count3 count2 count1 count0 vdd 0 channel",
+        "",
+        "* READBACK",
+        "btemperature temperature 0 v=temper",
+        ".end",
+    ]
+    return lines
+
+
+def pulse_start_ns(index):
+    return FIRST_PULSE_NS + index * PULSE_SPACING_NS
+
+
+def read_time_ns(index):
+    return pulse_start_ns(index + 1) - READ_BEFORE_NEXT_NS
+
+
+def detector_points():
+    points = ["0 0"]
+    for k in range(procedure.MAX_PULSES):
+        start = pulse_start_ns(k)
+        points += [f"{start}n 0", f"{start + 2}n {{a{k}}}", f"{start + 5}n {{a{k}}}", f"{start + 7}n 0"]
+    return " ".join(points)
+
+
+# TESTER ON NGSPICE
+class ChannelTester:
+    """Runs staircases on the channel at one phase; every staircase starts from a supply ramp."""
+
+    def __init__(self, simulator):
+        self.simulator = simulator
+        self.phase = None
+        self.readback = []  # (phase name, temperature, supply) of every staircase
+        self.staircases = 0
+        self.record = []  # every staircase, written to staircases.json
+
+    def set_phase(self, phase):
+        self.phase = phase
+
+    def staircase(self, code, amplitudes):
+        if self.phase is None:
+            raise BenchError("staircase before a phase was set")
+        pulses = len(amplitudes)
+        if not 1 <= pulses <= procedure.MAX_PULSES:
+            raise BenchError(f"staircase of {pulses} pulses")
+
+        # parameters, then reset, then temperature
+        # A reset restores the deck's own .temp, so the temperature is set after it.
+        commands = [f"alterparam vdd={self.phase.vdd_v:g}"]
+        for name, bit in zip(("t4", "t3", "t2", "t1", "t0"), procedure.code_bits(code)):
+            commands.append(f"alterparam {name}={bit}")
+        for k in range(procedure.MAX_PULSES):
+            amplitude = amplitudes[k] * 1e-6 if k < pulses else 0.0
+            commands.append(f"alterparam a{k}={amplitude:.6e}")
+        commands += ["reset", f"set temp={self.phase.temp_c:g}",
+                     "save v(count3) v(count2) v(count1) v(count0) v(vdd) v(temperature)",
+                     f"tran {MAX_STEP_NS}n {read_time_ns(pulses - 1) + 0.5}n 0 {MAX_STEP_NS}n"]
+        for command in commands:
+            self.simulator.command(command)
+        self.staircases += 1
+
+        time = self.simulator.vector("time")
+        supply = self.simulator.vector("vdd")
+        temperature = self.simulator.vector("temperature")
+        bits = [self.simulator.vector(f"count{bit}") for bit in (3, 2, 1, 0)]
+        readings = []
+        for k in range(pulses):
+            at = read_time_ns(k) * 1e-9
+            level = float(np.interp(at, time, supply))
+            word = 0
+            for weight, trace in zip((8, 4, 2, 1), bits):
+                value = float(np.interp(at, time, trace))
+                if 0.2 * level < value < 0.8 * level:
+                    raise SimulationError(f"count bit {weight} at {value:.3f} V after pulse {k + 1}")
+                word += weight if value > level / 2 else 0
+            readings.append(word)
+        self.readback.append((self.phase.name, float(temperature[-1]), float(np.interp(
+            read_time_ns(0) * 1e-9, time, supply))))
+        self.record.append({"phase": self.phase.name, "code": code, "amplitudes_ua": list(amplitudes),
+                            "readings": readings})
+        return readings
+
+    def phase_readback(self, name):
+        values = [(temp, vdd) for phase, temp, vdd in self.readback if phase == name]
+        if not values:
+            raise BenchError(f"no staircase ran in the {name} phase")
+        temps = {round(temp, 6) for temp, _ in values}
+        supplies = {round(vdd, 6) for _, vdd in values}
+        if len(temps) > 1 or len(supplies) > 1:
+            raise BenchError(f"{name} phase ran at several conditions: {sorted(temps)} C, {sorted(supplies)} V")
+        return values[0]
+
+
+# RUN
+def run(setting, hold_grid=False, includes=INCLUDES, simulator_type=NgSpice):
+    os.chdir(setting.directory)
+    lines = deck(setting, includes)
+    Path("trim_bench.sp").write_text("\n".join(lines) + "\n")
+    simulator = simulator_type(log_path="ngspice.log")
+    simulator.command("set num_threads=1")
+    simulator.load(lines)
+    tester = ChannelTester(simulator)
+    try:
+        return measure(setting, tester, hold_grid)
+    finally:
+        simulator.close()
+        Path("staircases.json").write_text(json.dumps(tester.record, indent=1) + "\n")
+
+
+def measure(setting, tester, hold_grid):
+    trim_phase, hold_phase = phases(setting)
+    tester.set_phase(trim_phase)
+    result = procedure.trim(tester)
+    trim_staircases = tester.staircases
+
+    tester.set_phase(hold_phase)
+    held = procedure.measure_trip(tester, result.code, centre_ua=result.trip_ua)
+
+    figures = {
+        "error_ua": held - procedure.TARGET_UA,
+        "raw_error_ua": result.raw_trip_ua - procedure.TARGET_UA,
+        "code": result.code,
+        "trimmed_error_ua": result.trip_ua - procedure.TARGET_UA,
+    }
+    trim_temp, trim_vdd = tester.phase_readback("trim")
+    hold_temp, hold_vdd = tester.phase_readback("hold")
+    figures.update(trim_temp_c=trim_temp, trim_vdd_v=trim_vdd, hold_temp_c=hold_temp, hold_vdd_v=hold_vdd)
+    problems = phase_problems(trim_phase, trim_temp, trim_vdd) + phase_problems(hold_phase, hold_temp, hold_vdd)
+
+    if hold_grid:
+        for temp_c, vdd_v in HOLD_GRID:
+            name = f"error_{temp_c:g}c_{vdd_v:.2f}".replace(".", "v") + "_ua"
+            phase = Phase(name, temp_c, vdd_v)
+            tester.set_phase(phase)
+            trip = procedure.measure_trip(tester, result.code, centre_ua=result.trip_ua)
+            measured_temp, measured_vdd = tester.phase_readback(name)
+            problems += phase_problems(phase, measured_temp, measured_vdd)
+            figures[name] = trip - procedure.TARGET_UA
+
+    figures["trim_staircases"] = trim_staircases
+    figures["staircases"] = tester.staircases
+    return figures, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Trim one channel sample at 27 C and 1.8 V, then hold it.")
+    parser.add_argument("--hold-grid", action="store_true",
+                        help="also hold the trimmed sample at 0 and 85 C, 1.7 and 1.9 V")
+    arguments = parser.parse_args(argv)
+    try:
+        setting = setting_from_environment(os.environ)
+        figures, problems = run(setting, arguments.hold_grid)
+    except (BenchError, SimulationError, procedure.TrimError) as error:
+        print(f"trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    for problem in problems:
+        print(f"trim_bench: {problem}", file=sys.stderr)
+    sys.stdout.flush()
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+from .procedure import (
+    CODE_MAX,
+    CODE_MIN,
+    TARGET_UA,
+    BracketOutOfOrder,
+    NoBracket,
+    RecordError,
+    TrimError,
+    TripOutsideStaircase,
+    check_record,
+    code_bits,
+    fit_trip,
+    measure_trip,
+    staircase,
+    trim,
+    trim_current_ua,
+)
