@@ -22,7 +22,8 @@ counter: build/counter/counter.spice
 
 build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spice.py
 	mkdir -p build/counter
-	yosys -q -s synth/counter.ys
+	sed "s|\$$PDK_ROOT|$(PDK_ROOT)|g" synth/counter.ys > build/counter/counter.ys
+	yosys -q -s build/counter/counter.ys
 	python3 scripts/counter_spice.py build/counter/counter_synth.v $@
 
 # MAIN JOB
@@ -39,6 +40,12 @@ test: setup counter
 
 signoff: setup counter
 	signoff run $(CONFIG)
+
+# RECORDED SWEEPS
+# Trimmed tt, ss and ff samples held at 0 and 85 C, 1.7 and 1.9 V; results go in doc/datasheet.md.
+trim-hold-grid: setup counter
+	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 \
+	  | tee build/trim_hold_grid.log
 
 pending:
 	@cat signoff/pending

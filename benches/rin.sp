@@ -37,51 +37,55 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save in xdut.xfrontend.g xdut.xfrontend.x xdut.xfrontend.xamp.tail
+save vdd in xdut.xfrontend.g xdut.xfrontend.x xdut.xfrontend.xamp.tail
 
 * IDLE FROM THE RAMP
 tran 1n 800n 790n
 meas tran in_ramp find v(in) at=799n
 meas tran g_ramp find v(xdut.xfrontend.g) at=799n
 meas tran x_ramp find v(xdut.xfrontend.x) at=799n
+set in_ramp = $&in_ramp
+set g_ramp = $&g_ramp
+set x_ramp = $&x_ramp
 
 * OPERATING POINT
 op
 let vin_v = v(in)
 let tail_vsd_v = v(vdd) - v(xdut.xfrontend.xamp.tail)
+let tail_margin_v = tail_vsd_v - @m.xdut.xfrontend.xamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
 let m1_margin_v = @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sink_margin_v = @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_cascode_margin_v = @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_v = tail_vsd_v + @m.xdut.xfrontend.xamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-let op_error_v = abs(v(in) - in_ramp) + abs(v(xdut.xfrontend.g) - g_ramp) + abs(v(xdut.xfrontend.x) - x_ramp)
-
-* INPUT IMPEDANCE
-ac lin 1 10meg 10meg
-let zin = mag(v(in))
-let zin_ohm = zin[0]
-
-* TRIM SINK ON
-* The 4 uA sink of the trim DAC only conducts with trim4 set, so its margin
-* comes from a second operating point with that bit high.
-alter vtrim4 dc = $&v(vdd)
-op
-let trim_sink_margin_v = @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
-let trim_sink_cascode_margin_v = @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vdsat]
-
-* REPORT
+let op_error_v = abs(v(in) - $in_ramp) + abs(v(xdut.xfrontend.g) - $g_ramp) + abs(v(xdut.xfrontend.x) - $x_ramp)
 echo "vin_v = $&vin_v"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "m1_margin_v = $&m1_margin_v"
 echo "sink_margin_v = $&sink_margin_v"
 echo "sink_cascode_margin_v = $&sink_cascode_margin_v"
-echo "trim_sink_margin_v = $&trim_sink_margin_v"
-echo "trim_sink_cascode_margin_v = $&trim_sink_cascode_margin_v"
 echo "op_error_v = $&op_error_v"
-if op_error_v lt 0.005
+let op_ok = op_error_v lt 0.005
+set op_ok = $&op_ok
+let supply = v(vdd)
+set supply = $&supply
+
+* INPUT IMPEDANCE
+ac lin 1 10meg 10meg
+let zin_ohm = mag(v(in))
+if $op_ok
   echo "zin_ohm = $&zin_ohm"
 else
-  echo "operating point differs from the ramp by $&op_error_v V, no zin_ohm"
+  echo "the operating point is not the state the ramp reached, so zin_ohm is not printed"
 end
+
+* TRIM SINK ON
+* The 4 uA sink of the trim DAC only conducts with trim4 set, so its margin
+* comes from a second operating point with that bit high.
+alter vtrim4 dc = $supply
+op
+let trim_sink_margin_v = @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+let trim_sink_cascode_margin_v = @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xtrim.xsinkcascode1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "trim_sink_margin_v = $&trim_sink_margin_v"
+echo "trim_sink_cascode_margin_v = $&trim_sink_cascode_margin_v"
 .endc
 .end

@@ -34,7 +34,7 @@ FIRST_PULSE_NS = 1010
 PULSE_SPACING_NS = 20
 READ_BEFORE_NEXT_NS = 1
 PIN_EDGE_NS = 0.2
-MAX_STEP_NS = 1
+MAX_STEP_NS = 2
 
 
 # ENVIRONMENT AND PHASES
@@ -151,6 +151,12 @@ def deck(setting, includes=INCLUDES):
         "",
         "* READBACK",
         "btemperature temperature 0 v=temper",
+        "",
+        "* The default trtol lets the counter's flip-flops take 0.4 ns steps, which",
+        "* gave double counts. A tighter trtol matches a 20 ps step run at a",
+        "* fraction of its cost, where a small maximum step would pay for the whole",
+        "* 1 us settling time.",
+        ".option trtol=1",
         ".end",
     ]
     return lines

@@ -102,7 +102,7 @@ def fit_trip(amplitudes, increments):
     """Fit one rising step to the increments; the trip is the midpoint at the step.
 
     Positions that give equally few mismatches are averaged, so a single
-    wrong count next to the transition moves the trip by half a step.
+    wrong count next to the transition moves the trip by one step at most.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     increments = np.asarray(increments)

@@ -1,5 +1,5 @@
 .subckt counter hit_n inhibit rst_n count3 count2 count1 count0 vdd vss
-x_1_ inhibit vss vss vdd vdd _0_ sky130_fd_sc_hd__inv_1
-x_2_ hit_n _0_ rst_n vss vss vdd vdd count0 sky130_fd_sc_hd__dfrtn_1
+x_1_ inhibit vss vss vdd vdd gate_toggle0 sky130_fd_sc_hd__inv_1
+x_2_ hit_n gate_toggle0 rst_n vss vss vdd vdd count0 sky130_fd_sc_hd__dfrtn_1
 x_3_ count0 vdd vss vss vdd vdd count1 sky130_fd_sc_hd__nand2_1
 .ends counter

@@ -9,15 +9,15 @@ module counter(hit_n, inhibit, rst_n, count);
   wire rst_n;
   output [3:0] count;
   wire [3:0] count;
-  wire _0_;
+  wire [1:0] \gate.toggle ;
   wire [1:0] state;
   sky130_fd_sc_hd__inv_1 _1_ (
     .A(inhibit),
-    .Y(_0_)
+    .Y(\gate.toggle [0])
   );
   sky130_fd_sc_hd__dfrtn_1 _2_ (
     .CLK_N(hit_n),
-    .D(_0_),
+    .D(\gate.toggle [0]),
     .Q(state[0]),
     .RESET_B(rst_n)
   );

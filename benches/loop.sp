@@ -1,0 +1,123 @@
+Spacor regulation loop gain broken at the amplifier output
+.include build/counter/counter.spice
+
+* SUPPLY AND BIAS
+vsupply vdd 0 dc {vdd} pwl(0 0 200n {vdd})
+ibench 0 ibias dc {ibias} pwl(0 0 200n {ibias})
+vvref vref 0 {vref}
+
+* CODE AND CONTROL PINS
+vthr3 thr3_drive 0 dc {vdd} pwl(0 0 200n {vdd})
+vlow low_drive 0 0
+vrst rst_drive 0 dc {vdd} pwl(0 0 400n 0 400.2n {vdd})
+rthr3 thr3_drive thr3 1k
+rthr2 low_drive thr2 1k
+rthr1 low_drive thr1 1k
+rthr0 low_drive thr0 1k
+rtrim4 low_drive trim4 1k
+rtrim3 low_drive trim3 1k
+rtrim2 low_drive trim2 1k
+rtrim1 low_drive trim1 1k
+rtrim0 low_drive trim0 1k
+rinhibit low_drive inhibit 1k
+rrst rst_drive rst_n 1k
+
+* DETECTOR
+idetector in 0 dc 0
+cdetector in 0 2p
+
+* CHANNEL WITH THE LOOP OPENED AT G
+* The blocks and wire loads are those of frontend and channel, with a voltage
+* probe between the amplifier output (gamp) and the gate of M1 (g) and a
+* current probe into gamp, for Tian's two-injection loop gain.
+xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
+xinput in g x nbias ncas pbias pcas vclh vcll vdd 0 cg_input
+xamp vref in gamp pbias vdd 0 fb_amp
+xgain x hit_n vdd 0 gain_stage
+xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac
+xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac
+xcounter hit_n inhibit rst_n count3 count2 count1 count0 vdd 0 counter
+vbreak g gamp dc 0 ac 1
+ibreak 0 gamp dc 0 ac 0
+
+* ESTIMATED WIRE LOADS
+cx x 0 5f   $ estimate
+cg g 0 5f   $ estimate
+cnbias nbias 0 20f   $ estimate
+cncas ncas 0 20f   $ estimate
+cpbias pbias 0 20f   $ estimate
+cpcas pcas 0 20f   $ estimate
+cvclh vclh 0 10f   $ estimate
+cvcll vcll 0 10f   $ estimate
+cin in 0 100f   $ estimate, bump and route
+chit hit_n 0 5f   $ estimate
+
+.control
+set num_threads=1
+save vdd in g gamp x xbias.vm vbreak#branch
+
+* IDLE FROM THE RAMP
+tran 1n 800n 790n
+meas tran in_ramp find v(in) at=799n
+set in_ramp = $&in_ramp
+
+* STATIC TRIP
+dc idetector 0 30u 0.05u
+meas dc trip_a when v(x)=v(xbias.vm) fall=1
+let trip_ua = trip_a*1e6
+echo "static_trip_ua = $&trip_ua"
+let below_a = trip_a - 1u
+set below_a = $&below_a
+
+* LOOP GAIN AT IDLE, BELOW THE TRIP AND AT THE PULSE PEAK
+set pm_low = 360
+set all_ok = 1
+set levels = ( 0 $below_a 32u )
+set names = ( idle below peak )
+foreach point 1 2 3
+  set level = $levels[$point]
+  set tag = $names[$point]
+  alter idetector dc = $level
+  alter vbreak ac = 1
+  alter ibreak ac = 0
+  op
+  let shift = abs(v(in) - $in_ramp)
+  let m1_margin = @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let m1_current = @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
+  let ok = (shift lt 0.02) * (m1_margin gt 0) * (m1_current gt 1u)
+  echo "in_shift_v_$tag = $&shift"
+  echo "m1_margin_v_$tag = $&m1_margin"
+  if ok = 0
+    set all_ok = 0
+  end
+  ac dec 40 1meg 10g
+  let tv = -v(gamp)/v(g)
+  set voltage_plot = $curplot
+  alter vbreak ac = 0
+  alter ibreak ac = 1
+  ac dec 40 1meg 10g
+  let ib = -i(vbreak)
+  let ti = (1 - ib)/ib
+  let tv = {$voltage_plot}.tv
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+  let gain_db = db(tloop)
+  let phase_deg = 180/pi*cph(tloop)
+  meas ac f_cross when gain_db=0 fall=1
+  meas ac phase_cross find phase_deg at=f_cross
+  let pm = 180 + phase_cross
+  let a0 = mag(tloop[0])
+  let f_mhz = f_cross/1e6
+  echo "loop_gain_$tag = $&a0"
+  echo "f_cross_mhz_$tag = $&f_mhz"
+  echo "pm_deg_$tag = $&pm"
+  if pm lt $pm_low
+    set pm_low = $&pm
+  end
+end
+if $all_ok = 1
+  echo "pm_deg = $pm_low"
+else
+  echo "M1 left saturation or in moved more than 20 mV at a point, so pm_deg is not printed"
+end
+.endc
+.end
