@@ -4,7 +4,7 @@ TYPICAL := tt_27C_1v80
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter main test signoff pending trim-hold-grid clean
+.PHONY: all setup counter main test signoff pending trim-hold-grid loop-trim clean
 
 all: main
 
@@ -46,6 +46,13 @@ signoff: setup counter
 trim-hold-grid: setup counter
 	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 \
 	  | tee build/trim_hold_grid.log
+
+# Loop at trim codes that put the trip near 14 uA (10110) and near 18 uA (00111); results go in doc/datasheet.md.
+loop-trim: setup counter
+	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=1 --at t3=0 --at t2=1 --at t1=1 --at t0=0 \
+	  --out build/signoff/loop_trim14 | tee build/loop_trim14.log
+	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=0 --at t3=0 --at t2=1 --at t1=1 --at t0=1 \
+	  --out build/signoff/loop_trim18 | tee build/loop_trim18.log
 
 pending:
 	@cat signoff/pending

@@ -14,11 +14,18 @@ rthr3 thr3_drive thr3 1k
 rthr2 low_drive thr2 1k
 rthr1 low_drive thr1 1k
 rthr0 low_drive thr0 1k
-rtrim4 low_drive trim4 1k
-rtrim3 low_drive trim3 1k
-rtrim2 low_drive trim2 1k
-rtrim1 low_drive trim1 1k
-rtrim0 low_drive trim0 1k
+* trim bits are parameters so that a run can move the trip (signoff sim --at t4=1 ...)
+.param t4=0 t3=0 t2=0 t1=0 t0=0
+vtrim4 trim4_drive 0 dc {t4*vdd} pwl(0 0 200n {t4*vdd})
+vtrim3 trim3_drive 0 dc {t3*vdd} pwl(0 0 200n {t3*vdd})
+vtrim2 trim2_drive 0 dc {t2*vdd} pwl(0 0 200n {t2*vdd})
+vtrim1 trim1_drive 0 dc {t1*vdd} pwl(0 0 200n {t1*vdd})
+vtrim0 trim0_drive 0 dc {t0*vdd} pwl(0 0 200n {t0*vdd})
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
 rinhibit low_drive inhibit 1k
 rrst rst_drive rst_n 1k
 

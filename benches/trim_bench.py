@@ -35,6 +35,8 @@ PULSE_SPACING_NS = 20
 READ_BEFORE_NEXT_NS = 1
 PIN_EDGE_NS = 0.2
 MAX_STEP_NS = 2
+EDGE_STEP_NS = 0.25
+EDGE_WINDOW_NS = 14
 
 
 # ENVIRONMENT AND PHASES
@@ -153,9 +155,7 @@ def deck(setting, includes=INCLUDES):
         "btemperature temperature 0 v=temper",
         "",
         "* The default trtol lets the counter's flip-flops take 0.4 ns steps, which",
-        "* gave double counts. A tighter trtol matches a 20 ps step run at a",
-        "* fraction of its cost, where a small maximum step would pay for the whole",
-        "* 1 us settling time.",
+        "* gave double counts, so it is tightened as well as the steps at the edges.",
         ".option trtol=1",
         ".end",
     ]
@@ -170,11 +170,33 @@ def read_time_ns(index):
     return pulse_start_ns(index + 1) - READ_BEFORE_NEXT_NS
 
 
+def pulse_shape(offset_ns):
+    if offset_ns < 2:
+        return offset_ns / 2
+    if offset_ns <= 5:
+        return 1.0
+    if offset_ns < 7:
+        return (7 - offset_ns) / 2
+    return 0.0
+
+
 def detector_points():
+    # Points every 0.25 ns over each pulse and the counter's edges after it act as
+    # breakpoints, so the step is that fine where the flip-flops switch and 2 ns
+    # elsewhere. A 2 ns step through the edges gave false double counts.
     points = ["0 0"]
     for k in range(procedure.MAX_PULSES):
         start = pulse_start_ns(k)
-        points += [f"{start}n 0", f"{start + 2}n {{a{k}}}", f"{start + 5}n {{a{k}}}", f"{start + 7}n 0"]
+        for index in range(round(EDGE_WINDOW_NS / EDGE_STEP_NS) + 1):
+            offset = index * EDGE_STEP_NS
+            shape = pulse_shape(offset)
+            if shape == 0:
+                value = "0"
+            elif shape == 1:
+                value = f"{{a{k}}}"
+            else:
+                value = f"{{a{k}*{shape:g}}}"
+            points.append(f"{start + offset:g}n {value}")
     return " ".join(points)
 
 

@@ -31,7 +31,7 @@ xnref5 nref nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 * CASCODE LINES
 xpncas pq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit feeding the ncas diode
 xpncasc ncas pcas pq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cascode of that unit
-xncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=4 ad=0.2 as=0.2 pd=1.98 ps=1.98   $ narrow diode, puts the unit drains near 0.2 V
+xncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ narrow diode, puts the unit drains near 0.25 V
 xnpcas pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit on the input diode so that start-up cannot hang
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ narrow diode, puts the unit drains near vdd - 0.4 V
 
@@ -39,8 +39,8 @@ xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.5
 * A replica of the first inverter of the gain stage sits at its own switching
 * point. Replicas of the two clamps hang from it, four times as wide and at
 * 2 uA, so each clamp passes 0.5 uA when x is at that point.
-xrepn vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ as the first inverter
-xrepp vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as the first inverter
+xrepn vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as the first inverter
+xrepp vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as the first inverter
 xclhr1 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as the upper clamp
 xclhr2 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as the upper clamp
 xclhr3 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as the upper clamp
