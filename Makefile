@@ -4,7 +4,7 @@ TYPICAL := tt_27C_1v80
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter main test signoff pending trim-hold-grid loop-trim clean
+.PHONY: all setup counter main test signoff pending trim-hold-grid loop-trim extra-benches clean
 
 all: main
 
@@ -53,6 +53,11 @@ loop-trim: setup counter
 	  --out build/signoff/loop_trim14 | tee build/loop_trim14.log
 	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=0 --at t3=0 --at t2=1 --at t1=1 --at t0=1 \
 	  --out build/signoff/loop_trim18 | tee build/loop_trim18.log
+
+# Benches without a locked row, which signoff run leaves out
+extra-benches: setup counter
+	signoff sim $(CONFIG) trip overload trim_dac --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90 \
+	  --out build/signoff/extra | tee build/extra_benches.log
 
 pending:
 	@cat signoff/pending

@@ -18,52 +18,52 @@ The last column names the test or run that covers each finding. Where that test 
      - With nothing at ``x`` but the 50 uA load, M1 can never carry more than 50 uA, so the channel can absorb a mean detector current no larger than the trip. The 100 MHz train averages 16 uA (22.4 uA with a 5 ns flat top), ``in`` sags, ``x`` stays low after the first pulse and only one of 12 pulses is counted.
      - serious
      - A lower clamp at ``x`` sources M1's demand beyond the load and never lets ``x`` fall below ``in`` + 0.15 V, so M1 stays saturated and ``in`` stays regulated. The pulse is defined as 5 ns at half maximum.
-     - ``train`` at every corner (locked row), which also prints the minimum of ``in``; ``overload`` (320 uA, then 32 uA 10 ns later). The flat-top margin run is not built yet.
+     - ``train`` at every corner (locked row, in CI), which also prints the minimum of ``in``. ``overload`` (320 uA, then 32 uA 10 ns later) exists but carries no row, so it runs only through ``signoff sim``; it was run at tt only. The flat-top margin run is not built yet.
    * - R2
      - The first inverter switches at 1.0 V or below, while an unclamped ``x`` rests near vdd - 0.4 V. A pulse then removes about 13 fC before the inverter switches, which puts the pulsed trip about 4 uA above the static one, beyond the trim range, and lets it drift with temperature.
      - serious
      - An upper clamp holds ``x`` about 0.2 V above V_M at idle. Both clamp levels come from a replica of the first inverter, so they follow V_M. C_x is kept at 35 fF or less, and the design centres the pulsed trip.
-     - ``trip`` (static and pulsed trip) at every corner; ``trim`` prints the raw error and the code. The crossings at 1.7 and 1.9 V, 0 and 85 C are not run yet.
+     - ``trim`` (locked row, in CI) prints the raw error and the code. ``trip`` (static and pulsed trip) carries no row and runs only through ``signoff sim``. The crossings at 1.7 and 1.9 V, 0 and 85 C are not run yet.
    * - R3
      - The load at ``g`` is nearer 50 fF than 30 fF, and the crossover is A0 gm1 / (2 pi C_in). With A0 of 10 the margin is 44.5 degrees at typical and lower at ff_0C_1v90 with M1 at its largest current.
      - serious
      - A0 near 6 at typical and at least 5 at ss_85C_1v70. The amplifier is sized at ff_0C_1v90 at the pulse peak (about 1.7 mS, tail near 200 uA), and power was budgeted again.
-     - ``loop`` at every corner at three operating points (locked row); ``rin`` at every corner (locked row).
+     - ``loop`` at every corner at three operating points (locked row, in CI); ``rin`` at every corner (locked row, in CI).
    * - R4
      - ``inhibit`` and ``rst_n`` are asynchronous to ``hit_n``. With a binary state, an ``inhibit`` edge inside the setup window at count 7 can read 0 or 15.
      - serious
      - The state is Gray-coded and saturates at 15, and ``count`` is its binary value, so such an edge can only give n or n+1.
-     - The ``channel`` bench holds the count under ``inhibit``. The counter's own RTL bench and the 10 ps ``inhibit`` sweep on the cell netlist are not built yet.
+     - The ``channel`` bench (locked row, in CI) holds the count under ``inhibit``. A scratch sweep in 20 ps steps read only n or n+1. The counter's own RTL bench and the recorded 10 ps sweep are not built yet.
    * - R5
      - The trim procedure could write a wrong code. One 15-pulse staircase over the 7.75 uA needed at code 0 has 0.55 uA steps, a one-count error moves the estimate by 2 to 3 codes, the sign-bit step can be out of order, and an over-count is invisible with a counter that saturates at 15.
      - serious
      - At most 14 pulses a staircase, a coarse staircase at code 0 and then a bracket search with fine staircases, a fit of each staircase, and refusal of a short record, an over-count, a trip outside the staircase, no bracket, or a bracket out of order.
-     - Unit tests of the trim procedure on synthetic trip curves.
+     - Unit tests of the trim procedure on synthetic trip curves (``tests/test_trim.py``, in CI).
    * - R6
      - The CPU budget did not close. A trim sample needs at least 60 pulses, and 80 samples at several minutes each would not fit in CI.
      - serious
      - One ngspice process a sample, staircases only as needed, and the cost of one sample measured and recorded.
-     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README.
+     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README (146 s, above the 60 s aim).
    * - R7
      - A loop bench at a fixed 15 uA detector current sits above the trip of a part whose trip is 14 uA. ``g`` rails, and the phase margin means nothing. At a 19 uA trip it misses the worst point.
      - serious
      - The ``loop`` bench finds the trip by a DC sweep, measures 1 uA below it, and refuses to print a margin unless M1 is saturated and ``in`` is within 20 mV of idle at each point.
-     - ``loop``, run once with trim codes that put the trip near 14 and near 18 uA.
+     - ``loop`` in CI, and ``make loop-trim`` with trim codes that put the trip near 14 and near 18 uA (recorded runs).
    * - R8
      - signoff does not check the conditions inside a command bench, so a trim bench that never moved to 27 C and 1.8 V would trim at the corner and pass.
      - minor
      - The ``trim`` bench prints the temperature and supply of both phases as read from the simulator, and exits non-zero when they are not the row's.
-     - Unit test of the bench's phase set-up.
+     - Unit test of the bench's phase set-up (``tests/test_trim_bench.py``, in CI).
    * - R9
      - At ss_0C_1v70 the amplifier's offset holds ``in`` near 0.42 V, below the 0.45 V floor that the sinks were given.
      - minor
      - Every sink stays saturated down to ``in`` = 0.40 V. The amplifier pair has L of 0.25 um or less and its n-well tied to its source.
-     - ``rin`` prints ``in``, the tail's source-drain voltage and each sink's margin.
+     - ``rin`` (in CI) prints ``in``, the tail's source-drain voltage and each sink's margin at every corner.
    * - R10
      - The response budget assumed a step of overdrive, but the overdrive is a 16 uA/ns ramp lagged by the input time constant, which gives 2.3 to 2.8 ns at typical with the unclamped swing.
      - minor
      - The ramp is budgeted explicitly, with C_x at most 35 fF and 7 fC to remove with the clamps.
-     - ``response`` at every corner (locked row), which also prints when ``x`` crosses V_M; stretch row at typical.
+     - ``response`` at every corner (locked row, in CI), which also prints when ``x`` crosses V_M; stretch row at typical.
    * - R11
      - The model has no recovery state, so its count loss against rate would be optimistic if the transistors lose pulses after a large one.
      - minor
@@ -73,9 +73,9 @@ The last column names the test or run that covers each finding. Where that test 
      - One counter read per staircase lets a truncated or double-counted staircase set a wrong code. Fourteen pulses from 12.75 to 19.25 uA with a true trip of 16 uA read 7. Lose the last three pulses and the read is 4, which is what a 17.5 uA trip gives, so the part ships 1.5 uA low. The hold phase counts the same way and cancels the error.
      - serious
      - The tester record is the counter value after every pulse. The procedure requires one entry per pulse sent and increments of 0 or 1 only, and fits the trip to those increments.
-     - Unit tests of the trim procedure with lost and double-counted pulses.
+     - Unit tests of the trim procedure with lost and double-counted pulses (in CI). The ``trim`` bench reads the counter after every pulse.
    * - R13
      - The ``trim`` row holds each sample only at its own corner. The typical samples are held at 27 C and 1.8 V, the trim point itself, the fast samples only cold at 1.9 V and the slow ones only at 1.7 V. A design whose trip moves 1.5 uA at 85 C on fast parts passes.
      - serious
      - A recorded make target holds the trimmed tt, ss and ff samples at each combination of 0 or 85 C and 1.7 or 1.9 V, against the same limit.
-     - ``make trim-hold-grid``, recorded in the datasheet notes.
+     - ``make trim-hold-grid`` exists but has not been run yet, so the case stands in the pending list.
