@@ -30,7 +30,34 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 
 The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic, with junction areas and estimated wire loads, because the core is not drawn yet. None comes from the model or an extracted layout. They were made by `.ci/run` (that is, `make test` and so `signoff run signoff/channel.toml`) on a clean clone of commit 4fe4751 on 2026-12-24, which took 22 minutes on 8 cores. The circuits and benches are unchanged since that commit.
+
+| Row | Limit | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | Status |
+|---|---|---|---|---|---|---|
+| Response (`response.delay_ns`) | at most 5 ns, extracted | 1.79 ns | 2.19 ns | 2.35 ns | 1.66 ns | met on the schematic; extracted figure pending |
+| 100 MHz train (`train.count`) | exactly 12 | 12 | 12 | 12 | 12 | met |
+| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | 212.7 Ohm | 224.5 Ohm | 174.5 Ohm | 241.8 Ohm | met on the schematic; extracted figure pending |
+| Phase margin (`loop.pm_deg`) | at least 50 deg | 62.2 deg | 65.7 deg | 54.9 deg | 72.0 deg | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | -0.075 to +0.125 uA | -0.125 to +0.425 uA | +1.125 to +1.775 uA | +0.125 to +1.075 uA | **missed** at ss_0C_1v70 (20 of 20) and ff_0C_1v90 (1 of 20) |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | 0.647 mW | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | 1.79 ns | | | | met on the schematic |
+| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | 0.013 to 0.078 LSB | | | | met |
+| Function at typical (`channel.count`) | exactly 6 | 6 | | | | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | | | | | not built |
+| Counter RTL bench and reset test | 0 failures, 0 unknown bits | | | | | not built |
+| Counter flow: setup and hold slack, route violations | at least 0 ns, 0 violations | | | | | not built |
+
+The untrimmed error of the pulsed trip at threshold code 8 (`trim.raw_error_ua`, from the coarse staircase, good to about 0.33 uA) spans -0.6 to +3.3 uA over the 80 samples, and the trim procedure wrote codes from -14 to +3. Trimmed at 27 C and 1.8 V, the error stays within 0.13 uA at the trim point itself.
+
+Further figures from the same run:
+- The lowest level of `in` during the train is 0.448 V (ff_0C_1v90) to 0.464 V (ss_85C_1v70).
+- `x` crosses the replica's switching point 1.05 to 1.43 ns after the detector current crosses 16 uA.
+- At idle, `in` sits at 0.456 to 0.472 V. There the amplifier tail keeps 0.092 V of saturation margin at ss_0C_1v70, the lowest of the corners, and every sink and sink cascode keeps at least 0.046 V (the trim DAC's sink at ff_0C_1v90). These margins are taken at the idle level of `in`, not at the 0.40 V floor.
+- One trim sample at ss_85C_1v70 without mismatch took 146 s of CPU (`signoff sim` of the `trim` bench with `--samples 0`, 5 staircases). That is above the 60 s aimed for, and it makes the `trim` bench most of the CI time. The counter is still simulated on transistors in this bench.
+
+The runs of `make loop-trim` and the other one-off checks are in the notes Recorded runs. The design failures met so far are in the notes Design failures, and the review findings with their tests are in Design review of the channel, all under `doc/`.
 
 ## Running it
 

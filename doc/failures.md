@@ -36,3 +36,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 ## Bias
 
 - **Slow bias settling.** The bias lines were not settled 200 ns after the supply ramp, so the trip drifted inside a staircase (raw error +3.0 uA against +1.3 uA settled). The trim bench holds `rst_n` low for 1 us before the first pulse.
+
+## Trim
+
+- **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
