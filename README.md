@@ -32,7 +32,7 @@ The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, because the core is not drawn yet. None comes from the model or an extracted layout. They were made by `.ci/run` (that is, `make test` and so `signoff run signoff/channel.toml`) on a clean clone of commit 4fe4751 on 2026-12-24, which took 22 minutes on 8 cores. The circuits and benches are unchanged since that commit.
+Every figure below comes from the schematic, with junction areas and estimated wire loads, because the core is not drawn yet. None comes from the model or an extracted layout. They were made by `.ci/run` (that is, `make test` and so `signoff run signoff/channel.toml`) on a clean clone of commit 4fe4751 on 2026-12-24, and again, with the same figures, on commit 6699e07, whose run ended with SIGNOFF OPEN. Each run took 22 minutes on 8 cores. The circuits and benches are unchanged since then.
 
 | Row | Limit | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | Status |
 |---|---|---|---|---|---|---|
