@@ -42,12 +42,12 @@ signoff: setup counter
 	signoff run $(CONFIG)
 
 # RECORDED SWEEPS
-# Trimmed tt, ss and ff samples held at 0 and 85 C, 1.7 and 1.9 V; results go in doc/datasheet.md.
+# Trimmed tt, ss and ff samples held at 0 and 85 C, 1.7 and 1.9 V; results go in doc/recorded_runs.md.
 trim-hold-grid: setup counter
 	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 \
 	  | tee build/trim_hold_grid.log
 
-# Loop at trim codes that put the trip near 14 uA (10110) and near 18 uA (00111); results go in doc/datasheet.md.
+# Loop at trim codes that put the trip near 14 uA (10110) and near 18 uA (00111); results go in doc/recorded_runs.md.
 loop-trim: setup counter
 	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=1 --at t3=0 --at t2=1 --at t1=1 --at t0=0 \
 	  --out build/signoff/loop_trim14 | tee build/loop_trim14.log

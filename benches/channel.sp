@@ -68,7 +68,6 @@ meas tran c3 find v(count3) at=1790n
 meas tran c2 find v(count2) at=1790n
 meas tran c1 find v(count1) at=1790n
 meas tran c0 find v(count0) at=1790n
-let half = 0.5*v(vdd)[length(v(vdd))-1]
 let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 echo "count = $&count"
 .endc
