@@ -38,7 +38,7 @@ cdetector in 0 2p
 * probe between the amplifier output (gamp) and the gate of M1 (g) and a
 * current probe into gamp, for Tian's two-injection loop gain.
 xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
-xinput in g x nbias ncas pbias pcas vclh vcll vdd 0 cg_input
+xinput in g x hit_n nbias ncas pbias pcas vclh vcll vdd 0 cg_input
 xamp vref in gamp pbias vdd 0 fb_amp
 xgain x hit_n vdd 0 gain_stage
 xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac
