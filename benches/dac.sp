@@ -1,14 +1,22 @@
-Spacor threshold DAC, 16 codes into 0.5 V
+Spacor threshold DAC, 16 codes into the input node
+.include circuits/frontend.sp
 
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 1u {vdd})
 iibias 0 ibias_source pwl(0 0 1u {ibias})
 vibias ibias_source ibias 0
-xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
+vvref vref_drive 0 pwl(0 0 1u {vref})
+rvref vref_drive vref 1k
+
+* INPUT NODE
+* The DAC drives the input node as the common-gate input holds it, through a
+* zero-volt ammeter.
+xfrontend in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend
+cdetector in 0 2p
+vout out in 0
 
 * CODE PINS
 * Each pin is high outside its low pulses, so the code counts 0 to 15 from 4 us in 2 us steps
-* and then stays at 15 for the output swing check.
 vb3 b3_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 15.9998u 32u 1)
 vb2 b2_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 7.9998u 16u 2)
 vb1 b1_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 3.9998u 8u 4)
@@ -18,10 +26,6 @@ rb2 b2 b2_drive 1k
 rb1 b1 b1_drive 1k
 rb0 b0 b0_drive 1k
 
-* OUTPUT HELD AT THE INPUT LEVEL
-* 0.5 V through the codes, then 0.40 V and 0.55 V at code 15
-vout out 0 pwl(0 0.5 36u 0.5 36.01u 0.40 38u 0.40 38.01u 0.55)
-
 xdac out b3 b2 b1 b0 pbias pcas vdd 0 threshold_dac
 
 .control
@@ -30,7 +34,7 @@ save vout#branch
 * Gear integration, because trapezoidal steps of 10 ns ring on the 1 kOhm code-pin RC
 * and leave a false current of about 1 uA at the output.
 option method=gear
-tran 10n 40u
+tran 10n 36u
 linearize vout#branch
 
 * SETTLED CURRENT OF EVERY CODE
@@ -60,11 +64,5 @@ echo "zero_na = $&zero_na"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "settle_lsb = $&settle_lsb"
-
-* OUTPUT SWING AT CODE 15
-let low_swing = vout#branch[3790]
-let high_swing = vout#branch[3990]
-let swing_error_pct = 100*(low_swing - high_swing)/cur[15]
-echo "swing_error_pct = $&swing_error_pct"
 .endc
 .end

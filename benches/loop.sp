@@ -4,12 +4,15 @@ Spacor regulation loop gain broken at the amplifier output
 * SUPPLY AND BIAS
 vsupply vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 ibench 0 ibias dc {ibias} pwl(0 0 200n {ibias})
-vvref vref 0 {vref}
+vvref vref_drive 0 dc {vref} pwl(0 0 200n {vref})
+rvref vref_drive vref 1k
 
 * CODE AND CONTROL PINS
 vthr3 thr3_drive 0 dc {vdd} pwl(0 0 200n {vdd})
 vlow low_drive 0 0
-vrst rst_drive 0 dc {vdd} pwl(0 0 400n 0 400.2n {vdd})
+* The counter is held in reset, so that its flip-flops stay static through
+* the DC sweep and the operating points.
+vrst rst_drive 0 0
 rthr3 thr3_drive thr3 1k
 rthr2 low_drive thr2 1k
 rthr1 low_drive thr1 1k
@@ -30,7 +33,10 @@ rinhibit low_drive inhibit 1k
 rrst rst_drive rst_n 1k
 
 * DETECTOR
-idetector in 0 dc 0
+* The pedestal is a DC source only, so it is present in the operating points
+* and not in the start-up ramp.
+idetector in 0 dc 0 pwl(0 0 1600n 0 1601n 10u 2800n 22u)
+ipedestal in 0 dc 0
 cdetector in 0 2p
 
 * CHANNEL WITH THE LOOP OPENED AT G
@@ -38,9 +44,9 @@ cdetector in 0 2p
 * probe between the amplifier output (gamp) and the gate of M1 (g) and a
 * current probe into gamp, for Tian's two-injection loop gain.
 xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
-xinput in g x hit_n nbias ncas pbias pcas vclh vcll vdd 0 cg_input
+xinput in g x fire nbias ncas pbias pcas vclh vcll vdd 0 cg_input
 xamp vref in gamp pbias vdd 0 fb_amp
-xgain x hit_n vdd 0 gain_stage
+xgain x hit_n fire vdd 0 gain_stage
 xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac
 xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac
 xcounter hit_n inhibit rst_n count3 count2 count1 count0 vdd 0 counter
@@ -63,15 +69,15 @@ chit hit_n 0 5f   $ estimate
 set num_threads=1
 save vdd in g gamp x xbias.vm vbreak#branch
 
-* IDLE FROM THE RAMP
-tran 1n 800n 790n
-meas tran in_ramp find v(in) at=799n
+* IDLE AND STATIC TRIP FROM THE RAMP
+* A DC sweep through the trip stalled for minutes in gmin stepping, so the
+* trip comes from a 10 uA/us ramp once the bias has settled.
+tran 1n 2800n 1590n
+meas tran in_ramp find v(in) at=1599n
 set in_ramp = $&in_ramp
-
-* STATIC TRIP
-dc idetector 0 30u 0.05u
-meas dc trip_a when v(x)=v(xbias.vm) fall=1
-let trip_ua = trip_a*1e6
+meas tran t_trip when v(x)=v(xbias.vm) fall=1 td=1601n
+let trip_ua = 10 + 10*(t_trip - 1601n)/1u
+let trip_a = trip_ua*1e-6
 echo "static_trip_ua = $&trip_ua"
 let below_a = trip_a - 1u
 set below_a = $&below_a
@@ -79,12 +85,20 @@ set below_a = $&below_a
 * LOOP GAIN AT IDLE, BELOW THE TRIP AND AT THE PULSE PEAK
 set pm_low = 360
 set all_ok = 1
-set levels = ( 0 $below_a 32u )
-set names = ( idle below peak )
-foreach point 1 2 3
+* The last point is the peak at threshold code 0 with a +3 uA pedestal, where
+* M1 carries its largest current.
+let supply = v(vdd)[0]
+set supply = $&supply
+set levels = ( 0 $below_a 32u 32u )
+set codes = ( $supply $supply $supply 0 )
+set pedestals = ( 0 0 0 3u )
+set names = ( idle below peak peak_code0 )
+foreach point 1 2 3 4
   set level = $levels[$point]
   set tag = $names[$point]
   alter idetector dc = $level
+  alter vthr3 dc = $codes[$point]
+  alter ipedestal dc = $pedestals[$point]
   alter vbreak ac = 1
   alter ibreak ac = 0
   op
@@ -92,6 +106,8 @@ foreach point 1 2 3
   let m1_margin = @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let m1_current = @m.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
   let ok = (shift lt 0.02) * (m1_margin gt 0) * (m1_current gt 1u)
+  let m1_current_ua = m1_current*1e6
+  echo "m1_current_ua_$tag = $&m1_current_ua"
   echo "in_shift_v_$tag = $&shift"
   echo "m1_margin_v_$tag = $&m1_margin"
   if ok = 0

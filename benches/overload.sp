@@ -6,15 +6,16 @@ Spacor channel overload and pedestal counts
 * SUPPLY AND BIAS
 vsupply vdd 0 pwl(0 0 200n {vdd})
 ibench 0 ibias pwl(0 0 200n {ibias})
-vvref vref 0 {vref}
+vvref vref_drive 0 pwl(0 0 200n {vref})
+rvref vref_drive vref 1k
 
 * CODE AND CONTROL PINS
 * Code 8 for the overload pair, then code 15 with a second reset for the
 * pedestal run.
 vthr3 thr3_drive 0 pwl(0 0 200n {vdd})
-vthr_low thr_low_drive 0 pwl(0 0 700n 0 700.2n {vdd})
+vthr_low thr_low_drive 0 pwl(0 0 1800n 0 1800.2n {vdd})
 vlow low_drive 0 0
-vrst rst_drive 0 pwl(0 0 400n 0 400.2n {vdd} 750n {vdd} 750.2n 0 800n 0 800.2n {vdd})
+vrst rst_drive 0 pwl(0 0 1500n 0 1500.2n {vdd} 1850n {vdd} 1850.2n 0 2300n 0 2300.2n {vdd})
 rthr3 thr3_drive thr3 1k
 rthr2 thr_low_drive thr2 1k
 rthr1 thr_low_drive thr1 1k
@@ -28,11 +29,12 @@ rinhibit low_drive inhibit 1k
 rrst rst_drive rst_n 1k
 
 * DETECTOR
-* 320 uA at 500 ns and 32 uA 10 ns later. From 720 ns a 3 uA pedestal, and
-* the same pair at 1000 ns on top of it.
-vbig big 0 pulse(0 1 500n 2n 2n 3n 500n 2)
-vsmall small 0 pulse(0 1 510n 2n 2n 3n 500n 2)
-vpedestal pedestal 0 pwl(0 0 720n 0 740n 3)
+* 320 uA at 1.6 us and 32 uA 10 ns later. From 1.82 us a 3 uA pedestal, and
+* the same pair at 2.6 us on top of it. The second reset is released only after
+* in settles from the pedestal step (about 0.4 us).
+vbig big 0 pulse(0 1 1600n 2n 2n 3n 1000n 2)
+vsmall small 0 pulse(0 1 1610n 2n 2n 3n 1000n 2)
+vpedestal pedestal 0 pwl(0 0 1820n 0 1840n 3)
 bdetector in 0 i = 1e-6*(320*v(big) + 32*v(small) + v(pedestal))
 cdetector in 0 2p
 
@@ -41,20 +43,21 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 .control
 set num_threads=1
 save count3 count2 count1 count0 in
-tran 10p 1100n 0 0.2n
-meas tran a3 find v(count3) at=690n
-meas tran a2 find v(count2) at=690n
-meas tran a1 find v(count1) at=690n
-meas tran a0 find v(count0) at=690n
-meas tran p3 find v(count3) at=990n
-meas tran p2 find v(count2) at=990n
-meas tran p1 find v(count1) at=990n
-meas tran p0 find v(count0) at=990n
-meas tran b3 find v(count3) at=1090n
-meas tran b2 find v(count2) at=1090n
-meas tran b1 find v(count1) at=1090n
-meas tran b0 find v(count0) at=1090n
-meas tran in_min min v(in) from=500n to=530n
+option method=gear
+tran 10p 2700n 0 0.2n
+meas tran a3 find v(count3) at=1790n
+meas tran a2 find v(count2) at=1790n
+meas tran a1 find v(count1) at=1790n
+meas tran a0 find v(count0) at=1790n
+meas tran p3 find v(count3) at=2590n
+meas tran p2 find v(count2) at=2590n
+meas tran p1 find v(count1) at=2590n
+meas tran p0 find v(count0) at=2590n
+meas tran b3 find v(count3) at=2690n
+meas tran b2 find v(count2) at=2690n
+meas tran b1 find v(count1) at=2690n
+meas tran b0 find v(count0) at=2690n
+meas tran in_min min v(in) from=1600n to=1630n
 let count = (a3 gt 0.9)*8 + (a2 gt 0.9)*4 + (a1 gt 0.9)*2 + (a0 gt 0.9)
 let pedestal_idle_count = (p3 gt 0.9)*8 + (p2 gt 0.9)*4 + (p1 gt 0.9)*2 + (p0 gt 0.9)
 let pedestal_count = (b3 gt 0.9)*8 + (b2 gt 0.9)*4 + (b1 gt 0.9)*2 + (b0 gt 0.9)

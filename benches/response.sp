@@ -7,12 +7,13 @@ Spacor channel response to one 32 uA pulse
 vsupply vdd 0 pwl(0 0 200n {vdd})
 ibench 0 ibias pwl(0 0 200n {ibias})
 vhalf half 0 {vdd/2}
-vvref vref 0 {vref}
+vvref vref_drive 0 pwl(0 0 200n {vref})
+rvref vref_drive vref 1k
 
 * CODE AND CONTROL PINS
 vthr3 thr3_drive 0 pwl(0 0 200n {vdd})
 vlow low_drive 0 0
-vrst rst_drive 0 pwl(0 0 400n 0 400.2n {vdd})
+vrst rst_drive 0 pwl(0 0 1500n 0 1500.2n {vdd})
 rthr3 thr3_drive thr3 1k
 rthr2 low_drive thr2 1k
 rthr1 low_drive thr1 1k
@@ -28,7 +29,7 @@ rrst rst_drive rst_n 1k
 * DETECTOR
 * The pulse is a controlled source so that its level can be measured as a
 * voltage (1 V per uA).
-vpulse pulse 0 pulse(0 32 1u 2n 2n 3n 1)
+vpulse pulse 0 pulse(0 32 1.6u 2n 2n 3n 1)
 gdetector in 0 pulse 0 1u
 cdetector in 0 2p
 
@@ -37,7 +38,8 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 .control
 set num_threads=1
 save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias.vm
-tran 10p 1.03u 0.99u 1n
+option method=gear
+tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
 meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
 meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias.vm) fall=1

@@ -8,7 +8,8 @@ Spacor channel input impedance at idle
 * operating point for the AC run is the state that the ramp reaches.
 vsupply vdd 0 dc {vdd} pwl(0 0 200n {vdd})
 ibench 0 ibias dc {ibias} pwl(0 0 200n {ibias})
-vvref vref 0 {vref}
+vvref vref_drive 0 dc {vref} pwl(0 0 200n {vref})
+rvref vref_drive vref 1k
 
 * CODE AND CONTROL PINS
 vthr3 thr3_drive 0 dc {vdd} pwl(0 0 200n {vdd})
@@ -40,10 +41,10 @@ set num_threads=1
 save vdd in xdut.xfrontend.g xdut.xfrontend.x xdut.xfrontend.xamp.tail
 
 * IDLE FROM THE RAMP
-tran 1n 800n 790n
-meas tran in_ramp find v(in) at=799n
-meas tran g_ramp find v(xdut.xfrontend.g) at=799n
-meas tran x_ramp find v(xdut.xfrontend.x) at=799n
+tran 1n 1600n 1590n
+meas tran in_ramp find v(in) at=1599n
+meas tran g_ramp find v(xdut.xfrontend.g) at=1599n
+meas tran x_ramp find v(xdut.xfrontend.x) at=1599n
 set in_ramp = $&in_ramp
 set g_ramp = $&g_ramp
 set x_ramp = $&x_ramp

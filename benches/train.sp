@@ -5,13 +5,15 @@ Spacor channel, 12 pulses at 100 MHz
 
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 100n {vdd})
-vvref vref 0 pwl(0 0 100n {vref})
+vvref vref_drive 0 pwl(0 0 100n {vref})
+rvref vref_drive vref 1k
 iibias 0 ibias_source pwl(0 0 100n {ibias})
 vibias ibias_source ibias 0
 
 * CODE AND CONTROL PINS
-* Reset is held until 900 ns because the bias lines take about 1 us to settle,
-* and an earlier release let a start-up edge of hit_n reach the counter.
+* Reset is held until 1.5 us because pbias settles to 1 mV only 1.3 us after
+* the supply ramp, and an earlier release let a start-up edge of hit_n reach
+* the counter.
 * threshold code 8, trim code 0, inhibit low
 rthr3 thr3 vdd 1k
 rthr2 thr2 0 1k
@@ -23,44 +25,51 @@ rtrim2 trim2 0 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 rinhibit inhibit 0 1k
-vrst rst_drive 0 pwl(0 0 900n 0 900.2n {vdd})
+vrst rst_drive 0 pwl(0 0 1500n 0 1500.2n {vdd})
 rrst rst_n rst_drive 1k
 
 * DETECTOR
-idet in 0 pulse(0 32u 1000n 2n 2n 3n 10n 12)
+idet in 0 pulse(0 32u 1600n 2n 2n 3n 10n 12)
 cdet in 0 2p
 
 xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
 
+.param maxstep=0.25n
+.csparam maxstep={maxstep}
+
 .control
+set num_threads=1
 save vdd vref in ibias rst_n count3 count2 count1 count0 vdd#branch vvref#branch vibias#branch vrst#branch
-tran 0.1n 1200n 0 0.25n
+* Gear, because the trapezoidal rule at 0.25 ns resolved a flip-flop's master
+* latch wrongly and lost a count.
+option method=gear
+tran 0.1n 1800n 0 $&maxstep
 
 * COUNT BEFORE THE FIRST PULSE
 let half = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran r3 find v(count3) at=990n
-meas tran r2 find v(count2) at=990n
-meas tran r1 find v(count1) at=990n
-meas tran r0 find v(count0) at=990n
+meas tran r3 find v(count3) at=1590n
+meas tran r2 find v(count2) at=1590n
+meas tran r1 find v(count1) at=1590n
+meas tran r0 find v(count0) at=1590n
 let count_idle = 8*(r3 gt half) + 4*(r2 gt half) + 2*(r1 gt half) + (r0 gt half)
 echo "count_idle = $&count_idle"
 
 * COUNT
-meas tran c3 find v(count3) at=1190n
-meas tran c2 find v(count2) at=1190n
-meas tran c1 find v(count1) at=1190n
-meas tran c0 find v(count0) at=1190n
+meas tran c3 find v(count3) at=1790n
+meas tran c2 find v(count2) at=1790n
+meas tran c1 find v(count1) at=1790n
+meas tran c0 find v(count0) at=1790n
 let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 echo "count = $&count"
 
 * POWER OVER THE TRAIN
 * every pin that draws from a bench source: supply, vref, bias current and reset driver
 let pin_power = -v(vdd)*vdd#branch - v(vref)*vvref#branch + v(ibias)*vibias#branch - v(rst_n)*vrst#branch
-meas tran power_w avg pin_power from=1000n to=1120n
+meas tran power_w avg pin_power from=1600n to=1720n
 let power_mw = power_w*1e3
 echo "power_mw = $&power_mw"
 
-meas tran in_min_v min v(in) from=1000n to=1120n
+meas tran in_min_v min v(in) from=1600n to=1720n
 echo "in_min_v = $&in_min_v"
 .endc
 .end

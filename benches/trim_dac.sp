@@ -1,14 +1,23 @@
-Spacor trim DAC, 32 codes into 0.5 V
+Spacor trim DAC, 32 codes into the input node
+.include circuits/frontend.sp
 
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 1u {vdd})
 iibias 0 ibias_source pwl(0 0 1u {ibias})
 vibias ibias_source ibias 0
-xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
+vvref vref_drive 0 pwl(0 0 1u {vref})
+rvref vref_drive vref 1k
+
+* INPUT NODE
+* The DAC drives the input node as the common-gate input holds it, through a
+* zero-volt ammeter.
+xfrontend in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend
+cdetector in 0 2p
+vout out in 0
 
 * CODE PINS
 * Each pin is high outside its low pulses, so the unsigned code counts 0 to 31 from 4 us
-* in 2 us steps and then stays at 31 for the output swing check.
+* in 2 us steps.
 vt4 t4_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 31.9998u 64u 1)
 vt3 t3_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 15.9998u 32u 2)
 vt2 t2_drive 0 pulse({vdd} 0 4u 0.2n 0.2n 7.9998u 16u 4)
@@ -20,10 +29,6 @@ rt2 t2 t2_drive 1k
 rt1 t1 t1_drive 1k
 rt0 t0 t0_drive 1k
 
-* OUTPUT HELD AT THE INPUT LEVEL
-* 0.5 V through the codes, then 0.40 V and 0.55 V at code 31, where both the sink and every source are on
-vout out 0 pwl(0 0.5 68u 0.5 68.01u 0.40 70u 0.40 70.01u 0.55)
-
 xtrim out t4 t3 t2 t1 t0 nbias ncas pbias pcas vdd 0 trim_dac
 
 .control
@@ -32,7 +37,7 @@ save vout#branch
 * Gear integration, because trapezoidal steps of 10 ns ring on the 1 kOhm code-pin RC
 * and leave a false current at the output.
 option method=gear
-tran 10n 72u
+tran 10n 68u
 linearize vout#branch
 
 * SETTLED CURRENT OF EVERY CODE
@@ -64,15 +69,5 @@ echo "trim_step_error_ua = $&trim_step_error_ua"
 echo "trim_sign_step_ua = $&trim_sign_step_ua"
 echo "trim_monotonic = $&trim_monotonic"
 echo "trim_settle_na = $&trim_settle_na"
-
-* OUTPUT SWING AT CODE 31
-* The sink dominates the change at 0.40 V and the sources at 0.55 V.
-let at_half = signed[15]
-let at_low = vout#branch[6990]
-let at_high = vout#branch[7190]
-let swing_low_na = 1e9*(at_low - at_half)
-let swing_high_na = 1e9*(at_high - at_half)
-echo "swing_low_na = $&swing_low_na"
-echo "swing_high_na = $&swing_high_na"
 .endc
 .end

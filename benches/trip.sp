@@ -6,14 +6,15 @@ Spacor channel static and pulsed trip at threshold codes 8 and 0
 * SUPPLY AND BIAS
 vsupply vdd 0 pwl(0 0 200n {vdd})
 ibench 0 ibias pwl(0 0 200n {ibias})
-vvref vref 0 {vref}
+vvref vref_drive 0 pwl(0 0 200n {vref})
+rvref vref_drive vref 1k
 vhalf half 0 {vdd/2}
 
 * CODE AND CONTROL PINS
-* Code 8 until 4.5 us, then code 0.
-vthr3 thr3_drive 0 pwl(0 0 200n {vdd} 4.5u {vdd} 4.5002u 0)
+* Code 8 until 5.5 us, then code 0.
+vthr3 thr3_drive 0 pwl(0 0 200n {vdd} 5.5u {vdd} 5.5002u 0)
 vlow low_drive 0 0
-vrst rst_drive 0 pwl(0 0 400n 0 400.2n {vdd})
+vrst rst_drive 0 pwl(0 0 1500n 0 1500.2n {vdd})
 rthr3 thr3_drive thr3 1k
 rthr2 low_drive thr2 1k
 rthr1 low_drive thr1 1k
@@ -27,13 +28,15 @@ rinhibit low_drive inhibit 1k
 rrst rst_drive rst_n 1k
 
 * DETECTOR
-* Slow ramps of 10 uA/us give the static trip (10 to 22 uA at code 8, -4 to
-* 6 uA at code 0). Staircases of 5 ns pulses every 50 ns, 0.25 uA apart, give
-* the pulsed trip (12 to 24 uA at code 8, 0 to 10 uA at code 0).
-vramp ramp 0 pwl(0 0 0.5u 0 0.5001u 10 1.7u 22 1.7001u 0 4.8u 0 4.8001u -4 5.8u 6 5.8001u 0)
-vshape8 shape8 0 pulse(0 1 2u 2n 2n 3n 50n 49)
-vshape0 shape0 0 pulse(0 1 6u 2n 2n 3n 50n 41)
-bdetector in 0 i = 1e-6*(v(ramp) + v(shape8)*(12 + 0.25*floor((time - 2u)/50n + 1e-6)) + v(shape0)*0.25*floor((time - 6u)/50n + 1e-6))
+* The bias settles to 1 mV by 1.3 us, so nothing starts before 1.5 us. Slow
+* ramps of 10 uA/us give the static trip (10 to 22 uA at code 8, -4 to 6 uA at
+* code 0). Staircases of 5 ns pulses every 50 ns, 0.25 uA apart, give the
+* pulsed trip (12 to 24 uA at code 8; at code 0 pulses rise from a -4 uA base
+* to peaks of 0 to 10 uA, because that channel fires near 0 uA).
+vramp ramp 0 pwl(0 0 1.5u 0 1.5001u 10 2.7u 22 2.7001u 0 5.8u 0 5.8001u -4 6.8u 6 6.8001u -4 9.1u -4)
+vshape8 shape8 0 pulse(0 1 3u 2n 2n 3n 50n 49)
+vshape0 shape0 0 pulse(0 1 7u 2n 2n 3n 50n 41)
+bdetector in 0 i = 1e-6*(v(ramp) + v(shape8)*(12 + 0.25*floor((time - 3u)/50n + 1e-6)) + v(shape0)*(4 + 0.25*floor((time - 7u)/50n + 1e-6)))
 cdetector in 0 2p
 
 xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
@@ -41,13 +44,14 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 .control
 set num_threads=1
 save half xdut.hit_n
-tran 100p 8.1u 0 1n
+option method=gear
+tran 100p 9.1u 0 1n
 
 * STATIC TRIPS
-meas tran t_static8 when v(xdut.hit_n)=v(half) fall=1 td=0.5u
-meas tran t_static0 when v(xdut.hit_n)=v(half) fall=1 td=4.8u
-let static_ua = 10 + 10*(t_static8 - 0.5u)/1u
-let static_code0_ua = -4 + 10*(t_static0 - 4.8u)/1u
+meas tran t_static8 when v(xdut.hit_n)=v(half) fall=1 td=1.5u
+meas tran t_static0 when v(xdut.hit_n)=v(half) fall=1 td=5.85u
+let static_ua = 10 + 10*(t_static8 - 1.5u)/1u
+let static_code0_ua = -4 + 10*(t_static0 - 5.8u)/1u
 echo "static_ua = $&static_ua"
 echo "static_code0_ua = $&static_code0_ua"
 
@@ -57,7 +61,7 @@ echo "static_code0_ua = $&static_code0_ua"
 set pulsed_ua = none
 let k = 0
 while k lt 49
-  let window_start = 2u + k*50n
+  let window_start = 3u + k*50n
   let window_end = window_start + 25n
   meas tran hit_low min v(xdut.hit_n) from=$&window_start to=$&window_end
   if hit_low lt 0.9
@@ -71,7 +75,7 @@ echo "pulsed_ua = $pulsed_ua"
 set pulsed_code0_ua = none
 let k = 0
 while k lt 41
-  let window_start = 6u + k*50n
+  let window_start = 7u + k*50n
   let window_end = window_start + 25n
   meas tran hit_low min v(xdut.hit_n) from=$&window_start to=$&window_end
   if hit_low lt 0.9

@@ -1,4 +1,4 @@
-.subckt cg_input in g x hit_n nbias ncas pbias pcas vclh vcll vdd vss
+.subckt cg_input in g x fire nbias ncas pbias pcas vclh vcll vdd vss
 
 * COMMON-GATE DEVICE
 * Drawn as four fingers with two shared drain strips, so the drain area at x
@@ -38,7 +38,7 @@ xsinkc4 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ cascode
 
 * LOAD
-* Unit 25 is dropped while hit_n is low, so a pulse that has moved x through
+* Unit 25 is dropped while the channel fires, so a pulse that has moved x through
 * V_M loses 2 uA of pull-up and commits. Both edges of hit_n still follow x
 * through V_M, and the release comes 2 uA below the trip.
 xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 units for 50 uA
@@ -91,7 +91,7 @@ xloadc22 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xloadc23 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc24 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc25 switchleg pcas switchmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
-xswitch switchleg hit_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ drops unit 25 while hit_n is low
+xswitch x fire switchleg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drops unit 25 while fire is high, PMOS because an NMOS at x near 1.1 V stays off
 
 * CLAMPS
 xclh vss vclh x x sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ upper clamp, 0.2 V above V_M at 16 uA, well on x as in its replica

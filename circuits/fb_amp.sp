@@ -41,5 +41,5 @@ xpb mirror inp tail tail sky130_fd_pr__pfet_01v8 w=56 l=0.25 ad=8.12 as=8.12 pd=
 * MIRROR LOAD
 xnd mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ keeps the mirror pole above 2 GHz
 xnm out mirror vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=0.3 ad=1.57 as=1.57 pd=11.38 ps=11.38   $ 0.9 of xnd, xno takes the rest
-xno out out vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.6 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 130 to 180 uS of the 200 at out, A0 5.6 to 6.6
+xno out out vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.6 ad=0.26 as=0.26 pd=2.38 ps=2.38   $ most of the 200 uS at out, A0 5.2 to 6.1
 .ends

@@ -1,8 +1,8 @@
 .subckt frontend in vref ibias hit_n nbias ncas pbias pcas vdd vss
 xbias ibias nbias ncas pbias pcas vclh vcll vdd vss bias
-xinput in g x hit_n nbias ncas pbias pcas vclh vcll vdd vss cg_input
+xinput in g x fire nbias ncas pbias pcas vclh vcll vdd vss cg_input
 xamp vref in g pbias vdd vss fb_amp
-xgain x hit_n vdd vss gain_stage
+xgain x hit_n fire vdd vss gain_stage
 
 * ESTIMATED WIRE LOADS
 cx x vss 5f   $ estimate

@@ -1,4 +1,4 @@
-.subckt gain_stage x hit_n vdd vss
+.subckt gain_stage x hit_n fire vdd vss
 
 * FIRST INVERTER
 * The NMOS is drawn at twice the minimum width and length, because the
@@ -7,8 +7,13 @@ xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=
 xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ V_M 0.82 to 0.99 V against xn1
 
 * SECOND INVERTER
-* Three times the first at the same ratio, so it switches where y crosses V_M
-* and the decision stays where x crosses V_M.
-xn2 hit_n y vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.3 ad=0.73 as=0.73 pd=5.62 ps=5.62   $ drives the counter clock
-xp2 hit_n y vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ drives the counter clock
+* A copy of the first, so it switches where y crosses V_M and the decision
+* stays where x crosses V_M. A copy three times wider loaded y enough to add
+* 0.25 uA to the pulsed trip on slow parts.
+xn2 hit_n y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as xn1, drives the counter clock
+xp2 hit_n y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ as xp1, drives the counter clock
+
+* LOAD SWITCH DRIVE
+xn3 fire hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, loads hit_n by 2 fF
+xp3 fire hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, loads hit_n by 2 fF
 .ends
