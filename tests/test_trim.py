@@ -1,11 +1,16 @@
+import json
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from trim import procedure
 from trim.procedure import (
+    RESIDUAL_BOUND_UA,
     BracketOutOfOrder,
     NoBracket,
     RecordError,
+    ResidualTooLarge,
     TrimError,
     TripOutsideStaircase,
     check_order,
@@ -15,33 +20,53 @@ from trim.procedure import (
     trim,
 )
 
+CASES = Path(__file__).parent / "cases"
+
 
 # SYNTHETIC TESTER
 class CurveTester:
-    """Ideal comparator on a trip curve, with optional faults in its counter record."""
+    """Ideal comparator on a trip curve, with optional faults in its counter record.
 
-    def __init__(self, raw_ua, gain_ua=0.25, sign_step_ua=0.0, fault=None):
+    raw_ua is the trip at code 0 and sign_step_ua the step from code -1 to 0.
+    A dead bit adds no current.
+    """
+
+    def __init__(self, raw_ua, gain_ua=0.25, sign_step_ua=None, dead_bits=(), fault=None, record_fault=None):
         self.raw_ua = raw_ua
         self.gain_ua = gain_ua
-        self.sign_step_ua = sign_step_ua
+        self.sign_step_ua = gain_ua if sign_step_ua is None else sign_step_ua
+        self.dead_bits = set(dead_bits)
         self.fault = fault
+        self.record_fault = record_fault
         self.staircases = []
 
     def trip(self, code):
-        return self.raw_ua + self.gain_ua * code + (self.sign_step_ua if code >= 0 else 0.0)
+        gain = self.gain_ua
+        weights = {4: -(15 * gain + self.sign_step_ua), 3: 8 * gain, 2: 4 * gain, 1: 2 * gain, 0: gain}
+        bits = dict(zip((4, 3, 2, 1, 0), procedure.code_bits(code)))
+        current = sum(weights[bit] * bits[bit] for bit in weights if bit not in self.dead_bits)
+        return round(self.raw_ua + current, 9)  # keeps a trip on an amplitude exactly there
 
     def staircase(self, code, amplitudes):
         assert len(amplitudes) <= procedure.MAX_PULSES
+        index = len(self.staircases)
         self.staircases.append((code, list(amplitudes)))
         increments = [1 if amplitude >= self.trip(code) else 0 for amplitude in amplitudes]
         if self.fault:
-            increments = self.fault(len(self.staircases) - 1, increments)
+            increments = self.fault(index, increments)
         if increments is None or not isinstance(increments, list):
             return increments
-        return [int(value) for value in np.cumsum(increments)] if increments else []
+        record = [0] + [int(value) for value in np.cumsum(increments)]
+        if self.record_fault:
+            record = self.record_fault(index, record)
+        return record
+
+    @property
+    def fine_staircases(self):
+        return len(self.staircases) - 1
 
     def best_code(self, target=16.0):
-        return min(range(-16, 16), key=lambda code: abs(self.trip(code) - target))
+        return min(range(-16, 16), key=lambda code: (abs(self.trip(code) - target), abs(code + 0.5)))
 
 
 def within_one_or_refused(tester, start_code=None):
@@ -52,14 +77,27 @@ def within_one_or_refused(tester, start_code=None):
     return abs(result.code - tester.best_code()) <= 1
 
 
+def near_best_or_refused(tester, start_code=None):
+    """Within one code of the best, or, where the trip falls at the sign bit, within one fine step of its trip."""
+    try:
+        result = trim(tester, start_code=start_code)
+    except TrimError:
+        return True
+    best_error = abs(tester.trip(tester.best_code()) - 16.0)
+    return (abs(result.code - tester.best_code()) <= 1
+            or abs(tester.trip(result.code) - 16.0) <= best_error + procedure.FINE_STEP_UA + 1e-9)
+
+
 # KNOWN ANSWER
 def test_known_answer():
     tester = CurveTester(17.3)
     result = trim(tester)
     assert result.code == -5  # a doubled gain gives -3, a swapped sign +5
     assert result.trip_ua == pytest.approx(16.05, abs=0.06)
+    assert result.residual_ua == pytest.approx(0.05, abs=0.06)
     assert result.raw_trip_ua == pytest.approx(17.3, abs=0.33)
     assert result.bracket == (-5, -4) or result.bracket == (-6, -5)
+    assert result.flags == () and not result.end_of_range
     assert len(tester.staircases) <= 5
 
 
@@ -70,6 +108,19 @@ def test_code_bits_and_current():
     assert [procedure.trim_current_ua(code) for code in (-16, -1, 0, 15)] == [-4.0, -0.25, 0.0, 3.75]
     with pytest.raises(ValueError):
         procedure.code_bits(16)
+    with pytest.raises(ValueError):
+        procedure.code_bits(2.0)
+
+
+def test_residual_bound_value():
+    # half of the 0.6 uA sign-bit step plus half of the 0.1 uA fine step
+    assert RESIDUAL_BOUND_UA == pytest.approx(0.35, abs=1e-12)
+
+
+def test_fine_staircases_on_grid_through_target():
+    amplitudes = staircase(procedure.window_start(16.37), procedure.FINE_STEP_UA)
+    assert amplitudes[0] == pytest.approx(15.7, abs=1e-9) and amplitudes[-1] == pytest.approx(17.0, abs=1e-9)
+    assert procedure.window_start(15.63) == pytest.approx(15.0, abs=1e-9)
 
 
 # UNTRIMMED OFFSETS IN BOTH ORDERS
@@ -132,18 +183,29 @@ def test_one_count_error_moves_fine_trip_by_one_step_at_most():
 
 
 # SIGN-BIT STEP
-@pytest.mark.parametrize("sign_step", [-0.1, 0.6])
-@pytest.mark.parametrize("raw", [15.9, 16.0, 16.1, 16.2, 16.35])
+SIGN_STEP_CURVES = [(-0.1, raw) for raw in (15.8, 15.9, 15.95, 16.0, 16.1, 16.2)] + \
+                   [(0.6, raw) for raw in (16.0, 16.1, 16.2, 16.35, 16.5, 16.6)]
+
+
+@pytest.mark.parametrize("sign_step, raw", SIGN_STEP_CURVES)
 @pytest.mark.parametrize("start_side", [None, -2, 2])
 def test_sign_bit_step(sign_step, raw, start_side):
     tester = CurveTester(raw, sign_step_ua=sign_step)
     start = None if start_side is None else tester.best_code() + start_side
-    assert within_one_or_refused(tester, start_code=start)
+    assert near_best_or_refused(tester, start_code=start)
+
+
+@pytest.mark.parametrize("sign_step, raw", SIGN_STEP_CURVES)
+def test_sign_bit_step_clean_record_accepted(sign_step, raw):
+    tester = CurveTester(raw, sign_step_ua=sign_step)
+    result = trim(tester)
+    assert abs(result.trip_ua - 16.0) <= RESIDUAL_BOUND_UA
+    assert abs(tester.trip(result.code) - 16.0) <= abs(tester.trip(tester.best_code()) - 16.0) + 0.1 + 1e-9
 
 
 def test_sign_bit_step_written_code_exact():
-    tester = CurveTester(16.1, sign_step_ua=0.6)
-    assert trim(tester).code == -1  # trip 15.85 at -1 against 16.7 at 0
+    assert trim(CurveTester(16.45, sign_step_ua=0.6)).code == -1  # trip 15.85 at -1 against 16.45 at 0
+    assert trim(CurveTester(16.15, sign_step_ua=0.6)).code == 0  # trip 15.55 at -1 against 16.15 at 0
 
 
 # BROKEN RECORDS
@@ -153,10 +215,16 @@ def test_truncated_record_fails():
         trim(tester)
 
 
+def test_record_without_reading_before_first_pulse_fails():
+    tester = CurveTester(16.4, record_fault=lambda index, record: record[1:])
+    with pytest.raises(RecordError, match="short record"):
+        trim(tester)
+
+
 def test_last_three_pulses_lost():
     amplitudes = staircase(12.75, 0.5)
     increments = [1 if amplitude >= 16.0 else 0 for amplitude in amplitudes]
-    readings = [int(value) for value in np.cumsum(increments)]
+    readings = [0] + [int(value) for value in np.cumsum(increments)]
     with pytest.raises(RecordError, match="short record"):
         check_record(readings[:-3], 14)
     flat_tail = readings[:-3] + [readings[-4]] * 3
@@ -169,23 +237,29 @@ def test_double_count_near_trip():
     increments = [1 if amplitude >= 16.0 else 0 for amplitude in amplitudes]
     increments[amplitudes.index(16.25)] = 2
     with pytest.raises(RecordError, match="rose by 2"):
-        check_record([int(value) for value in np.cumsum(increments)], 14)
+        check_record([0] + [int(value) for value in np.cumsum(increments)], 14)
 
 
 def test_reading_above_pulses_sent():
     with pytest.raises(RecordError, match="above the pulses sent"):
-        check_record([0, 0, 4, 4], 4)
+        check_record([0, 0, 0, 4, 4], 4)
     with pytest.raises(RecordError, match="above the pulses sent"):
-        check_record([15] * 14, 14)
+        check_record([0] + list(range(1, 14)) + [15], 14)
 
 
 def test_decrement_refused():
     with pytest.raises(RecordError, match="decreased"):
-        check_record([0, 1, 2, 1], 4)
+        check_record([0, 0, 1, 2, 1], 4)
 
 
-@pytest.mark.parametrize("record", [None, "0123", {"a": 1}, 7, [0, 1, 1.5, 2], [0, "1", 2, 3],
-                                    [0, True, 2, 3], [0, None, 1, 2]])
+def test_long_record_refused():
+    with pytest.raises(RecordError, match="long record"):
+        check_record([0, 0, 1, 2, 3, 3], 4)
+
+
+@pytest.mark.parametrize("record", [None, "01234", {"a": 1}, 7, [0, 0, 1, 1.5, 2], [0, 0, "1", 2, 3],
+                                    [0, 0, True, 2, 3], [0, 0, None, 1, 2], [None, 0, 1, 2, 3],
+                                    [], np.array([0.0, 0.0, 1.0, 2.0, 3.0])])
 def test_missing_or_garbled_record(record):
     with pytest.raises(RecordError):
         check_record(record, 4)
@@ -198,7 +272,7 @@ def test_garbled_record_in_trim():
 
 
 # REFUSALS OF THE SEARCH
-@pytest.mark.parametrize("raw", [11.5, 20.5])
+@pytest.mark.parametrize("raw", [11.5, 21.0])
 def test_trip_outside_coarse_staircase(raw):
     with pytest.raises(TripOutsideStaircase, match="coarse"):
         trim(CurveTester(raw))
@@ -216,9 +290,9 @@ def test_swapped_trim_sign_is_refused():
 
 def test_bracket_out_of_order():
     with pytest.raises(BracketOutOfOrder):
-        check_order({-1: 16.05, 0: 15.8}, 16.0)
+        check_order({-1: 16.05, 0: 15.8})
     with pytest.raises(BracketOutOfOrder):
-        check_order({2: 15.9, 3: 15.7, 6: 16.2}, 16.0)
+        check_order({2: 15.9, 3: 15.7, 6: 16.2})
 
 
 def test_measure_trip_moves_window():
@@ -226,3 +300,273 @@ def test_measure_trip_moves_window():
     trip = procedure.measure_trip(tester, 0, centre_ua=16.0)
     assert trip == pytest.approx(17.0, abs=0.06)
     assert len(tester.staircases) == 2
+
+
+# KNOWN-ANSWER CASES IN tests/cases
+class CaseError(Exception):
+    pass
+
+
+CASE_FILES = ["trim_dead_bit", "trim_end_code", "trim_tie_at_edge", "trim_fine_step_drop",
+              "trim_count_before_first_pulse", "trim_interpolation"]
+CASE_KEYS = {
+    "trim": ({"name", "kind", "curve", "expected"}, {"fault", "start_code", "miss"}),
+    "measure": ({"name", "kind", "curve", "code", "centre_ua", "expected"}, {"fault", "miss"}),
+    "fit": ({"name", "kind", "start_ua", "step_ua", "increments", "expected"}, {"miss"}),
+    "record": ({"name", "kind", "record", "pulses", "expected"}, {"miss"}),
+    "order": ({"name", "kind", "trips", "expected"}, {"miss"}),
+}
+CURVE_KEYS = {"raw_ua", "gain_ua", "sign_step_ua", "dead_bits"}
+FAULT_KINDS = {"count_before_first_pulse", "lost_count", "extra_count"}
+EXPECTED_KEYS = {
+    "trim": ({"code", "refusal"}, {"match", "trip_ua", "flags", "measured_codes", "drop_codes", "drop_ua",
+                                   "fine_staircases_max", "refused_code", "refused_residual_ua"}),
+    "measure": ({"trip_ua"}, {"staircases"}),
+    "fit": ({"trip_ua"}, {"inside", "side", "edge_tie"}),
+    "record": ({"increments", "refusal"}, {"match"}),
+    "order": ({"accepted", "refusal"}, {"match"}),
+}
+REFUSALS = {error.__name__: error for error in (RecordError, TripOutsideStaircase, NoBracket,
+                                                 BracketOutOfOrder, ResidualTooLarge)}
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CaseError(f"{where} is not a number ({value!r})")
+    return value
+
+
+def integer(value, where):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CaseError(f"{where} is not an integer ({value!r})")
+    return value
+
+
+def check_keys(entry, required, optional, where):
+    if not isinstance(entry, dict):
+        raise CaseError(f"{where} is not an object")
+    missing = required - set(entry)
+    unknown = set(entry) - required - optional
+    if missing or unknown:
+        raise CaseError(f"{where}: missing {sorted(missing)}, unknown {sorted(unknown)}")
+
+
+def check_case(case, where):
+    if not isinstance(case, dict) or case.get("kind") not in CASE_KEYS:
+        raise CaseError(f"{where} has no known kind")
+    required, optional = CASE_KEYS[case["kind"]]
+    check_keys(case, required, optional, where)
+    if "curve" in case:
+        check_keys(case["curve"], {"raw_ua"}, CURVE_KEYS, f"{where} curve")
+        for key in CURVE_KEYS - {"dead_bits"}:
+            if key in case["curve"]:
+                number(case["curve"][key], f"{where} curve {key}")
+        for bit in case["curve"].get("dead_bits", []):
+            if integer(bit, f"{where} dead bit") not in range(5):
+                raise CaseError(f"{where} dead bit {bit} is not 0 to 4")
+    if case.get("fault") is not None:
+        fault = case["fault"]
+        check_keys(fault, {"kind", "staircases"}, {"position", "count"}, f"{where} fault")
+        if fault["kind"] not in FAULT_KINDS:
+            raise CaseError(f"{where} fault kind {fault['kind']!r} is unknown")
+        if fault["staircases"] != "all" and not (isinstance(fault["staircases"], list) and all(
+                integer(index, f"{where} fault staircase") >= 0 for index in fault["staircases"])):
+            raise CaseError(f"{where} fault staircases must be 'all' or a list of indices")
+        if fault["kind"] != "count_before_first_pulse":
+            integer(fault.get("position"), f"{where} fault position")
+    if case.get("start_code") is not None:
+        integer(case["start_code"], f"{where} start_code")
+    if "miss" in case and (not isinstance(case["miss"], str) or not case["miss"]):
+        raise CaseError(f"{where} miss needs a plain reason")
+
+    expected = case["expected"]
+    required, optional = EXPECTED_KEYS[case["kind"]]
+    check_keys(expected, set(), required | optional, f"{where} expected")
+    if len(set(expected) & required) != 1 and case["kind"] in {"trim", "record", "order"}:
+        raise CaseError(f"{where} expects none or several of {sorted(required)}")
+    if case["kind"] in {"measure", "fit"} and not required <= set(expected):
+        raise CaseError(f"{where} expects no {sorted(required)}")
+    if "refusal" in expected and expected["refusal"] not in REFUSALS:
+        raise CaseError(f"{where} refusal {expected['refusal']!r} is not a trim error")
+    for key, value in expected.items():
+        if key in {"code", "fine_staircases_max", "staircases", "refused_code"}:
+            integer(value, f"{where} expected {key}")
+        elif key.endswith("_ua"):
+            number(value, f"{where} expected {key}")
+    return case
+
+
+def load_cases(path):
+    try:
+        document = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise CaseError(f"{path}: {error}") from None
+    check_keys(document, {"description", "cases"}, set(), str(path))
+    if not isinstance(document["cases"], list) or not document["cases"]:
+        raise CaseError(f"{path} has no cases")
+    cases = [check_case(case, f"{Path(path).name} case {index}") for index, case in enumerate(document["cases"])]
+    names = [case["name"] for case in cases]
+    if len(set(names)) != len(names):
+        raise CaseError(f"{path} repeats a case name")
+    return cases
+
+
+def make_fault(fault):
+    if fault is None:
+        return None, None
+    chosen = fault["staircases"]
+
+    def applies(index):
+        return chosen == "all" or index in chosen
+
+    if fault["kind"] == "count_before_first_pulse":
+        def record_fault(index, record):
+            count = fault.get("count", 1)
+            return [value + count for value in record] if applies(index) else record
+        return None, record_fault
+
+    def increment_fault(index, increments):
+        if applies(index):
+            increments = list(increments)
+            if fault["kind"] == "lost_count":
+                increments[fault["position"]] = 0
+            else:
+                increments[fault["position"]] = 1
+        return increments
+    return increment_fault, None
+
+
+def make_tester(case):
+    increment_fault, record_fault = make_fault(case.get("fault"))
+    curve = case["curve"]
+    return CurveTester(curve["raw_ua"], curve.get("gain_ua", 0.25), curve.get("sign_step_ua"),
+                       curve.get("dead_bits", ()), increment_fault, record_fault)
+
+
+def run_trim_case(case):
+    expected = case["expected"]
+    tester = make_tester(case)
+    if "refusal" in expected:
+        with pytest.raises(REFUSALS[expected["refusal"]], match=expected.get("match")) as refusal:
+            trim(tester, start_code=case.get("start_code"))
+        if "refused_code" in expected:
+            assert refusal.value.code == expected["refused_code"]
+        if "refused_residual_ua" in expected:
+            assert refusal.value.residual_ua == pytest.approx(expected["refused_residual_ua"], abs=0.06)
+        return
+
+    result = trim(tester, start_code=case.get("start_code"))
+    assert result.code == expected["code"]
+    if "trip_ua" in expected:
+        assert result.trip_ua == pytest.approx(expected["trip_ua"], abs=1e-6)
+    if "flags" in expected:
+        assert list(result.flags) == expected["flags"]
+        assert result.end_of_range == ("end_of_range" in expected["flags"])
+    if "measured_codes" in expected:
+        assert set(expected["measured_codes"]) <= set(result.trips)
+    if "drop_ua" in expected:
+        low, high = expected["drop_codes"]
+        assert result.trips[low] - result.trips[high] == pytest.approx(expected["drop_ua"], abs=1e-6)
+    if "fine_staircases_max" in expected:
+        assert tester.fine_staircases <= expected["fine_staircases_max"]
+    assert abs(result.residual_ua) <= RESIDUAL_BOUND_UA + 1e-9
+
+
+def run_measure_case(case):
+    expected = case["expected"]
+    tester = make_tester(case)
+    trip = procedure.measure_trip(tester, case["code"], centre_ua=case["centre_ua"])
+    assert trip == pytest.approx(expected["trip_ua"], abs=1e-6)
+    if "staircases" in expected:
+        assert len(tester.staircases) == expected["staircases"]
+
+
+def run_fit_case(case):
+    expected = case["expected"]
+    amplitudes = staircase(case["start_ua"], case["step_ua"], len(case["increments"]))
+    fit = fit_trip(amplitudes, case["increments"])
+    assert fit.trip_ua == pytest.approx(expected["trip_ua"], abs=1e-6)
+    for key in ("inside", "side", "edge_tie"):
+        if key in expected:
+            assert getattr(fit, key) == expected[key]
+
+
+def run_record_case(case):
+    expected = case["expected"]
+    if "refusal" in expected:
+        with pytest.raises(REFUSALS[expected["refusal"]], match=expected.get("match")):
+            check_record(case["record"], case["pulses"])
+    else:
+        assert list(check_record(case["record"], case["pulses"])) == expected["increments"]
+
+
+def run_order_case(case):
+    trips = {int(code): value for code, value in case["trips"].items()}
+    expected = case["expected"]
+    if "refusal" in expected:
+        with pytest.raises(REFUSALS[expected["refusal"]], match=expected.get("match")):
+            check_order(trips)
+    else:
+        assert expected["accepted"] is True
+        check_order(trips)
+
+
+RUNNERS = {"trim": run_trim_case, "measure": run_measure_case, "fit": run_fit_case,
+           "record": run_record_case, "order": run_order_case}
+
+
+def case_parameters():
+    parameters = []
+    for name in CASE_FILES:
+        path = CASES / f"{name}.json"
+        try:
+            cases = load_cases(path)
+        except CaseError as error:
+            parameters.append(pytest.param(name, None, str(error), id=f"{name}-unreadable"))
+            continue
+        for case in cases:
+            marks = [pytest.mark.xfail(reason=case["miss"], strict=False)] if "miss" in case else []
+            parameters.append(pytest.param(name, case, None, id=f"{name}-{case['name']}", marks=marks))
+    return parameters
+
+
+@pytest.mark.parametrize("file_name, case, problem", case_parameters())
+def test_known_answer_case(file_name, case, problem):
+    assert problem is None, problem
+    RUNNERS[case["kind"]](case)
+
+
+GOOD_CASE = {"name": "good", "kind": "trim", "curve": {"raw_ua": 17.3}, "expected": {"code": -5}}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "{not json",
+    json.dumps({"cases": [GOOD_CASE]}),
+    json.dumps({"description": "x", "cases": []}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "expected": {}}]}),
+    json.dumps({"description": "x", "cases": [{key: value for key, value in GOOD_CASE.items() if key != "curve"}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "curve": {"raw_ua": "17.3"}}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "curve": {"raw": 17.3}}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "expected": {"code": -5, "refusal": "NoBracket"}}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "expected": {"refusal": "ValueError"}}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "kind": "guess"}]}),
+    json.dumps({"description": "x", "cases": [{**GOOD_CASE, "fault": {"kind": "noise", "staircases": "all"}}]}),
+    json.dumps({"description": "x", "cases": [GOOD_CASE, GOOD_CASE]}),
+])
+def test_missing_or_garbled_case_file_fails(tmp_path, text):
+    path = tmp_path / "trim_garbled.json"
+    path.write_text(text)
+    with pytest.raises(CaseError):
+        load_cases(path)
+
+
+def test_missing_case_file_fails(tmp_path):
+    with pytest.raises(CaseError):
+        load_cases(tmp_path / "trim_absent.json")
+
+
+def test_good_case_file_loads(tmp_path):
+    path = tmp_path / "trim_good.json"
+    path.write_text(json.dumps({"description": "x", "cases": [GOOD_CASE]}))
+    assert load_cases(path)[0]["expected"]["code"] == -5

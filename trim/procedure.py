@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from numbers import Integral
 
@@ -9,12 +10,20 @@ CODE_MAX = 15
 CODE_STEP_UA = 0.25  # nominal trip change per code
 MAX_PULSES = 14
 
-COARSE_START_UA = 11.8
-COARSE_STEP_UA = 0.65  # 14 pulses span 11.8 to 20.25 uA, the trim range and a little more
+COARSE_START_UA = 11.75
+COARSE_STEP_UA = 0.7  # 11.75 to 20.85 uA, every untrimmed trip that an end code can bring within the bound
 FINE_STEP_UA = 0.1
-MAX_FINE_STAIRCASES = 10
+MAX_FINE_STAIRCASES = 10  # codes measured with fine staircases
 MAX_WINDOW_MOVES = 4
 MAX_MISMATCHES = 2  # counts out of place that a staircase fit accepts
+
+WIDEST_STEP_UA = 0.6  # sign-bit step between codes -1 and 0, the widest of a healthy DAC over mismatch
+RESIDUAL_BOUND_UA = (WIDEST_STEP_UA + FINE_STEP_UA) / 2  # nearer code of the widest step, plus fine resolution
+ORDER_TOLERANCE_UA = FINE_STEP_UA  # a flat sign-bit step can read one fine step low
+SLOPE_MIN_UA = CODE_STEP_UA / 2
+SLOPE_MAX_UA = CODE_STEP_UA * 2
+
+END_OF_RANGE = "end_of_range"
 
 
 # ERRORS
@@ -38,9 +47,19 @@ class BracketOutOfOrder(TrimError):
     pass
 
 
+class ResidualTooLarge(TrimError):
+    def __init__(self, message, code, trip_ua, residual_ua):
+        super().__init__(message)
+        self.code = code
+        self.trip_ua = trip_ua
+        self.residual_ua = residual_ua
+
+
 # CODE AND CURRENT
 def code_bits(code):
     """Two's complement bits (t4, t3, t2, t1, t0) of a trim code."""
+    if isinstance(code, bool) or not isinstance(code, Integral):
+        raise ValueError(f"trim code {code!r} is not an integer")
     if not CODE_MIN <= code <= CODE_MAX:
         raise ValueError(f"trim code {code} is outside {CODE_MIN}..{CODE_MAX}")
     word = code & 0x1F
@@ -58,9 +77,20 @@ def staircase(start_ua, step_ua, pulses=MAX_PULSES):
     return [round(start_ua + step_ua * k, 6) for k in range(pulses)]
 
 
+def window_start(centre_ua, step_ua=FINE_STEP_UA):
+    """First amplitude of a fine staircase centred near centre_ua, on a grid through the target."""
+    # rounded before the floor, because -6.5 steps comes out as -6.500000000000001
+    steps = round((centre_ua - TARGET_UA) / step_ua - (MAX_PULSES - 1) / 2, 6)
+    return TARGET_UA + step_ua * math.floor(steps + 0.5)
+
+
 # RECORD CHECKS
 def check_record(record, pulses):
-    """Return the per-pulse increments of a counter record, or refuse it."""
+    """Return the per-pulse increments of a counter record, or refuse it.
+
+    The record holds the reading after reset and before the first pulse,
+    then one reading after each pulse.
+    """
     if record is None:
         raise RecordError("no counter record was returned")
     if isinstance(record, (str, bytes, dict)) or not hasattr(record, "__len__"):
@@ -68,24 +98,25 @@ def check_record(record, pulses):
     readings = []
     for index, value in enumerate(record):
         if isinstance(value, bool) or not isinstance(value, Integral):
-            raise RecordError(f"reading {index + 1} is not an integer ({value!r})")
+            raise RecordError(f"reading {index} is not an integer ({value!r})")
         readings.append(int(value))
-    if len(readings) < pulses:
-        raise RecordError(f"short record: {len(readings)} readings for {pulses} pulses sent")
-    if len(readings) > pulses:
-        raise RecordError(f"long record: {len(readings)} readings for {pulses} pulses sent")
+    if len(readings) < pulses + 1:
+        raise RecordError(f"short record: {len(readings)} readings for {pulses} pulses sent and the one before")
+    if len(readings) > pulses + 1:
+        raise RecordError(f"long record: {len(readings)} readings for {pulses} pulses sent and the one before")
+    if readings[0] != 0:
+        raise RecordError(f"count before the first pulse: the counter read {readings[0]} after reset")
 
-    previous = 0
     increments = []
-    for index, value in enumerate(readings):
-        if value > index + 1:
-            raise RecordError(f"reading {value} after pulse {index + 1} is above the pulses sent")
+    for pulse in range(1, pulses + 1):
+        previous, value = readings[pulse - 1], readings[pulse]
+        if value > pulse:
+            raise RecordError(f"reading {value} after pulse {pulse} is above the pulses sent")
         if value < previous:
-            raise RecordError(f"counter decreased from {previous} to {value} at pulse {index + 1}")
+            raise RecordError(f"counter decreased from {previous} to {value} at pulse {pulse}")
         if value - previous > 1:
-            raise RecordError(f"counter rose by {value - previous} at pulse {index + 1}")
+            raise RecordError(f"counter rose by {value - previous} at pulse {pulse}")
         increments.append(value - previous)
-        previous = value
     return np.array(increments)
 
 
@@ -96,6 +127,7 @@ class Fit:
     inside: bool  # False when every pulse is on one side of the trip
     side: int  # +1 trip above the staircase, -1 below, 0 inside
     mismatches: int
+    edge_tie: bool = False  # a transition beyond an edge fitted as well as the one taken inside
 
 
 def fit_trip(amplitudes, increments):
@@ -120,15 +152,19 @@ def fit_trip(amplitudes, increments):
     if fewest > MAX_MISMATCHES:
         raise RecordError(f"readings fit no single transition ({fewest} counts out of place)")
     best = np.flatnonzero(mismatches == fewest)
-    if best.min() == 0 and best.max() == pulses:
-        raise RecordError("readings fit a transition below and above the staircase at once")
-    if best.min() == 0:
-        return Fit(float(amplitudes[0]), False, -1, fewest)
-    if best.max() == pulses:
-        return Fit(float(amplitudes[-1]), False, 1, fewest)
 
-    edges = (amplitudes[best - 1] + amplitudes[best]) / 2
-    return Fit(float(np.mean(edges)), True, 0, fewest)
+    # Ties between an edge and the inside go to the inside. A trip on the
+    # last amplitude with that count lost fits both, and moving the window
+    # would put the trip on the new window's edge again.
+    inner = best[(best > 0) & (best < pulses)]
+    if len(inner):
+        edges = (amplitudes[inner - 1] + amplitudes[inner]) / 2
+        return Fit(float(np.mean(edges)), True, 0, fewest, edge_tie=len(inner) < len(best))
+    if len(best) > 1:
+        raise RecordError("readings fit a transition below and above the staircase at once")
+    if best[0] == 0:
+        return Fit(float(amplitudes[0]), False, -1, fewest)
+    return Fit(float(amplitudes[-1]), False, 1, fewest)
 
 
 # TESTER ACCESS
@@ -145,9 +181,19 @@ class TrimResult:
     code: int
     trip_ua: float
     raw_trip_ua: float
-    bracket: tuple
+    bracket: tuple  # None when an end code was taken without one
     trips: dict
     measurements: list = field(default_factory=list)
+    flags: tuple = ()
+    target_ua: float = TARGET_UA
+
+    @property
+    def residual_ua(self):
+        return self.trip_ua - self.target_ua
+
+    @property
+    def end_of_range(self):
+        return END_OF_RANGE in self.flags
 
 
 def run_staircase(tester, code, amplitudes, log=None):
@@ -168,12 +214,21 @@ def run_staircase(tester, code, amplitudes, log=None):
 def measure_trip(tester, code, centre_ua=TARGET_UA, step_ua=FINE_STEP_UA, log=None):
     """Trip at one code from fine staircases, moving the window until the trip is inside."""
     span = step_ua * (MAX_PULSES - 1)
-    start = centre_ua - span / 2
+    start = window_start(centre_ua, step_ua)
+    recentred = False
     for _ in range(MAX_WINDOW_MOVES + 1):
-        measurement = run_staircase(tester, code, staircase(start, step_ua), log)
-        if measurement.fit.inside:
-            return measurement.fit.trip_ua
-        start += measurement.fit.side * (span - step_ua)
+        fit = run_staircase(tester, code, staircase(start, step_ua), log).fit
+        if fit.inside and (recentred or not fit.edge_tie):
+            return fit.trip_ua
+
+        # An edge tie is taken as inside, then measured once more with the
+        # trip in the middle, because one wrong count beyond the edge gives
+        # the same readings.
+        if fit.inside:
+            start = window_start(fit.trip_ua, step_ua)
+            recentred = True
+        else:
+            start += fit.side * (span - step_ua)
     raise TripOutsideStaircase(
         f"trip at code {code} stays outside the fine staircase after {MAX_WINDOW_MOVES} moves")
 
@@ -193,67 +248,104 @@ def trim(tester, target_ua=TARGET_UA, start_code=None):
     """Search the trim code; start_code replaces the coarse estimate as the first fine code."""
     log = []
     raw_trip = coarse_trip(tester, log)
-    code = int(np.clip(round((target_ua - raw_trip) / CODE_STEP_UA), CODE_MIN, CODE_MAX))
-    if start_code is not None:
+    if start_code is None:
+        code = int(np.clip(round((target_ua - raw_trip) / CODE_STEP_UA), CODE_MIN, CODE_MAX))
+    else:
         code_bits(start_code)
-        code = start_code
+        code = int(start_code)
+    centre = raw_trip + CODE_STEP_UA * code
 
     trips = {}
     for _ in range(MAX_FINE_STAIRCASES):
-        trips[code] = measure_trip(tester, code, predicted_trip(trips, code, raw_trip), log=log)
-        check_order(trips, target_ua)
+        trips[code] = measure_trip(tester, code, centre, log=log)
+        check_order(trips)
         bracket = find_bracket(trips, target_ua)
-        if bracket:
+        if bracket or range_end(trips, target_ua) is not None:
             break
-        code = next_code(trips, target_ua)
+        code, centre = next_code(trips, target_ua)
     else:
         raise NoBracket(f"no bracket after {MAX_FINE_STAIRCASES} fine staircases (codes {sorted(trips)})")
 
-    low, high = bracket
-    chosen = low if abs(trips[low] - target_ua) < abs(trips[high] - target_ua) else high
-    return TrimResult(chosen, trips[chosen], raw_trip, bracket, dict(trips), log)
+    chosen = nearest_code(trips, target_ua) if bracket else range_end(trips, target_ua)
+    residual = trips[chosen] - target_ua
+    if abs(residual) > RESIDUAL_BOUND_UA + 1e-9:
+        if bracket is None:
+            raise NoBracket(
+                f"trip at end code {chosen} is {trips[chosen]:.3f} uA, {residual:+.3f} uA from {target_ua} uA, "
+                f"beyond the {RESIDUAL_BOUND_UA:.2f} uA that a healthy DAC leaves")
+        raise ResidualTooLarge(
+            f"trip at code {chosen} is {trips[chosen]:.3f} uA, {residual:+.3f} uA from {target_ua} uA, "
+            f"beyond the {RESIDUAL_BOUND_UA:.2f} uA that a healthy DAC leaves (codes {sorted(trips)})",
+            chosen, trips[chosen], residual)
+    flags = (END_OF_RANGE,) if chosen in (CODE_MIN, CODE_MAX) else ()
+    return TrimResult(chosen, trips[chosen], raw_trip, bracket, dict(trips), log, flags, target_ua)
 
 
-def predicted_trip(trips, code, raw_trip):
-    if not trips:
-        return raw_trip + CODE_STEP_UA * code
-    nearest = min(trips, key=lambda known: abs(known - code))
-    return trips[nearest] + CODE_STEP_UA * (code - nearest)
+def nearest_code(trips, target_ua):
+    # Equal distances go to the code nearer the middle of the range, and to
+    # 0 over -1, so that the written code keeps trim range on both sides.
+    return min(trips, key=lambda code: (round(abs(trips[code] - target_ua), 9), abs(code + 0.5), code < 0))
 
 
-def check_order(trips, target_ua):
-    below = [code for code, trip in trips.items() if trip < target_ua]
-    above = [code for code, trip in trips.items() if trip >= target_ua]
-    if below and above and max(below) > min(above):
-        raise BracketOutOfOrder(
-            f"code {min(above)} trips above {target_ua} uA but the higher code {max(below)} trips below")
+def check_order(trips):
     codes = sorted(trips)
-    for lower, upper in zip(codes, codes[1:]):
-        if upper == lower + 1 and trips[upper] < trips[lower]:
+    highest = codes[0]
+    for code in codes[1:]:
+        if trips[code] < trips[highest] - ORDER_TOLERANCE_UA - 1e-9:
             raise BracketOutOfOrder(
-                f"trip falls from {trips[lower]:.3f} uA at code {lower} to {trips[upper]:.3f} uA at code {upper}")
+                f"trip falls from {trips[highest]:.3f} uA at code {highest} to {trips[code]:.3f} uA "
+                f"at code {code}, more than {ORDER_TOLERANCE_UA:g} uA")
+        if trips[code] > trips[highest]:
+            highest = code
 
 
 def find_bracket(trips, target_ua):
-    for code in sorted(trips):
-        if code + 1 in trips and trips[code] < target_ua <= trips[code + 1]:
-            return code, code + 1
+    """Adjacent measured codes on either side of the target, rising first."""
+    pairs = [(code, code + 1) for code in sorted(trips) if code + 1 in trips]
+    rising = [(low, high) for low, high in pairs if trips[low] < target_ua <= trips[high]]
+    falling = [(low, high) for low, high in pairs if trips[high] < target_ua <= trips[low]]
+    return (rising + falling)[0] if rising or falling else None
+
+
+def range_end(trips, target_ua):
+    """The end code when every measured trip is on its side of the target and that end is measured."""
+    codes = sorted(trips)
+    if codes[-1] == CODE_MAX and all(trips[code] < target_ua for code in codes):
+        return CODE_MAX
+    if codes[0] == CODE_MIN and all(trips[code] >= target_ua for code in codes):
+        return CODE_MIN
     return None
 
 
+def nearest_integer(value):
+    return math.floor(value + 0.5)
+
+
 def next_code(trips, target_ua):
-    below = [code for code, trip in trips.items() if trip < target_ua]
-    above = [code for code, trip in trips.items() if trip >= target_ua]
-    if below and above:
-        return max(below) + 1
-    if below:
-        start = max(below)
-        jump = max(1, int(np.ceil((target_ua - trips[start]) / CODE_STEP_UA)))
-        if start == CODE_MAX:
-            raise NoBracket(f"trip at code {CODE_MAX} is {trips[start]:.3f} uA, still below {target_ua} uA")
-        return min(start + jump, CODE_MAX)
-    start = min(above)
-    jump = max(1, int(np.ceil((trips[start] - target_ua) / CODE_STEP_UA)))
-    if start == CODE_MIN:
-        raise NoBracket(f"trip at code {CODE_MIN} is {trips[start]:.3f} uA, still at or above {target_ua} uA")
-    return max(start - jump, CODE_MIN)
+    """Next code to measure and its predicted trip, by interpolation on the trips so far."""
+    codes = sorted(trips)
+
+    # crossing between two measured codes
+    for low, high in zip(codes, codes[1:]):
+        if (trips[low] < target_ua) != (trips[high] < target_ua):
+            slope = (trips[high] - trips[low]) / (high - low)
+            if slope > 0:
+                guess = low + (target_ua - trips[low]) / slope
+            else:
+                guess = (low + high) / 2
+            code = int(np.clip(nearest_integer(guess), low + 1, high - 1))
+            return code, trips[low] + max(slope, 0.0) * (code - low)
+
+    # every trip on one side
+    if len(codes) > 1:
+        slope = (trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0])
+        slope = float(np.clip(slope, SLOPE_MIN_UA, SLOPE_MAX_UA))
+    else:
+        slope = CODE_STEP_UA
+    if trips[codes[0]] < target_ua:
+        start = codes[-1]
+        code = min(max(nearest_integer(start + (target_ua - trips[start]) / slope), start + 1), CODE_MAX)
+    else:
+        start = codes[0]
+        code = max(min(nearest_integer(start - (trips[start] - target_ua) / slope), start - 1), CODE_MIN)
+    return code, trips[start] + slope * (code - start)
