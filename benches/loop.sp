@@ -1,4 +1,8 @@
 Spacor regulation loop gain broken at the amplifier output
+.include circuits/bias.sp
+.include circuits/cg_input.sp
+.include circuits/fb_amp.sp
+.include circuits/gain_stage.sp
 .include build/counter/counter.spice
 
 * SUPPLY AND BIAS
@@ -53,21 +57,24 @@ xcounter hit_n inhibit rst_n count3 count2 count1 count0 vdd 0 counter
 vbreak g gamp dc 0 ac 1
 ibreak 0 gamp dc 0 ac 0
 
-* ESTIMATED WIRE LOADS
-cx x 0 5f   $ estimate
-cg g 0 5f   $ estimate
-cnbias nbias 0 20f   $ estimate
-cncas ncas 0 20f   $ estimate
-cpbias pbias 0 20f   $ estimate
-cpcas pcas 0 20f   $ estimate
-cvclh vclh 0 10f   $ estimate
-cvcll vcll 0 10f   $ estimate
-cin in 0 100f   $ estimate, bump and route
-chit hit_n 0 5f   $ estimate
+* WIRE LOADS
+* The loop is opened inside the drawn core, so the blocks are simulated as
+* schematics with each net's wiring from the core's extraction lumped to ground
+* (coupling counted as if to ground). The input adds 100 fF for the bump and route.
+cx x 0 39f
+cg g 0 40f
+cnbias nbias 0 88f
+cncas ncas 0 20f
+cpbias pbias 0 148f
+cpcas pcas 0 37f
+cvclh vclh 0 17f
+cvcll vcll 0 30f
+cin in 0 143f
+chit hit_n 0 14f
 
 .control
 set num_threads=1
-save vdd in g gamp x xbias.vm vbreak#branch
+save vdd in g gamp x xbias.vm xamp.tail vbreak#branch
 
 * IDLE AND STATIC TRIP FROM THE RAMP
 * A DC sweep through the trip stalled for minutes in gmin stepping, so the
@@ -109,6 +116,23 @@ foreach point 1 2 3 4
   let m1_current_ua = m1_current*1e6
   echo "m1_current_ua_$tag = $&m1_current_ua"
   echo "in_shift_v_$tag = $&shift"
+  if $point = 1
+    * Margins at idle; the core is extracted elsewhere, so they are taken here on the schematic.
+    let tail_margin_v = v(vdd) - v(xamp.tail) - @m.xamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
+    let sink_margin_v = @m.xinput.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xinput.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
+    let sink_cascode_margin_v = @m.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vds] - @m.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vdsat]
+    let load_margin_v = @m.xinput.xload1.msky130_fd_pr__pfet_01v8[vds] - @m.xinput.xload1.msky130_fd_pr__pfet_01v8[vdsat]
+    let load_cascode_margin_v = @m.xinput.xloadc1.msky130_fd_pr__pfet_01v8[vds] - @m.xinput.xloadc1.msky130_fd_pr__pfet_01v8[vdsat]
+    let clamp_sink_margin_v = @m.xbias.xclhs.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xclhs.msky130_fd_pr__nfet_01v8[vdsat]
+    let clamp_source_margin_v = @m.xbias.xclls.msky130_fd_pr__pfet_01v8[vds] - @m.xbias.xclls.msky130_fd_pr__pfet_01v8[vdsat]
+    echo "tail_margin_v = $&tail_margin_v"
+    echo "sink_margin_v = $&sink_margin_v"
+    echo "sink_cascode_margin_v = $&sink_cascode_margin_v"
+    echo "load_margin_v = $&load_margin_v"
+    echo "load_cascode_margin_v = $&load_cascode_margin_v"
+    echo "clamp_sink_margin_v = $&clamp_sink_margin_v"
+    echo "clamp_source_margin_v = $&clamp_source_margin_v"
+  end
   echo "m1_margin_v_$tag = $&m1_margin"
   if ok = 0
     set all_ok = 0

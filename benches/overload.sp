@@ -43,8 +43,9 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 .control
 set num_threads=1
 save count3 count2 count1 count0 in
+* Gear with a 50 ps step, as in the train bench
 option method=gear
-tran 10p 2700n 0 0.2n
+tran 10p 2700n 0 50p
 meas tran a3 find v(count3) at=1790n
 meas tran a2 find v(count2) at=1790n
 meas tran a1 find v(count1) at=1790n

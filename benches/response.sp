@@ -37,12 +37,13 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias.vm
+* The core is simulated as extracted, which flattens the bias block's vm to xbias_vm.
+save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
 option method=gear
 tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
 meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
-meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias.vm) fall=1
+meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias_vm) fall=1
 let delay_ns = (t_hit - t_thr)*1e9
 let x_cross_ns = (t_x - t_thr)*1e9
 echo "delay_ns = $&delay_ns"

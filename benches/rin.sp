@@ -38,7 +38,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save vdd in xdut.xfrontend.g xdut.xfrontend.x xdut.xfrontend.xamp.tail
+save vdd in xdut.xfrontend.g xdut.xfrontend.x
 
 * IDLE FROM THE RAMP
 tran 1n 1600n 1590n
@@ -52,18 +52,8 @@ set x_ramp = $&x_ramp
 * OPERATING POINT
 op
 let vin_v = v(in)
-let tail_vsd_v = v(vdd) - v(xdut.xfrontend.xamp.tail)
-let tail_margin_v = tail_vsd_v - @m.xdut.xfrontend.xamp.xtail1.msky130_fd_pr__pfet_01v8[vdsat]
-let m1_margin_v = @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfrontend.xinput.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sink_margin_v = @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsink1.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_cascode_margin_v = @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xfrontend.xinput.xsinkc1.msky130_fd_pr__nfet_01v8[vdsat]
 let op_error_v = abs(v(in) - $in_ramp) + abs(v(xdut.xfrontend.g) - $g_ramp) + abs(v(xdut.xfrontend.x) - $x_ramp)
 echo "vin_v = $&vin_v"
-echo "tail_vsd_v = $&tail_vsd_v"
-echo "tail_margin_v = $&tail_margin_v"
-echo "m1_margin_v = $&m1_margin_v"
-echo "sink_margin_v = $&sink_margin_v"
-echo "sink_cascode_margin_v = $&sink_cascode_margin_v"
 echo "op_error_v = $&op_error_v"
 let op_ok = op_error_v lt 0.005
 set op_ok = $&op_ok

@@ -34,14 +34,15 @@ cdet in 0 2p
 
 xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
 
-.param maxstep=0.25n
+.param maxstep=50p
 .csparam maxstep={maxstep}
 
 .control
 set num_threads=1
 save vdd vref in ibias rst_n count3 count2 count1 count0 vdd#branch vvref#branch vibias#branch vrst#branch
-* Gear, because the trapezoidal rule at 0.25 ns resolved a flip-flop's master
-* latch wrongly and lost a count.
+* Gear with a 50 ps step, because a step of 0.25 ns resolved a flip-flop's
+* master latch wrongly and lost counts, with the trapezoidal rule on the
+* schematic and with Gear on the extracted core at ff_85C_1v70.
 option method=gear
 tran 0.1n 1800n 0 $&maxstep
 

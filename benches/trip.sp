@@ -29,11 +29,12 @@ rrst rst_drive rst_n 1k
 
 * DETECTOR
 * The bias settles to 1 mV by 1.3 us, so nothing starts before 1.5 us. Slow
-* ramps of 10 uA/us give the static trip (10 to 22 uA at code 8, -4 to 6 uA at
+* ramps of 10 uA/us give the static trip (10 to 22 uA at code 8, -9 to 1 uA at
 * code 0). Staircases of 5 ns pulses every 50 ns, 0.25 uA apart, give the
-* pulsed trip (12 to 24 uA at code 8; at code 0 pulses rise from a -4 uA base
-* to peaks of 0 to 10 uA, because that channel fires near 0 uA).
-vramp ramp 0 pwl(0 0 1.5u 0 1.5001u 10 2.7u 22 2.7001u 0 5.8u 0 5.8001u -4 6.8u 6 6.8001u -4 9.1u -4)
+* pulsed trip (12 to 24 uA at code 8; at code 0 pulses rise from a -9 uA base
+* to peaks of -5 to +5 uA). The code 0 channel fires near -2 uA and releases
+* 2 uA lower, so its base must sit well below that.
+vramp ramp 0 pwl(0 0 1.5u 0 1.5001u 10 2.7u 22 2.7001u 0 5.8u 0 5.8001u -9 6.8u 1 6.8001u -9 9.1u -9)
 vshape8 shape8 0 pulse(0 1 3u 2n 2n 3n 50n 49)
 vshape0 shape0 0 pulse(0 1 7u 2n 2n 3n 50n 41)
 bdetector in 0 i = 1e-6*(v(ramp) + v(shape8)*(12 + 0.25*floor((time - 3u)/50n + 1e-6)) + v(shape0)*(4 + 0.25*floor((time - 7u)/50n + 1e-6)))
@@ -51,7 +52,7 @@ tran 100p 9.1u 0 1n
 meas tran t_static8 when v(xdut.hit_n)=v(half) fall=1 td=1.5u
 meas tran t_static0 when v(xdut.hit_n)=v(half) fall=1 td=5.85u
 let static_ua = 10 + 10*(t_static8 - 1.5u)/1u
-let static_code0_ua = -4 + 10*(t_static0 - 5.8u)/1u
+let static_code0_ua = -9 + 10*(t_static0 - 5.8u)/1u
 echo "static_ua = $&static_ua"
 echo "static_code0_ua = $&static_code0_ua"
 
@@ -79,7 +80,7 @@ while k lt 41
   let window_end = window_start + 25n
   meas tran hit_low min v(xdut.hit_n) from=$&window_start to=$&window_end
   if hit_low lt 0.9
-    let trip = 0.25*k - 0.125
+    let trip = -5 + 0.25*k - 0.125
     set pulsed_code0_ua = $&trip
     break
   end

@@ -38,10 +38,14 @@ xsinkc4 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ cascode
 
 * LOAD
+* One unit fewer than the sink sets the static trip 2 uA below the threshold.
+* A pulse must still take the charge of x down to V_M, which adds 0.6 to 3 uA
+* to the pulsed trip over the corners, so the pulsed trip is centred on the
+* threshold.
 * Unit 25 is dropped while the channel fires, so a pulse that has moved x through
 * V_M loses 2 uA of pull-up and commits. Both edges of hit_n still follow x
 * through V_M, and the release comes 2 uA below the trip.
-xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 25 units for 50 uA
+xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 23 fixed units and one switched, 48 uA at idle
 xload2 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload3 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload4 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
@@ -64,9 +68,8 @@ xload20 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 xload21 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload22 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload23 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
-xload24 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload25 switchmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
-xloadc1 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit as in the bias, 25 um at x in all
+xloadc1 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit as in the bias, 24 um at x in all
 xloadc2 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc3 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc4 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
@@ -89,7 +92,6 @@ xloadc20 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xloadc21 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc22 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc23 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
-xloadc24 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xloadc25 switchleg pcas switchmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
 xswitch x fire switchleg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drops unit 25 while fire is high, PMOS because an NMOS at x near 1.1 V stays off
 
