@@ -1,11 +1,13 @@
 PYTHON := build/venv/bin/python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+FRONTEND := signoff/frontend.toml
 CONFIG := signoff/channel.toml
 TYPICAL := tt_27C_1v80
 CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start clean
+.PHONY: all setup counter layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
 
 all: main
 
@@ -18,8 +20,8 @@ build/venv/.done: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# COUNTER NETLIST
-counter: build/counter/counter.spice
+# COUNTER NETLIST AND COSIMULATION MODEL
+counter: build/counter/counter.spice build/counter/counter_cosim.so
 
 build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spice.py
 	mkdir -p build/counter
@@ -27,48 +29,77 @@ build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spi
 	yosys -q -s build/counter/counter.ys
 	python3 scripts/counter_spice.py build/counter/counter_synth.v $@
 
+# Verilator model of the RTL counter for d_cosim, used by the trim bench only.
+# vlnggen exits with 0 when Verilator fails, so the library is checked for.
+build/counter/counter_cosim.so: benches/counter_cosim/counter_cosim.v rtl/counter.sv
+	rm -rf build/counter/cosim
+	mkdir -p build/counter/cosim
+	cd build/counter/cosim && ngspice -- vlnggen -Wno-fatal ../../../benches/counter_cosim/counter_cosim.v \
+	  ../../../rtl/counter.sv > vlnggen.log 2>&1
+	test -f build/counter/cosim/counter_cosim.so || { tail -20 build/counter/cosim/vlnggen.log; exit 1; }
+	cp build/counter/cosim/counter_cosim.so $@
+
+# CORE LAYOUT
+# The picture in doc/ is committed; rebuild it by hand after a change to the layout.
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.py
+	$(LAYOUT_PYTHON) layout/frontend.py $@
+
+doc/frontend_layout.png: layout/frontend.py
+	$(LAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds $@
+
 # MAIN JOB
-main: setup counter
+main: setup counter layout
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	signoff sim $(CONFIG) response --corner $(TYPICAL)
 
 # TESTS AND SIGN-OFF
-test: setup counter
+test: setup counter layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
-	@echo "Pending items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; \
+	signoff run $(FRONTEND) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "Pending items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
-signoff: setup counter
+signoff: setup counter layout
+	signoff run $(FRONTEND)
 	signoff run $(CONFIG)
 
 # RECORDED SWEEPS
 # Trimmed tt, ss and ff samples held at 0 and 85 C, 1.7 and 1.9 V; results go in doc/recorded_runs.md.
-trim-hold-grid: setup counter
+trim-hold-grid: setup counter layout
 	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 --samples 5 \
 	  | tee build/trim_hold_grid.log
 
 # Loop at trim codes that put the trip near 14 uA (10110) and near 18 uA (00111); results go in doc/recorded_runs.md.
-loop-trim: setup counter
+loop-trim: setup counter layout
 	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=1 --at t3=0 --at t2=1 --at t1=1 --at t0=0 \
 	  --out build/signoff/loop_trim14 | tee build/loop_trim14.log
 	signoff sim $(CONFIG) loop --corner $(TYPICAL) --at t4=0 --at t3=0 --at t2=1 --at t1=1 --at t0=1 \
 	  --out build/signoff/loop_trim18 | tee build/loop_trim18.log
 
 # Benches without a locked row, which signoff run leaves out
-extra-benches: setup counter
+extra-benches: setup counter layout
 	signoff sim $(CONFIG) trip overload trim_dac --corner $(CORNERS) \
 	  --out build/signoff/extra | tee build/extra_benches.log
 
-# Train and typical sequence with the maximum step halved to 0.125 ns; every count must stay as in CI.
-half-step: setup counter
-	signoff sim $(CONFIG) train --corner $(CORNERS) --at maxstep=0.125n \
+# Train and typical sequence with the maximum step halved to 25 ps; every count must stay as in CI.
+half-step: setup counter layout
+	signoff sim $(CONFIG) train --corner $(CORNERS) --at maxstep=25p \
 	  --out build/signoff/half_step_train | tee build/half_step.log
-	signoff sim $(CONFIG) channel --corner $(TYPICAL) --at maxstep=0.125n \
+	signoff sim $(CONFIG) channel --corner $(TYPICAL) --at maxstep=25p \
 	  --out build/signoff/half_step_channel | tee -a build/half_step.log
 
+# Each block's shortest bench with the passives opposite the transistors; results go in doc/recorded_runs.md.
+crossings: setup counter layout
+	signoff sim sweeps/crossings.toml rin response loop dac trim_dac trip \
+	  --corner ss_0C_1v70_rclow,ff_85C_1v70_rchigh --out build/signoff/crossings | tee build/crossings.log
+
 # Start-up with a -3 uA pedestal and no pulses at slow and cold; the count must be 0.
-pedestal-start: setup counter
+pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
 
@@ -76,4 +107,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/counter build/signoff
+	rm -rf build/counter build/signoff build/layout build/extracted

@@ -15,9 +15,11 @@ from trim.ngspice import NgSpice, SimulationError  # noqa: E402
 
 INCLUDES = [
     ROOT / "circuits" / "frontend.sp",
-    ROOT / "build" / "counter" / "counter.spice",
     ROOT / "circuits" / "channel.sp",
 ]
+# The counter is its RTL through d_cosim, built by Verilator. An Icarus model
+# cannot run again after the reset that starts every staircase.
+COUNTER_MODEL = ROOT / "build" / "counter" / "counter_cosim.so"
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.8
@@ -26,17 +28,17 @@ TEMP_TOLERANCE_C = 0.01
 VDD_TOLERANCE_V = 0.001
 
 THRESHOLD_CODE = 8  # 16 uA from the 2 uA units
-RAMP_NS = 20
-# The bias needs about 1 us after the ramp to come within 1 mV of its final
-# levels, so rst_n is held low that long and the first pulse follows it.
-RESET_RELEASE_NS = 1000
-FIRST_PULSE_NS = 1010
+# Every staircase starts from the operating point with the supply up and rst_n
+# low, so the bias and in are settled at t = 0 and reset is released soon after.
+# After a supply ramp the bias needs about 1.3 us to come within 1 mV.
+RESET_RELEASE_NS = 10
+FIRST_PULSE_NS = 20
 PULSE_SPACING_NS = 20
 READ_BEFORE_NEXT_NS = 1
 PIN_EDGE_NS = 0.2
-MAX_STEP_NS = 2
-EDGE_STEP_NS = 0.25
-EDGE_WINDOW_NS = 14
+PULSE_CORNERS = [(0, False), (2, True), (5, True), (7, False)]  # ns from the pulse start, at the amplitude
+MAX_STEP_NS = 0.25  # 2 ns put the trip 0.1 uA low against a run held to 20 ps
+HIT_LOAD_F = 7e-15  # clock pins of the four flip-flops that the model replaces
 
 
 # ENVIRONMENT AND PHASES
@@ -107,11 +109,25 @@ def phase_problems(phase, measured_temp_c, measured_vdd_v):
 
 
 # DECK
-def deck(setting, includes=INCLUDES):
-    for path in includes:
+def counter_lines(model):
+    """The counter subcircuit as the RTL run by Verilator through d_cosim."""
+    return [
+        ".subckt counter hit_n inhibit rst_n count3 count2 count1 count0 vdd vss",
+        f"chit_load hit_n vss {HIT_LOAD_F:g}",
+        "ainputs [hit_n inhibit rst_n] [hit_d inhibit_d rst_d] counter_inputs",
+        ".model counter_inputs adc_bridge in_low={vdd/2} in_high={vdd/2}",
+        "acore [hit_d inhibit_d rst_d] [count3_d count2_d count1_d count0_d] counter_core",
+        f'.model counter_core d_cosim simulation="{Path(model).resolve()}"',
+        "aoutputs [count3_d count2_d count1_d count0_d] [count3 count2 count1 count0] counter_outputs",
+        ".model counter_outputs dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
+        ".ends",
+    ]
+
+
+def deck(setting, includes=INCLUDES, counter_model=COUNTER_MODEL):
+    for path in [*includes, counter_model]:
         if not Path(path).is_file():
             raise BenchError(f"missing file {path}")
-    ramp = f"{RAMP_NS}n"
     release = RESET_RELEASE_NS
     lines = [
         "* Spacor trim bench, one mismatch sample",
@@ -119,24 +135,27 @@ def deck(setting, includes=INCLUDES):
         f".include {setting.netlist}",
         *[f".include {Path(path).resolve()}" for path in includes],
         "",
+        "* COUNTER",
+        *counter_lines(counter_model),
+        "",
         "* BENCH PARAMETERS",
         ".param t4=0 t3=0 t2=0 t1=0 t0=0",
         ".param " + " ".join(f"a{k}=0" for k in range(procedure.MAX_PULSES)),
         "",
         "* SUPPLY, REFERENCE AND BIAS",
-        f"vsupply vdd 0 pwl(0 0 {ramp} {{vdd}})",
-        f"vvref vref_drive 0 pwl(0 0 {ramp} {setting.vref_v})",
+        "vsupply vdd 0 {vdd}",
+        f"vvref vref_drive 0 {setting.vref_v}",
         "rvref vref_drive vref 1k",
-        f"iibias 0 ibias pwl(0 0 {ramp} {setting.ibias_a})",
+        f"iibias 0 ibias {setting.ibias_a}",
         "",
         "* CODE AND CONTROL PINS",
     ]
     threshold_bits = [(THRESHOLD_CODE >> bit) & 1 for bit in (3, 2, 1, 0)]
     for bit, level in zip((3, 2, 1, 0), threshold_bits):
-        lines += [f"vthr{bit} thr{bit}_drive 0 pwl(0 0 {ramp} {{{level}*vdd}})",
+        lines += [f"vthr{bit} thr{bit}_drive 0 {{{level}*vdd}}",
                   f"rthr{bit} thr{bit}_drive thr{bit} 1k"]
     for bit in (4, 3, 2, 1, 0):
-        lines += [f"vtrim{bit} trim{bit}_drive 0 pwl(0 0 {ramp} {{t{bit}*vdd}})",
+        lines += [f"vtrim{bit} trim{bit}_drive 0 {{t{bit}*vdd}}",
                   f"rtrim{bit} trim{bit}_drive trim{bit} 1k"]
     lines += [
         "vinhibit inhibit_drive 0 0",
@@ -154,9 +173,7 @@ def deck(setting, includes=INCLUDES):
         "* READBACK",
         "btemperature temperature 0 v=temper",
         "",
-        "* The default trtol lets the counter's flip-flops take 0.4 ns steps, which",
-        "* gave double counts, so it is tightened as well as the steps at the edges.",
-        ".option trtol=1",
+        ".option method=gear",
         ".end",
     ]
     return lines
@@ -170,39 +187,32 @@ def read_time_ns(index):
     return pulse_start_ns(index + 1) - READ_BEFORE_NEXT_NS
 
 
-def pulse_shape(offset_ns):
-    if offset_ns < 2:
-        return offset_ns / 2
-    if offset_ns <= 5:
-        return 1.0
-    if offset_ns < 7:
-        return (7 - offset_ns) / 2
-    return 0.0
-
-
 def detector_points():
-    # Points every 0.25 ns over each pulse and the counter's edges after it act as
-    # breakpoints, so the step is that fine where the flip-flops switch and 2 ns
-    # elsewhere. A 2 ns step through the edges gave false double counts.
+    # Only the corners are given, and the maximum step sets the step through
+    # each pulse. Breakpoints every 0.25 ns cut each step after them to 25 ps,
+    # took 1.6 times as long and put the trip 0.1 uA off a run held to 20 ps.
     points = ["0 0"]
     for k in range(procedure.MAX_PULSES):
-        start = pulse_start_ns(k)
-        for index in range(round(EDGE_WINDOW_NS / EDGE_STEP_NS) + 1):
-            offset = index * EDGE_STEP_NS
-            shape = pulse_shape(offset)
-            if shape == 0:
-                value = "0"
-            elif shape == 1:
-                value = f"{{a{k}}}"
-            else:
-                value = f"{{a{k}*{shape:g}}}"
-            points.append(f"{start + offset:g}n {value}")
+        for offset, high in PULSE_CORNERS:
+            points.append(f"{pulse_start_ns(k) + offset:g}n " + (f"{{a{k}}}" if high else "0"))
     return " ".join(points)
 
 
 # TESTER ON NGSPICE
+def counter_word(time, supply, bits, at):
+    """Counter reading at time at (s) from the traces of count3 to count0."""
+    level = float(np.interp(at, time, supply))
+    word = 0
+    for weight, trace in zip((8, 4, 2, 1), bits):
+        value = float(np.interp(at, time, trace))
+        if 0.2 * level < value < 0.8 * level:
+            raise SimulationError(f"count bit {weight} at {value:.3f} V")
+        word += weight if value > level / 2 else 0
+    return word
+
+
 class ChannelTester:
-    """Runs staircases on the channel at one phase; every staircase starts from a supply ramp."""
+    """Runs staircases on the channel at one phase; every staircase starts from the operating point."""
 
     def __init__(self, simulator):
         self.simulator = simulator
@@ -241,16 +251,12 @@ class ChannelTester:
         temperature = self.simulator.vector("temperature")
         bits = [self.simulator.vector(f"count{bit}") for bit in (3, 2, 1, 0)]
         readings = []
-        for k in range(pulses):
-            at = read_time_ns(k) * 1e-9
-            level = float(np.interp(at, time, supply))
-            word = 0
-            for weight, trace in zip((8, 4, 2, 1), bits):
-                value = float(np.interp(at, time, trace))
-                if 0.2 * level < value < 0.8 * level:
-                    raise SimulationError(f"count bit {weight} at {value:.3f} V after pulse {k + 1}")
-                word += weight if value > level / 2 else 0
-            readings.append(word)
+        for k in range(-1, pulses):
+            at = (read_time_ns(k) if k >= 0 else pulse_start_ns(0) - READ_BEFORE_NEXT_NS) * 1e-9
+            try:
+                readings.append(counter_word(time, supply, bits, at))
+            except SimulationError as error:
+                raise SimulationError(f"{error} after pulse {k + 1}") from None
         self.readback.append((self.phase.name, float(temperature[-1]), float(np.interp(
             read_time_ns(0) * 1e-9, time, supply))))
         self.record.append({"phase": self.phase.name, "code": code, "amplitudes_ua": list(amplitudes),
@@ -269,9 +275,9 @@ class ChannelTester:
 
 
 # RUN
-def run(setting, hold_grid=False, includes=INCLUDES, simulator_type=NgSpice):
+def run(setting, hold_grid=False, includes=INCLUDES, counter_model=COUNTER_MODEL, simulator_type=NgSpice):
     os.chdir(setting.directory)
-    lines = deck(setting, includes)
+    lines = deck(setting, includes, counter_model)
     Path("trim_bench.sp").write_text("\n".join(lines) + "\n")
     simulator = simulator_type(log_path="ngspice.log")
     simulator.command("set num_threads=1")

@@ -8,6 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import trim_bench  # noqa: E402
+from trim import ngspice as ngspice_module  # noqa: E402
+from trim.ngspice import NgSpice, SimulationError  # noqa: E402
 
 
 # FAKE SIMULATOR
@@ -82,13 +84,15 @@ def setting(tmp_path):
     return trim_bench.setting_from_environment(environment)
 
 
-def fake_includes(tmp_path):
-    paths = []
-    for name in ("frontend.sp", "counter.spice", "channel.sp"):
+def fake_files(tmp_path):
+    includes = []
+    for name in ("frontend.sp", "channel.sp"):
         path = tmp_path / name
         path.write_text("* stand-in\n")
-        paths.append(path)
-    return paths
+        includes.append(path)
+    model = tmp_path / "counter_cosim.so"
+    model.write_bytes(b"stand-in")
+    return {"includes": includes, "counter_model": model}
 
 
 # PHASE PLAN
@@ -123,9 +127,117 @@ def test_temperature_is_set_after_reset():
     assert tester.readback == [("trim", 27.0, 1.8)]
 
 
+# DECK
+def test_deck_starts_settled_and_counts_through_the_model(setting, tmp_path):
+    files = fake_files(tmp_path)
+    lines = trim_bench.deck(setting, **files)
+    sources = [line for line in lines if re.match(r"(vsupply|vvref|iibias|vthr|vtrim)", line)]
+    assert len(sources) == 12 and not any("pwl" in line for line in sources)
+    assert ".option method=gear" in lines
+    assert f'.model counter_core d_cosim simulation="{files["counter_model"].resolve()}"' in lines
+    assert not any("counter.spice" in line for line in lines)
+    release_end = trim_bench.RESET_RELEASE_NS + trim_bench.PIN_EDGE_NS
+    assert 0 < release_end < trim_bench.pulse_start_ns(0) - trim_bench.READ_BEFORE_NEXT_NS
+
+
+def test_detector_pulses_have_their_corners_only():
+    points = trim_bench.detector_points().split()
+    assert points[:10] == ["0", "0", "20n", "0", "22n", "{a0}", "25n", "{a0}", "27n", "0"]
+    assert points[-8:] == ["280n", "0", "282n", "{a13}", "285n", "{a13}", "287n", "0"]
+
+
+def test_missing_counter_model_is_refused(setting, tmp_path):
+    files = fake_files(tmp_path)
+    files["counter_model"] = tmp_path / "no_such_model.so"
+    with pytest.raises(trim_bench.BenchError, match="no_such_model.so"):
+        trim_bench.deck(setting, **files)
+
+
+def test_counter_word_reads_count3_as_the_top_bit():
+    time = np.array([0.0, 1.0])
+    supply = np.full(2, 1.8)
+    bits = [np.full(2, level) for level in (1.8, 0.0, 1.8, 0.0)]
+    assert trim_bench.counter_word(time, supply, bits, 0.5) == 10
+    bits[2] = np.full(2, 0.9)
+    with pytest.raises(SimulationError, match="count bit 2 at 0.900 V"):
+        trim_bench.counter_word(time, supply, bits, 0.5)
+
+
+# COUNTER MODEL ON NGSPICE
+# hit_n falls at 20 + 20 k ns and rises 8 ns later. Inhibit covers the falls of pulses 5 and 6.
+COUNTER_PULSES = 20
+INHIBITED = (5, 6)
+
+
+@pytest.fixture(scope="module")
+def ngspice():
+    if not trim_bench.COUNTER_MODEL.is_file():
+        pytest.fail(f"{trim_bench.COUNTER_MODEL} is missing, so run make counter")
+    simulator = NgSpice()
+    simulator.command("set num_threads=1")
+    return simulator
+
+
+def counter_deck(model, vdd):
+    hit = [f"0 {vdd}"]
+    for k in range(COUNTER_PULSES):
+        fall = 20 + 20 * k
+        hit += [f"{fall}n {vdd}", f"{fall + 0.2:g}n 0", f"{fall + 8}n 0", f"{fall + 8.2:g}n {vdd}"]
+    return [
+        "* counter model check",
+        f".param vdd={vdd}",
+        *trim_bench.counter_lines(model),
+        "vsupply vdd 0 {vdd}",
+        f"vhit hit_n 0 pwl({' '.join(hit)})",
+        "vinhibit inhibit 0 pwl(0 0 115n 0 115.2n {vdd} 150n {vdd} 150.2n 0)",
+        "vrst rst_n 0 pwl(0 0 10n 0 10.2n {vdd})",
+        "xcounter hit_n inhibit rst_n count3 count2 count1 count0 vdd 0 counter",
+        ".end",
+    ]
+
+
+@pytest.mark.parametrize("vdd", [1.7, 1.9])
+def test_counter_model_known_answer(ngspice, vdd):
+    ngspice.load(counter_deck(trim_bench.COUNTER_MODEL, vdd))
+    ngspice.command(f"tran 0.1n {20 * COUNTER_PULSES + 20}n")
+    time = ngspice.vector("time")
+    supply = ngspice.vector("vdd")
+    bits = [ngspice.vector(f"count{bit}") for bit in (3, 2, 1, 0)]
+
+    def count(at_ns):
+        return trim_bench.counter_word(time, supply, bits, at_ns * 1e-9)
+
+    # Reading while hit_n is still low catches a count on the rising edge, and
+    # reading again before the next fall catches a count on both edges.
+    expected = 0
+    assert (count(5), count(15)) == (0, 0)
+    for k in range(COUNTER_PULSES):
+        if k not in INHIBITED:
+            expected = min(expected + 1, 15)
+        assert (count(24 + 20 * k), count(38 + 20 * k)) == (expected, expected), f"pulse {k}"
+
+
+def test_garbled_counter_model_fails(ngspice, tmp_path):
+    model = tmp_path / "counter_cosim.so"
+    model.write_text("not a shared library\n")
+    ngspice.load(counter_deck(model, 1.8))
+    with pytest.raises(SimulationError, match="d_cosim failed to load"):
+        ngspice.command("tran 0.1n 100n")
+
+
+@pytest.mark.parametrize("line, voids", [
+    ("Instance: acore   Message: d_cosim failed to load simulation binary counter_cosim.so.", True),
+    ("Instance: acore   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.", True),
+    ("Note: Transient op started", True),
+    ("Note: Dynamic gmin stepping completed", False),
+])
+def test_output_lines_that_void_a_run(line, voids):
+    assert bool(ngspice_module.ERROR_PATTERN.match(line)) == voids
+
+
 # WHOLE RUN ON THE FAKE
 def test_run_trims_at_27c_and_holds_at_the_corner(setting, tmp_path):
-    figures, problems = trim_bench.run(setting, includes=fake_includes(tmp_path), simulator_type=FakeSimulator)
+    figures, problems = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=FakeSimulator)
     assert problems == []
     assert (figures["trim_temp_c"], figures["trim_vdd_v"]) == (27.0, 1.8)
     assert (figures["hold_temp_c"], figures["hold_vdd_v"]) == (85.0, 1.7)
@@ -137,7 +249,7 @@ def test_run_flags_a_temperature_that_did_not_move(setting, tmp_path):
     class StuckTemperature(FakeSimulator):
         follows_temperature = False
 
-    figures, problems = trim_bench.run(setting, includes=fake_includes(tmp_path), simulator_type=StuckTemperature)
+    figures, problems = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=StuckTemperature)
     assert figures["trim_temp_c"] == 85.0
     assert any("trim phase ran at 85 C" in problem for problem in problems)
 
@@ -146,12 +258,12 @@ def test_run_flags_a_supply_that_did_not_move(setting, tmp_path):
     class StuckSupply(FakeSimulator):
         follows_supply = False
 
-    figures, problems = trim_bench.run(setting, includes=fake_includes(tmp_path), simulator_type=StuckSupply)
+    figures, problems = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=StuckSupply)
     assert any("hold phase ran at 1.8 V" in problem for problem in problems)
 
 
 def test_hold_grid_covers_four_conditions(setting, tmp_path):
-    figures, problems = trim_bench.run(setting, hold_grid=True, includes=fake_includes(tmp_path),
+    figures, problems = trim_bench.run(setting, hold_grid=True, **fake_files(tmp_path),
                                        simulator_type=FakeSimulator)
     assert problems == []
     assert {name for name in figures if name.startswith("error_") and name != "error_ua"} == {

@@ -7,10 +7,15 @@ import numpy
 LIBRARY = "/usr/local/lib/libngspice.so"
 
 # Lines of ngspice output that void a run. A failed measure is left out on
-# purpose because the bench never uses one.
+# purpose because the bench never uses one. A d_cosim model that fails to load
+# or has other ports only warns, and its outputs stay low. The transient
+# operating point that follows failed gmin and source stepping is refused,
+# because every staircase must start from the settled operating point.
 ERROR_PATTERN = re.compile(
     r"^(error|fatal|.*\berror\b:|.*\bno such vector\b|.*\bunknown (subckt|model|parameter)|"
-    r".*\bcould not find\b|.*\btimestep too small\b|.*\bsingular matrix\b|.*\bsimulation\(s\) aborted\b)",
+    r".*\bcould not find\b|.*\btimestep too small\b|.*\bsingular matrix\b|.*\bsimulation\(s\) aborted\b|"
+    r".*\bd_cosim failed\b|.*\bcannot open shared library\b|.*\bmismatched xspice/co-simulator\b|"
+    r".*\btransient op started\b)",
     re.IGNORECASE,
 )
 
