@@ -61,16 +61,16 @@ ibreak 0 gamp dc 0 ac 0
 * The loop is opened inside the drawn core, so the blocks are simulated as
 * schematics with each net's wiring from the core's extraction lumped to ground
 * (coupling counted as if to ground). The input adds 100 fF for the bump and route.
-cx x 0 39f
-cg g 0 40f
-cnbias nbias 0 88f
-cncas ncas 0 20f
-cpbias pbias 0 148f
-cpcas pcas 0 37f
-cvclh vclh 0 17f
-cvcll vcll 0 30f
+cx x 0 30f
+cg g 0 35f
+cnbias nbias 0 89f
+cncas ncas 0 22f
+cpbias pbias 0 146f
+cpcas pcas 0 38f
+cvclh vclh 0 26f
+cvcll vcll 0 28f
 cin in 0 143f
-chit hit_n 0 14f
+chit hit_n 0 7f
 
 .control
 set num_threads=1

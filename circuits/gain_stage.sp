@@ -10,10 +10,15 @@ xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.
 * A copy of the first, so it switches where y crosses V_M and the decision
 * stays where x crosses V_M. A copy three times wider loaded y enough to add
 * 0.25 uA to the pulsed trip on slow parts.
-xn2 hit_n y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as xn1, drives the counter clock
-xp2 hit_n y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ as xp1, drives the counter clock
+xn2 z y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as xn1
+xp2 z y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ as xp1
 
-* LOAD SWITCH DRIVE
-xn3 fire hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, loads hit_n by 2 fF
-xp3 fire hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, loads hit_n by 2 fF
+* BUFFER
+* Two more stages of gain after the decision. With hit_n taken from z, a pulse
+* within 1 to 2 uA of the trip only dipped hit_n part way on the extracted core,
+* and the counter could read such a dip once, twice or not at all.
+xn3 fire z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, loads z by 2 fF
+xp3 fire z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, loads z by 2 fF, drives the load switch
+xn4 hit_n fire vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the counter clock and about 30 fF of wiring
+xp4 hit_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the counter clock and about 30 fF of wiring
 .ends

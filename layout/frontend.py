@@ -57,10 +57,12 @@ DEVICES = {
     # gain stage
     "xn1":      (1, "n", "y", "x", "vss", 0.84, 0.3, 1),
     "xp1":      (1, "p", "y", "x", "vdd", 3, 0.15, 1),
-    "xn2":      (1, "n", "hit_n", "y", "vss", 0.84, 0.3, 1),
-    "xp2":      (1, "p", "hit_n", "y", "vdd", 3, 0.15, 1),
-    "xn3":      (1, "n", "fire", "hit_n", "vss", 0.42, 0.15, 1),
-    "xp3":      (1, "p", "fire", "hit_n", "vdd", 0.84, 0.15, 1),
+    "xn2":      (1, "n", "z", "y", "vss", 0.84, 0.3, 1),
+    "xp2":      (1, "p", "z", "y", "vdd", 3, 0.15, 1),
+    "xn3":      (1, "n", "fire", "z", "vss", 0.42, 0.15, 1),
+    "xp3":      (1, "p", "fire", "z", "vdd", 0.84, 0.15, 1),
+    "xn4":      (1, "n", "hit_n", "fire", "vss", 1, 0.15, 1),
+    "xp4":      (1, "p", "hit_n", "fire", "vdd", 2, 0.15, 1),
 }
 
 # Shorted dummies: drain, gate and source on one net, so LVS drops them.
@@ -230,11 +232,11 @@ def build_rows():
                        Segment(["xswitch"]), Tap("vdd", "n"), Segment(units("xprefc", 5)), Segment(units("xpnc", 5)),
                        Segment(["xpncasc"]), Tap("vdd", "n")]),
         ("small_p", [Tap("vdd", "n"), Segment(["xrepp"]), Segment(["xp1"]),
-                     Segment(["xp2"]), Segment(["xp3"]), Tap("vdd", "n"),
+                     Segment(["xp2"]), Segment(["xp3"]), Segment(["xp4"]), Tap("vdd", "n"),
                      Segment(units("xclhr", 4), well="vm"), Tap("vm", "n"),
                      Segment(["xclh"], well="x"), Tap("x", "n")]),
         ("small_n", [Tap("vss", "p"), Segment(["xrepn"]), Segment(["xn1"]), Segment(["xn2"]),
-                     Segment(["xn3"]), Tap("vss", "p"),
+                     Segment(["xn3"]), Segment(["xn4"]), Tap("vss", "p"),
                      Segment(["dn"], like="xnd")] + mirror_cells(mirror) + [
                      Tap("vss", "p"), Segment(["xno"]), Segment(["xtbn", "xtbm"], first="drain"),
                      Tap("vss", "p")]),
