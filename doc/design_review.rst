@@ -18,12 +18,12 @@ The last column names the test or run that covers each finding. Where that test 
      - With nothing at ``x`` but the 50 uA load, M1 can never carry more than 50 uA, so the channel can absorb a mean detector current no larger than the trip. The 100 MHz train averages 16 uA (22.4 uA with a 5 ns flat top), ``in`` sags, ``x`` stays low after the first pulse and only one of 12 pulses is counted.
      - serious
      - A lower clamp at ``x`` sources M1's demand beyond the load and never lets ``x`` fall below ``in`` + 0.15 V, so M1 stays saturated and ``in`` stays regulated. The pulse is defined as 5 ns at half maximum.
-     - ``train`` at every corner (locked row, in CI), which also prints the minimum of ``in``. ``overload`` (320 uA, then 32 uA 10 ns later) exists but carries no row, so it runs only through ``signoff sim``; it was run at tt only. The flat-top margin run is not built yet.
+     - ``train`` at every corner (locked row, in CI), which also prints the minimum of ``in``. ``overload`` (320 uA, then 32 uA 10 ns later) carries no row and runs at every corner in ``make extra-benches`` (recorded runs). The flat-top margin run is not built yet.
    * - R2
      - The first inverter switches at 1.0 V or below, while an unclamped ``x`` rests near vdd - 0.4 V. A pulse then removes about 13 fC before the inverter switches, which puts the pulsed trip about 4 uA above the static one, beyond the trim range, and lets it drift with temperature.
      - serious
      - An upper clamp holds ``x`` about 0.2 V above V_M at idle. Both clamp levels come from a replica of the first inverter, so they follow V_M. C_x is kept at 35 fF or less, and the design centres the pulsed trip.
-     - ``trim`` (locked row, in CI) prints the raw error and the code. ``trip`` (static and pulsed trip) carries no row and runs only through ``signoff sim``. The crossings at 1.7 and 1.9 V, 0 and 85 C are not run yet.
+     - ``trim`` (locked row, in CI) prints the raw error and the code. ``trip`` (static and pulsed trip) carries no row and runs in ``make extra-benches`` (recorded runs). Extracted, ``x`` carries about 30 fF of wiring, so the 35 fF was not held, and the pulsed trip sits 0.8 to 3.05 uA above the static one (listed).
    * - R3
      - The load at ``g`` is nearer 50 fF than 30 fF, and the crossover is A0 gm1 / (2 pi C_in). With A0 of 10 the margin is 44.5 degrees at typical and lower at ff_0C_1v90 with M1 at its largest current.
      - serious
@@ -43,7 +43,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The CPU budget did not close. A trim sample needs at least 60 pulses, and 80 samples at several minutes each would not fit in CI.
      - serious
      - One ngspice process a sample, staircases only as needed, and the cost of one sample measured and recorded.
-     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README (146 s, above the 60 s aim).
+     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README (about 20 s, with the counter's RTL through d_cosim in that bench only).
    * - R7
      - A loop bench at a fixed 15 uA detector current sits above the trip of a part whose trip is 14 uA. ``g`` rails, and the phase margin means nothing. At a 19 uA trip it misses the worst point.
      - serious
@@ -58,7 +58,7 @@ The last column names the test or run that covers each finding. Where that test 
      - At ss_0C_1v70 the amplifier's offset holds ``in`` near 0.42 V, below the 0.45 V floor that the sinks were given.
      - minor
      - Every sink stays saturated down to ``in`` = 0.40 V. The amplifier pair has L of 0.25 um or less and its n-well tied to its source.
-     - ``rin`` (in CI) prints ``in``, the tail's source-drain voltage and each sink's margin at every corner.
+     - ``loop`` (in CI) prints the idle level of ``in``, the tail's margin and each sink's margin at every corner, and ``rin`` prints those of the trim DAC. Devices inside the extracted core have no names to probe, so ``loop`` takes them from the block schematics.
    * - R10
      - The response budget assumed a step of overdrive, but the overdrive is a 16 uA/ns ramp lagged by the input time constant, which gives 2.3 to 2.8 ns at typical with the unclamped swing.
      - minor
@@ -78,4 +78,64 @@ The last column names the test or run that covers each finding. Where that test 
      - The ``trim`` row holds each sample only at its own corner. The typical samples are held at 27 C and 1.8 V, the trim point itself, the fast samples only cold at 1.9 V and the slow ones only at 1.7 V. A design whose trip moves 1.5 uA at 85 C on fast parts passes.
      - serious
      - A recorded make target holds the trimmed tt, ss and ff samples at each combination of 0 or 85 C and 1.7 or 1.9 V, against the same limit.
-     - ``make trim-hold-grid`` exists but has not been run yet, so the case stands in the pending list.
+     - ``make trim-hold-grid`` (recorded runs). Every tt and ff sample held within the limit at all four combinations. The ss samples went past it at 0 C and 1.7 V only, as in the ``trim_error`` row, which stays listed.
+
+Review of the schematic channel
+-------------------------------
+
+The channel as first built was reviewed against the plan and run outside CI, and nine findings came back. The fifth corner ``ff_85C_1v70`` is now part of every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Input resistance of 324 Ohm at ff, 85 C, 1.7 V. A0 fell to 3.85 there.
+     - serious
+     - We found that the pair's output device sat 0.22 V from triode with L of 0.18 um, so its gds (120 uS) set A0. The pair is now L 0.25 um (W 56 um) and the mirror L 0.3 um, and the output diode ``xno`` carries most of the output conductance.
+     - ``rin`` at all five corners (locked row, in CI); ``rin_core`` on the extracted core (``signoff/frontend.toml``, in CI).
+   * - L2
+     - The Schmitt second stage decided on ``y`` at an untracked threshold, so ``x`` had to fall 49 mV below V_M at 0 C and 1.7 V.
+     - serious
+     - The second inverter is a copy of the first, so the decision is taken where ``x`` crosses V_M. Hysteresis is a 2 uA load unit that a third inverter drops while the channel fires, so both edges follow ``x`` through V_M. On the extracted core the matched pair alone gave a partial swing over 1 to 2 uA of input, so two buffer inverters follow it and drive ``hit_n``.
+     - ``trip`` at every corner (``make extra-benches``); ``trim`` row at all five corners (in CI). Pulsed minus static trip is 0.8 to 3.05 uA on the extracted core, above the 0.5 uA aim. The load is one unit short of the sink, which centres the pulsed trip but leaves its drift (listed).
+   * - L3
+     - Load units at another drain voltage than their reference, load cascode in triode, clamp-replica sinks in triode at 1.7 V and 0 C.
+     - serious
+     - One PMOS cascode unit (W 1, L 0.15 um at 2 uA) for the reference, the load and every DAC unit, PMOS units at W 4 um for headroom, and weak-inversion currents for both clamp replicas. The load unit now matches the sink unit within 0.1%.
+     - Untrimmed trip spread in ``trim`` (raw error, in CI); margins printed by ``rin``.
+   * - L4
+     - One count of a Poisson train lost at ff, 85 C, 1.7 V from the trapezoidal rule at 0.25 ns.
+     - serious
+     - Every deck that simulates the counter's cells integrates with Gear at a 50 ps step, because Gear at 0.25 ns lost counts on the extracted core at ff_85C_1v70. The trim bench reads the counter's RTL through d_cosim instead.
+     - ``make half-step`` (train at five corners and the typical sequence at 25 ps, every count unchanged; recorded runs).
+   * - L5
+     - The trim procedure wrote a dead trim bit silently, refused good end codes, ties, small drops, and could not see a count before the first pulse.
+     - serious
+     - Residual bound at the written code, end codes flagged, ties to the inside, one fine step of tolerance, a reading after reset, interpolation between codes.
+     - Known-answer tests with inputs in ``tests/cases/`` (in CI).
+   * - L6
+     - The ``loop`` bench never reached M1's largest current.
+     - minor
+     - The bench adds the peak at threshold code 0 with a +3 uA pedestal (M1 near 84 uA).
+     - ``loop`` at every corner (locked row, in CI).
+   * - L7
+     - A sourcing pedestal present before power-up started ``in`` tens of volts high, and reset was released before the bias settled.
+     - minor
+     - Pedestals ramp with the supply, and reset is released at 1.5 us, after ``pbias`` settles to 1 mV (1.3 us). The trim bench starts each staircase from the operating point, where everything has settled, and releases reset at 10 ns.
+     - ``make pedestal-start`` (-3 uA pedestal, no pulses, ss_0C_1v70, count 0; recorded runs).
+   * - L8
+     - Vref from an ideal source, DACs held at an ideal 0.5 V, one thread not set, benches starting before the bias settled.
+     - minor
+     - Vref through 1 kOhm, both DACs drive the input node through an ammeter, ``set num_threads=1`` everywhere, later starts.
+     - The benches themselves.
+   * - L9
+     - A stale pending row and a stale trip table.
+     - minor
+     - The NMOS unit margin is printed by ``loop`` with the other margins at every corner, and the stale row is gone. The trip table was rerun on the extracted core with ``make extra-benches``.
+     - ``signoff/pending`` and the recorded runs.

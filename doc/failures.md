@@ -16,32 +16,6 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Static hazard on a holding bit.** abc merged the `inhibit` enable into the next-state logic, which left a hazard on bits that must hold (bit 0 at count 1). The enable is now a module of its own (`counter_gate`), mapped apart and flattened only after abc, so each flip-flop sees the state XOR (toggle AND NOT inhibit).
 - **`read_slang` flattened the design** and ignored `keep_hierarchy`. The synthesis script passes `--keep-hierarchy`.
 
-## Core, second pass
-
-- **Input resistance of 324 Ohm at ff, 85 C, 1.7 V.** The pair's output device had only 0.22 V of source-drain voltage there, and at L 0.18 um its gds of 120 uS set most of the output conductance, so A0 fell to 3.85. The pair is now L 0.25 um with W 56 um and the mirror L 0.3 um, which brings the pair's gds to about 45 uS and leaves the output diode `xno` in charge of A0.
-- **Load units at another drain voltage than their reference.** The load cascode (W 12, L 0.15 at 50 uA) and the reference cascode (W 10, L 0.5 at 10 uA) differed, and the units sat 0.15 V apart. Every PMOS copy now uses one cascode unit (W 1, L 0.15 at 2 uA), and the PMOS unit is W 4, L 4 so that it needs 0.21 V instead of 0.3 V. The load unit now matches the sink unit within 0.1%.
-- **Cascode unit in triode at W 0.48.** At 4 uA/um the short cascode needed 0.25 to 0.36 V, more than it had. W 1 brings that to 0.12 to 0.17 V. At ff_85C_1v70 the load cascodes still sit at 0.10 V against 0.15 V at idle, which lowers the impedance at `x` but not the current, because the units keep 0.46 V.
-- **Clamp-replica currents in triode at 1.7 V and 0 C.** `vclh` sits at 0.08 V and `vcll` 0.21 V below vdd there, and no strong-inversion source fits. Both replica currents now come from weak-inversion devices (W 20, L 1). The upper one still gives 1.7 uA instead of 1.94 uA at 0.08 V, which moves `vclh` by about 2 mV.
-- **Slower bias after the wider PMOS unit.** `pbias` carries twice the gate area and settles to 1 mV only 1.3 us after the supply ramp. Every bench releases reset at 1.5 us.
-- **Load switch that never conducted.** The first switched load unit used an NMOS gated by `hit_n`, and with its source at `x` near 1.1 V body effect kept it off. The static trip came out 1.6 uA low. The switch is a PMOS driven by a third inverter (`fire`).
-- **Wide second inverter.** A second inverter three times the first loaded `y` enough to add 0.25 uA to the pulsed trip on slow parts. It is now a copy of the first.
-- **Pulsed trip still about 1 uA above the static trip on slow parts.** The aim is 0.5 uA. The drift from 27 C and 1.8 V to 0 C and 1.7 V on a slow part fell from +1.3 uA to +0.25 uA. The rest comes from the first inverter's speed near V_M on slow parts and from the 25 um of cascode drain at `x`. It is listed as open.
-
-## Benches, second pass
-
-- **DC sweep stalled in the loop bench.** The sweep of the detector current through the trip spent minutes in gmin stepping at ss_0C_1v70. The static trip now comes from a 10 uA/us ramp once the bias has settled, and the counter is held in reset for the operating points.
-- **Pulsed trip at code 0 read at the first step.** With the threshold at code 0 the channel fires near 0 uA, so a staircase from 0 uA told nothing. Those pulses now rise from a -4 uA base.
-
-## Drawn core
-
-- **Pulsed trip 3 uA higher once extracted.** The first drawing put 39 fF of wiring on `x` and 40 fF on `g`, against 5 fF estimated. A pulse must take the charge of `x` down to V_M, so at ss_0C_1v70 the pulsed trip at code 8 rose from 17.1 uA on the schematic to 20.1 uA extracted, and one trim sample at ss_0C_1v70 had its untrimmed trip above the coarse staircase. The plan's 35 fF for `x` was not held.
-- **Long stubs and a wide drain at `x`.** Channel tracks were ordered only by position, so the stubs of `x` ran past those of the load cascode sources, and M1 had `x` on its outer strips. The tracks of `x` and `g` now sit next to their rows, M1 has `in` outside, and the weak-inversion devices moved to a row of their own. That cut the wiring to 30 fF on `x` and 35 fF on `g`, and the pulsed trip at ss_0C_1v70 to 19.1 uA.
-- **Pulsed trip still high at every corner.** Extracted, the pulsed trip at code 8 sat +0.6 to +3.1 uA above 16 uA over the five corners, while the static trip sat within 0.75 uA. The load now has one unit fewer than the sink (48 uA against 50 uA), which sets the static trip 2 uA low and centres the pulsed trip. It now reads 14.6 to 16.9 uA over the corners (runs under `build/work/trip_v4_*`, `signoff sim` of `trip`, 2026-12-24).
-- **One clamp replica instead of four.** We tried one upper-clamp replica, which halves the charge at `x`. The pulsed trip at ss_0C_1v70 fell by 2 uA, but at ff_85C_1v70 the static trip fell to 12.2 uA, because at L 0.15 the clamp at 0.9 V of drain voltage passes several times what its replica passes at 0.5 V. We went back to four replicas.
-- **Counter lost counts at ff_85C_1v70 on the extracted core.** With Gear and a 0.25 ns step, a flip-flop whose data input had been high for 9 ns failed to capture on a clean `hit_n` edge, and the train read 0 or 9 depending on which nodes were saved. At 0.1 ns and at 50 ps it read 12. The train and channel decks now step at 50 ps, and `make half-step` runs them at 25 ps.
-- **Code 0 trip below the trip bench's range.** With the lower load, the code 0 channel fires near -2 uA and releases 2 uA lower, so a ramp from -4 uA never saw `hit_n` rise. The code 0 ramp and staircase now start from -9 uA.
-- **Probe lost in the extracted core.** The response deck read `xbias.vm`, which extraction flattens to `xbias_vm`. The deck names the flat net.
-
 ## Trim DAC
 
 - **Series stacks short of their ratio.** Stacks of the 2 uA PMOS unit gave 4 to 8% less than 2/n uA, from body effect along the stack. The trim step is therefore 0.241 to 0.244 uA and the positive end +3.60 to +3.65 uA. We kept the stacks, since the search-based trim does not need an exact step.
@@ -66,3 +40,31 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 ## Trim
 
 - **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
+
+## Core, second pass
+
+- **Input resistance of 324 Ohm at ff, 85 C, 1.7 V.** The pair's output device had only 0.22 V of source-drain voltage there, and at L 0.18 um its gds of 120 uS set most of the output conductance, so A0 fell to 3.85. The pair is now L 0.25 um with W 56 um and the mirror L 0.3 um, which brings the pair's gds to about 45 uS and leaves the output diode `xno` in charge of A0.
+- **Load units at another drain voltage than their reference.** The load cascode (W 12, L 0.15 at 50 uA) and the reference cascode (W 10, L 0.5 at 10 uA) differed, and the units sat 0.15 V apart. Every PMOS copy now uses one cascode unit (W 1, L 0.15 at 2 uA), and the PMOS unit is W 4, L 4 so that it needs 0.21 V instead of 0.3 V. The load unit now matches the sink unit within 0.1%.
+- **Cascode unit in triode at W 0.48.** At 4 uA/um the short cascode needed 0.25 to 0.36 V, more than it had. W 1 brings that to 0.12 to 0.17 V. At ff_85C_1v70 the load cascodes still sit at 0.10 V against 0.15 V at idle, which lowers the impedance at `x` but not the current, because the units keep 0.46 V.
+- **Clamp-replica currents in triode at 1.7 V and 0 C.** `vclh` sits at 0.08 V and `vcll` 0.21 V below vdd there, and no strong-inversion source fits. Both replica currents now come from weak-inversion devices (W 20, L 1). The upper one still gives 1.7 uA instead of 1.94 uA at 0.08 V, which moves `vclh` by about 2 mV.
+- **Slower bias after the wider PMOS unit.** `pbias` carries twice the gate area and settles to 1 mV only 1.3 us after the supply ramp. Every bench releases reset at 1.5 us.
+- **Load switch that never conducted.** The first switched load unit used an NMOS gated by `hit_n`, and with its source at `x` near 1.1 V body effect kept it off. The static trip came out 1.6 uA low. The switch is a PMOS driven by a third inverter (`fire`).
+- **Wide second inverter.** A second inverter three times the first loaded `y` enough to add 0.25 uA to the pulsed trip on slow parts. It is now a copy of the first.
+- **Pulsed trip still about 1 uA above the static trip on slow parts.** The aim is 0.5 uA. The drift from 27 C and 1.8 V to 0 C and 1.7 V on a slow part fell from +1.3 uA to +0.25 uA. The rest comes from the first inverter's speed near V_M on slow parts and from the 25 um of cascode drain at `x`. It is listed as open.
+
+## Benches, second pass
+
+- **DC sweep stalled in the loop bench.** The sweep of the detector current through the trip spent minutes in gmin stepping at ss_0C_1v70. The static trip now comes from a 10 uA/us ramp once the bias has settled, and the counter is held in reset for the operating points.
+- **Pulsed trip at code 0 read at the first step.** With the threshold at code 0 the channel fires near 0 uA, so a staircase from 0 uA told nothing. Those pulses now rise from a -4 uA base.
+
+## Drawn core
+
+- **Pulsed trip 3 uA higher once extracted.** The first drawing put 39 fF of wiring on `x` and 40 fF on `g`, against 5 fF estimated. A pulse must take the charge of `x` down to V_M, so at ss_0C_1v70 the pulsed trip at code 8 rose from 17.1 uA on the schematic to 20.1 uA extracted, and one trim sample at ss_0C_1v70 had its untrimmed trip above the coarse staircase. The plan's 35 fF for `x` was not held.
+- **Long stubs and a wide drain at `x`.** Channel tracks were ordered only by position, so the stubs of `x` ran past those of the load cascode sources, and M1 had `x` on its outer strips. The tracks of `x` and `g` now sit next to their rows, M1 has `in` outside, and the weak-inversion devices moved to a row of their own. That cut the wiring to 30 fF on `x` and 35 fF on `g`, and the pulsed trip at ss_0C_1v70 to 19.1 uA.
+- **Pulsed trip still high at every corner.** Extracted, the pulsed trip at code 8 sat +0.6 to +3.1 uA above 16 uA over the five corners, while the static trip sat within 0.75 uA. The load now has one unit fewer than the sink (48 uA against 50 uA), which sets the static trip 2 uA low and centres the pulsed trip.
+- **One clamp replica instead of four.** We tried one upper-clamp replica, which halves the charge at `x`. The pulsed trip at ss_0C_1v70 fell by 2 uA, but at ff_85C_1v70 the static trip fell to 12.2 uA, because at L 0.15 the clamp at 0.9 V of drain voltage passes several times what its replica passes at 0.5 V. We went back to four replicas.
+- **Counter lost counts at ff_85C_1v70 on the extracted core.** With Gear and a 0.25 ns step, a flip-flop whose data input had been high for 9 ns failed to capture on a clean `hit_n` edge, and the train read 0 or 9 depending on which nodes were saved. At 0.1 ns and at 50 ps it read 12. The train and channel decks now step at 50 ps, and `make half-step` runs them at 25 ps.
+- **Code 0 trip below the trip bench's range.** With the lower load, the code 0 channel fires near -2 uA and releases 2 uA lower, so a ramp from -4 uA never saw `hit_n` rise. The code 0 ramp and staircase now start from -9 uA.
+- **Probe lost in the extracted core.** The response deck read `xbias.vm`, which extraction flattens to `xbias_vm`. The deck names the flat net.
+- **`hit_n` only dipped part way near the trip.** Extracted, pulses within 1 to 2 uA of the trip pulled `hit_n` down to somewhere between 1.4 and 0.6 V, so the trip depended on where the reader put its threshold, and in five of 20 trim samples at ff_0C_1v90 the counter read two edges for one pulse (staircases of 0.25 uA steps read by a scratch script on the extracted netlists of the CI run at commit bb01639). A weak inverter from `fire` back to `hit_n`, making a latch of the last two stages, changed nothing. Two more inverters after the matched pair now give `hit_n`, and the same staircases switch fully within one 0.25 uA step.
+- **Twice the clamp replica current.** To speed `x` near V_M we doubled the current of both clamp replicas. The pulsed trip at tt fell by 0.5 uA at 1.7 and at 1.9 V alike, so its supply dependence stayed, and the spread over the corners grew (17.6 uA at ss_0C_1v70, 14.1 uA at ff_85C_1v70). We went back.

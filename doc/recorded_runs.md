@@ -1,33 +1,69 @@
 # Recorded runs
 
-These runs are too long for CI or are one-off checks of a design point. Each entry names the command that made it and the date. All figures are from the schematic with estimated wire loads.
+These runs are too long for CI or are one-off checks of a design point. Each entry names the command that made it, the commit of the circuits and the date. Unless an entry says otherwise, the core is the extracted netlist of the drawn `frontend` and the DACs are schematics.
+
+## Benches without a row
+
+`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 05d68ca on 2026-12-24.
+
+| Corner | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static | Static trip, code 0 | Pulsed trip, code 0 |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 13.90 uA | 15.63 uA | 1.72 uA | -1.96 uA | -0.63 uA |
+| ss_85C_1v70 | 13.83 uA | 16.63 uA | 2.79 uA | -2.00 uA | +0.13 uA |
+| ss_0C_1v70 | 14.08 uA | 17.13 uA | 3.05 uA | -1.63 uA | +0.88 uA |
+| ff_0C_1v90 | 13.83 uA | 14.63 uA | 0.80 uA | -2.10 uA | -1.38 uA |
+| ff_85C_1v70 | 13.28 uA | 15.38 uA | 2.10 uA | -2.60 uA | -1.38 uA |
+
+The load is one unit short of the sink, so the static trip sits 2 uA below the threshold and the pulsed trip is centred on it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. At tt_27C_1v80 the pulsed trip was 16.13 uA at 1.7 V and 15.38 uA at 1.9 V, while the static trip moved by 0.05 uA (`signoff sim` of `trip` with `--at vdd=1.7,1.9`, same commit). The supply dependence is in the dynamic term.
+
+`overload` counted 2 at every corner for 320 uA followed 10 ns later by 32 uA, and 2 pulses with a +3 uA pedestal at threshold code 15 (none at idle with the pedestal). `in` fell to 0.32 V at its lowest (ss_85C_1v70) after the 320 uA pulse.
+
+The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.91 to -3.96 uA and +3.60 to +3.64 uA over the five corners, and was monotonic. The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit.
+
+## Half step
+
+Command: `make half-step`, at commit 05d68ca on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
+
+## Start-up with a pedestal
+
+Command: `make pedestal-start`, at commit 05d68ca on 2026-12-24. With a -3 uA pedestal that ramps with the supply, no pulses, ss_0C_1v70, the count after reset was 0. `in` settled at 0.460 V and moved 0.07 mV afterwards.
+
+## Crossings
+
+Command: `make crossings`, at commit 05d68ca on 2026-12-24. Slow and cold and fast and hot at 1.7 V are locked corners of the channel, so every row runs there in CI. This run adds the passives at the opposite extreme from the transistors: ss_0C_1v70 with resistors and capacitors low, and ff_85C_1v70 with both high. No circuit uses a kit resistor or capacitor, and every figure came out as at the locked corner.
+
+| Bench | ss_0C_1v70, res and cap low | ff_85C_1v70, res and cap high |
+|---|---|---|
+| `rin` | 221.9 Ohm | 282.9 Ohm |
+| `response` | 3.13 ns | 2.52 ns |
+| `loop` (lowest point) | 53.9 deg | 58.6 deg |
+| `dac` DNL | 0.00003 LSB | 0.00002 LSB |
+| `trim_dac` step | 0.242 uA | 0.245 uA |
+| `trip` pulsed, code 8 | 17.13 uA | 15.38 uA |
+
+Every block kept working. At ff_85C_1v70 the load cascodes sit 0.058 V inside triode at idle, which stays listed.
+
+## Trim hold grid
+
+Command: `make trim-hold-grid`, at commit 05d68ca on 2026-12-24. Five mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V and held at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA.
+
+| Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
+|---|---|---|---|---|
+| tt | +0.45 to +0.65 uA | -0.25 to +0.05 uA | +0.25 to +0.65 uA | -0.55 to -0.25 uA |
+| ss | +0.55 to +1.15 uA | -0.35 to -0.05 uA | +0.25 to +0.35 uA | -0.35 to -0.25 uA |
+| ff | +0.25 to +0.75 uA | -0.35 to +0.25 uA | +0.45 to +0.95 uA | -0.75 to -0.45 uA |
+
+Every sample was trimmed and held. Only the slow samples at 0 C and 1.7 V go past the limit, as in the `trim_error` row. The trip moves with the supply (about -4 uA/V) more than with temperature, through the dynamic term of the pulsed trip. An earlier run of this grid, before the two buffer inverters went in (commit 91bf175), refused two of five fast samples because one pulse near the trip gave two counts.
 
 ## Loop at the ends of the untrimmed trip
 
-The `loop` bench was run at tt_27C_1v80 with two trim codes that move the static trip to either side of its untrimmed spread, so that the point 1 uA below the trip is exercised away from 16 uA. Command: `make loop-trim` (2026-12-24). This run was made with the first gain stage, before the Schmitt second stage and the larger first inverter went in, and has not been repeated since. The loop does not pass through the gain stage, so we expect the same figures.
+The `loop` bench was run at tt_27C_1v80 with two trim codes that move the static trip to either side of its untrimmed spread. Command: `make loop-trim` (2026-12-24), on the schematic of the first gain stage. It has not been repeated on the present circuits.
 
 | Trim code | Static trip | Phase margin (lowest point) | Idle margin |
 |---|---|---|---|
 | 10110 | 13.88 uA | 61.5 deg | 71.5 deg |
 | 00111 | 18.02 uA | 62.7 deg | 73.4 deg |
 
-At both codes `in` moved by less than 1 mV between the three points and M1 stayed saturated, so the bench printed its margin.
-
 ## Counter inhibit edge
 
-A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read (7 or 8 from count 7, and 15 from count 15). The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
-
-## Benches without a row
-
-`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. `make extra-benches` runs them at all four corners. It has not been run on the present circuits. The figures below were taken with `signoff sim` on 2026-12-24 on the first cut of the core (before the Schmitt second stage) and, for the trim DAC, on the first issue of the bias, and they will move.
-
-| Corner | Static trip, code 8 | Pulsed trip, code 8 | Static trip, code 0 | Pulsed trip, code 0 |
-|---|---|---|---|---|
-| tt_27C_1v80 | 16.34 uA | 16.38 uA | 0.52 uA | 0.63 uA |
-| ss_85C_1v70 | 15.87 uA | 16.88 uA | 0.12 uA | 0.13 uA |
-| ss_0C_1v70 | 16.43 uA | 17.13 uA | 0.77 uA | 0.88 uA |
-| ff_0C_1v90 | 16.96 uA | 16.88 uA | 1.04 uA | 1.13 uA |
-
-The pulsed trips were found with 0.25 uA steps. The `overload` bench, run at tt_27C_1v80 only, counted 2 for 320 uA followed 10 ns later by 32 uA, and 2 pulses with a +3 uA pedestal at threshold code 15 (none at idle with the pedestal). `in` fell to 0.383 V at its lowest after the 320 uA pulse.
-
-The trim DAC without mismatch gave a step of 0.241 to 0.244 uA, ends of -3.86 to -3.92 uA and +3.60 to +3.65 uA over the four corners, and was monotonic. Over 20 mismatch samples at each corner it stayed monotonic, with a sign-bit step of 0.16 to 0.38 uA and a largest step error of 0.13 uA. The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit, which give 4 to 8% less than their ratio.
+A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read. The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
