@@ -7,7 +7,7 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 ```
             vdd                               vdd
              |                                 |
-  thr[3:0] --[threshold DAC]--+         [PMOS load 50 uA, cascoded]
+  thr[3:0] --[threshold DAC]--+         [PMOS load 48 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
                               |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
   detector ----- in ----------+-------- M1     |   |                              ^    ^
@@ -18,11 +18,11 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 
 | Block | File | Ports |
 |---|---|---|
-| Common-gate input | `circuits/cg_input.sp` | in g x nbias ncas pbias pcas vclh vcll vdd vss |
+| Common-gate input | `circuits/cg_input.sp` | in g x fire nbias ncas pbias pcas vclh vcll vdd vss |
 | Feedback amplifier | `circuits/fb_amp.sp` | inp inn out pbias vdd vss |
-| Gain stage | `circuits/gain_stage.sp` | x hit_n vdd vss |
+| Gain stage | `circuits/gain_stage.sp` | x hit_n fire vdd vss |
 | Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vdd vss |
-| Core | `circuits/frontend.sp` | in vref ibias hit_n nbias ncas pbias pcas vdd vss |
+| Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias hit_n nbias ncas pbias pcas vdd vss |
 | Threshold DAC | `circuits/threshold_dac.sp` | out b3 b2 b1 b0 pbias pcas vdd vss |
 | Trim DAC | `circuits/trim_dac.sp` | out t4 t3 t2 t1 t0 nbias ncas pbias pcas vdd vss |
 | Counter | `rtl/counter.sv` | hit_n inhibit rst_n count[3:0] |
@@ -32,32 +32,55 @@ The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, because the core is not drawn yet. None comes from the model or an extracted layout. They were made by `.ci/run` (that is, `make test` and so `signoff run signoff/channel.toml`) on a clean clone of commit 4fe4751 on 2026-12-24, and again, with the same figures, on commit 6699e07, whose run ended with SIGNOFF OPEN. Each run took 22 minutes on 8 cores. The circuits and benches are unchanged since then.
+The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` and every channel bench simulates its extracted netlist, with the DACs and the counter as schematics. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
 
-| Row | Limit | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | Status |
-|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | 1.79 ns | 2.19 ns | 2.35 ns | 1.66 ns | met on the schematic; extracted figure pending |
-| 100 MHz train (`train.count`) | exactly 12 | 12 | 12 | 12 | 12 | met |
-| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | 212.7 Ohm | 224.5 Ohm | 174.5 Ohm | 241.8 Ohm | met on the schematic; extracted figure pending |
-| Phase margin (`loop.pm_deg`) | at least 50 deg | 62.2 deg | 65.7 deg | 54.9 deg | 72.0 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | -0.075 to +0.125 uA | -0.125 to +0.425 uA | +1.125 to +1.775 uA | +0.125 to +1.075 uA | **missed** at ss_0C_1v70 (20 of 20) and ff_0C_1v90 (1 of 20) |
-| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | 0.647 mW | | | | met |
-| Stretch: response at typical | at most 3 ns, extracted | 1.79 ns | | | | met on the schematic |
-| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | 0.013 to 0.078 LSB | | | | met |
-| Function at typical (`channel.count`) | exactly 6 | 6 | | | | met |
-| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | | | | | not built |
-| Counter RTL bench and reset test | 0 failures, 0 unknown bits | | | | | not built |
-| Counter flow: setup and hold slack, route violations | at least 0 ns, 0 violations | | | | | not built |
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 8c24690 on 2026-12-24, with an empty HOME. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the channel's, and took 973 s on 8 cores.
 
-The untrimmed error of the pulsed trip at threshold code 8 (`trim.raw_error_ua`, from the coarse staircase, good to about 0.33 uA) spans -0.6 to +3.3 uA over the 80 samples, and the trim procedure wrote codes from -14 to +3. Trimmed at 27 C and 1.8 V, the error stays within 0.13 uA at the trim point itself.
+| Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
+|---|---|---|---|---|---|---|---|---|
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted | 2.43 ns | 2.93 ns | 3.12 ns | 2.06 ns | 2.50 ns | met |
+| | | schematic | 1.52 ns | 1.84 ns | 1.83 ns | 1.27 ns | 1.56 ns | |
+| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 234.3 Ohm | 251.2 Ohm | 221.9 Ohm | 240.1 Ohm | 282.9 Ohm | met |
+| | | schematic | 228.0 Ohm | 240.5 Ohm | 214.2 Ohm | 237.5 Ohm | 279.6 Ohm | |
+| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 234.3 Ohm | 251.2 Ohm | 221.9 Ohm | 240.1 Ohm | 282.9 Ohm | met, signed off |
+| 100 MHz train (`train.count`) | exactly 12 | extracted core | 12 | 12 | 12 | 12 | 12 | met |
+| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.1 deg | 53.9 deg | 56.5 deg | 58.6 deg | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core | -0.15 to +0.15 uA | +0.25 to +0.55 uA | +0.55 to +1.15 uA | -0.35 to +0.25 uA | +0.25 to +0.95 uA | **missed** at ss_0C_1v70 (1 of 20) |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core | 0.662 mW | | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.43 ns | | | | | met |
+| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.008 to 0.073 LSB | | | | | met |
+| Function at typical (`channel.count`) | exactly 6 | extracted core | 6 | | | | | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | | | | | | | not built |
+| Counter RTL bench and reset test | 0 failures, 0 unknown bits | | | | | | | not built |
+| Counter flow: setup and hold slack, route violations | at least 0 ns, 0 violations | | | | | | | not built |
 
-Further figures from the same run:
-- The lowest level of `in` during the train is 0.448 V (ff_0C_1v90) to 0.464 V (ss_85C_1v70).
-- `x` crosses the replica's switching point 1.05 to 1.43 ns after the detector current crosses 16 uA.
-- At idle, `in` sits at 0.456 to 0.472 V. There the amplifier tail keeps 0.092 V of saturation margin at ss_0C_1v70, the lowest of the corners, and every sink and sink cascode keeps at least 0.046 V (the trim DAC's sink at ff_0C_1v90). These margins are taken at the idle level of `in`, not at the 0.40 V floor.
-- One trim sample at ss_85C_1v70 without mismatch took 146 s of CPU (`signoff sim` of the `trim` bench with `--samples 0`, 5 staircases). That is above the 60 s aimed for, and it makes the `trim` bench most of the CI time. The counter is still simulated on transistors in this bench.
+The schematic lines come from `signoff sim` of `response` and `rin` with `--schematic` at commit 05d68ca (2026-12-24), which has the same circuits; they carry junction areas but no wiring. The core alone was drawn at 98.8 by 179.1 um (17,969 um2) with 1.06 pF of wiring over all its nets, and it passed KLayout and Magic DRC and netgen LVS in the same CI run. The plan budgets 270 Ohm for the worst input resistance, and the extracted core gives 282.9 Ohm at ff_85C_1v70, inside the specification's 300 Ohm but over that budget.
 
-The runs of `make loop-trim` and the other one-off checks are in the notes Recorded runs. The design failures met so far are in the notes Design failures, and the review findings with their tests are in Design review of the channel, all under `doc/`.
+### Offset before and after trim
+
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the samples of the CI run.
+
+| Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
+|---|---|---|---|---|
+| tt_27C_1v80 | -1.8 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +7 |
+| ss_85C_1v70 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | +0.25 to +0.55 uA | -6 to +4 |
+| ss_0C_1v70 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | +0.55 to +1.15 uA | -6 to +4 |
+| ff_0C_1v90 | -3.2 to +0.3 uA | -0.15 to +0.15 uA | -0.35 to +0.25 uA | -1 to +12 |
+| ff_85C_1v70 | -3.2 to +0.3 uA | -0.15 to +0.15 uA | +0.25 to +0.95 uA | -1 to +12 |
+
+The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
+
+### Start-up and low thresholds
+
+- Reset must stay asserted for 1.5 us after the supply reaches its level, because `pbias` settles to within 1 mV only 1.3 us after the ramp. Every bench that starts from a ramp releases `rst_n` at 1.5 us.
+- The lowest usable threshold code with a +3 uA pedestal is 4. At code c the static trip is about 2c - 2 uA (the code 0 static trip is -1.6 to -2.6 uA over the corners in `make extra-benches`), and the channel must release after each pulse, 2 uA below the trip. At code 4 the release sits near +4 uA, above the pedestal. This is derived from those runs, not simulated at code 4.
+
+### Simulation notes
+
+- The trim bench simulates the counter as its RTL (`rtl/counter.sv`) through ngspice's d_cosim, using a Verilator model that `make counter` builds at `build/counter/counter_cosim.so`. Every other bench keeps the transistor counter. One trim sample at ss_85C_1v70 without mismatch took 19.6 s of CPU (`signoff sim` of the `trim` bench with `--samples 0`, 4 staircases, 2026-12-24), against 146 s with the transistor counter.
+- The decks that simulate the counter's cells use Gear with a 50 ps step, and `make half-step` repeats them at 25 ps with every count unchanged.
+
+The sweeps that are not in CI (`make extra-benches`, `half-step`, `pedestal-start`, `crossings`, `trim-hold-grid`, `loop-trim`) are in the notes Recorded runs. The design failures met so far are in the notes Design failures, and the review findings with their tests are in Design review of the channel, all under `doc/`. The layout of the core is `doc/frontend_layout.png`.
 
 ## Running it
 
@@ -65,9 +88,10 @@ The project needs the `signoff` command installed on the machine, with ngspice, 
 
 ```
 make          # builds the Python environment and the counter netlist, then runs the channel and response benches at typical
-make test     # unit tests, then signoff run signoff/channel.toml, then prints signoff/pending
+make layout   # draws the core into build/layout/frontend.gds
+make test     # unit tests, then signoff run on signoff/frontend.toml and signoff/channel.toml, then prints signoff/pending
 ```
 
-`make test` is the command that CI runs. `make trim-hold-grid` holds trimmed samples at the four supply and temperature extremes and is recorded in the datasheet notes rather than run in CI.
+`make test` is the command that CI runs. `make trim-hold-grid` holds trimmed samples at the four supply and temperature extremes and is recorded in the notes Recorded runs rather than run in CI. `make doc/frontend_layout.png` redraws the committed picture of the layout.
 
 The Python code (trim procedure, trim bench, netlist script) runs in a virtual environment under `build/venv` with the pinned packages of `requirements.txt`. The machine's own `python3` shares site-packages with the interpreter that `signoff` uses, so nothing is installed into it.

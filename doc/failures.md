@@ -40,6 +40,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 ## Trim
 
 - **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
+- **Trim attempt 2: one sample of 100 at +1.15 uA.** With the load one unit short of the sink, the drawn core's shorter tracks at `x` and the two buffer inverters, the CI run of commit 8c24690 read -0.15 to +0.15 uA at tt_27C_1v80, +0.25 to +0.55 uA at ss_85C_1v70, +0.55 to +1.15 uA at ss_0C_1v70, -0.35 to +0.25 uA at ff_0C_1v90 and +0.25 to +0.95 uA at ff_85C_1v70 (20 samples each). The static trip hardly moves with supply, but the pulsed trip at tt rises 0.75 uA from 1.9 to 1.7 V, so the remaining drift is the dynamic term. Near V_M the node `x` is held only by the two clamps at about 0.5 uA each, which gives it a time constant of about 2 ns against a 3 ns pulse top. The row stays listed; attempt 3 should make `x` faster near V_M without moving the static trip, and the two tries above that raised the clamp currents show that this cannot come from the clamp replicas alone.
 
 ## Core, second pass
 
