@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT))
 from trim import procedure  # noqa: E402
 from trim.ngspice import NgSpice, SimulationError  # noqa: E402
 
+# The core comes from $SIGNOFF_NETLIST, extracted, so only the channel is included.
 INCLUDES = [
-    ROOT / "circuits" / "frontend.sp",
     ROOT / "circuits" / "channel.sp",
 ]
 # The counter is its RTL through d_cosim, built by Verilator. An Icarus model

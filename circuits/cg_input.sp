@@ -39,7 +39,7 @@ xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 
 * LOAD
 * One unit fewer than the sink sets the static trip 2 uA below the threshold.
-* A pulse must still take the charge of x down to V_M, which adds 0.6 to 3 uA
+* A pulse must still take the charge of x down to V_M, which adds 0.8 to 3.1 uA
 * to the pulsed trip over the corners, so the pulsed trip is centred on the
 * threshold.
 * Unit 25 is dropped while the channel fires, so a pulse that has moved x through

@@ -95,7 +95,6 @@ RING = 0.29
 TRACK = 0.3
 TRACK_SPACE = 0.2
 COLUMN = 0.4
-COLUMN_PITCH = 1.0
 TRACK_WIDTH = {"in": 0.8, "vdd": 0.5, "vss": 0.5, "tail": 0.5}
 NEAREST = ("x", "g")   # tracks beside the row, so that their stubs stay short
 
@@ -258,7 +257,6 @@ def mirror_cells(order):
 
 
 # PLACEMENT
-RING_STEP = RING + 0.9
 
 
 def ring_margins(item):
