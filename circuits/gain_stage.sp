@@ -1,15 +1,18 @@
 .subckt gain_stage x hit_n fire vdd vss
 
 * FIRST INVERTER
-* The NMOS is drawn at twice the minimum width and length, because the
+* The NMOS fingers are twice the minimum width and length, because the
 * minimum device alone mismatches its replica in bias by 35 mV (one sigma).
-xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ matching to the replica, 7 mV sigma for the pair
-xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ V_M 0.82 to 0.99 V against xn1
+* Two fingers each, drain shared: near V_M the inverter must charge y within
+* the pulse, and one finger each left the pulsed trip 0.7 uA higher at 0 C and
+* 1.7 V than at 27 C and 1.8 V on slow parts; two fingers bring that to 0.5 uA.
+xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.24 as=0.49 pd=2.26 ps=4.52   $ two fingers of 0.84, 5 mV sigma against the replica
+xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ two fingers of 3, V_M 0.82 to 0.99 V against xn1
 
 * SECOND INVERTER
-* A copy of the first, so it switches where y crosses V_M and the decision
-* stays where x crosses V_M. A copy three times wider loaded y enough to add
-* 0.25 uA to the pulsed trip on slow parts.
+* One finger of the first, so it switches where y crosses V_M and the decision
+* stays where x crosses V_M. Three times this width loaded y enough to add
+* 0.25 uA to the pulsed trip on slow parts, and twice this width gained nothing.
 xn2 z y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as xn1
 xp2 z y vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ as xp1
 

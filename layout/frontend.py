@@ -22,9 +22,9 @@ DEVICES = {
     "xncas":    (1, "n", "ncas", "ncas", "vss", 0.5, 4, 1),
     "xnpcas":   (1, "n", "pcas", "ibias", "vss", 2, 4, 1),
     "xpcas":    (1, "p", "pcas", "pcas", "vdd", 3, 4, 1),
-    "xrepn":    (1, "n", "vm", "vm", "vss", 0.84, 0.3, 1),
-    "xrepp":    (1, "p", "vm", "vm", "vdd", 3, 0.15, 1),
-    "xclhr":    (4, "p", "vclh", "vclh", "vm", 2, 0.15, 1),
+    "xrepn":    (1, "n", "vm", "vm", "vss", 1.68, 0.3, 2),
+    "xrepp":    (1, "p", "vm", "vm", "vdd", 6, 0.15, 2),
+    "xclhr":    (4, "p", "vclh", "vclh", "vm", 4, 0.15, 2),
     "xclhs":    (1, "n", "vclh", "nweak", "vss", 20, 1, 2),
     "xcllr":    (4, "nlvt", "vcll", "vcll", "vm", 2, 0.15, 1),
     "xclls":    (1, "p", "vcll", "pweak", "vdd", 20, 1, 2),
@@ -38,10 +38,12 @@ DEVICES = {
     "xsinkc":   (5, "n", "in", "ncas", "sinkmid", 10, 0.5, 1),
     "xload":    (23, "p", "loadmid", "pbias", "vdd", 4, 4, 1),
     "xload25":  (1, "p", "switchmid", "pbias", "vdd", 4, 4, 1),
+    "xloadsa":  (1, "p", "stackmid", "pbias", "vdd", 4, 4, 1),
+    "xloadsb":  (1, "p", "loadmid", "pbias", "stackmid", 4, 4, 1),
     "xloadc":   (23, "p", "x", "pcas", "loadmid", 1, 0.15, 1),
-    "xloadc25": (1, "p", "switchleg", "pcas", "switchmid", 1, 0.15, 1),
-    "xswitch":  (1, "p", "x", "fire", "switchleg", 1, 0.15, 1),
-    "xclh":     (1, "p", "vss", "vclh", "x", 2, 0.15, 1),
+    "xloadc25": (1, "p", "x", "pcas", "switchleg", 1, 0.15, 1),
+    "xswitch":  (1, "p", "switchleg", "fire", "switchmid", 1, 0.15, 1),
+    "xclh":     (1, "p", "vss", "vclh", "x", 4, 0.15, 2),
     "xcll":     (1, "nlvt", "vdd", "vcll", "x", 2, 0.15, 1),
     # feedback amplifier
     "xtbu":     (5, "p", "tbn", "pbias", "vdd", 4, 4, 1),
@@ -55,8 +57,8 @@ DEVICES = {
     "xnm":      (1, "n", "g", "mirror", "vss", 5.4, 0.3, 9),
     "xno":      (1, "n", "g", "g", "vss", 0.9, 0.6, 1),
     # gain stage
-    "xn1":      (1, "n", "y", "x", "vss", 0.84, 0.3, 1),
-    "xp1":      (1, "p", "y", "x", "vdd", 3, 0.15, 1),
+    "xn1":      (1, "n", "y", "x", "vss", 1.68, 0.3, 2),
+    "xp1":      (1, "p", "y", "x", "vdd", 6, 0.15, 2),
     "xn2":      (1, "n", "z", "y", "vss", 0.84, 0.3, 1),
     "xp2":      (1, "p", "z", "y", "vdd", 3, 0.15, 1),
     "xn3":      (1, "n", "fire", "z", "vss", 0.42, 0.15, 1),
@@ -97,6 +99,12 @@ TRACK_SPACE = 0.2
 COLUMN = 0.4
 TRACK_WIDTH = {"in": 0.8, "vdd": 0.5, "vss": 0.5, "tail": 0.5}
 NEAREST = ("x", "g")   # tracks beside the row, so that their stubs stay short
+QUIET = ("x",)         # kept apart from other nets, so that fire and the load switch's nets, which swing against the decision, couple little into it
+QUIET_COLUMN = 4.0     # between its column and the next
+QUIET_TRACK = 0.5      # between its track and the next
+# Rows are centred, except that a row listed here puts one device straight
+# under a device of a row drawn before it, so that the nets between them run short.
+ALIGN = {"small_n": ("xn1", "small_p", "xp1")}   # the gain stage's n and p halves
 
 
 def snap(value):
@@ -227,14 +235,14 @@ def build_rows():
                        Segment(["xnrefc"]), Tap("vss", "p")]),
         ("input", [Tap("vss", "p"), ringed(Segment(units("xm1", 4), first="source"), [("p", "vss")]),
                    Tap("vss", "p"), Segment(units("xcllr", 4)), Segment(["xcll"]), Tap("vss", "p")]),
-        ("cascode_p", [Tap("vdd", "n"), Segment(units("xloadc", 23)), Segment(["xloadc25"]),
-                       Segment(["xswitch"]), Tap("vdd", "n"), Segment(units("xprefc", 5)), Segment(units("xpnc", 5)),
+        ("cascode_p", [Tap("vdd", "n"), Segment(units("xloadc", 23)), Segment(["xloadc25"], first="drain"),
+                       Segment(["xswitch"], first="drain"), Tap("vdd", "n"), Segment(units("xprefc", 5)), Segment(units("xpnc", 5)),
                        Segment(["xpncasc"]), Tap("vdd", "n")]),
-        ("small_p", [Tap("vdd", "n"), Segment(["xrepp"]), Segment(["xp1"]),
+        ("small_p", [Tap("vdd", "n"), Segment(units("xrepp", 2)), Segment(units("xp1", 2)),
                      Segment(["xp2"]), Segment(["xp3"]), Segment(["xp4"]), Tap("vdd", "n"),
-                     Segment(units("xclhr", 4), well="vm"), Tap("vm", "n"),
-                     Segment(["xclh"], well="x"), Tap("x", "n")]),
-        ("small_n", [Tap("vss", "p"), Segment(["xrepn"]), Segment(["xn1"]), Segment(["xn2"]),
+                     Segment(units("xclhr", 8), well="vm"), Tap("vm", "n"),
+                     Segment(units("xclh", 2), well="x"), Tap("x", "n")]),
+        ("small_n", [Tap("vss", "p"), Segment(units("xrepn", 2)), Segment(units("xn1", 2)), Segment(["xn2"]),
                      Segment(["xn3"]), Segment(["xn4"]), Tap("vss", "p"),
                      Segment(["dn"], like="xnd")] + mirror_cells(mirror) + [
                      Tap("vss", "p"), Segment(["xno"]), Segment(["xtbn", "xtbm"], first="drain"),
@@ -242,7 +250,7 @@ def build_rows():
         ("pair", [ringed(Segment(pair, well="tail"), [("n", "tail"), ("p", "vss")])]),
         ("tail", [Tap("vdd", "n"), Segment(["dp"], like="xtail"), Segment(["xtbd"] + units("xtail", 20), first="drain"),
                   Tap("vdd", "n")]),
-        ("weak_p", [Tap("vdd", "n"), Segment(["xpcas"]), Tap("vdd", "n"),
+        ("weak_p", [Tap("vdd", "n"), Segment(["xloadsa", "xloadsb"]), Tap("vdd", "n"), Segment(["xpcas"]), Tap("vdd", "n"),
                     Segment(["xclls", "xpweakd", "xpweakd", "xclls"], first="drain"), Tap("vdd", "n")]),
         ("load_a", unit_array("LFLNLTLLTLNLFL", load_units, "dp", "vdd", "n")),
         ("load_b", unit_array("LLLLTFKQNWDLLL", load_units, "dp", "vdd", "n")),
@@ -433,7 +441,8 @@ def track_height(net):
 
 def channel_height(channel):
     nets = list(channel)
-    return sum(track_height(net) for net in nets) + TRACK_SPACE * max(0, len(nets) - 1)
+    quiet = sum(QUIET_TRACK - TRACK_SPACE for net in nets if net in QUIET and len(nets) > 1)
+    return sum(track_height(net) for net in nets) + TRACK_SPACE * max(0, len(nets) - 1) + quiet
 
 
 def place_tracks(channel, start, downward):
@@ -445,7 +454,8 @@ def place_tracks(channel, start, downward):
         half = track_height(net) / 2
         y = y - half if downward else y + half
         tracks[net] = snap(y)
-        y = y - half - TRACK_SPACE if downward else y + half + TRACK_SPACE
+        space = QUIET_TRACK if net in QUIET else TRACK_SPACE
+        y = y - half - space if downward else y + half + space
     return tracks
 
 
@@ -468,7 +478,8 @@ def draw_columns(drawing, spans):
         width = 1.0 if net == "in" else COLUMN
         x = desired[net]
         if last is not None:
-            x = max(x, columns[last][0] + (columns[last][1] + width) / 2 + 0.5)
+            space = QUIET_COLUMN if net in QUIET or last in QUIET else 0.5
+            x = max(x, columns[last][0] + (columns[last][1] + width) / 2 + space)
         columns[net] = (snap(x), width)
         last = net
     for net, rows in spans.items():
@@ -516,10 +527,16 @@ def build(path):
     width = max(row.width for row in rows)
     spans = {}
     y = 0
+    placed = {}
     for row in rows:
         shift = (width - row.width) / 2
+        if row.name in ALIGN:
+            device, other, target = ALIGN[row.name]
+            shift = left_edge(placed[other], target) - left_edge(row, device)
+            assert 0 <= shift <= width - row.width, row.name
         for item in row.items:
             item.x = snap(item.x + shift)
+        placed[row.name] = row
 
         # first pass collects the stubs, so the channel heights are known
         scratch = Drawing.__new__(Drawing)
@@ -547,6 +564,10 @@ def build(path):
     area = bbox.enlarged(500, 500).width() * bbox.enlarged(500, 500).height() * 1e-6
     print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {area:.0f} um2")
     return drawing
+
+
+def left_edge(row, device):
+    return next(item.x for item in row.items if isinstance(item, Segment) and device in item.fingers)
 
 
 def draw_row(drawing, row, base):

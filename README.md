@@ -7,7 +7,7 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 ```
             vdd                               vdd
              |                                 |
-  thr[3:0] --[threshold DAC]--+         [PMOS load 48 uA, cascoded]
+  thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
                               |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
   detector ----- in ----------+-------- M1     |   |                              ^    ^
