@@ -61,16 +61,16 @@ ibreak 0 gamp dc 0 ac 0
 * The loop is opened inside the drawn core, so the blocks are simulated as
 * schematics with each net's wiring from the core's extraction lumped to ground
 * (coupling counted as if to ground). The input adds 100 fF for the bump and route.
-cx x 0 29f
-cg g 0 38f
+cx x 0 30f
+cg g 0 39f
 cnbias nbias 0 94f
 cncas ncas 0 22f
 cpbias pbias 0 161f
 cpcas pcas 0 38f
-cvclh vclh 0 34f
-cvcll vcll 0 36f
-cin in 0 144f
-chit hit_n 0 6f
+cvclh vclh 0 35f
+cvcll vcll 0 37f
+cin in 0 146f
+chit hit_n 0 12f
 
 .control
 set num_threads=1

@@ -24,4 +24,14 @@ xn3 fire z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 xp3 fire z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ minimum, loads z by 2 fF, drives the load switch
 xn4 hit_n fire vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives the counter clock and about 30 fF of wiring
 xp4 hit_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the counter clock and about 30 fF of wiring
+
+* EDGE FEEDBACK
+* hit_n is in phase with x. When a pulse barely crosses the trip, y and fire
+* kick x back up through their own coupling as they swing, and on a fast part
+* hit_n then stalled near half supply, turned back by 0.3 to 0.4 V and fell
+* again, which the counter reads as two edges. A small gate capacitance from
+* hit_n onto x pushes x on in the direction it is already going once hit_n
+* moves, on the falling and the rising edge alike, and leaves the static trip
+* where it is.
+xfb x hit_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 1.8 fF of gate while hit_n is high, source and drain both on x
 .ends

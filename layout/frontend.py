@@ -65,6 +65,7 @@ DEVICES = {
     "xp3":      (1, "p", "fire", "z", "vdd", 0.84, 0.15, 1),
     "xn4":      (1, "n", "hit_n", "fire", "vss", 1, 0.15, 1),
     "xp4":      (1, "p", "hit_n", "fire", "vdd", 2, 0.15, 1),
+    "xfb":      (1, "n", "x", "hit_n", "x", 0.42, 0.5, 1),
 }
 
 # Shorted dummies: drain, gate and source on one net, so LVS drops them.
@@ -243,7 +244,7 @@ def build_rows():
                      Segment(units("xclhr", 8), well="vm"), Tap("vm", "n"),
                      Segment(units("xclh", 2), well="x"), Tap("x", "n")]),
         ("small_n", [Tap("vss", "p"), Segment(units("xrepn", 2)), Segment(units("xn1", 2)), Segment(["xn2"]),
-                     Segment(["xn3"]), Segment(["xn4"]), Tap("vss", "p"),
+                     Segment(["xn3"]), Segment(["xn4"]), Segment(["xfb"]), Tap("vss", "p"),
                      Segment(["dn"], like="xnd")] + mirror_cells(mirror) + [
                      Tap("vss", "p"), Segment(["xno"]), Segment(["xtbn", "xtbm"], first="drain"),
                      Tap("vss", "p")]),

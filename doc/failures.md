@@ -41,6 +41,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
 - **Trim attempt 2: one sample of 100 at +1.15 uA.** With the load one unit short of the sink, the drawn core's shorter tracks at `x` and the two buffer inverters, the CI run of commit 8c24690 read -0.15 to +0.15 uA at tt_27C_1v80, +0.25 to +0.55 uA at ss_85C_1v70, +0.55 to +1.15 uA at ss_0C_1v70, -0.35 to +0.25 uA at ff_0C_1v90 and +0.25 to +0.95 uA at ff_85C_1v70 (20 samples each). The static trip hardly moves with supply, but the pulsed trip at tt rises 0.75 uA from 1.9 to 1.7 V, so the remaining drift is the dynamic term. Near V_M the node `x` is held only by the two clamps at about 0.5 uA each, which gives it a time constant of about 2 ns against a 3 ns pulse top. The row stays listed; attempt 3 should make `x` faster near V_M without moving the static trip, and the two tries above that raised the clamp currents show that this cannot come from the clamp replicas alone.
+- **Trim attempt 3: every sample inside the limit.** Changed, all at commit 4c05f8d: the gain stage's n half is drawn straight under its p half, which cut the wiring of `y` and `z` from 10.5 and 11.8 fF to 7.3 and 9.2 fF; the first inverter and its replica have two fingers each; the upper clamp and its four replicas are twice as wide, so `x` idles nearer V_M; a stack of two load units in series (about 1 uA) re-centres the untrimmed trip, which the first three changes had lowered by about 0.5 uA; the load switch sits behind its cascode; and the column and tracks of `x` keep apart from the other nets (see the drawn-core notes). `signoff sim` of the `trim` bench, 20 samples per corner, on the circuits and drawing of 4c05f8d: -0.15 to +0.35 uA at ff_85C_1v70 and +0.25 to +0.65 uA at ss_0C_1v70. The other three corners ran on the same circuits with the switch and its cascode drawn as one diffusion, which failed DRC: -0.15 to +0.15 uA at tt_27C_1v80, +0.05 to +0.35 uA at ss_85C_1v70 and -0.15 to +0.35 uA at ff_0C_1v90. The runs that led to these changes are in the notes Recorded runs, under benches without a row.
 
 ## Core, second pass
 
@@ -69,3 +70,6 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Probe lost in the extracted core.** The response deck read `xbias.vm`, which extraction flattens to `xbias_vm`. The deck names the flat net.
 - **`hit_n` only dipped part way near the trip.** Extracted, pulses within 1 to 2 uA of the trip pulled `hit_n` down to somewhere between 1.4 and 0.6 V, so the trip depended on where the reader put its threshold, and in five of 20 trim samples at ff_0C_1v90 the counter read two edges for one pulse (staircases of 0.25 uA steps read by a scratch script on the extracted netlists of the CI run at commit bb01639). A weak inverter from `fire` back to `hit_n`, making a latch of the last two stages, changed nothing. Two more inverters after the matched pair now give `hit_n`, and the same staircases switch fully within one 0.25 uA step.
 - **Twice the clamp replica current.** To speed `x` near V_M we doubled the current of both clamp replicas. The pulsed trip at tt fell by 0.5 uA at 1.7 and at 1.9 V alike, so its supply dependence stayed, and the spread over the corners grew (17.6 uA at ss_0C_1v70, 14.1 uA at ff_85C_1v70). We went back.
+- **Double counts at ff_85C_1v70 after the gain stage moved.** With the gain stage's halves aligned, the column of `fire` ran 0.5 um beside the column of `x`, and 2.4 fF coupled them. As `fire` rose it kicked `x` back up, by an estimated 0.1 V (2.4 fF times 1.7 V over about 32 fF at `x`), so a pulse a few steps above the trip could cross V_M twice: 4 of 20 trim samples at ff_85C_1v70 read two counts for one pulse (`signoff sim` of `trim`, working tree before commit 4c05f8d). The column of `x` now keeps 4 um from the next and its tracks 0.5 um, which leaves 0.8 fF between `fire` and `x`. The load switch also moved between its unit and its cascode, so the swing of its own nodes reaches `x` only through the cascode (0.2 fF from `switchmid`, against 2.6 fF before). The rerun at ff_85C_1v70 read one count per pulse in all 20 samples.
+- **Poly spacing in a shared switch diffusion.** Drawing the switch and its cascode as one diffusion put the contacts of two gates on different nets 0.2 um apart, and KLayout and Magic both flagged poly.2 and li.3. They are two diffusions again.
+- **`hit_n` stalling near half supply on fast parts.** With the drawing of commit 4c05f8d, `make trim-hold-grid` refused one of five fast samples: at ff_0C_1v90 one pulse a few steps above the trip gave two counts. A replay of that sample (a scratch script around the trim bench that saves `x`, `fire` and `hit_n`) showed `x` crossing V_M, then being kicked back above it by about 8 mV as `y` and `fire` swung, while `hit_n` paused at 0.95 V and turned back up before it fell. With the bench's 0.25 ns step the counter read two edges; at 0.05 ns another pulse of the same staircase turned back by 0.4 V. A gate capacitance of about 1.8 fF from `hit_n` onto `x` (an nfet of 0.42 by 0.5 um with source and drain on `x`) now pushes `x` on once `hit_n` moves. In the replay no fall turned back, and the slowest fall from 1.6 to 0.3 V took 0.31 ns against 0.71 ns.

@@ -4,17 +4,19 @@ These runs are too long for CI or are one-off checks of a design point. Each ent
 
 ## Benches without a row
 
-`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 05d68ca on 2026-12-24.
+`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 4c05f8d on 2026-12-24.
 
 | Corner | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static | Static trip, code 0 | Pulsed trip, code 0 |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 13.90 uA | 15.63 uA | 1.72 uA | -1.96 uA | -0.63 uA |
-| ss_85C_1v70 | 13.83 uA | 16.63 uA | 2.79 uA | -2.00 uA | +0.13 uA |
-| ss_0C_1v70 | 14.08 uA | 17.13 uA | 3.05 uA | -1.63 uA | +0.88 uA |
-| ff_0C_1v90 | 13.83 uA | 14.63 uA | 0.80 uA | -2.10 uA | -1.38 uA |
-| ff_85C_1v70 | 13.28 uA | 15.38 uA | 2.10 uA | -2.60 uA | -1.38 uA |
+| tt_27C_1v80 | 14.89 uA | 16.13 uA | 1.24 uA | -0.98 uA | +0.13 uA |
+| ss_85C_1v70 | 14.80 uA | 16.88 uA | 2.08 uA | -1.05 uA | +0.63 uA |
+| ss_0C_1v70 | 14.95 uA | 17.13 uA | 2.18 uA | -0.77 uA | +1.13 uA |
+| ff_0C_1v90 | 14.73 uA | 15.38 uA | 0.65 uA | -1.20 uA | -0.63 uA |
+| ff_85C_1v70 | 14.09 uA | 15.38 uA | 1.29 uA | -1.79 uA | -0.88 uA |
 
-The load is one unit short of the sink, so the static trip sits 2 uA below the threshold and the pulsed trip is centred on it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. At tt_27C_1v80 the pulsed trip was 16.13 uA at 1.7 V and 15.38 uA at 1.9 V, while the static trip moved by 0.05 uA (`signoff sim` of `trip` with `--at vdd=1.7,1.9`, same commit). The supply dependence is in the dynamic term.
+The load is 1 uA short of the sink (23 units, the switched unit and a stack of two units in series), so the static trip sits about 1 uA below the threshold and the pulsed trip lands near it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. The run at commit 05d68ca, before trim attempt 3, gave pulsed minus static of 0.80 to 3.05 uA with the load 2 uA short.
+
+How the pulsed trip moves from 27 C and 1.8 V to the corners was measured by scratch runs of the `trip` deck on copies of the extracted core, with the staircase refined to 0.05 uA steps and the copies' devices or wiring edited (not committed; 2026-12-24). With the drawing of commit ed6aed5 the move on a slow part was +0.95 uA at 0 C and 1.7 V. Halving the wiring of `y` and `z` brought it to +0.70 uA, and removing all wiring of `x` only to +0.90 uA. Drawing the gain stage's n half under its p half gave +0.70 uA, and two fingers in the first inverter and its replica +0.50 uA. On a fast part at 85 C and 1.7 V the move was +0.70 uA, and it fell to +0.25 uA with the wiring of `loadmid` removed, because the load cascodes sit in triode at idle there and put that node's 92 fF onto `x`. A wider upper clamp lowers the idle level of `x` and brought the move to +0.25 uA without touching `loadmid`. Commit 4c05f8d is the drawing that these runs led to.
 
 `overload` counted 2 at every corner for 320 uA followed 10 ns later by 32 uA, and 2 pulses with a +3 uA pedestal at threshold code 15 (none at idle with the pedestal). `in` fell to 0.32 V at its lowest (ss_85C_1v70) after the 320 uA pulse.
 
