@@ -103,7 +103,7 @@ The channel as first built was reviewed against the plan and run outside CI, and
      - The Schmitt second stage decided on ``y`` at an untracked threshold, so ``x`` had to fall 49 mV below V_M at 0 C and 1.7 V.
      - serious
      - The second inverter is a copy of the first, so the decision is taken where ``x`` crosses V_M. Hysteresis is a 2 uA load unit that a third inverter drops while the channel fires, so both edges follow ``x`` through V_M. On the extracted core the matched pair alone gave a partial swing over 1 to 2 uA of input, so two buffer inverters follow it and drive ``hit_n``.
-     - ``trip`` at every corner (``make extra-benches``); ``trim`` row at all five corners (in CI). Pulsed minus static trip is 0.8 to 3.05 uA on the extracted core, above the 0.5 uA aim. The load is one unit short of the sink, which centres the pulsed trip but leaves its drift (listed).
+     - ``trip`` at every corner (``make extra-benches``); ``trim`` row at all five corners (in CI). Pulsed minus static trip is 0.17 to 2.53 uA on the extracted core (commit 0896947), above the 0.5 uA aim (listed). Trim attempt 3 drew the gain stage's halves together, gave the first inverter two fingers, widened the upper clamp and fed ``hit_n`` back onto ``x`` through a small gate capacitance; the load is 1 uA short of the sink, and the trim row holds every sample.
    * - L3
      - Load units at another drain voltage than their reference, load cascode in triode, clamp-replica sinks in triode at 1.7 V and 0 C.
      - serious

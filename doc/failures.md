@@ -41,7 +41,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
 - **Trim attempt 2: one sample of 100 at +1.15 uA.** With the load one unit short of the sink, the drawn core's shorter tracks at `x` and the two buffer inverters, the CI run of commit 8c24690 read -0.15 to +0.15 uA at tt_27C_1v80, +0.25 to +0.55 uA at ss_85C_1v70, +0.55 to +1.15 uA at ss_0C_1v70, -0.35 to +0.25 uA at ff_0C_1v90 and +0.25 to +0.95 uA at ff_85C_1v70 (20 samples each). The static trip hardly moves with supply, but the pulsed trip at tt rises 0.75 uA from 1.9 to 1.7 V, so the remaining drift is the dynamic term. Near V_M the node `x` is held only by the two clamps at about 0.5 uA each, which gives it a time constant of about 2 ns against a 3 ns pulse top. The row stays listed; attempt 3 should make `x` faster near V_M without moving the static trip, and the two tries above that raised the clamp currents show that this cannot come from the clamp replicas alone.
-- **Trim attempt 3: every sample inside the limit.** Changed, all at commit 4c05f8d: the gain stage's n half is drawn straight under its p half, which cut the wiring of `y` and `z` from 10.5 and 11.8 fF to 7.3 and 9.2 fF; the first inverter and its replica have two fingers each; the upper clamp and its four replicas are twice as wide, so `x` idles nearer V_M; a stack of two load units in series (about 1 uA) re-centres the untrimmed trip, which the first three changes had lowered by about 0.5 uA; the load switch sits behind its cascode; and the column and tracks of `x` keep apart from the other nets (see the drawn-core notes). `signoff sim` of the `trim` bench, 20 samples per corner, on the circuits and drawing of 4c05f8d: -0.15 to +0.35 uA at ff_85C_1v70 and +0.25 to +0.65 uA at ss_0C_1v70. The other three corners ran on the same circuits with the switch and its cascode drawn as one diffusion, which failed DRC: -0.15 to +0.15 uA at tt_27C_1v80, +0.05 to +0.35 uA at ss_85C_1v70 and -0.15 to +0.35 uA at ff_0C_1v90. The runs that led to these changes are in the notes Recorded runs, under benches without a row.
+- **Trim attempt 3: every sample inside the limit.** Changed at commit 4c05f8d: the gain stage's n half is drawn straight under its p half, which cut the wiring of `y` and `z` from 10.5 and 11.8 fF to 7.3 and 9.2 fF; the first inverter and its replica have two fingers each; the upper clamp and its four replicas are twice as wide, so `x` idles nearer V_M; a stack of two load units in series (about 1 uA) re-centres the untrimmed trip, which the first three changes had lowered by about 0.5 uA; the load switch sits behind its cascode; and the column and tracks of `x` keep apart from the other nets. Commit 0896947 added the edge feedback from `hit_n` onto `x` (see the drawn-core notes for both). `signoff sim` of the `trim` bench with 20 samples per corner on commit 0896947 (2026-12-24) read -0.15 to +0.15 uA at tt_27C_1v80, +0.15 to +0.45 uA at ss_85C_1v70, +0.35 to +0.65 uA at ss_0C_1v70, -0.35 to +0.15 uA at ff_0C_1v90 and -0.05 to +0.65 uA at ff_85C_1v70, with no sample refused. The runs that led to these changes are in the notes Recorded runs, under benches without a row.
 
 ## Core, second pass
 

@@ -4,17 +4,17 @@ These runs are too long for CI or are one-off checks of a design point. Each ent
 
 ## Benches without a row
 
-`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 4c05f8d on 2026-12-24.
+`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 0896947 on 2026-12-24.
 
 | Corner | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static | Static trip, code 0 | Pulsed trip, code 0 |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 14.89 uA | 16.13 uA | 1.24 uA | -0.98 uA | +0.13 uA |
-| ss_85C_1v70 | 14.80 uA | 16.88 uA | 2.08 uA | -1.05 uA | +0.63 uA |
-| ss_0C_1v70 | 14.95 uA | 17.13 uA | 2.18 uA | -0.77 uA | +1.13 uA |
-| ff_0C_1v90 | 14.73 uA | 15.38 uA | 0.65 uA | -1.20 uA | -0.63 uA |
-| ff_85C_1v70 | 14.09 uA | 15.38 uA | 1.29 uA | -1.79 uA | -0.88 uA |
+| tt_27C_1v80 | 14.74 uA | 16.13 uA | 1.39 uA | -1.15 uA | +0.13 uA |
+| ss_85C_1v70 | 14.64 uA | 17.13 uA | 2.49 uA | -1.20 uA | +0.88 uA |
+| ss_0C_1v70 | 14.85 uA | 17.38 uA | 2.53 uA | -0.86 uA | +1.38 uA |
+| ff_0C_1v90 | 14.70 uA | 14.88 uA | 0.17 uA | -1.21 uA | -0.88 uA |
+| ff_85C_1v70 | 14.07 uA | 15.38 uA | 1.31 uA | -1.82 uA | -1.13 uA |
 
-The load is 1 uA short of the sink (23 units, the switched unit and a stack of two units in series), so the static trip sits about 1 uA below the threshold and the pulsed trip lands near it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. The run at commit 05d68ca, before trim attempt 3, gave pulsed minus static of 0.80 to 3.05 uA with the load 2 uA short.
+The load is 1 uA short of the sink (23 units, the switched unit and a stack of two units in series), so the static trip sits about 1 uA below the threshold and the pulsed trip lands near it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. The run at commit 05d68ca, before trim attempt 3, gave pulsed minus static of 0.80 to 3.05 uA with the load 2 uA short. At commit 4c05f8d, before the edge feedback from `hit_n` onto `x`, it was 0.65 to 2.18 uA; with the feedback the slow corners' pulsed minus static grew by 0.35 to 0.4 uA and the ff_0C_1v90 one fell by 0.5 uA. The feedback's gate adds charge at `x`; why the fast cold corner gained was not looked into.
 
 How the pulsed trip moves from 27 C and 1.8 V to the corners was measured by scratch runs of the `trip` deck on copies of the extracted core, with the staircase refined to 0.05 uA steps and the copies' devices or wiring edited (not committed; 2026-12-24). With the drawing of commit ed6aed5 the move on a slow part was +0.95 uA at 0 C and 1.7 V. Halving the wiring of `y` and `z` brought it to +0.70 uA, and removing all wiring of `x` only to +0.90 uA. Drawing the gain stage's n half under its p half gave +0.70 uA, and two fingers in the first inverter and its replica +0.50 uA. On a fast part at 85 C and 1.7 V the move was +0.70 uA, and it fell to +0.25 uA with the wiring of `loadmid` removed, because the load cascodes sit in triode at idle there and put that node's 92 fF onto `x`. A wider upper clamp lowers the idle level of `x` and brought the move to +0.25 uA without touching `loadmid`. Commit 4c05f8d is the drawing that these runs led to.
 
@@ -24,47 +24,49 @@ The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.91 to
 
 ## Half step
 
-Command: `make half-step`, at commit 05d68ca on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
+Command: `make half-step`, at commit 0896947 on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
 
 ## Start-up with a pedestal
 
-Command: `make pedestal-start`, at commit 05d68ca on 2026-12-24. With a -3 uA pedestal that ramps with the supply, no pulses, ss_0C_1v70, the count after reset was 0. `in` settled at 0.460 V and moved 0.07 mV afterwards.
+Command: `make pedestal-start`, at commit 0896947 on 2026-12-24. With a -3 uA pedestal that ramps with the supply, no pulses, ss_0C_1v70, the count after reset was 0. `in` settled at 0.460 V and moved 0.07 mV afterwards.
 
 ## Crossings
 
-Command: `make crossings`, at commit 05d68ca on 2026-12-24. Slow and cold and fast and hot at 1.7 V are locked corners of the channel, so every row runs there in CI. This run adds the passives at the opposite extreme from the transistors: ss_0C_1v70 with resistors and capacitors low, and ff_85C_1v70 with both high. No circuit uses a kit resistor or capacitor, and every figure came out as at the locked corner.
+Command: `make crossings`, at commit 0896947 on 2026-12-24. Slow and cold and fast and hot at 1.7 V are locked corners of the channel, so every row runs there in CI. This run adds the passives at the opposite extreme from the transistors: ss_0C_1v70 with resistors and capacitors low, and ff_85C_1v70 with both high. No circuit uses a kit resistor or capacitor.
 
 | Bench | ss_0C_1v70, res and cap low | ff_85C_1v70, res and cap high |
 |---|---|---|
-| `rin` | 221.9 Ohm | 282.9 Ohm |
-| `response` | 3.13 ns | 2.52 ns |
-| `loop` (lowest point) | 53.9 deg | 58.6 deg |
-| `dac` DNL | 0.00003 LSB | 0.00002 LSB |
+| `rin` | 216.7 Ohm | 275.9 Ohm |
+| `response` | 2.63 ns | 2.18 ns |
+| `loop` (lowest point) | 54.2 deg | 58.6 deg |
+| `dac` DNL | 0.00002 LSB | 0.00002 LSB |
 | `trim_dac` step | 0.242 uA | 0.245 uA |
-| `trip` pulsed, code 8 | 17.13 uA | 15.38 uA |
+| `trip` pulsed, code 8 | 17.38 uA | 15.38 uA |
 
-Every block kept working. At ff_85C_1v70 the load cascodes sit 0.058 V inside triode at idle, which stays listed.
+Every block kept working. At ff_85C_1v70 the load cascodes sit 0.034 V inside triode at idle (0.058 V before trim attempt 3 widened the upper clamp), which stays listed.
 
 ## Trim hold grid
 
-Command: `make trim-hold-grid`, at commit 05d68ca on 2026-12-24. Five mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V and held at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA.
+Command: `make trim-hold-grid`, at commit 0896947 on 2026-12-24. Five mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V and held at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA.
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
 |---|---|---|---|---|
-| tt | +0.45 to +0.65 uA | -0.25 to +0.05 uA | +0.25 to +0.65 uA | -0.55 to -0.25 uA |
-| ss | +0.55 to +1.15 uA | -0.35 to -0.05 uA | +0.25 to +0.35 uA | -0.35 to -0.25 uA |
-| ff | +0.25 to +0.75 uA | -0.35 to +0.25 uA | +0.45 to +0.95 uA | -0.75 to -0.45 uA |
+| tt | +0.45 to +0.55 uA | -0.35 to -0.05 uA | +0.15 to +0.35 uA | -0.55 to -0.45 uA |
+| ss | +0.45 to +0.55 uA | -0.35 to -0.15 uA | +0.15 to +0.35 uA | -0.35 to -0.25 uA |
+| ff | +0.55 to +0.75 uA | -0.35 to +0.05 uA | +0.25 to +0.35 uA | -0.95 to -0.75 uA |
 
-Every sample was trimmed and held. Only the slow samples at 0 C and 1.7 V go past the limit, as in the `trim_error` row. The trip moves with the supply (about -4 uA/V) more than with temperature, through the dynamic term of the pulsed trip. An earlier run of this grid, before the two buffer inverters went in (commit 91bf175), refused two of five fast samples because one pulse near the trip gave two counts.
+Every sample was trimmed and held, inside the limit. The trip still moves with the supply more than with temperature, and fast parts at 85 C and 1.9 V come within 0.05 uA of the limit's low end; that combination is not one of the locked corners. The same grid at commit 4c05f8d, before the edge feedback, refused one of five fast samples because one pulse gave two counts (see the notes Design failures). The earlier run at commit 05d68ca, before trim attempt 3, put the slow samples at +0.55 to +1.15 uA at 0 C and 1.7 V.
 
 ## Loop at the ends of the untrimmed trip
 
-The `loop` bench was run at tt_27C_1v80 with two trim codes that move the static trip to either side of its untrimmed spread. Command: `make loop-trim` (2026-12-24), on the schematic of the first gain stage. It has not been repeated on the present circuits.
+The `loop` bench was run at tt_27C_1v80 with two trim codes that move the static trip to either side of its untrimmed spread. Command: `make loop-trim`, at commit 0896947 on 2026-12-24.
 
-| Trim code | Static trip | Phase margin (lowest point) | Idle margin |
+| Trim code | Static trip | Phase margin (lowest point) | Phase margin at idle |
 |---|---|---|---|
-| 10110 | 13.88 uA | 61.5 deg | 71.5 deg |
-| 00111 | 18.02 uA | 62.7 deg | 73.4 deg |
+| 10110 | 12.31 uA | 52.9 deg | 66.8 deg |
+| 00111 | 16.50 uA | 53.3 deg | 67.0 deg |
+
+The lowest point is the code 0 pulse peak with a +3 uA pedestal in both runs.
 
 ## Counter inhibit edge
 
