@@ -23,7 +23,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The first inverter switches at 1.0 V or below, while an unclamped ``x`` rests near vdd - 0.4 V. A pulse then removes about 13 fC before the inverter switches, which puts the pulsed trip about 4 uA above the static one, beyond the trim range, and lets it drift with temperature.
      - serious
      - An upper clamp holds ``x`` about 0.2 V above V_M at idle. Both clamp levels come from a replica of the first inverter, so they follow V_M. C_x is kept at 35 fF or less, and the design centres the pulsed trip.
-     - ``trim`` (locked row, in CI) prints the raw error and the code. ``trip`` (static and pulsed trip) carries no row and runs in ``make extra-benches`` (recorded runs). Extracted, ``x`` carries about 30 fF of wiring, so the 35 fF was not held, and the pulsed trip sits 0.8 to 3.05 uA above the static one (listed).
+     - ``trim`` (locked row, in CI) prints the raw error and the code. ``trip`` (static and pulsed trip) carries no row and runs in ``make extra-benches`` (recorded runs). Extracted, ``x`` carries about 30 fF of wiring, so the 35 fF was not held, and the pulsed trip sits 0.17 to 2.53 uA above the static one (commit 0896947; listed).
    * - R3
      - The load at ``g`` is nearer 50 fF than 30 fF, and the crossover is A0 gm1 / (2 pi C_in). With A0 of 10 the margin is 44.5 degrees at typical and lower at ff_0C_1v90 with M1 at its largest current.
      - serious
@@ -43,7 +43,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The CPU budget did not close. A trim sample needs at least 60 pulses, and 80 samples at several minutes each would not fit in CI.
      - serious
      - One ngspice process a sample, staircases only as needed, and the cost of one sample measured and recorded.
-     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README (about 20 s, with the counter's RTL through d_cosim in that bench only).
+     - CPU time of one ``trim`` sample at ss_85C_1v70, recorded in the README (28.8 s for the whole command at commit 0896947, with the counter's RTL through d_cosim in that bench only).
    * - R7
      - A loop bench at a fixed 15 uA detector current sits above the trip of a part whose trip is 14 uA. ``g`` rails, and the phase margin means nothing. At a 19 uA trip it misses the worst point.
      - serious

@@ -34,27 +34,27 @@ The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.
 
 The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` and every channel bench simulates its extracted netlist, with the DACs and the counter as schematics. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 8c24690 on 2026-12-24, with an empty HOME. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the channel's, and took 973 s on 8 cores.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 3066d58 on 2026-12-24, with an empty HOME. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the channel's, and took 820 s on 8 cores.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted | 2.43 ns | 2.93 ns | 3.12 ns | 2.06 ns | 2.50 ns | met |
-| | | schematic | 1.52 ns | 1.84 ns | 1.83 ns | 1.27 ns | 1.56 ns | |
-| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 234.3 Ohm | 251.2 Ohm | 221.9 Ohm | 240.1 Ohm | 282.9 Ohm | met |
-| | | schematic | 228.0 Ohm | 240.5 Ohm | 214.2 Ohm | 237.5 Ohm | 279.6 Ohm | |
-| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 234.3 Ohm | 251.2 Ohm | 221.9 Ohm | 240.1 Ohm | 282.9 Ohm | met, signed off |
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted | 2.18 ns | 2.65 ns | 2.62 ns | 1.83 ns | 2.16 ns | met |
+| | | schematic | 1.53 ns | 1.85 ns | 1.83 ns | 1.22 ns | 1.49 ns | |
+| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met |
+| | | schematic | 222.1 Ohm | 235.5 Ohm | 208.9 Ohm | 229.1 Ohm | 271.1 Ohm | |
+| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met, signed off |
 | 100 MHz train (`train.count`) | exactly 12 | extracted core | 12 | 12 | 12 | 12 | 12 | met |
-| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.1 deg | 53.9 deg | 56.5 deg | 58.6 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core | -0.15 to +0.15 uA | +0.25 to +0.55 uA | +0.55 to +1.15 uA | -0.35 to +0.25 uA | +0.25 to +0.95 uA | **missed** at ss_0C_1v70 (1 of 20) |
-| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core | 0.662 mW | | | | | met |
-| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.43 ns | | | | | met |
-| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.008 to 0.073 LSB | | | | | met |
+| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | met |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core | 0.728 mW | | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.18 ns | | | | | met |
+| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | | met |
 | Function at typical (`channel.count`) | exactly 6 | extracted core | 6 | | | | | met |
 | Model delay error (`model.delay_error_ns`) | at most 0.7 ns | | | | | | | not built |
 | Counter RTL bench and reset test | 0 failures, 0 unknown bits | | | | | | | not built |
 | Counter flow: setup and hold slack, route violations | at least 0 ns, 0 violations | | | | | | | not built |
 
-The schematic lines come from `signoff sim` of `response` and `rin` with `--schematic` at commit 05d68ca (2026-12-24), which has the same circuits; they carry junction areas but no wiring. The core alone was drawn at 98.8 by 179.1 um (17,969 um2) with 1.06 pF of wiring over all its nets, and it passed KLayout and Magic DRC and netgen LVS in the same CI run. The plan budgets 270 Ohm for the worst input resistance, and the extracted core gives 282.9 Ohm at ff_85C_1v70, inside the specification's 300 Ohm but over that budget.
+The schematic lines of `rin` come from `signoff sim` of `rin` with `--schematic` at commit 3066d58 (2026-12-24), which carries junction areas but no wiring. The response deck probes the extracted core's flat net `xbias_vm`, so on the schematic it finds nothing; its schematic line comes from scratch copies of that run's decks with the probe renamed to `xbias.vm`, run by ngspice on the same day. The core alone was drawn at 98.8 by 183.4 um (18,398 um2) with 1.14 pF of wiring over all its nets, and it passed KLayout and Magic DRC and netgen LVS in the same CI run. The plan budgets 270 Ohm for the worst input resistance, and the extracted core gives 275.9 Ohm at ff_85C_1v70, inside the specification's 300 Ohm but over that budget. Power at tt rose from 0.662 mW to 0.728 mW when the first inverter and its replica got a second finger (trim attempt 3).
 
 ### Offset before and after trim
 
@@ -62,22 +62,22 @@ The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read fro
 
 | Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
 |---|---|---|---|---|
-| tt_27C_1v80 | -1.8 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +7 |
-| ss_85C_1v70 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | +0.25 to +0.55 uA | -6 to +4 |
-| ss_0C_1v70 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | +0.55 to +1.15 uA | -6 to +4 |
-| ff_0C_1v90 | -3.2 to +0.3 uA | -0.15 to +0.15 uA | -0.35 to +0.25 uA | -1 to +12 |
-| ff_85C_1v70 | -3.2 to +0.3 uA | -0.15 to +0.15 uA | +0.25 to +0.95 uA | -1 to +12 |
+| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 |
+| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 |
+| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 |
+| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 |
+| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 |
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 
 ### Start-up and low thresholds
 
 - Reset must stay asserted for 1.5 us after the supply reaches its level, because `pbias` settles to within 1 mV only 1.3 us after the ramp. Every bench that starts from a ramp releases `rst_n` at 1.5 us.
-- The lowest usable threshold code with a +3 uA pedestal is 4. At code c the static trip is about 2c - 2 uA (the code 0 static trip is -1.6 to -2.6 uA over the corners in `make extra-benches`), and the channel must release after each pulse, 2 uA below the trip. At code 4 the release sits near +4 uA, above the pedestal. This is derived from those runs, not simulated at code 4.
+- The lowest usable threshold code with a +3 uA pedestal is 4. At code c the static trip is about 2c - 1 uA (the code 0 static trip is -0.86 to -1.82 uA over the corners in `make extra-benches` at commit 0896947, and code 8 is 14.07 to 14.85 uA), and the channel must release after each pulse, 2 uA below the trip. At code 4 the release sits near +4.1 uA at the worst corner (ff_85C_1v70), above the pedestal; at code 3 it would sit near +2.1 uA, below it. This is derived from those runs, not simulated at code 4.
 
 ### Simulation notes
 
-- The trim bench simulates the counter as its RTL (`rtl/counter.sv`) through ngspice's d_cosim, using a Verilator model that `make counter` builds at `build/counter/counter_cosim.so`. Every other bench keeps the transistor counter. One trim sample at ss_85C_1v70 without mismatch took 19.6 s of CPU (`signoff sim` of the `trim` bench with `--samples 0`, 4 staircases, 2026-12-24), against 146 s with the transistor counter.
+- The trim bench simulates the counter as its RTL (`rtl/counter.sv`) through ngspice's d_cosim, using a Verilator model that `make counter` builds at `build/counter/counter_cosim.so`. Every other bench keeps the transistor counter. One trim sample at ss_85C_1v70 without mismatch took 28.8 s of CPU for the whole `signoff sim` command, extraction included (`trim` bench with `--samples 0`, 4 staircases, commit 0896947, 2026-12-24), against 146 s with the transistor counter in an earlier session.
 - The decks that simulate the counter's cells use Gear with a 50 ps step, and `make half-step` repeats them at 25 ps with every count unchanged.
 
 The sweeps that are not in CI (`make extra-benches`, `half-step`, `pedestal-start`, `crossings`, `trim-hold-grid`, `loop-trim`) are in the notes Recorded runs. The design failures met so far are in the notes Design failures, and the review findings with their tests are in Design review of the channel, all under `doc/`. The layout of the core is `doc/frontend_layout.png`.
