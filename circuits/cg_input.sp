@@ -39,8 +39,8 @@ xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 
 * LOAD
 * 23 fixed units, one switched unit and a stack of two units in series (about
-* 1 uA) give 49 uA against the sink's 50 uA, which sets the static trip 1 uA
-* below the threshold. A pulse must still take the charge of x down to V_M,
+* 1 uA) give 49 uA against the sink's 50 uA, which sets the static trip 1.2
+* to 1.9 uA below the threshold. A pulse must still take the charge of x to V_M,
 * which adds 0.2 to 2.5 uA to the pulsed trip over the five corners, so the
 * pulsed trip before trim sits near the threshold.
 * Unit 25 is dropped while the channel fires, so a pulse that has moved x through

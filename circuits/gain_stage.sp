@@ -6,7 +6,7 @@
 * Two fingers each, drain shared: near V_M the inverter must charge y within
 * the pulse, and one finger each left the pulsed trip 0.7 uA higher at 0 C and
 * 1.7 V than at 27 C and 1.8 V on slow parts; two fingers bring that to 0.5 uA.
-xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.24 as=0.49 pd=2.26 ps=4.52   $ two fingers of 0.84, 5 mV sigma against the replica
+xn1 y x vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.24 as=0.49 pd=2.26 ps=4.52   $ two fingers of 0.84; twice the area of one finger, whose pair with the replica gave 6.8 mV sigma
 xp1 y x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ two fingers of 3, V_M 0.82 to 0.99 V against xn1
 
 * SECOND INVERTER
@@ -31,7 +31,8 @@ xp4 hit_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * hit_n then stalled near half supply, turned back by 0.3 to 0.4 V and fell
 * again, which the counter reads as two edges. A small gate capacitance from
 * hit_n onto x pushes x on in the direction it is already going once hit_n
-* moves, on the falling and the rising edge alike, and leaves the static trip
-* where it is.
+* moves. It is a channel only while hit_n sits above x by a threshold, so it
+* acts over most of a falling edge and the end of a rising one, and it carries
+* no current at rest.
 xfb x hit_n x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ about 1.8 fF of gate while hit_n is high, source and drain both on x
 .ends
