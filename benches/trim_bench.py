@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trim import procedure  # noqa: E402
-from trim.ngspice import NgSpice, SimulationError  # noqa: E402
+from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
 
 # The core comes from $SIGNOFF_NETLIST, extracted, so only the channel is included.
 INCLUDES = [

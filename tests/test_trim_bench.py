@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import trim_bench  # noqa: E402
-from trim import ngspice as ngspice_module  # noqa: E402
-from trim.ngspice import NgSpice, SimulationError  # noqa: E402
+from simulation import ngspice as ngspice_module  # noqa: E402
+from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
 
 
 # FAKE SIMULATOR
