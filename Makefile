@@ -7,7 +7,7 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: all setup counter layout main test signoff pending plots trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
 
 all: main
 
@@ -102,6 +102,19 @@ crossings: setup counter layout
 pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
+
+# DATASHEET PLOTS
+# matplotlib goes into the venv only here, so the test environment stays small.
+build/venv/.plots: build/venv/.done requirements-plots.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	touch $@
+
+plots: build/venv/.plots counter layout doc/frontend_layout.png
+	signoff sim $(CONFIG) response --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 --at temp=0,27,50,85,125 \
+	  --samples 0 --out build/plots/temperature
+	signoff sim $(CONFIG) rin dac trim_dac response --corner $(TYPICAL) --samples 0 --out build/plots/typical
+	signoff sim $(CONFIG) dac --corner $(TYPICAL) --samples 20 --out build/plots/dac_mismatch
+	$(PYTHON) scripts/plots.py build doc
 
 pending:
 	@cat signoff/pending

@@ -64,5 +64,11 @@ echo "zero_na = $&zero_na"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "inl_max_lsb = $&inl_max_lsb"
 echo "settle_lsb = $&settle_lsb"
+
+* TRANSFER FOR THE DATASHEET
+let code = vector(16)
+setscale code
+let current_ua = cur*1e6
+wrdata dac_transfer.txt current_ua
 .endc
 .end

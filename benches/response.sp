@@ -48,5 +48,8 @@ let delay_ns = (t_hit - t_thr)*1e9
 let x_cross_ns = (t_x - t_thr)*1e9
 echo "delay_ns = $&delay_ns"
 echo "x_cross_ns = $&x_cross_ns"
+
+* WAVEFORM FOR THE DATASHEET
+wrdata response_wave.txt v(pulse) v(in) v(xdut.xfrontend.x) v(xdut.hit_n)
 .endc
 .end

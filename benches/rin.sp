@@ -69,6 +69,11 @@ else
   echo "the operating point is not the state the ramp reached, so zin_ohm is not printed"
 end
 
+* IMPEDANCE OVER FREQUENCY FOR THE DATASHEET
+ac dec 10 100k 3g
+let zin_sweep_ohm = mag(v(in))
+wrdata zin_sweep.txt zin_sweep_ohm
+
 * TRIM SINK ON
 * The 4 uA sink of the trim DAC only conducts with trim4 set, so its margin
 * comes from a second operating point with that bit high.

@@ -69,5 +69,11 @@ echo "trim_step_error_ua = $&trim_step_error_ua"
 echo "trim_sign_step_ua = $&trim_sign_step_ua"
 echo "trim_monotonic = $&trim_monotonic"
 echo "trim_settle_na = $&trim_settle_na"
+
+* TRANSFER FOR THE DATASHEET
+let code = vector(32) - 16
+setscale code
+let current_ua = signed*1e6
+wrdata trim_transfer.txt current_ua
 .endc
 .end
