@@ -7,7 +7,7 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: all setup counter layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
 
 all: main
 
@@ -39,6 +39,13 @@ build/counter/counter_cosim.so: benches/counter_cosim/counter_cosim.v rtl/counte
 	test -f build/counter/cosim/counter_cosim.so || { tail -20 build/counter/cosim/vlnggen.log; exit 1; }
 	cp build/counter/cosim/counter_cosim.so $@
 
+# COMPARATOR MODEL
+model: build/model/comparator.osdi
+
+build/model/comparator.osdi: model/comparator.va
+	mkdir -p build/model
+	openvaf model/comparator.va -o $@
+
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
 layout: build/layout/frontend.gds
@@ -50,12 +57,12 @@ doc/frontend_layout.png: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds $@
 
 # MAIN JOB
-main: setup counter layout
+main: setup counter layout model
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	signoff sim $(CONFIG) response --corner $(TYPICAL)
 
 # TESTS AND SIGN-OFF
-test: setup counter layout
+test: setup counter layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run $(FRONTEND) || status=1; \
@@ -64,7 +71,7 @@ test: setup counter layout
 	cat signoff/pending; \
 	exit $$status
 
-signoff: setup counter layout
+signoff: setup counter layout model
 	signoff run $(FRONTEND)
 	signoff run $(CONFIG)
 
@@ -107,4 +114,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/counter build/signoff build/layout build/extracted
+	rm -rf build/counter build/signoff build/layout build/extracted build/model

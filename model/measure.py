@@ -1,0 +1,184 @@
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORMS
+def check_trace(time, values, name):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.shape != values.shape:
+        raise MeasureError(f"{name}: trace of {values.size} points against {time.size} times")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: trace holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return time, values
+
+
+def crossing(time, values, level, edge, after=None, name="trace"):
+    """First time after `after` at which the trace crosses `level` on the given edge, interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    time, values = check_trace(time, values, name)
+    level = np.broadcast_to(np.asarray(level, dtype=float), values.shape)
+    above = values > level
+    if edge == "rise":
+        hits = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    if after is not None:
+        hits = hits[time[hits + 1] > after]
+    if hits.size == 0:
+        raise MeasureError(f"{name} never crosses the level on its {edge}")
+    k = hits[0]
+    before = values[k] - level[k]
+    past = values[k + 1] - level[k + 1]
+    fraction = before / (before - past) if before != past else 0.0
+    return float(time[k] + fraction * (time[k + 1] - time[k]))
+
+
+def value_at(time, values, at, name="trace"):
+    time, values = check_trace(time, values, name)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{name}: {at:g} s lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def falling_edges(time, values, level, name="trace"):
+    """Times at which the trace falls through `level`."""
+    time, values = check_trace(time, values, name)
+    above = values > level
+    hits = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = []
+    for k in hits:
+        before = values[k] - level
+        past = values[k + 1] - level
+        times.append(float(time[k] + before / (before - past) * (time[k + 1] - time[k])))
+    return times
+
+
+# BLOCK FIGURES
+def admittance(z_real, z_imag, frequency):
+    """Input resistance and capacitance from the impedance at one frequency."""
+    z = complex(z_real, z_imag)
+    if not (math.isfinite(z.real) and math.isfinite(z.imag)) or abs(z) == 0 or frequency <= 0:
+        raise MeasureError(f"unusable impedance {z} at {frequency:g} Hz")
+    y = 1 / z
+    if y.real <= 0:
+        raise MeasureError(f"impedance {z} at {frequency:g} Hz has no positive conductance")
+    return 1 / y.real, y.imag / (2 * math.pi * frequency)
+
+
+def ramp_current(time, start, stop, low, high):
+    """Current of a linear ramp from `low` at `start` to `high` at `stop`."""
+    if stop <= start:
+        raise MeasureError("ramp ends before it starts")
+    return low + (high - low) * (time - start) / (stop - start)
+
+
+def clamp_slopes(v_idle, v_half, v_low, v_m, i_trip, i_firing):
+    """Exponential clamp law through the idle point, the half-trip point and the firing level.
+
+    The upper clamp carries the whole trip current at idle and half of it at half
+    the trip, which gives its slope. Its current at v_m is the knee, and the lower
+    clamp carries i_firing at v_low.
+    """
+    if not v_low < v_m < v_half < v_idle:
+        raise MeasureError(f"clamp levels out of order: low {v_low:.4f}, v_m {v_m:.4f}, "
+                           f"half {v_half:.4f}, idle {v_idle:.4f} V")
+    if i_trip <= 0 or i_firing <= 0:
+        raise MeasureError(f"clamp currents must be positive: trip {i_trip:g}, firing {i_firing:g} A")
+    slope_high = (v_idle - v_half) / math.log(2)
+    knee = i_trip * math.exp(-(v_idle - v_m) / slope_high)
+    if knee >= i_firing:
+        raise MeasureError(f"clamp knee {knee:g} A above the firing current {i_firing:g} A")
+    slope_low = (v_m - v_low) / math.log(i_firing / knee)
+    return slope_high, slope_low, knee
+
+
+def bisect(function, low, high, target, steps=40):
+    """Argument in [low, high] at which an increasing function meets the target."""
+    f_low = function(low) - target
+    f_high = function(high) - target
+    if f_low > 0 or f_high < 0:
+        raise MeasureError(f"target {target:g} outside {f_low + target:g} to {f_high + target:g}")
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# DEAD TIME
+def pair_limit(spacings, counts):
+    """Smallest spacing from which every wider pair counts 2."""
+    spacings = np.asarray(spacings, dtype=float)
+    counts = np.asarray(counts)
+    if spacings.size == 0 or spacings.shape != counts.shape:
+        raise MeasureError("pair record is empty or uneven")
+    if np.any(np.diff(spacings) <= 0):
+        raise MeasureError("pair spacings must rise")
+    bad = counts[(counts != 1) & (counts != 2)]
+    if bad.size:
+        raise MeasureError(f"a pair read {int(bad[0])}, neither 1 nor 2")
+    if counts[-1] != 2:
+        raise MeasureError("the widest pair did not count 2")
+    if counts[0] != 1:
+        raise MeasureError("the closest pair counted 2, so the limit lies below the sweep")
+    single = np.nonzero(counts == 1)[0]
+    return float(spacings[single[-1] + 1])
+
+
+def nonparalysable(rate, tau):
+    return rate / (1 + rate * tau)
+
+
+def paralysable(rate, tau):
+    return rate * math.exp(-rate * tau)
+
+
+# WINDOWED COUNTS
+def window_totals(readings, saturation=15):
+    """Counts summed over windows, with saturated windows kept apart."""
+    counted = 0
+    saturated = 0
+    for reading in readings:
+        if not isinstance(reading, (int, np.integer)) or reading < 0 or reading > saturation:
+            raise MeasureError(f"counter reading {reading!r}")
+        if reading == saturation:
+            saturated += 1
+        else:
+            counted += int(reading)
+    return counted, saturated
+
+
+def poisson_starts(rate, count, seed, first=0.0):
+    """Start times of `count` pulses of a Poisson train at `rate`, from a fixed seed."""
+    if rate <= 0 or count < 1:
+        raise MeasureError("a train needs a positive rate and at least one pulse")
+    generator = np.random.default_rng(seed)
+    gaps = generator.exponential(1 / rate, count)
+    return first + np.cumsum(gaps) - gaps[0]
+
+
+def trapezoid_sum(starts, amplitudes, rise, top, fall, pedestal=0.0):
+    """Breakpoints of the sum of trapezoid pulses on a pedestal, as (times, values)."""
+    starts = np.asarray(starts, dtype=float)
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if starts.shape != amplitudes.shape:
+        raise MeasureError("starts and amplitudes differ in length")
+    corners = np.concatenate([starts, starts + rise, starts + rise + top, starts + rise + top + fall])
+    times = np.unique(np.round(corners, 15))
+    values = np.full(times.shape, float(pedestal))
+    for start, amplitude in zip(starts, amplitudes):
+        shape = np.interp(times, [start, start + rise, start + rise + top, start + rise + top + fall],
+                          [0.0, amplitude, amplitude, 0.0], left=0.0, right=0.0)
+        values += shape
+    return times, values
