@@ -7,7 +7,8 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: all setup counter layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings \
+  pulse-pair count-loss model-amplitude clean
 
 all: main
 
@@ -109,6 +110,35 @@ crossings: setup counter layout
 pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
+
+# MODEL RECORDS
+# Each corner fits the model to its own block runs first; results go in doc/recorded_runs.md.
+MODEL_CORNERS := tt_27C_1v80,ss_0C_1v70
+
+# Two 32 uA pulses 4 to 12 ns apart through the model, against the transistors' limit.
+pulse-pair: setup counter layout model
+	mkdir -p build/model
+	signoff sim sweeps/model.toml model_pairs --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/model_pairs | tee build/model/pulse_pair.log
+	@echo "log: build/model/pulse_pair.log"
+
+# Poisson trains with pedestals through the model and the counter.
+count-loss: setup counter layout model
+	rm -f build/model/count_loss_*.csv
+	mkdir -p build/model
+	signoff sim sweeps/model.toml count_loss --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/count_loss | tee build/model/count_loss.log
+	$(PYTHON) scripts/join_csv.py build/model/count_loss.csv build/model/count_loss_*.csv
+	@echo "table: build/model/count_loss.csv"
+
+# Delay against amplitude, transistors and model.
+model-amplitude: setup counter layout model
+	rm -f build/model/amplitude_*.csv
+	mkdir -p build/model
+	signoff sim sweeps/model.toml model_amplitude --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/model_amplitude | tee build/model/amplitude.log
+	$(PYTHON) scripts/join_csv.py build/model/amplitude.csv build/model/amplitude_*.csv
+	@echo "table: build/model/amplitude.csv"
 
 pending:
 	@cat signoff/pending

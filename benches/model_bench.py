@@ -130,7 +130,8 @@ def counter_lines(model=COUNTER_MODEL):
     ]
 
 
-def pins_and_sources(setting):
+def pins_and_sources(setting, reset_points=None):
+    reset = reset_points or f"0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + PIN_EDGE_NS}n {{vdd}}"
     lines = [
         "* SUPPLY, REFERENCE AND BIAS",
         "vsupply vdd 0 {vdd}",
@@ -140,7 +141,7 @@ def pins_and_sources(setting):
         "* CONTROL PINS",
         "vinhibit inhibit_drive 0 0",
         "rinhibit inhibit_drive inhibit 1k",
-        f"vrst rst_drive 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + PIN_EDGE_NS}n {{vdd}})",
+        f"vrst rst_drive 0 pwl({reset})",
         "rrst rst_drive rst_n 1k",
         "",
         "* DETECTOR",
@@ -224,7 +225,7 @@ def ac_deck(setting):
     return lines
 
 
-def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None):
+def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None, reset_points=None):
     lines = [
         "* Spacor model bench, model channel",
         f".param vdd={setting.vdd_v}",
@@ -232,7 +233,7 @@ def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None):
         "* COUNTER",
         *counter_lines(counter_model),
         "",
-        *pins_and_sources(setting),
+        *pins_and_sources(setting, reset_points),
         *(detector or []),
         "",
         "ncomparator in vref hit_n vdd 0 comparator_model",

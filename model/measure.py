@@ -182,3 +182,36 @@ def trapezoid_sum(starts, amplitudes, rise, top, fall, pedestal=0.0):
                           [0.0, amplitude, amplitude, 0.0], left=0.0, right=0.0)
         values += shape
     return times, values
+
+
+def counter_word(levels, supply):
+    """Counter reading from the levels of count3 to count0 at one time."""
+    if len(levels) != 4 or not supply > 0:
+        raise MeasureError(f"counter read from {len(levels)} bits at a supply of {supply!r} V")
+    word = 0
+    for weight, level in zip((8, 4, 2, 1), levels):
+        if not math.isfinite(level) or 0.2 * supply < level < 0.8 * supply:
+            raise MeasureError(f"count bit {weight} at {level!r} V")
+        word += weight if level > supply / 2 else 0
+    return word
+
+
+def reset_gaps(starts, length, count_target, settle, reset):
+    """Indices of pulses after which the counter is read and reset.
+
+    A reset goes only into a gap where the last pulse has ended, hit_n has had
+    `settle` to rise, and the reset is over before the next pulse starts, so the
+    counter misses no edge. Each window closes at the first such gap after
+    `count_target` pulses.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.size < 2 or np.any(np.diff(starts) <= 0):
+        raise MeasureError("a train needs at least two pulses in order")
+    after = []
+    in_window = 0
+    for k in range(starts.size - 1):
+        in_window += 1
+        if in_window >= count_target and starts[k + 1] - starts[k] > length + settle + reset:
+            after.append(k)
+            in_window = 0
+    return after
