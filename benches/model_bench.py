@@ -130,8 +130,9 @@ def counter_lines(model=COUNTER_MODEL):
     ]
 
 
-def pins_and_sources(setting, reset_points=None):
+def pins_and_sources(setting, reset_points=None, inhibit_points=None):
     reset = reset_points or f"0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + PIN_EDGE_NS}n {{vdd}}"
+    inhibit = inhibit_points or "0 0"
     lines = [
         "* SUPPLY, REFERENCE AND BIAS",
         "vsupply vdd 0 {vdd}",
@@ -139,7 +140,7 @@ def pins_and_sources(setting, reset_points=None):
         "rvref vref_drive vref 1k",
         "",
         "* CONTROL PINS",
-        "vinhibit inhibit_drive 0 0",
+        f"vinhibit inhibit_drive 0 pwl({inhibit})",
         "rinhibit inhibit_drive inhibit 1k",
         f"vrst rst_drive 0 pwl({reset})",
         "rrst rst_drive rst_n 1k",
@@ -225,7 +226,8 @@ def ac_deck(setting):
     return lines
 
 
-def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None, reset_points=None):
+def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None, reset_points=None,
+               inhibit_points=None):
     lines = [
         "* Spacor model bench, model channel",
         f".param vdd={setting.vdd_v}",
@@ -233,7 +235,7 @@ def model_deck(setting, parameters, counter_model=COUNTER_MODEL, detector=None, 
         "* COUNTER",
         *counter_lines(counter_model),
         "",
-        *pins_and_sources(setting, reset_points),
+        *pins_and_sources(setting, reset_points, inhibit_points),
         *(detector or []),
         "",
         "ncomparator in vref hit_n vdd 0 comparator_model",
@@ -428,23 +430,32 @@ def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     return parameters, block
 
 
-def bench(setting):
+def bench(setting, report=print):
     runner = open_runner()
     try:
         parameters, block = fitted_parameters(setting, runner)
-        amplitudes = (COMPARED_UA, *SIDE_AMPLITUDES_UA)
-        transistor, model = compare(setting, runner, parameters, amplitudes)
+
+        # parameters go out first, so a channel that stops firing still shows them
+        for line in parameter_lines(parameters):
+            report(line)
+        for name, value in block.items():
+            report(f"{name} = {value:.4f}")
+        sys.stdout.flush()
+
+        # the row's pulse first, then the amplitudes that carry no row
+        transistor, model = compare(setting, runner, parameters, (COMPARED_UA,))
+        report(f"delay_error_ns = {abs(model[COMPARED_UA] - transistor[COMPARED_UA]):.4f}")
+        report(f"transistor_delay_ns = {transistor[COMPARED_UA]:.4f}")
+        report(f"model_delay_ns = {model[COMPARED_UA]:.4f}")
+        sys.stdout.flush()
+        transistor, model = compare(setting, runner, parameters, SIDE_AMPLITUDES_UA)
+        for amplitude in SIDE_AMPLITUDES_UA:
+            tag = f"{amplitude:g}ua"
+            report(f"delay_error_{tag}_ns = {abs(model[amplitude] - transistor[amplitude]):.4f}")
+            report(f"transistor_delay_{tag}_ns = {transistor[amplitude]:.4f}")
+            report(f"model_delay_{tag}_ns = {model[amplitude]:.4f}")
     finally:
         runner.simulator.close()
-    figures = {"delay_error_ns": abs(model[COMPARED_UA] - transistor[COMPARED_UA]),
-               "transistor_delay_ns": transistor[COMPARED_UA], "model_delay_ns": model[COMPARED_UA]}
-    for amplitude in SIDE_AMPLITUDES_UA:
-        tag = f"{amplitude:g}ua"
-        figures[f"delay_error_{tag}_ns"] = abs(model[amplitude] - transistor[amplitude])
-        figures[f"transistor_delay_{tag}_ns"] = transistor[amplitude]
-        figures[f"model_delay_{tag}_ns"] = model[amplitude]
-    figures.update(block)
-    return figures, parameters
 
 
 PRINT_UNITS = {"r_in": ("r_in_ohm", 1), "c_in": ("c_in_ff", 1e15), "i_trip": ("i_trip_ua", 1e6),
@@ -466,14 +477,10 @@ def main(argv=None):
     try:
         setting = setting_from_environment(os.environ)
         os.chdir(setting.directory)
-        figures, parameters = bench(setting)
+        bench(setting)
     except (BenchError, SimulationError, MeasureError) as error:
         print(f"model_bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    for line in parameter_lines(parameters):
-        print(line)
     return 0
 
 

@@ -217,3 +217,73 @@ def test_model_uses_no_discrete_time_functions():
     source = (ROOT / "model" / "comparator.va").read_text()
     for name in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "slew"):
         assert f"{name}(" not in source
+
+
+# COUNTER READOUT
+def test_counter_word_reads_each_bit_with_its_weight():
+    assert measure.counter_word([1.8, 0.0, 0.0, 1.8], 1.8) == 9
+    assert measure.counter_word([0.0, 1.8, 1.8, 0.0], 1.8) == 6
+    with pytest.raises(MeasureError):
+        measure.counter_word([0.0, 0.9, 0.0, 0.0], 1.8)
+    with pytest.raises(MeasureError):
+        measure.counter_word([0.0, 0.0, 0.0], 1.8)
+    with pytest.raises(MeasureError):
+        measure.counter_word([0.0, float("nan"), 0.0, 0.0], 1.8)
+
+
+def test_reset_gaps_close_windows_only_in_wide_gaps():
+    starts = [0.0, 10.0, 20.0, 60.0, 70.0, 75.0, 120.0]
+    assert measure.reset_gaps(starts, 7.0, 2, 12.0, 3.0) == [2, 5]
+    assert measure.reset_gaps(starts, 7.0, 1, 12.0, 3.0) == [2, 5]
+    assert measure.reset_gaps(starts, 7.0, 4, 12.0, 3.0) == [5]
+    with pytest.raises(MeasureError):
+        measure.reset_gaps([5.0, 1.0], 7.0, 2, 12.0, 3.0)
+
+
+# MODEL AND COUNTER
+def test_counter_sequence_expects_saturation_and_holds():
+    import model_counter
+    plan = model_counter.sequence()
+    expected = [reading for _, reading, _ in plan.checks]
+    assert expected[0] == 0
+    assert expected[-1] == 15
+    assert max(expected) == 15
+    assert all(b >= a for a, b in zip(expected, expected[1:]))
+    inhibited = [reading for _, reading, what in plan.checks if "under inhibit" in what]
+    assert len(set(inhibited)) == 1
+    assert len(plan.starts) == len(plan.amplitudes)
+
+
+def test_counter_failures_name_each_wrong_reading():
+    import model_counter
+    checks = [(10.0, 0, "reset"), (20.0, 1, "pulse"), (30.0, 1, "below")]
+    assert model_counter.failures([0, 1, 1], checks) == []
+    assert len(model_counter.failures([0, 2, 1], checks)) == 1
+    assert len(model_counter.failures([1, 0, 1], checks)) == 2
+    with pytest.raises(MeasureError):
+        model_counter.failures([0, 1], checks)
+
+
+# COUNT LOSS
+def test_law_errors_take_the_worst_row_in_either_order():
+    import model_records
+    rows = [{"counted_fraction": 0.90, "nonparalysable": 0.95, "paralysable": 0.91},
+            {"counted_fraction": 0.50, "nonparalysable": 0.60, "paralysable": 0.49}]
+    for ordered in (rows, rows[::-1]):
+        errors = model_records.law_errors(ordered)
+        assert errors["nonparalysable"] == pytest.approx(0.10)
+        assert errors["paralysable"] == pytest.approx(0.01)
+
+
+def test_reset_plan_reads_every_window_before_its_reset():
+    import model_records
+    starts = np.array([40.0, 100.0, 160.0, 220.0, 280.0, 340.0, 400.0, 460.0, 520.0, 580.0]) * 1e-9
+    points, reads, windows, stop = model_records.reset_plan(starts)
+    assert sum(windows) == len(starts)
+    assert windows[0] == model_records.WINDOW_PULSES
+    assert len(reads) == len(windows)
+    assert all(b > a for a, b in zip(reads, reads[1:]))
+    assert reads[-1] < stop
+    first_read = reads[0]
+    eighth_end = starts[7] + model_records.PULSE_LENGTH_NS * 1e-9
+    assert eighth_end < first_read < starts[8]

@@ -73,3 +73,10 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Double counts at ff_85C_1v70 after the gain stage moved.** With the gain stage's halves aligned, the column of `fire` ran 0.5 um beside the column of `x`, and 2.4 fF coupled them. As `fire` rose it kicked `x` back up, by an estimated 0.1 V (2.4 fF times 1.7 V over about 32 fF at `x`), so a pulse a few steps above the trip could cross V_M twice: 4 of 20 trim samples at ff_85C_1v70 read two counts for one pulse (`signoff sim` of `trim`, working tree before commit 4c05f8d). The column of `x` now keeps 4 um from the next and its tracks 0.5 um, which leaves 0.8 fF between `fire` and `x`. The load switch also moved between its unit and its cascode, so the swing of its own nodes reaches `x` only through the cascode (0.2 fF from `switchmid`, against 2.6 fF before). The rerun at ff_85C_1v70 read one count per pulse in all 20 samples.
 - **Poly spacing in a shared switch diffusion.** Drawing the switch and its cascode as one diffusion put the contacts of two gates on different nets 0.2 um apart, and KLayout and Magic both flagged poly.2 and li.3. They are two diffusions again.
 - **`hit_n` stalling near half supply on fast parts.** With the drawing of commit 4c05f8d, `make trim-hold-grid` refused one of five fast samples: at ff_0C_1v90 one pulse a few steps above the trip gave two counts. A replay of that sample (a scratch script around the trim bench that saves `x`, `fire` and `hit_n`) showed `x` crossing V_M, then being kicked back above it by about 8 mV as `y` and `fire` swung, while `hit_n` paused at 0.95 V and turned back up before it fell. With the bench's 0.25 ns step the counter read two edges; at 0.05 ns another pulse of the same staircase turned back by 0.4 V. A gate capacitance of about 1.8 fF from `hit_n` onto `x` (an nfet of 0.42 by 0.5 um with source and drain on `x`) now pushes `x` on once `hit_n` moves. In the replay no fall turned back, and the slowest fall from 1.6 to 0.3 V took 0.31 ns against 0.71 ns.
+
+## Model
+
+- **Model operating point was not a number.** The first model divided the ladder's level by the supply, and ngspice's source stepping takes the supply through zero, so every stepping method failed with NaN. The ladder now carries a level from 0 to 1 and only the output stage multiplies by the supply.
+- **Negative input capacitance.** Read from the core's admittance at 10 MHz, the input capacitance came out at -2.4 pF, because the regulation loop makes the input inductive from 100 kHz up to about 1 GHz. The model bench takes R_in from the conductance at 10 MHz and the node's own capacitance at 3 GHz, where only the common-gate device's gm is left (0.27 pF at tt).
+- **Long trains with collapsed pulses.** The first count-loss run lost 16% of the pulses at 1 MHz. The train's PWL times were printed with six digits, which at 2 ms is a 20 ns grid, so pulse corners merged. Times are now printed in ns with four decimals, and the same train lost 0.8%, one count for each of its 16 gaps under 7 ns.
+- **Two Verilator counters in one deck crashed ngspice.** Two d_cosim instances of the counter's library, or of a copy of it, end in a segmentation fault. The count-loss run therefore reads one counter and resets it only in gaps of the train where no pulse is near, so the reset hides no edge.
