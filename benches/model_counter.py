@@ -14,12 +14,12 @@ from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from simulation.ngspice import SimulationError  # noqa: E402
 
-# Typical parameters, printed by the model bench at tt_27C_1v80 on the extracted
-# core (signoff sim signoff/channel.toml model, commit b729468a, 2026-12-24).
+# Typical parameters, as printed by the model bench at tt_27C_1v80 on the
+# extracted core (signoff sim signoff/channel.toml model, commit c6e162e, 2026-12-24).
 # The sequence below stays clear of the trip and of the pair limit, so no
 # reading depends on the corner.
 TYPICAL = bench.Parameters(
-    r_in=228.67, c_in=274.24e-15, i_trip=14.833e-6, i_hyst=2.195e-6, c_x=98.06e-15, v_m=0.9235,
+    r_in=228.67, c_in=274.24e-15, i_trip=14.833e-6, i_hyst=2.1954e-6, c_x=98.057e-15, v_m=0.9235,
     v_high=1.1049, i_knee=1.3668e-6, v_slope_high=0.0761, v_slope_low=0.0523, tau_gate=0.2555e-9)
 SUPPLY_V = 1.8
 VREF_V = 0.5

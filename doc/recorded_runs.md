@@ -71,3 +71,82 @@ The lowest point is the code 0 pulse peak with a +3 uA pedestal in both runs.
 ## Counter inhibit edge
 
 A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read. The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
+
+## Model
+
+The comparator model (`model/comparator.va`) takes its parameters from block runs of the extracted core with the DACs at threshold code 8 and trim code 0, at each corner: R_in from the conductance at 10 MHz and the input capacitance at 3 GHz, the static trip and its release from a 5 uA/us ramp up and down, and the charge term and the gain stage's ladder from a 48 uA step held for 40 ns. The model's `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors, and `tau_gate` so that the rest of the delay matches. Then the transistor channel and the model run the 32 uA pulse of the `response` bench, and the bench prints the difference.
+
+### Delay against the transistors
+
+Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 -j 2` at commit c6e162e, and `signoff sim signoff/channel.toml model --corner ss_0C_1v70` and `--corner ff_85C_1v70` at commit b29468a, all on 2026-12-24. The model and its fit are the same at both commits. One corner took about 65 s of CPU (64 s for tt_27C_1v80 run by hand).
+
+| Corner | Transistors, 32 uA | Model, 32 uA | Error, 32 uA (row, at most 0.7 ns) | Error, 20 uA | Error, 64 uA |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.197 ns | 2.214 ns | 0.018 ns | 0.184 ns | 0.007 ns |
+| ss_85C_1v70 | 2.676 ns | 2.697 ns | 0.020 ns | 0.155 ns | 0.000 ns |
+| ss_0C_1v70 | 2.676 ns | 2.619 ns | 0.057 ns | 0.234 ns | 0.026 ns |
+| ff_0C_1v90 | 1.777 ns | 1.809 ns | 0.032 ns | 0.220 ns | 0.015 ns |
+| ff_85C_1v70 | 2.152 ns | 2.193 ns | 0.041 ns | 0.276 ns | 0.013 ns |
+
+| Corner | R_in | C_in | I_trip | Hysteresis | C_x | V_M | x at idle | Clamp knee | Upper, lower clamp slope | tau_gate |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 228.7 Ohm | 274 fF | 14.83 uA | 2.20 uA | 98.1 fF | 0.924 V | 1.105 V | 1.37 uA | 76, 52 mV | 0.256 ns |
+| ss_85C_1v70 | 259.7 Ohm | 288 fF | 14.65 uA | 1.96 uA | 101.1 fF | 0.894 V | 1.119 V | 1.10 uA | 87, 61 mV | 0.318 ns |
+| ss_0C_1v70 | 228.6 Ohm | 281 fF | 14.82 uA | 1.92 uA | 94.9 fF | 0.819 V | 1.019 V | 0.96 uA | 73, 47 mV | 0.373 ns |
+| ff_0C_1v90 | 216.2 Ohm | 265 fF | 14.66 uA | 2.11 uA | 100.6 fF | 0.988 V | 1.125 V | 1.97 uA | 68, 48 mV | 0.201 ns |
+| ff_85C_1v70 | 256.9 Ohm | 272 fF | 14.02 uA | 2.05 uA | 116.7 fF | 0.949 V | 1.112 V | 1.82 uA | 80, 64 mV | 0.229 ns |
+
+The transistor delays agree with the `response` row of the README's CI run within 0.06 ns (the bench starts from the operating point and reads the counter RTL through d_cosim, where `response` ramps the supply and loads `hit_n` with the transistor counter). The fitted `c_x` comes out at 95 to 117 fF against the 71 fF that the extraction puts on `x` at idle. It lumps into one node whatever slows `x`, and we have not broken it down. The model is least accurate near the trip: at 20 uA it is 0.15 to 0.28 ns off, late at four corners and early at ss_0C_1v70.
+
+### Delay against amplitude
+
+Command: `make model-amplitude` at commit c6e162e on 2026-12-24, which writes `build/model/amplitude.csv` for the datasheet.
+
+| Amplitude | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| 20 uA | 2.745 ns | 2.930 ns | 3.713 ns | 3.479 ns |
+| 24 uA | 2.409 ns | 2.494 ns | 3.074 ns | 2.956 ns |
+| 32 uA | 2.197 ns | 2.214 ns | 2.676 ns | 2.619 ns |
+| 48 uA | 2.039 ns | 2.039 ns | 2.412 ns | 2.412 ns |
+| 64 uA | 1.943 ns | 1.937 ns | 2.276 ns | 2.303 ns |
+
+The 48 uA pulse matches exactly because `hit_n` falls before the pulse's trailing edge, so up to that point it is the step the delay terms were fitted on. The other amplitudes are not fitted.
+
+### Pulse pairs
+
+Command: `make pulse-pair` at commit c6e162e on 2026-12-24 (4 min 52 s of CPU for both corners). Two 32 uA pulses run through the model fitted at the corner, their starts 4 to 12 ns apart in 0.1 ns steps, and the counter RTL is read after each pair. The transistors' limit comes from the same pair on the extracted channel, found by halving the spacing between 4 and 12 ns down to 0.01 ns, which assumes a single change from one count to two. Every pair read 1 or 2.
+
+| Corner | Transistors | Model | Difference (aim at most 1 ns) |
+|---|---|---|---|
+| tt_27C_1v80 | 6.64 ns | 7.0 ns | 0.36 ns |
+| ss_0C_1v70 | 6.88 ns | 7.0 ns | 0.13 ns |
+
+The transistors' limits agree with the 6.65 and 6.9 ns given for the extracted channel in Design review of the channel (finding D4). The transistors' limit is the dead time tau of the count-loss laws below.
+
+### Count loss against rate
+
+Command: `make count-loss` at commit 81a282d on 2026-12-24, which writes `build/model/count_loss.csv` for the datasheet. Each point is a Poisson train of 2,000 pulses (fixed seeds) with amplitudes spread evenly from 20 to 40 uA, 2 ns edges and 5 ns at half maximum, on a constant pedestal, through the model fitted at that corner and the counter RTL through d_cosim. The counter is read and reset only in gaps of the train where the last pulse ended at least 12 ns before and the reset is over before the next one starts, after at least 8 pulses, so the reset hides no edge. A window that reads 15 is left out with its pulses and counted apart. The laws use tau from the transistors' pair limit at the corner (previous section; the count-loss run finds it again the same way and got the same figures). Each corner ran on one core for about 6.5 min of wall time.
+
+The table gives the counted fraction, with the number of saturated windows in parentheses.
+
+| Corner | Pedestal | 1 MHz | 2 MHz | 5 MHz | 10 MHz | 20 MHz | 50 MHz | 100 MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | -3 uA | 0.9960 | 0.9885 | 0.9670 | 0.9335 | 0.8775 | 0.7135 (3) | 0.5422 (10) |
+| tt_27C_1v80 | 0 | 0.9955 | 0.9875 | 0.9720 | 0.9305 | 0.8690 | 0.7055 | 0.4860 (9) |
+| tt_27C_1v80 | +3 uA | 0.9905 | 0.9850 | 0.9705 | 0.9250 | 0.8680 | 0.6890 | 0.4612 (5) |
+| tt_27C_1v80 | paralysable law | 0.9934 | 0.9868 | 0.9673 | 0.9358 | 0.8756 | 0.7175 | 0.5148 |
+| tt_27C_1v80 | non-paralysable law | 0.9934 | 0.9869 | 0.9679 | 0.9377 | 0.8828 | 0.7507 | 0.6009 |
+| ss_0C_1v70 | -3 uA | 0.9690 | 0.9615 | 0.9395 | 0.9075 | 0.8540 | 0.6973 (2) | 0.5327 (9) |
+| ss_0C_1v70 | 0 | 0.9955 | 0.9875 | 0.9715 | 0.9295 | 0.8670 | 0.7045 | 0.4842 (9) |
+| ss_0C_1v70 | +3 uA | 0.9905 | 0.9850 | 0.9705 | 0.9245 | 0.8670 | 0.6865 | 0.4585 (5) |
+| ss_0C_1v70 | paralysable law | 0.9931 | 0.9863 | 0.9662 | 0.9336 | 0.8715 | 0.7091 | 0.5028 |
+| ss_0C_1v70 | non-paralysable law | 0.9932 | 0.9864 | 0.9668 | 0.9357 | 0.8791 | 0.7442 | 0.5926 |
+
+We read the channel as paralysable. Below 10 MHz the two laws lie within 0.3% of each other, and above it the counted fraction follows the paralysable law, with the non-paralysable one 3.7 to 14% too high at 50 and 100 MHz. This is what pile-up of analog pulses should give, since a pulse that arrives while `x` is still below V_M extends the dead time. The aims are not all met:
+
+- Up to 20 MHz the counted fraction is within 1% of the paralysable law, except at tt_27C_1v80 with +3 uA at 10 MHz (1.1% under) and at ss_0C_1v70 with -3 uA (1.8 to 2.7% under at every rate).
+- At 50 and 100 MHz the gap is 0.4 to 5.4%. With 2,000 pulses and about 1,000 lost at 100 MHz, the statistical spread of one point is itself near 1.5%, and the windows left out for saturation are those with the densest pulses, so these points are biased.
+- The loss at 1 MHz is 0.45% with no pedestal and 0.95% with +3 uA at both corners, under 1%. At ss_0C_1v70 with -3 uA it is 3.1%. There the smallest pulses reach only 17 uA above the pedestal, and the transistors' pulsed trip at this corner is 17.38 uA (`make extra-benches` above), so about the lowest 0.6 uA of the amplitude spread does not fire. This reading is derived from the table, not from a separate run.
+- The model's own pair limit is 0.36 ns (tt_27C_1v80) and 0.13 ns (ss_0C_1v70) longer than the transistors' tau used in the laws, which accounts for part of the excess loss at high rates (at 100 MHz, exp(-n tau) falls from 0.515 to 0.497 at tt_27C_1v80 with the model's 7.0 ns).
+
+At 10 MHz about 6% of Poisson gaps are shorter than the pair limit, so most of the loss there comes from the pulses' own overlap and not from the circuit.
