@@ -103,7 +103,6 @@ class Parameters:
     c_x: float
     v_m: float
     v_high: float
-    i_knee: float
     v_slope_high: float
     v_slope_low: float
     tau_gate: float
@@ -401,9 +400,9 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
         r_in=r_in, c_in=c_in, i_trip=ramp["i_trip"], i_hyst=ramp["i_hyst"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], i_knee=knee, v_slope_high=slope_high, v_slope_low=slope_low, tau_gate=0.3e-9)
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, tau_gate=0.3e-9)
     block = {"transistor_step_delay_ns": step["delay_ns"], "transistor_step_x_cross_ns": step["x_cross_ns"],
-             "v_low": step["v_low"], "v_half": ramp["v_half"]}
+             "v_low": step["v_low"], "v_half": ramp["v_half"], "i_knee_ua": knee * 1e6}
     return parameters, block, step
 
 
@@ -460,7 +459,7 @@ def bench(setting, report=print):
 
 PRINT_UNITS = {"r_in": ("r_in_ohm", 1), "c_in": ("c_in_ff", 1e15), "i_trip": ("i_trip_ua", 1e6),
                "i_hyst": ("i_hyst_ua", 1e6), "c_x": ("c_x_ff", 1e15), "v_m": ("v_m_v", 1),
-               "v_high": ("v_high_v", 1), "i_knee": ("i_knee_ua", 1e6), "v_slope_high": ("v_slope_high_v", 1),
+               "v_high": ("v_high_v", 1), "v_slope_high": ("v_slope_high_v", 1),
                "v_slope_low": ("v_slope_low_v", 1), "tau_gate": ("tau_gate_ns", 1e9)}
 
 

@@ -20,7 +20,7 @@ from simulation.ngspice import SimulationError  # noqa: E402
 # reading depends on the corner.
 TYPICAL = bench.Parameters(
     r_in=228.67, c_in=274.24e-15, i_trip=14.833e-6, i_hyst=2.1954e-6, c_x=98.057e-15, v_m=0.9235,
-    v_high=1.1049, i_knee=1.3668e-6, v_slope_high=0.0761, v_slope_low=0.0523, tau_gate=0.2555e-9)
+    v_high=1.1049, v_slope_high=0.0761, v_slope_low=0.0523, tau_gate=0.2555e-9)
 SUPPLY_V = 1.8
 VREF_V = 0.5
 

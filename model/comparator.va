@@ -17,7 +17,6 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real c_x = 70e-15 from (0:inf);         // capacitance at x, F
   parameter real v_m = 0.9 from (0:inf);            // first inverter switching point, V
   parameter real v_high = 1.1 from (0:inf);         // x at idle, V
-  parameter real i_knee = 0.5e-6 from (0:inf);      // each clamp's current with x at v_m, A
   parameter real v_slope_high = 0.06 from (0:inf);  // upper clamp, V per e-fold of current
   parameter real v_slope_low = 0.06 from (0:inf);   // lower clamp, V per e-fold of current
 
@@ -26,7 +25,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real tau_gate = 0.3e-9 from (0:inf);    // time constant of each ladder section, s
   parameter real r_out = 100 from (0:inf);          // output resistance at hit_n, ohm
 
-  real supply, i_x, firing, i_load, i_up, i_down, drive;
+  real supply, i_x, firing, i_load, i_knee, i_up, i_down, drive;
 
   analog begin
     supply = V(vdd, vss);
@@ -42,7 +41,11 @@ module comparator(in, vref, hit_n, vdd, vss);
     i_load = i_trip - i_hyst * firing;
 
     // charge balance at x between the clamps
-    i_up = i_knee * limexp((V(x, vss) - v_m) / v_slope_high);
+    // The upper clamp carries the whole trip current at idle, so a pulse must
+    // remove about c_x * (v_high - v_m) before the decision. Both clamps pass
+    // i_knee with x at v_m.
+    i_knee = i_trip * exp((v_m - v_high) / v_slope_high);
+    i_up = i_trip * limexp((V(x, vss) - v_high) / v_slope_high);
     i_down = i_knee * limexp((v_m - V(x, vss)) / v_slope_low);
     I(vss, x) <+ i_load - i_x - i_up + i_down;
     I(x, vss) <+ ddt(c_x * V(x, vss));

@@ -201,10 +201,10 @@ def test_bench_refuses_a_missing_environment():
 def test_model_card_names_every_parameter():
     parameters = model_bench.Parameters(
         r_in=230.0, c_in=0.27e-12, i_trip=14.8e-6, i_hyst=2.2e-6, c_x=98e-15, v_m=0.92, v_high=1.1,
-        i_knee=1.4e-6, v_slope_high=0.076, v_slope_low=0.052, tau_gate=0.26e-9)
+        v_slope_high=0.076, v_slope_low=0.052, tau_gate=0.26e-9)
     card = parameters.card()
     source = (ROOT / "model" / "comparator.va").read_text()
-    for name in ("r_in", "c_in", "i_trip", "i_hyst", "c_x", "v_m", "v_high", "i_knee", "v_slope_high",
+    for name in ("r_in", "c_in", "i_trip", "i_hyst", "c_x", "v_m", "v_high", "v_slope_high",
                  "v_slope_low", "tau_gate"):
         assert f" {name}=" in card
         assert f"parameter real {name} " in source
