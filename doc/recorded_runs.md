@@ -98,6 +98,22 @@ Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v7
 
 The transistor delays agree with the `response` row of the README's CI run within 0.06 ns (the bench starts from the operating point and reads the counter RTL through d_cosim, where `response` ramps the supply and loads `hit_n` with the transistor counter). The fitted `c_x` comes out at 95 to 117 fF against the 71 fF that the extraction puts on `x` at idle. It lumps into one node whatever slows `x`, and we have not broken it down. The model is least accurate near the trip: at 20 uA it is 0.15 to 0.28 ns off, late at four corners and early at ss_0C_1v70.
 
+At commit 8bb9b29 the upper clamp is written through the idle level of `x` instead of a knee current, which is the same law. `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_0C_1v70 -j 2` on 2026-12-24 gave the same delays and errors as above to 0.0001 ns (2 min 5 s of CPU for both corners).
+
+### Planted fault on the clamp
+
+The fault `clamp_length_copied` enters the upper clamp with l=0.3 instead of 0.15 in the schematic and the layout script. Command: the patch applied by `patch -p1` to an archive of commit c6e162e, `make -B model layout`, then `signoff sim signoff/channel.toml response --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 -j 2` and `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v70 -j 2`, on 2026-12-24.
+
+| Corner | `response` delay, fault | `response` delay, CI | `x` at idle, fault | `x` at idle, clean | `c_x`, fault | `c_x`, clean |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 4.13 ns | 2.18 ns | 1.406 V | 1.105 V | 103.5 fF | 98.1 fF |
+| ss_85C_1v70 | 5.55 ns | 2.65 ns | 1.387 V | 1.119 V | 144.1 fF | 101.1 fF |
+| ss_0C_1v70 | 3.78 ns | 2.62 ns | | | | |
+| ff_0C_1v90 | 4.09 ns | 1.83 ns | | | | |
+| ff_85C_1v70 | no fall of `hit_n` | 2.16 ns | | | | |
+
+The response row (at most 5 ns) fails at ss_85C_1v70 and ff_85C_1v70. In the model bench `x` idles 0.27 to 0.30 V higher, so the charge term c_x (v_high - v_m) grows 2.8 times at tt_27C_1v80 and 3.1 times at ss_85C_1v70. The model still followed the transistors on the 32 uA pulse (4.09 against 4.24 ns at tt_27C_1v80, 5.37 against 5.74 ns at ss_85C_1v70), and the bench then stopped with an error because the transistors did not fire on the 20 uA pulse.
+
 ### Delay against amplitude
 
 Command: `make model-amplitude` at commit c6e162e on 2026-12-24, which writes `build/model/amplitude.csv` for the datasheet.
