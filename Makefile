@@ -7,7 +7,8 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout main test signoff pending plots trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: all setup counter layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings \
+  pulse-pair-model count-loss model-amplitude plots clean
 
 all: main
 
@@ -39,6 +40,13 @@ build/counter/counter_cosim.so: benches/counter_cosim/counter_cosim.v rtl/counte
 	test -f build/counter/cosim/counter_cosim.so || { tail -20 build/counter/cosim/vlnggen.log; exit 1; }
 	cp build/counter/cosim/counter_cosim.so $@
 
+# COMPARATOR MODEL
+model: build/model/comparator.osdi
+
+build/model/comparator.osdi: model/comparator.va
+	mkdir -p build/model
+	openvaf model/comparator.va -o $@
+
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
 layout: build/layout/frontend.gds
@@ -50,12 +58,12 @@ doc/frontend_layout.png: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds $@
 
 # MAIN JOB
-main: setup counter layout
+main: setup counter layout model
 	signoff sim $(CONFIG) channel --corner $(TYPICAL)
 	signoff sim $(CONFIG) response --corner $(TYPICAL)
 
 # TESTS AND SIGN-OFF
-test: setup counter layout
+test: setup counter layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run $(FRONTEND) || status=1; \
@@ -64,7 +72,7 @@ test: setup counter layout
 	cat signoff/pending; \
 	exit $$status
 
-signoff: setup counter layout
+signoff: setup counter layout model
 	signoff run $(FRONTEND)
 	signoff run $(CONFIG)
 
@@ -103,13 +111,42 @@ pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
 
+# MODEL RECORDS
+# Each corner fits the model to its own block runs first; results go in doc/recorded_runs.md.
+MODEL_CORNERS := tt_27C_1v80,ss_0C_1v70
+
+# Two 32 uA pulses 4 to 12 ns apart through the model, against the transistors' limit.
+pulse-pair-model: setup counter layout model
+	mkdir -p build/model
+	signoff sim sweeps/model.toml model_pairs --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/model_pairs | tee build/model/pulse_pair.log
+	@echo "log: build/model/pulse_pair.log"
+
+# Poisson trains with pedestals through the model and the counter.
+count-loss: setup counter layout model
+	rm -f build/model/count_loss_*.csv
+	mkdir -p build/model
+	signoff sim sweeps/model.toml count_loss --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/count_loss | tee build/model/count_loss.log
+	$(PYTHON) scripts/join_csv.py build/model/count_loss.csv build/model/count_loss_*.csv
+	@echo "table: build/model/count_loss.csv"
+
+# Delay against amplitude, transistors and model.
+model-amplitude: setup counter layout model
+	rm -f build/model/amplitude_*.csv
+	mkdir -p build/model
+	signoff sim sweeps/model.toml model_amplitude --corner $(MODEL_CORNERS) -j 2 \
+	  --out build/signoff/model_amplitude | tee build/model/amplitude.log
+	$(PYTHON) scripts/join_csv.py build/model/amplitude.csv build/model/amplitude_*.csv
+	@echo "table: build/model/amplitude.csv"
+
 # DATASHEET PLOTS
 # matplotlib goes into the venv only here, so the test environment stays small.
 build/venv/.plots: build/venv/.done requirements-plots.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	touch $@
 
-plots: build/venv/.plots counter layout doc/frontend_layout.png
+plots: build/venv/.plots counter layout model model-amplitude count-loss doc/frontend_layout.png
 	signoff sim $(CONFIG) response --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 --at temp=0,27,50,85,125 \
 	  --samples 0 --out build/plots/temperature
 	signoff sim $(CONFIG) rin dac trim_dac response --corner $(TYPICAL) --samples 0 --out build/plots/typical
@@ -120,4 +157,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/counter build/signoff build/layout build/extracted
+	rm -rf build/counter build/signoff build/layout build/extracted build/model
