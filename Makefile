@@ -21,13 +21,24 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # COUNTER NETLIST AND COSIMULATION MODEL
+# The transistor benches simulate the routed counter, clock tree and port
+# buffers included, so the flow is part of this target.
+NUM_CORES ?= 2
+ROUTED := build/counter/flow/results/sky130hd/counter/base/6_final.v
+
 counter: build/counter/counter.spice build/counter/counter_cosim.so
 
-build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spice.py
+build/counter/counter_synth.v: rtl/counter.sv synth/counter.ys
 	mkdir -p build/counter
 	sed "s|\$$PDK_ROOT|$(PDK_ROOT)|g" synth/counter.ys > build/counter/counter.ys
 	yosys -q -s build/counter/counter.ys
-	python3 scripts/counter_spice.py build/counter/counter_synth.v $@
+
+$(ROUTED): build/counter/counter_synth.v flow/config.mk flow/counter.sdc flow/flow.py
+	rm -rf build/counter/flow
+	python3 flow/flow.py route build/counter/flow --netlist $< --cores $(NUM_CORES)
+
+build/counter/counter.spice: $(ROUTED) scripts/counter_spice.py
+	python3 scripts/counter_spice.py $(ROUTED) $@
 
 # Verilator model of the RTL counter for d_cosim, used by the trim bench only.
 # vlnggen exits with 0 when Verilator fails, so the library is checked for.

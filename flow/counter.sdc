@@ -1,0 +1,29 @@
+current_design counter
+
+# CLOCK
+# Two pulses count apart only from 6.65 ns (tt) or 6.9 ns (ss, 0 C) between
+# starts, so 5 ns leaves margin. hit_n counts on its fall and is high for only
+# 0.72 ns between such a pair, which the waveform carries into the
+# flip-flops' minimum pulse width check.
+set period 5.0
+set high_time 0.72
+create_clock -name hit -period $period -waveform [list [expr {$period - $high_time}] $period] [get_ports hit_n]
+set_clock_uncertainty 0.1 [get_clocks hit]
+
+# PORTS
+set_input_transition 0.2 [all_inputs]
+set_load 0.01 [all_outputs]
+
+# ASYNCHRONOUS INPUTS
+# inhibit has no timing to hit_n. It reaches each flip-flop only through an
+# AND with a static toggle bit, so a late edge moves at most the one Gray bit
+# that is toggling, and the count reads n or n+1.
+set_false_path -from [get_ports inhibit]
+
+# rst_n clears asynchronously and is released with every flip-flop at 0, where
+# the next count moves bit 0 alone, so a release near a hit_n fall gives 0 or 1.
+set_false_path -from [get_ports rst_n]
+
+# count is read only with inhibit asserted and hit_n settled, because the
+# decode passes through wrong codes while the Gray state advances.
+set_false_path -to [all_outputs]
