@@ -7,7 +7,7 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: all setup counter flow layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings inhibit-sweep clean
 
 all: main
 
@@ -49,6 +49,13 @@ build/counter/counter_cosim.so: benches/counter_cosim/counter_cosim.v rtl/counte
 	  ../../../rtl/counter.sv > vlnggen.log 2>&1
 	test -f build/counter/cosim/counter_cosim.so || { tail -20 build/counter/cosim/vlnggen.log; exit 1; }
 	cp build/counter/cosim/counter_cosim.so $@
+
+# ROUTED COUNTER PICTURE
+# The picture in doc/ is committed; make counter routes the layout that it shows.
+flow: doc/counter_layout.png
+
+doc/counter_layout.png: $(ROUTED) flow/flow.py
+	$(LAYOUT_PYTHON) flow/flow.py picture $(dir $(ROUTED))6_final.gds $@
 
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
@@ -113,6 +120,12 @@ crossings: setup counter layout
 pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
+
+# Inhibit edge across a hit_n fall in 10 ps steps at counts 7 and 15 on the routed
+# counter's cells; every step must read n or n+1. Results go in doc/recorded_runs.md.
+inhibit-sweep: setup counter
+	signoff sim sweeps/inhibit_sweep.toml inhibit_sweep --corner tt_27C_1v80,ss_0C_1v70,ff_0C_1v90 -j 2 \
+	  --out build/signoff/inhibit_sweep | tee build/inhibit_sweep.log
 
 pending:
 	@cat signoff/pending
