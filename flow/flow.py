@@ -167,6 +167,13 @@ def picture(arguments):
     view = lay.LayoutView()
     view.load_layout(arguments.gds)
     view.load_layer_props(os.path.join(os.environ["FLOW_HOME"], "platforms/sky130hd/sky130hd.lyp"))
+    view.set_config("text-visible", "false")
+    shown = {(66, 20), (67, 20), (68, 20), (69, 20), (70, 20)}  # poly, li1, met1 to met3
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        node.visible = (node.source_layer, node.source_datatype) in shown
+        layers.next()
     view.max_hier()
     view.zoom_fit()
     view.save_image(arguments.png, 400, 400)

@@ -73,3 +73,9 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Double counts at ff_85C_1v70 after the gain stage moved.** With the gain stage's halves aligned, the column of `fire` ran 0.5 um beside the column of `x`, and 2.4 fF coupled them. As `fire` rose it kicked `x` back up, by an estimated 0.1 V (2.4 fF times 1.7 V over about 32 fF at `x`), so a pulse a few steps above the trip could cross V_M twice: 4 of 20 trim samples at ff_85C_1v70 read two counts for one pulse (`signoff sim` of `trim`, working tree before commit 4c05f8d). The column of `x` now keeps 4 um from the next and its tracks 0.5 um, which leaves 0.8 fF between `fire` and `x`. The load switch also moved between its unit and its cascode, so the swing of its own nodes reaches `x` only through the cascode (0.2 fF from `switchmid`, against 2.6 fF before). The rerun at ff_85C_1v70 read one count per pulse in all 20 samples.
 - **Poly spacing in a shared switch diffusion.** Drawing the switch and its cascode as one diffusion put the contacts of two gates on different nets 0.2 um apart, and KLayout and Magic both flagged poly.2 and li.3. They are two diffusions again.
 - **`hit_n` stalling near half supply on fast parts.** With the drawing of commit 4c05f8d, `make trim-hold-grid` refused one of five fast samples: at ff_0C_1v90 one pulse a few steps above the trip gave two counts. A replay of that sample (a scratch script around the trim bench that saves `x`, `fire` and `hit_n`) showed `x` crossing V_M, then being kicked back above it by about 8 mV as `y` and `fire` swung, while `hit_n` paused at 0.95 V and turned back up before it fell. With the bench's 0.25 ns step the counter read two edges; at 0.05 ns another pulse of the same staircase turned back by 0.4 V. A gate capacitance of about 1.8 fF from `hit_n` onto `x` (an nfet of 0.42 by 0.5 um with source and drain on `x`) now pushes `x` on once `hit_n` moves. In the replay no fall turned back, and the slowest fall from 1.6 to 0.3 V took 0.31 ns against 0.71 ns.
+
+## Counter flow and benches
+
+- **Inhibit sweep lost its reading.** The sweep deck freed each run's plot with `destroy all` right after `tran`, which also removed the vectors that the reading had just made in that plot, so ngspice reported `undecided` as missing. The plot is now freed at the end of each step, after the reading is classified.
+- **No `round` in ngspice's control language.** The offset printed for each step was formed with `round`, which ngspice does not have. The deck uses `floor(x + 0.5)`.
+- **Port buffers in the routed counter.** The stock flow buffers every port, so the routed counter has a clkdlybuf4s15_1 on `inhibit`, on `rst_n` and on each `count` pin, besides a tree of three clkbuf_8 on `hit_n`. No hold cell was added, because `inhibit` and `rst_n` are false paths. The transistor benches simulate these buffers, and the inhibit sweep's window sits about 0.25 ns before the `hit_n` fall at tt because of the delay on `inhibit`.
