@@ -71,3 +71,36 @@ The lowest point is the code 0 pulse peak with a +3 uA pedestal in both runs.
 ## Counter inhibit edge
 
 A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read. The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
+
+## Counter
+
+The counter is routed by the stock OpenROAD flow on sky130hd from the project's own synthesised netlist. The routed counter has the 20 cells of synthesis, a clock tree of three clkbuf_8 on `hit_n` and a clkdlybuf4s15_1 on each of the six other ports. No hold cell was added. Its picture is `doc/counter_layout.png` (`make flow`).
+
+### Logic bench and flow
+
+Command: `signoff sim signoff/channel.toml counter flow -j 2`, at commit 6481982 on 2026-12-24. It took 77 s of CPU in all, most of it in the flow.
+
+| Figure | Value |
+|---|---|
+| RTL bench failures (directed cases and 20,000 random events, 15,064 hits, 2,561 reads) | 0 |
+| Reset test, unknown output bits (RTL and routed netlist) | 0 and 0 |
+| Setup slack, slow and fast Liberty corners, 5% derate | 1.502 ns and 3.860 ns |
+| Hold slack, slow and fast | 0.773 ns and 0.183 ns |
+| Clock pulse width slack, slow and fast | 0.235 ns and 0.673 ns |
+| Detailed-route and antenna violations | 0 and 0 |
+
+The slow corner is ss_100C_1v60 and the fast one ff_n40C_1v95, which bound the channel's 1.7 to 1.9 V and 0 to 85 C. The clock is the fall of `hit_n` at 5 ns, shorter than the 6.65 ns (tt) and 6.9 ns (ss_0C_1v70) at which two pulses still count apart. Its high time is 0.72 ns, the time that `hit_n` spends above half supply between such a pair. At the flip-flops' clock pins that pulse is 0.765 ns wide after the clock tree, against a minimum of 0.530 ns for dfrtn_1 at the slow corner and 0.095 ns at the fast one. Note that above 90% of the supply the pulse is only 0.40 ns wide, and the Liberty minimum is stated at half supply.
+
+The planted fault `counter_saturation_gray` was applied to a scratch copy of commit 6481982 and built with `make counter`, and the counter bench then counted 566 failures, because the faulty counter stops at 10. The clean copy counts none.
+
+### Inhibit edge
+
+Command: `make inhibit-sweep` on 2026-12-24, started from the working tree a minute before commit 18d3156 with the files of that commit. It took 60 min of CPU (40.5 min on two cores). The deck drives the routed counter's kit cells through 1 kOhm with 0.2 ns edges and steps at 50 ps with Gear. An `inhibit` rise is swept from 800 ps before to 200 ps after the swept `hit_n` fall in 10 ps steps (101 steps, 50% points at the sources), after 7 or 15 counts, and `count` is read with `inhibit` high and `hit_n` settled.
+
+| Corner | Count 7: reads 7 | Count 7: reads 8 | Last offset that holds | Count 15: reads 15 | Other readings |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 56 | 45 | -250 ps | 101 | 0 |
+| ss_0C_1v70 | 36 | 65 | -450 ps | 101 | 0 |
+| ff_0C_1v90 | 66 | 35 | -150 ps | 101 | 0 |
+
+Every step read n or n+1, and no bit was undecided. At count 7 the reading changes once, from 7 to 8, at each corner. The `inhibit` edge must lead the `hit_n` fall by this much to hold, because `inhibit` passes a port buffer while `hit_n` passes the clock tree.
