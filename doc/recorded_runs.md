@@ -93,6 +93,10 @@ The slow corner is ss_100C_1v60 and the fast one ff_n40C_1v95, which bound the c
 
 The planted fault `counter_saturation_gray` was applied to a scratch copy of commit 6481982 and built with `make counter`, and the counter bench then counted 566 failures, because the faulty counter stops at 10. The clean copy counts none.
 
+### Channel benches on the routed counter
+
+On the routed counter, `signoff sim signoff/channel.toml response --corner tt_27C_1v80` gave a delay of 2.171 ns and `train --corner ss_0C_1v70` counted 12 at 0.585 mW on 2026-12-24 with the files of commit 92da5f5. `channel --corner tt_27C_1v80` gave 6, 4 and 4 at commit cc9f461 on the same day. The `channel` command took 263 s of CPU. A scratch run of the same command with the synthesised counter's SPICE put back in `build/counter/counter.spice` took 198 s and gave the same counts, so the clock tree and port buffers cost about a third more CPU in that bench.
+
 ### Inhibit edge
 
 Command: `make inhibit-sweep` on 2026-12-24, started from the working tree a minute before commit 18d3156 with the files of that commit. It took 60 min of CPU (40.5 min on two cores). The deck drives the routed counter's kit cells through 1 kOhm with 0.2 ns edges and steps at 50 ps with Gear. An `inhibit` rise is swept from 800 ps before to 200 ps after the swept `hit_n` fall in 10 ps steps (101 steps, 50% points at the sources), after 7 or 15 counts, and `count` is read with `inhibit` high and `hit_n` settled.
