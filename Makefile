@@ -7,8 +7,8 @@ CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup counter layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings \
-  pulse-pair-model count-loss model-amplitude plots clean
+.PHONY: all setup counter flow layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start \
+  crossings inhibit-sweep pulse-pair-model count-loss model-amplitude plots clean
 
 all: main
 
@@ -22,13 +22,24 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # COUNTER NETLIST AND COSIMULATION MODEL
+# The transistor benches simulate the routed counter, clock tree and port
+# buffers included, so the flow is part of this target.
+NUM_CORES ?= 2
+ROUTED := build/counter/flow/results/sky130hd/counter/base/6_final.v
+
 counter: build/counter/counter.spice build/counter/counter_cosim.so
 
-build/counter/counter.spice: rtl/counter.sv synth/counter.ys scripts/counter_spice.py
+build/counter/counter_synth.v: rtl/counter.sv synth/counter.ys
 	mkdir -p build/counter
 	sed "s|\$$PDK_ROOT|$(PDK_ROOT)|g" synth/counter.ys > build/counter/counter.ys
 	yosys -q -s build/counter/counter.ys
-	python3 scripts/counter_spice.py build/counter/counter_synth.v $@
+
+$(ROUTED): build/counter/counter_synth.v flow/config.mk flow/counter.sdc flow/flow.py
+	rm -rf build/counter/flow
+	python3 flow/flow.py route build/counter/flow --netlist $< --cores $(NUM_CORES)
+
+build/counter/counter.spice: $(ROUTED) scripts/counter_spice.py
+	python3 scripts/counter_spice.py $(ROUTED) $@
 
 # Verilator model of the RTL counter for d_cosim, used by the trim bench only.
 # vlnggen exits with 0 when Verilator fails, so the library is checked for.
@@ -46,6 +57,13 @@ model: build/model/comparator.osdi
 build/model/comparator.osdi: model/comparator.va
 	mkdir -p build/model
 	openvaf model/comparator.va -o $@
+
+# ROUTED COUNTER PICTURE
+# The picture in doc/ is committed; make counter routes the layout that it shows.
+flow: doc/counter_layout.png
+
+doc/counter_layout.png: $(ROUTED) flow/flow.py
+	$(LAYOUT_PYTHON) flow/flow.py picture $(dir $(ROUTED))6_final.gds $@
 
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
@@ -152,6 +170,12 @@ plots: build/venv/.plots counter layout model model-amplitude count-loss doc/fro
 	signoff sim $(CONFIG) rin dac trim_dac response --corner $(TYPICAL) --samples 0 --out build/plots/typical
 	signoff sim $(CONFIG) dac --corner $(TYPICAL) --samples 20 --out build/plots/dac_mismatch
 	$(PYTHON) scripts/plots.py build doc
+
+# Inhibit edge across a hit_n fall in 10 ps steps at counts 7 and 15 on the routed
+# counter's cells; every step must read n or n+1. Results go in doc/recorded_runs.md.
+inhibit-sweep: setup counter
+	signoff sim sweeps/inhibit_sweep.toml inhibit_sweep --corner tt_27C_1v80,ss_0C_1v70,ff_0C_1v90 -j 2 \
+	  --out build/signoff/inhibit_sweep | tee build/inhibit_sweep.log
 
 pending:
 	@cat signoff/pending

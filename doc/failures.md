@@ -80,3 +80,9 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Negative input capacitance.** Read from the core's admittance at 10 MHz, the input capacitance came out at -2.4 pF, because the regulation loop makes the input inductive from 100 kHz up to about 1 GHz. The model bench takes R_in from the conductance at 10 MHz and the node's own capacitance at 3 GHz, where only the common-gate device's gm is left (0.27 pF at tt).
 - **Long trains with collapsed pulses.** The first count-loss run lost 16% of the pulses at 1 MHz. The train's PWL times were printed with six digits, which at 2 ms is a 20 ns grid, so pulse corners merged. Times are now printed in ns with four decimals, and the same train lost 0.8%, one count for each of its 16 gaps under 7 ns.
 - **Two Verilator counters in one deck crashed ngspice.** Two d_cosim instances of the counter's library, or of a copy of it, end in a segmentation fault. The count-loss run therefore reads one counter and resets it only in gaps of the train where no pulse is near, so the reset hides no edge.
+
+## Counter flow and benches
+
+- **Inhibit sweep lost its reading.** The sweep deck freed each run's plot with `destroy all` right after `tran`, which also removed the vectors that the reading had just made in that plot, so ngspice reported `undecided` as missing. The plot is now freed at the end of each step, after the reading is classified.
+- **No `round` in ngspice's control language.** The offset printed for each step was formed with `round`, which ngspice does not have. The deck uses `floor(x + 0.5)`.
+- **Port buffers in the routed counter.** The stock flow buffers every port, so the routed counter has a clkdlybuf4s15_1 on `inhibit`, on `rst_n` and on each `count` pin, besides a tree of three clkbuf_8 on `hit_n`. No hold cell was added, because `inhibit` and `rst_n` are false paths. The transistor benches simulate these buffers, and the inhibit sweep's window sits about 0.25 ns before the `hit_n` fall at tt because of the delay on `inhibit`.
