@@ -39,6 +39,8 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 set num_threads=1
 * The core is simulated as extracted, which flattens the bias block's vm to xbias_vm.
 save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
+* The routed counter's clock tree ends in two leaf nets, two flip-flops on each.
+save xdut.xcounter.clknet_1_0__leaf_hit_n xdut.xcounter.clknet_1_1__leaf_hit_n
 option method=gear
 tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
@@ -48,6 +50,12 @@ let delay_ns = (t_hit - t_thr)*1e9
 let x_cross_ns = (t_x - t_thr)*1e9
 echo "delay_ns = $&delay_ns"
 echo "x_cross_ns = $&x_cross_ns"
+
+* DELAY TO THE FLIP-FLOPS' CLOCK PINS
+meas tran t_leaf0 when v(xdut.xcounter.clknet_1_0__leaf_hit_n)=v(half) fall=1
+meas tran t_leaf1 when v(xdut.xcounter.clknet_1_1__leaf_hit_n)=v(half) fall=1
+let clock_pin_delay_ns = (max(t_leaf0, t_leaf1) - t_thr)*1e9
+echo "clock_pin_delay_ns = $&clock_pin_delay_ns"
 
 * WAVEFORM FOR THE DATASHEET
 wrdata response_wave.txt v(pulse) v(in) v(xdut.xfrontend.x) v(xdut.hit_n)
