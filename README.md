@@ -84,14 +84,29 @@ The sweeps that are not in CI (`make extra-benches`, `half-step`, `pedestal-star
 
 ## Running it
 
-The project needs the `signoff` command installed on the machine, with ngspice, Yosys and the sky130A PDK under `$PDK_ROOT`. It is the project's sign-off: only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
+The project's sign-off is the `signoff` command installed on the machine. Only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`. `make` needs these tools:
+
+| Tool | Used for | How `.ci/run` gets it |
+|---|---|---|
+| `signoff` | sign-off of both configurations | comes with the machine; checked |
+| ngspice and libngspice (`/usr/local/lib/libngspice.so`) | every bench; libngspice for the trim and model benches | comes with the machine; checked |
+| sky130A PDK under `$PDK_ROOT` | models, cells, DRC and LVS decks | comes with the machine; checked |
+| Yosys with `read_slang` | counter synthesis | comes with the machine; checked |
+| OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` | routed counter (`make counter`) and the `flow` bench | comes with the machine; checked |
+| Verilator and g++ | counter RTL for d_cosim (`ngspice vlnggen`) and the counter's self-checking bench | Debian packages, installed when missing |
+| Icarus Verilog | reset test of the RTL and the routed netlist | Debian package, installed when missing |
+| OpenVAF | Verilog-A model (`make model`) | comes with the machine; checked |
+| Magic, netgen and KLayout | DRC, LVS and extraction inside `signoff` | come with the machine; checked |
+| klayout Python module in `$PYTHON_EXE` | `layout/frontend.py` and the routed counter's picture | comes with the machine; checked |
+| Python 3 with venv, make, patch | the project's scripts; packages pinned in `requirements.txt` go into `build/venv` | make and patch are Debian packages, installed when missing |
 
 ```
-make          # builds the Python environment and the counter netlist, then runs the channel and response benches at typical
+make          # builds the venv, the routed counter, the model and the layout, then runs the channel and response benches at typical
 make layout   # draws the core into build/layout/frontend.gds
 make test     # unit tests, then signoff run on signoff/frontend.toml and signoff/channel.toml, then prints signoff/pending
+make plots    # reruns the datasheet's curves and redraws the PNG plots in doc/
 ```
 
-`make test` is the command that CI runs. `make trim-hold-grid` holds trimmed samples at the four supply and temperature extremes and is recorded in the notes Recorded runs rather than run in CI. `make doc/frontend_layout.png` redraws the committed picture of the layout.
+`make test` is the command that CI runs, after `make setup counter`. The recorded sweeps (`trim-hold-grid`, `pulse-pair`, `pulse-pair-model`, `low-codes`, `train-flat-top`, `trim-dead-bit`, `count-loss`, `model-amplitude`, `inhibit-sweep`, `extra-benches`, `half-step`, `pedestal-start`, `crossings`, `loop-trim`) are make targets whose results are in the notes Recorded runs rather than in CI. `make plots` installs matplotlib (pinned in `requirements-plots.txt`) into the same venv.
 
-The Python code (trim procedure, trim bench, netlist script) runs in a virtual environment under `build/venv` with the pinned packages of `requirements.txt`. The machine's own `python3` shares site-packages with the interpreter that `signoff` uses, so nothing is installed into it.
+The machine's own `python3` shares site-packages with the interpreter that `signoff` uses, so nothing is installed into it.
