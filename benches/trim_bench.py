@@ -39,6 +39,7 @@ PIN_EDGE_NS = 0.2
 PULSE_CORNERS = [(0, False), (2, True), (5, True), (7, False)]  # ns from the pulse start, at the amplitude
 MAX_STEP_NS = 0.25  # 2 ns put the trip 0.1 uA low against a run held to 20 ps
 HIT_LOAD_F = 7e-15  # clock pins of the four flip-flops that the model replaces
+FLAGS = (procedure.END_OF_RANGE, procedure.NO_BRACKET)
 
 
 # ENVIRONMENT AND PHASES
@@ -220,6 +221,11 @@ class ChannelTester:
         self.readback = []  # (phase name, temperature, supply) of every staircase
         self.staircases = 0
         self.record = []  # every staircase, written to staircases.json
+        self.results = []  # the procedure's entry for the part, written or refused
+
+    def log_result(self, entry):
+        self.results.append(entry)
+        self.record.append({"phase": self.phase.name if self.phase else None, **entry})
 
     def set_phase(self, phase):
         self.phase = phase
@@ -304,7 +310,12 @@ def measure(setting, tester, hold_grid):
         "raw_error_ua": result.raw_trip_ua - procedure.TARGET_UA,
         "code": result.code,
         "trimmed_error_ua": result.trip_ua - procedure.TARGET_UA,
+        "dac_span_ua": result.span_ua,
+        "dac_slope_ua": result.slope_ua,
+        "trim_readings": result.readings,
     }
+    for flag in FLAGS:
+        figures[f"flag_{flag}"] = int(flag in result.flags)
     trim_temp, trim_vdd = tester.phase_readback("trim")
     hold_temp, hold_vdd = tester.phase_readback("hold")
     figures.update(trim_temp_c=trim_temp, trim_vdd_v=trim_vdd, hold_temp_c=hold_temp, hold_vdd_v=hold_vdd)
@@ -333,7 +344,12 @@ def main(argv=None):
     try:
         setting = setting_from_environment(os.environ)
         figures, problems = run(setting, arguments.hold_grid)
-    except (BenchError, SimulationError, procedure.TrimError) as error:
+    except procedure.TrimError as error:
+        # a refused part prints its refusal as a figure before failing the run
+        print(f"refused_{type(error).__name__} = 1")
+        print(f"trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    except (BenchError, SimulationError) as error:
         print(f"trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

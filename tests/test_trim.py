@@ -8,6 +8,10 @@ from trim import procedure
 from trim.procedure import (
     RESIDUAL_BOUND_UA,
     BracketOutOfOrder,
+    BracketTooWide,
+    ReadingBudgetExceeded,
+    SlopeOutOfRange,
+    SpanOutOfRange,
     NoBracket,
     RecordError,
     ResidualTooLarge,
@@ -39,6 +43,10 @@ class CurveTester:
         self.fault = fault
         self.record_fault = record_fault
         self.staircases = []
+        self.entries = []
+
+    def log_result(self, entry):
+        self.entries.append(entry)
 
     def trip(self, code):
         gain = self.gain_ua
@@ -98,7 +106,8 @@ def test_known_answer():
     assert result.raw_trip_ua == pytest.approx(17.3, abs=0.33)
     assert result.bracket == (-5, -4) or result.bracket == (-6, -5)
     assert result.flags == () and not result.end_of_range
-    assert len(tester.staircases) <= 5
+    assert len(tester.staircases) <= procedure.MAX_READINGS
+    assert {-16, 15} <= set(result.trips) and result.span_ua == pytest.approx(7.75, abs=0.1)
 
 
 def test_code_bits_and_current():
@@ -326,8 +335,9 @@ EXPECTED_KEYS = {
     "record": ({"increments", "refusal"}, {"match"}),
     "order": ({"accepted", "refusal"}, {"match"}),
 }
-REFUSALS = {error.__name__: error for error in (RecordError, TripOutsideStaircase, NoBracket,
-                                                 BracketOutOfOrder, ResidualTooLarge)}
+REFUSALS = {error.__name__: error for error in (RecordError, TripOutsideStaircase, NoBracket, BracketOutOfOrder,
+                                                 ResidualTooLarge, BracketTooWide, SlopeOutOfRange, SpanOutOfRange,
+                                                 ReadingBudgetExceeded)}
 
 
 def number(value, where):

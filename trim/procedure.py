@@ -13,7 +13,6 @@ MAX_PULSES = 14
 COARSE_START_UA = 11.75
 COARSE_STEP_UA = 0.7  # 11.75 to 20.85 uA, every untrimmed trip that an end code can bring within the bound
 FINE_STEP_UA = 0.1
-MAX_FINE_STAIRCASES = 10  # codes measured with fine staircases
 MAX_WINDOW_MOVES = 4
 MAX_MISMATCHES = 2  # counts out of place that a staircase fit accepts
 
@@ -22,8 +21,20 @@ RESIDUAL_BOUND_UA = (WIDEST_STEP_UA + FINE_STEP_UA) / 2  # nearer code of the wi
 ORDER_TOLERANCE_UA = FINE_STEP_UA  # a flat sign-bit step can read one fine step low
 SLOPE_MIN_UA = CODE_STEP_UA / 2
 SLOPE_MAX_UA = CODE_STEP_UA * 2
+SLOPE_MIN_CODES = 3  # codes apart before a slope between two trips is judged
+WIDEST_BRACKET_UA = WIDEST_STEP_UA + ORDER_TOLERANCE_UA
+
+# DAC span from code -16 to +15, -4 to +3.75 uA by design. The series stacks
+# of the small bits leave a healthy DAC 7.51 to 7.60 uA, and two fine steps
+# of reading and mismatch come on top. A dead t1 takes 0.5 uA off, so the
+# tolerance stays below that.
+SPAN_CODES = (CODE_MIN, CODE_MAX)
+SPAN_UA = 7.75
+SPAN_TOLERANCE_UA = 0.45
+MAX_READINGS = 6  # staircases a part, coarse and span readings included
 
 END_OF_RANGE = "end_of_range"
+NO_BRACKET = "no_bracket"
 
 
 # ERRORS
@@ -44,6 +55,22 @@ class NoBracket(TrimError):
 
 
 class BracketOutOfOrder(TrimError):
+    pass
+
+
+class BracketTooWide(TrimError):
+    pass
+
+
+class SlopeOutOfRange(TrimError):
+    pass
+
+
+class SpanOutOfRange(TrimError):
+    pass
+
+
+class ReadingBudgetExceeded(TrimError):
     pass
 
 
@@ -186,6 +213,8 @@ class TrimResult:
     measurements: list = field(default_factory=list)
     flags: tuple = ()
     target_ua: float = TARGET_UA
+    span_ua: float = math.nan
+    slope_ua: float = math.nan
 
     @property
     def residual_ua(self):
@@ -195,10 +224,24 @@ class TrimResult:
     def end_of_range(self):
         return END_OF_RANGE in self.flags
 
+    @property
+    def readings(self):
+        return len(self.measurements)
 
-def run_staircase(tester, code, amplitudes, log=None):
+    def entry(self):
+        """The part's line in the tester's record."""
+        return {"result": "written", "code": self.code, "trip_ua": self.trip_ua, "raw_trip_ua": self.raw_trip_ua,
+                "bracket": list(self.bracket) if self.bracket else None, "flags": list(self.flags),
+                "span_ua": self.span_ua, "slope_ua": self.slope_ua, "readings": self.readings}
+
+
+def run_staircase(tester, code, amplitudes, log=None, limit=None):
     if len(amplitudes) > MAX_PULSES:
         raise ValueError(f"a staircase has at most {MAX_PULSES} pulses")
+    if limit is not None and log is not None and len(log) >= limit:
+        raise ReadingBudgetExceeded(
+            f"code {code} needs reading {len(log) + 1}, beyond the {limit} left to the search "
+            f"(codes read: {sorted({measurement.code for measurement in log})})")
     record = tester.staircase(code, list(amplitudes))
     try:
         increments = check_record(record, len(amplitudes))
@@ -211,13 +254,13 @@ def run_staircase(tester, code, amplitudes, log=None):
     return result
 
 
-def measure_trip(tester, code, centre_ua=TARGET_UA, step_ua=FINE_STEP_UA, log=None):
+def measure_trip(tester, code, centre_ua=TARGET_UA, step_ua=FINE_STEP_UA, log=None, limit=None):
     """Trip at one code from fine staircases, moving the window until the trip is inside."""
     span = step_ua * (MAX_PULSES - 1)
     start = window_start(centre_ua, step_ua)
     recentred = False
     for _ in range(MAX_WINDOW_MOVES + 1):
-        fit = run_staircase(tester, code, staircase(start, step_ua), log).fit
+        fit = run_staircase(tester, code, staircase(start, step_ua), log, limit).fit
         if fit.inside and (recentred or not fit.edge_tie):
             return fit.trip_ua
 
@@ -245,8 +288,23 @@ def coarse_trip(tester, log=None):
 
 
 def trim(tester, target_ua=TARGET_UA, start_code=None):
-    """Search the trim code; start_code replaces the coarse estimate as the first fine code."""
+    """Search the trim code and check the DAC; start_code replaces the coarse estimate as the first fine code.
+
+    The part's entry (the result or the refusal) goes to tester.log_result
+    before the result is returned or the refusal raised.
+    """
     log = []
+    try:
+        result = search(tester, target_ua, start_code, log)
+    except TrimError as error:
+        tester.log_result({"result": "refused", "refusal": type(error).__name__, "message": str(error),
+                           "readings": len(log)})
+        raise
+    tester.log_result(result.entry())
+    return result
+
+
+def search(tester, target_ua, start_code, log):
     raw_trip = coarse_trip(tester, log)
     if start_code is None:
         code = int(np.clip(round((target_ua - raw_trip) / CODE_STEP_UA), CODE_MIN, CODE_MAX))
@@ -255,17 +313,20 @@ def trim(tester, target_ua=TARGET_UA, start_code=None):
         code = int(start_code)
     centre = raw_trip + CODE_STEP_UA * code
 
+    # search, leaving a reading for each span end not yet measured
     trips = {}
-    for _ in range(MAX_FINE_STAIRCASES):
-        trips[code] = measure_trip(tester, code, centre, log=log)
+    while True:
+        limit = MAX_READINGS - sum(1 for end in SPAN_CODES if end not in trips and end != code)
+        trips[code] = measure_trip(tester, code, centre, log=log, limit=limit)
         check_order(trips)
         bracket = find_bracket(trips, target_ua)
         if bracket or range_end(trips, target_ua) is not None:
             break
         code, centre = next_code(trips, target_ua)
-    else:
-        raise NoBracket(f"no bracket after {MAX_FINE_STAIRCASES} fine staircases (codes {sorted(trips)})")
 
+    # bracket and residual
+    if bracket:
+        check_bracket_step(trips, bracket)
     chosen = nearest_code(trips, target_ua) if bracket else range_end(trips, target_ua)
     residual = trips[chosen] - target_ua
     if abs(residual) > RESIDUAL_BOUND_UA + 1e-9:
@@ -277,8 +338,62 @@ def trim(tester, target_ua=TARGET_UA, start_code=None):
             f"trip at code {chosen} is {trips[chosen]:.3f} uA, {residual:+.3f} uA from {target_ua} uA, "
             f"beyond the {RESIDUAL_BOUND_UA:.2f} uA that a healthy DAC leaves (codes {sorted(trips)})",
             chosen, trips[chosen], residual)
-    flags = (END_OF_RANGE,) if chosen in (CODE_MIN, CODE_MAX) else ()
-    return TrimResult(chosen, trips[chosen], raw_trip, bracket, dict(trips), log, flags, target_ua)
+
+    # DAC span and slope
+    for end in SPAN_CODES:
+        if end not in trips:
+            trips[end] = span_trip(tester, end, trips[chosen] + trim_current_ua(end) - trim_current_ua(chosen), log)
+    check_order(trips)
+    slope = fitted_slope(trips)
+    check_slope(slope, f"fitted over codes {sorted(trips)}")
+    span = check_span(trips)
+
+    flags = ()
+    if chosen in (CODE_MIN, CODE_MAX):
+        flags = (END_OF_RANGE,) if bracket else (END_OF_RANGE, NO_BRACKET)
+    return TrimResult(chosen, trips[chosen], raw_trip, bracket, dict(trips), log, flags, target_ua, span, slope)
+
+
+def span_trip(tester, code, predicted_ua, log):
+    """One fine staircase centred on the trip that a healthy DAC gives at an end code."""
+    measurement = run_staircase(tester, code, staircase(window_start(predicted_ua), FINE_STEP_UA), log)
+    if not measurement.fit.inside:
+        where = "above" if measurement.fit.side > 0 else "below"
+        raise SpanOutOfRange(
+            f"trip at end code {code} is {where} {measurement.amplitudes[0 if where == 'below' else -1]:g} uA, "
+            f"more than {FINE_STEP_UA * (MAX_PULSES - 1) / 2:.2f} uA from the {predicted_ua:.3f} uA "
+            f"that a DAC of {SPAN_UA} uA span gives")
+    return measurement.fit.trip_ua
+
+
+def check_bracket_step(trips, bracket):
+    low, high = bracket
+    step = abs(trips[high] - trips[low])
+    if step > WIDEST_BRACKET_UA + 1e-9:
+        raise BracketTooWide(
+            f"trip steps {step:.3f} uA from code {low} to code {high}, wider than the {WIDEST_BRACKET_UA:.2f} uA "
+            f"of a healthy DAC")
+
+
+def fitted_slope(trips):
+    codes = np.array(sorted(trips), dtype=float)
+    values = np.array([trips[code] for code in sorted(trips)])
+    return float(np.polyfit(codes, values, 1)[0])
+
+
+def check_slope(slope, how):
+    if not SLOPE_MIN_UA <= slope <= SLOPE_MAX_UA:
+        raise SlopeOutOfRange(
+            f"trip slope {slope:.3f} uA a code ({how}) is outside {SLOPE_MIN_UA:g} to {SLOPE_MAX_UA:g} uA")
+
+
+def check_span(trips):
+    span = trips[CODE_MAX] - trips[CODE_MIN]
+    if abs(span - SPAN_UA) > SPAN_TOLERANCE_UA + 1e-9:
+        raise SpanOutOfRange(
+            f"trip moves {span:.3f} uA from code {CODE_MIN} to code {CODE_MAX}, outside "
+            f"{SPAN_UA - SPAN_TOLERANCE_UA:g} to {SPAN_UA + SPAN_TOLERANCE_UA:g} uA")
+    return span
 
 
 def nearest_code(trips, target_ua):
@@ -337,8 +452,13 @@ def next_code(trips, target_ua):
             return code, trips[low] + max(slope, 0.0) * (code - low)
 
     # every trip on one side
+    # Neighbouring codes can read a slope outside the limits on a healthy DAC
+    # (the sign-bit step and two fine steps of reading), so only codes at
+    # least SLOPE_MIN_CODES apart are refused, and nearer ones clipped.
     if len(codes) > 1:
         slope = (trips[codes[-1]] - trips[codes[0]]) / (codes[-1] - codes[0])
+        if codes[-1] - codes[0] >= SLOPE_MIN_CODES:
+            check_slope(slope, f"codes {codes[0]} to {codes[-1]}")
         slope = float(np.clip(slope, SLOPE_MIN_UA, SLOPE_MAX_UA))
     else:
         slope = CODE_STEP_UA
