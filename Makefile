@@ -8,6 +8,7 @@ export TMPDIR := /tmp
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup counter layout main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start crossings clean
+.PHONY: trim-dead-bit pulse-pair low-codes train-flat-top core-centroids x-capacitance
 
 all: main
 
@@ -71,8 +72,36 @@ signoff: setup counter layout
 # RECORDED SWEEPS
 # Trimmed tt, ss and ff samples held at 0 and 85 C, 1.7 and 1.9 V; results go in doc/recorded_runs.md.
 trim-hold-grid: setup counter layout
-	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 --samples 5 \
-	  | tee build/trim_hold_grid.log
+	signoff sim sweeps/trim_hold_grid.toml trim --corner tt_27C_1v80,ss_0C_1v70,ff_85C_1v70 --samples 20 -j 2 \
+	  --out build/signoff/trim_hold_grid | tee build/trim_hold_grid.log
+
+# Trim bench on a scratch copy of the trim DAC with t3 tied off. The bench is
+# expected to refuse the part and exit non-zero, so its status is ignored and
+# the replay script fails instead when a run left no result of the procedure.
+trim-dead-bit: setup counter layout
+	mkdir -p build/trim_dead_bit
+	sed 's/^xswitch3 leg3 t3 out vss/xswitch3 leg3 vss out vss/' circuits/trim_dac.sp > build/trim_dead_bit/trim_dac.sp
+	! cmp -s circuits/trim_dac.sp build/trim_dead_bit/trim_dac.sp
+	-signoff sim sweeps/trim_dead_bit.toml trim --corner tt_27C_1v80,ff_0C_1v90 --samples 0 -j 2 \
+	  --out build/signoff/trim_dead_bit | tee build/trim_dead_bit.log
+	$(PYTHON) trim/replay.py build/signoff/trim_dead_bit/spec/trim tests/cases/trim_dead_bit_transistor.json \
+	  --generator "make trim-dead-bit (trim/replay.py)" \
+	  --description "Trim-phase staircases of the trim bench on the channel with t3 of the trim DAC tied off, no mismatch"
+
+# Pairs of 32 uA pulses 6.5 to 7.0 ns apart in 10 ps steps; results go in doc/recorded_runs.md.
+pulse-pair: setup counter layout
+	signoff sim sweeps/recorded.toml pair --corner tt_27C_1v80,ss_0C_1v70 -j 2 \
+	  --out build/signoff/pulse_pair | tee build/pulse_pair.log
+
+# Threshold codes 3 and 4 with a +3 uA pedestal from power-up; results go in doc/recorded_runs.md.
+low-codes: setup counter layout
+	signoff sim sweeps/recorded.toml low_codes --corner tt_27C_1v80,ss_0C_1v70,ff_85C_1v70 -j 2 \
+	  --out build/signoff/low_codes | tee build/low_codes.log
+
+# The 100 MHz train with a 5 ns flat top on a +3 uA pedestal; the count must be 12 at every corner.
+train-flat-top: setup counter layout
+	signoff sim sweeps/recorded.toml train_flat_top --corner $(CORNERS) -j 2 \
+	  --out build/signoff/train_flat_top | tee build/train_flat_top.log
 
 # Loop at trim codes that put the trip near 14 uA (10110) and near 18 uA (00111); results go in doc/recorded_runs.md.
 loop-trim: setup counter layout

@@ -281,7 +281,10 @@ class ChannelTester:
 
 
 # RUN
-def run(setting, hold_grid=False, includes=INCLUDES, counter_model=COUNTER_MODEL, simulator_type=NgSpice):
+def run(setting, hold_grid=False, includes=None, counter_model=None, simulator_type=None):
+    includes = INCLUDES if includes is None else includes
+    counter_model = COUNTER_MODEL if counter_model is None else counter_model
+    simulator_type = NgSpice if simulator_type is None else simulator_type
     os.chdir(setting.directory)
     lines = deck(setting, includes, counter_model)
     Path("trim_bench.sp").write_text("\n".join(lines) + "\n")

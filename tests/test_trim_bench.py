@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -50,9 +51,10 @@ class FakeSimulator:
         return 17.1 + 0.25 * code + 0.004 * (self.temp_c - 27.0)
 
     def transient(self):
-        times = [0.0] + [trim_bench.read_time_ns(k) * 1e-9 for k in range(14)]
+        before_first = (trim_bench.pulse_start_ns(0) - trim_bench.READ_BEFORE_NEXT_NS) * 1e-9
+        times = [0.0, before_first] + [trim_bench.read_time_ns(k) * 1e-9 for k in range(14)]
         count = 0
-        counts = [0]
+        counts = [0, 0]
         for k in range(14):
             amplitude = self.parameters[f"a{k}"] * 1e6
             count += 1 if amplitude > 0 and amplitude >= self.trip_ua() else 0
@@ -274,3 +276,40 @@ def test_main_exits_non_zero_on_missing_environment(monkeypatch):
     for name in trim_bench.REQUIRED:
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main([]) == 1
+
+
+# FLAGS AND REFUSALS
+def test_flags_and_dac_figures_are_printed(setting, tmp_path):
+    figures, _ = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=FakeSimulator)
+    assert figures["flag_end_of_range"] == 0 and figures["flag_no_bracket"] == 0
+    assert figures["dac_span_ua"] == pytest.approx(7.75, abs=0.11)
+    assert figures["dac_slope_ua"] == pytest.approx(0.25, abs=0.01)
+    assert figures["trim_readings"] <= 6
+
+
+def test_end_code_flags_reach_the_figures_and_the_record(setting, tmp_path):
+    class HighTrip(FakeSimulator):
+        def trip_ua(self):
+            return super().trip_ua() + 3.2  # 20.3 uA at code 0
+
+    figures, _ = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=HighTrip)
+    assert figures["code"] == -16
+    assert figures["flag_end_of_range"] == 1 and figures["flag_no_bracket"] == 1
+    record = json.loads((tmp_path / "staircases.json").read_text())
+    assert [entry["flags"] for entry in record if "result" in entry] == [["end_of_range", "no_bracket"]]
+
+
+def test_refused_part_prints_its_refusal_and_fails(setting, tmp_path, monkeypatch, capsys):
+    class DeadT3(FakeSimulator):
+        def trip_ua(self):
+            return super().trip_ua() - 2.0 * self.parameters["t3"]
+
+    monkeypatch.setattr(trim_bench, "setting_from_environment", lambda environment: setting)
+    monkeypatch.setattr(trim_bench, "INCLUDES", fake_files(tmp_path)["includes"])
+    monkeypatch.setattr(trim_bench, "COUNTER_MODEL", fake_files(tmp_path)["counter_model"])
+    monkeypatch.setattr(trim_bench, "NgSpice", DeadT3)
+    assert trim_bench.main([]) == 1
+    output = capsys.readouterr()
+    assert re.search(r"^refused_\w+ = 1$", output.out, re.MULTILINE)
+    record = json.loads((tmp_path / "staircases.json").read_text())
+    assert [entry["result"] for entry in record if "result" in entry] == ["refused"]
