@@ -132,6 +132,14 @@ pedestal-start: setup counter layout
 	signoff sim $(CONFIG) pedestal --corner ss_0C_1v70 --at pedestal=-3u \
 	  --out build/signoff/pedestal | tee build/pedestal.log
 
+# Capacitance of x on the extracted core at idle, from an AC current into x.
+x-capacitance: setup layout
+	signoff sim sweeps/core_probe.toml x_cap --corner $(TYPICAL) --out build/signoff/x_cap | tee build/x_cap.log
+
+# Centroids of the drawn unit arrays, from the layout script's placement.
+core-centroids:
+	$(LAYOUT_PYTHON) layout/centroids.py | tee build/core_centroids.log
+
 pending:
 	@cat signoff/pending
 

@@ -297,7 +297,7 @@ def test_written_part_reaches_the_record():
     assert tester.entries == [result.entry()]
     entry = tester.entries[0]
     assert entry["result"] == "written" and entry["code"] == -16
-    assert entry["flags"] == ["end_of_range", "no_bracket"] and entry["readings"] == len(tester.staircases)
+    assert entry["flags"] == ["end_of_range", "no_bracket"] and entry["reading_count"] == len(tester.staircases)
 
 
 def test_refused_part_reaches_the_record():
@@ -305,7 +305,7 @@ def test_refused_part_reaches_the_record():
     with pytest.raises(TrimError) as refusal:
         trim(tester)
     assert tester.entries == [{"result": "refused", "refusal": type(refusal.value).__name__,
-                               "message": str(refusal.value), "readings": len(tester.staircases)}]
+                               "message": str(refusal.value), "reading_count": len(tester.staircases)}]
 
 
 # BROKEN RECORDS

@@ -24,10 +24,10 @@ SLOPE_MAX_UA = CODE_STEP_UA * 2
 SLOPE_MIN_CODES = 3  # codes apart before a slope between two trips is judged
 WIDEST_BRACKET_UA = WIDEST_STEP_UA + ORDER_TOLERANCE_UA
 
-# DAC span from code -16 to +15, -4 to +3.75 uA by design. The series stacks
-# of the small bits leave a healthy DAC 7.51 to 7.60 uA, and two fine steps
-# of reading and mismatch come on top. A dead t1 takes 0.5 uA off, so the
-# tolerance stays below that.
+# DAC span from code -16 to +15, -4 to +3.75 uA by design. A healthy DAC
+# gives 7.51 to 7.60 uA, and the pulsed trip of the channel moves 7.6 to 8.0 uA
+# over the same codes (42 samples at tt, ss and ff, fine staircases). A dead
+# t1 takes 0.5 uA off, so the tolerance stays below that.
 SPAN_CODES = (CODE_MIN, CODE_MAX)
 SPAN_UA = 7.75
 SPAN_TOLERANCE_UA = 0.45
@@ -232,7 +232,7 @@ class TrimResult:
         """The part's line in the tester's record."""
         return {"result": "written", "code": self.code, "trip_ua": self.trip_ua, "raw_trip_ua": self.raw_trip_ua,
                 "bracket": list(self.bracket) if self.bracket else None, "flags": list(self.flags),
-                "span_ua": self.span_ua, "slope_ua": self.slope_ua, "readings": self.readings}
+                "span_ua": self.span_ua, "slope_ua": self.slope_ua, "reading_count": self.readings}
 
 
 def run_staircase(tester, code, amplitudes, log=None, limit=None):
@@ -298,7 +298,7 @@ def trim(tester, target_ua=TARGET_UA, start_code=None):
         result = search(tester, target_ua, start_code, log)
     except TrimError as error:
         tester.log_result({"result": "refused", "refusal": type(error).__name__, "message": str(error),
-                           "readings": len(log)})
+                           "reading_count": len(log)})
         raise
     tester.log_result(result.entry())
     return result

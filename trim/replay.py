@@ -50,7 +50,7 @@ def trim_phase(record_path):
         raise ReplayError(f"{record_path}: {error}") from None
     if not isinstance(record, list):
         raise ReplayError(f"{record_path} is not a list of staircases")
-    staircases = [entry for entry in record if entry.get("phase") == "trim" and "readings" in entry]
+    staircases = [entry for entry in record if entry.get("phase") == "trim" and "result" not in entry]
     results = [entry for entry in record if "result" in entry]
     if not staircases:
         raise ReplayError(f"{record_path} holds no trim staircase")
