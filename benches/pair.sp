@@ -27,8 +27,8 @@ vrst rst_drive 0 pwl(0 0 10n 0 10.2n {vdd})
 rrst rst_n rst_drive 1k
 
 * DETECTOR
-.param spacing=6.5n
-idet in 0 pulse(0 32u 20n 2n 2n 3n {spacing} 2)
+.param spacing=6500  $ ps from the first start to the second
+idet in 0 pulse(0 32u 20n 2n 2n 3n {spacing*1e-12} 2)
 cdet in 0 2p
 
 xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst_n count3 count2 count1 count0 vdd 0 channel
@@ -38,7 +38,7 @@ set num_threads=1
 save vdd xdut.hit_n count3 count2 count1 count0
 option method=gear
 foreach ps 6500 6510 6520 6530 6540 6550 6560 6570 6580 6590 6600 6610 6620 6630 6640 6650 6660 6670 6680 6690 6700 6710 6720 6730 6740 6750 6760 6770 6780 6790 6800 6810 6820 6830 6840 6850 6860 6870 6880 6890 6900 6910 6920 6930 6940 6950 6960 6970 6980 6990 7000 
-  alterparam spacing = ${ps}p
+  alterparam spacing=$ps
   reset
   tran 10p 45n 0 20p
   let half = 0.5*v(vdd)[0]
