@@ -57,7 +57,7 @@ let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 echo "count = $&count"
 
 * MARGINS
-* hit_n must rise above half supply between pulses, and in must stay regulated.
+* lowest level of in, and lowest level of hit_n for a full swing
 meas tran in_min_v min v(in) from=1600n to=1720n
 meas tran hit_low_v min v(xdut.hit_n) from=1600n to=1720n
 echo "in_min_v = $&in_min_v"

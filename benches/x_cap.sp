@@ -55,14 +55,14 @@ echo "op_error_v = $&op_error_v"
 * ADMITTANCE OF x
 ac dec 5 10meg 3g
 let cx = imag(1/v(xdut.x))/(2*pi*frequency)
-meas ac cx_10meg_ff find cx at=10meg
-meas ac cx_100meg_ff find cx at=100meg
-meas ac cx_1g_ff find cx at=1g
-meas ac cx_3g_ff find cx at=3g
-let f10 = cx_10meg_ff*1e15
-let f100 = cx_100meg_ff*1e15
-let f1g = cx_1g_ff*1e15
-let f3g = cx_3g_ff*1e15
+meas ac c10meg find cx at=10meg
+meas ac c100meg find cx at=100meg
+meas ac c1g find cx at=1g
+meas ac c3g find cx at=3g
+let f10 = c10meg*1e15
+let f100 = c100meg*1e15
+let f1g = c1g*1e15
+let f3g = c3g*1e15
 echo "cx_10meg_ff = $&f10"
 echo "cx_100meg_ff = $&f100"
 echo "cx_1g_ff = $&f1g"

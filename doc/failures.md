@@ -73,3 +73,11 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Double counts at ff_85C_1v70 after the gain stage moved.** With the gain stage's halves aligned, the column of `fire` ran 0.5 um beside the column of `x`, and 2.4 fF coupled them. As `fire` rose it kicked `x` back up, by an estimated 0.1 V (2.4 fF times 1.7 V over about 32 fF at `x`), so a pulse a few steps above the trip could cross V_M twice: 4 of 20 trim samples at ff_85C_1v70 read two counts for one pulse (`signoff sim` of `trim`, working tree before commit 4c05f8d). The column of `x` now keeps 4 um from the next and its tracks 0.5 um, which leaves 0.8 fF between `fire` and `x`. The load switch also moved between its unit and its cascode, so the swing of its own nodes reaches `x` only through the cascode (0.2 fF from `switchmid`, against 2.6 fF before). The rerun at ff_85C_1v70 read one count per pulse in all 20 samples.
 - **Poly spacing in a shared switch diffusion.** Drawing the switch and its cascode as one diffusion put the contacts of two gates on different nets 0.2 um apart, and KLayout and Magic both flagged poly.2 and li.3. They are two diffusions again.
 - **`hit_n` stalling near half supply on fast parts.** With the drawing of commit 4c05f8d, `make trim-hold-grid` refused one of five fast samples: at ff_0C_1v90 one pulse a few steps above the trip gave two counts. A replay of that sample (a scratch script around the trim bench that saves `x`, `fire` and `hit_n`) showed `x` crossing V_M, then being kicked back above it by about 8 mV as `y` and `fire` swung, while `hit_n` paused at 0.95 V and turned back up before it fell. With the bench's 0.25 ns step the counter read two edges; at 0.05 ns another pulse of the same staircase turned back by 0.4 V. A gate capacitance of about 1.8 fF from `hit_n` onto `x` (an nfet of 0.42 by 0.5 um with source and drain on `x`) now pushes `x` on once `hit_n` moves. In the replay no fall turned back, and the slowest fall from 1.6 to 0.3 V took 0.31 ns against 0.71 ns.
+
+## Trim procedure and recorded runs
+
+- **A dead trim bit left test as a good part.** With t3 of the trim DAC tied off, the transistor trim bench wrote code 0 at +0.35 uA at tt and code 4 at +0.05 uA at ff_0C_1v90, and exited 0. The procedure used the widest healthy step only to size its residual bound, so a bracket 2.4 uA wide passed, and a bracket away from the dead bit's carry looked healthy. The procedure now refuses a bracket wider than 0.7 uA (the 0.6 uA sign-bit step plus the order tolerance), refuses a slope outside 0.125 to 0.5 uA a code between codes at least three apart, reads the trips at codes -16 and +15 once and refuses a span outside 7.30 to 8.20 uA, and stops at six staircases a part. The same copy is now refused at both corners (`make trim-dead-bit`).
+- **Flags did not reach the tester's record.** The end-of-range flag stayed inside the procedure's result. Every result and every refusal now goes to the tester through `log_result`, and the trim bench prints the flags, the span, the slope and the number of staircases as figures without a row.
+- **The pulsed trip spans more than the DAC.** The trim DAC alone gives 7.51 to 7.60 uA from code -16 to +15, but the pulsed trip of the channel moves 7.6 to 8.0 uA over the same codes (40 samples at tt_27C_1v80 and ss_0C_1v70, 2 at ff). The span window was first centred on the DAC alone, which left 0.2 uA of margin above the healthy parts. The window was kept at 7.75 +- 0.45 uA and its comment gives the measured spread, because a wider window would let a dead t1 (0.5 uA) through more often.
+- **A dead t0 is not caught.** A dead 0.25 uA bit leaves steps of 0.5 and 0 uA and a span 0.25 uA short, both inside what a healthy part can read. It stays a listed miss in the tests. The trimmed error it leaves is within the residual bound of 0.35 uA.
+- **Budget against a flat sign-bit window.** A synthetic DAC with a 0.6 uA sign-bit step and its trip exactly on the first fine amplitude needs a window move and a seventh staircase, so it is refused. The transistor parts used five or six staircases, and the case stays a listed miss.

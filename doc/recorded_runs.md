@@ -47,6 +47,8 @@ Every block kept working. At ff_85C_1v70 the load cascodes sit 0.034 V inside tr
 
 ## Trim hold grid
 
+The figures in this section are superseded by the 20-sample grid in the section Trim hold grid, 20 samples.
+
 Command: `make trim-hold-grid`, at commit 0896947 on 2026-12-24. Five mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V and held at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA.
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
@@ -71,3 +73,52 @@ The lowest point is the code 0 pulse peak with a +3 uA pedestal in both runs.
 ## Counter inhibit edge
 
 A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read. The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
+
+## Trim procedure with its DAC checks
+
+The procedure now reads the trips at codes -16 and +15 once, refuses a bracket wider than 0.7 uA, a slope outside 0.125 to 0.5 uA a code and a span outside 7.30 to 8.20 uA, and stops at six staircases a part. We reran the trim row at the two corners that bound it. Command: `signoff sim signoff/channel.toml trim --corner tt_27C_1v80,ss_0C_1v70 --samples 20 -j 2`, at commit 9d21998 on 2026-12-24, about 32 min of CPU. The later commits change no decision of the procedure.
+
+| Corner | Held error | Trimmed error | Untrimmed error | Codes written | Staircases | DAC span | Slope |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -1.1 to +1.0 uA | -4 to +3 | 5 to 6 | 7.6 to 8.0 uA | 0.245 to 0.259 uA |
+| ss_0C_1v70 | +0.35 to +0.65 uA | -0.05 to +0.15 uA | -0.4 to +1.7 uA | -7 to 0 | 5 to 6 | 7.6 to 8.0 uA | 0.246 to 0.259 uA |
+
+Every sample was written, none was flagged, and the held errors and codes are those of the README's trim table. Two samples at ff_85C_1v70 (`--samples 2`, same commit) read a span of 7.7 uA and held +0.25 to +0.35 uA.
+
+The trip span is wider than the DAC's own 7.51 to 7.60 uA because the pulsed trip grows a little with the trip current.
+
+## Dead trim bit
+
+Command: `make trim-dead-bit`, at commit b062335 on 2026-12-24, about 1 min of CPU. The target ties t3 off in a scratch copy of the trim DAC under build/ and runs the trim bench without mismatch. Both parts were refused, and their trim staircases are the known-answer case `tests/cases/trim_dead_bit_transistor.json`.
+
+| Corner | Refusal | Staircases | What the procedure saw |
+|---|---|---|---|
+| tt_27C_1v80 | ReadingBudgetExceeded | 4 | the trip at code -1 lay 2.4 uA below the one at code 0, so code -1 took three windows |
+| ff_0C_1v90 | SpanOutOfRange | 5 | codes 3 and 4 bracketed 16 uA, but the trip at code +15 lay below 18.2 uA against the 18.8 uA that a healthy DAC gives |
+
+Before the repair the same copy was written as code 0 at +0.35 uA (tt_27C_1v80) and code 4 at +0.05 uA (ff_0C_1v90).
+
+## Pulse pairs
+
+Pairs of 32 uA pulses at threshold code 8 and trim code 0, their starts 6.50 to 7.00 ns apart in 10 ps steps. Each pair starts from the operating point with reset asserted, and the deck steps at 20 ps at most. Command: `make pulse-pair`, at commit c2191fd on 2026-12-24, about 17 min of CPU. The counter is the synthesised netlist of `make counter` (no routed netlist was available).
+
+| Corner | Limit (smallest spacing that counts 2) | High time of `hit_n` at the limit, at half supply | Peak of `hit_n` between the falls | 10-90% rise of `hit_n` |
+|---|---|---|---|---|
+| tt_27C_1v80 | 6.54 ns | 0.37 ns | 0.94 of the supply | 0.28 ns |
+| ss_0C_1v70 | 6.84 ns | 0.43 ns | 0.94 of the supply | 0.33 ns |
+
+Every spacing read 1 or 2, and 0 before the first pulse. The count was 1 below the limit and 2 from the limit up, at both corners. The limit is the dead time tau of the count-loss record at each corner.
+
+The flip-flop `sky130_fd_sc_hd__dfrtn_1` has a minimum high pulse width on `CLK_N` of 0.47 ns at the sharpest edge (0.01 ns) in the slow Liberty corner `ss_100C_1v60`, rising with the edge to about 0.8 ns at the measured edges. At the limit `hit_n` is high for 0.37 ns (tt) and 0.43 ns (ss_0C_1v70), below that width, although the transistor counter counted both pulses. The high time first exceeds 0.47 ns at 6.56 ns (1.06 ns) at tt and at 6.85 ns (0.64 ns) at ss_0C_1v70, and exceeds 0.8 ns at 6.56 ns and 6.86 ns.
+
+## Low threshold codes with a pedestal
+
+Threshold codes 3 and 4 with a +3 uA pedestal that ramps with the supply, trim code 0, reset released 1.5 us after the ramp, then six 12 uA pulses 50 ns apart. Command: `make low-codes`, at commit c2191fd on 2026-12-24, 16.8 min of CPU. The counter is the synthesised netlist.
+
+| Corner | Code 3, count of 6 | `hit_n` after the pulses, code 3 | Code 4, count of 6 | `hit_n` after the pulses, code 4 |
+|---|---|---|---|---|
+| tt_27C_1v80 | 3 | low (latched) | 6 | high |
+| ss_0C_1v70 | 6 | high | 6 | high |
+| ff_85C_1v70 | 1 | low (latched) | 6 | high |
+
+Every run read 0 before the first pulse, with `hit_n` high. At code 3 the channel stayed fired after a pulse at tt and at ff_85C_1v70 and counted no further pulse. Code 4 counted every pulse at the three corners, so it is the lowest usable code with a +3 uA pedestal.
