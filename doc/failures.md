@@ -81,3 +81,4 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **The pulsed trip spans more than the DAC.** The trim DAC alone gives 7.51 to 7.60 uA from code -16 to +15, but the pulsed trip of the channel moves 7.6 to 8.0 uA over the same codes (40 samples at tt_27C_1v80 and ss_0C_1v70, 2 at ff). The span window was first centred on the DAC alone, which left 0.2 uA of margin above the healthy parts. The window was kept at 7.75 +- 0.45 uA and its comment gives the measured spread, because a wider window would let a dead t1 (0.5 uA) through more often.
 - **A dead t0 is not caught.** A dead 0.25 uA bit leaves steps of 0.5 and 0 uA and a span 0.25 uA short, both inside what a healthy part can read. It stays a listed miss in the tests. The trimmed error it leaves is within the residual bound of 0.35 uA.
 - **Budget against a flat sign-bit window.** A synthetic DAC with a 0.6 uA sign-bit step and its trip exactly on the first fine amplitude needs a window move and a seventh staircase, so it is refused. The transistor parts used five or six staircases, and the case stays a listed miss.
+- **Narrow high pulse on `hit_n` at the pair limit.** In `make pulse-pair`, the closest pair that counts 2 leaves `hit_n` high for 0.37 ns (tt_27C_1v80) and 0.43 ns (ss_0C_1v70) at half supply, while the counter's flip-flop needs 0.47 ns at its sharpest edge in the slow Liberty corner. The transistor counter counted both pulses, but the Liberty view gives no such guarantee, so the margin stands in the pending list. A spacing 20 ps wider at tt and 10 ps wider at ss_0C_1v70 gives more than 0.47 ns.

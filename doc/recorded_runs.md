@@ -122,3 +122,52 @@ Threshold codes 3 and 4 with a +3 uA pedestal that ramps with the supply, trim c
 | ff_85C_1v70 | 1 | low (latched) | 6 | high |
 
 Every run read 0 before the first pulse, with `hit_n` high. At code 3 the channel stayed fired after a pulse at tt and at ff_85C_1v70 and counted no further pulse. Code 4 counted every pulse at the three corners, so it is the lowest usable code with a +3 uA pedestal.
+
+## Train with a flat top
+
+The 100 MHz train of 12 pulses of 32 uA with 2 ns edges and a 5 ns flat top (mean 22.4 uA), on a +3 uA pedestal that ramps with the supply, threshold code 8, trim code 0. Command: `make train-flat-top`, at commit c2191fd on 2026-12-24, 15.8 min of CPU. The counter is the synthesised netlist.
+
+| Corner | Count before the train | Count | Lowest level of `in` |
+|---|---|---|---|
+| tt_27C_1v80 | 0 | 12 | 0.452 V |
+| ss_85C_1v70 | 0 | 12 | 0.455 V |
+| ss_0C_1v70 | 0 | 12 | 0.451 V |
+| ff_0C_1v90 | 0 | 12 | 0.448 V |
+| ff_85C_1v70 | 0 | 12 | 0.449 V |
+
+Every corner counted all 12 pulses.
+
+## Capacitance of x
+
+The capacitance of `x` at idle was read from an AC current into `x` of the extracted core, with both DACs as schematics at threshold code 8 and trim code 0, as the imaginary part of the admittance over 2 pi f. Command: `make x-capacitance` at tt_27C_1v80, at commit 7a3550d on 2026-12-24, 28 s of CPU. `x` idled at 1.105 V.
+
+| Frequency | Capacitance of `x` | Without the edge-feedback device's extra source area |
+|---|---|---|
+| 10 MHz | 70.9 fF | 65.3 fF |
+| 100 MHz | 87.6 fF | 82.0 fF |
+| 1 GHz | 79.8 fF | 74.3 fF |
+| 3 GHz | 71.4 fF | 65.8 fF |
+
+Extraction gives the edge-feedback device (w 0.42, l 0.5, source and drain on `x`) a source area of 4.88 um2 and perimeter 37.16 um, the whole n-diffusion of `x`, which M1's drains also carry. The right-hand column comes from a scratch copy of the same run with that device's source area and perimeter set to its drain's (0.1218 um2, 1.42 um), run by ngspice on the same day, and the unchanged copy gave the left-hand column exactly. The double count is 5.6 fF at every frequency. The capacitance is not flat: it peaks near 100 MHz, which this run does not explain.
+
+## Centroids of the drawn arrays
+
+Command: `make core-centroids`, at commit 7a3550d on 2026-12-24. The script places the core as `layout/frontend.py` does and takes the mean gate centre of every finger of a group, in the layout's coordinates.
+
+| Group | Fingers | Centroid x | Centroid y |
+|---|---|---|---|
+| Load (`xload`, `xload25`) | 24 | 48.230 um | 168.940 um |
+| Load reference `xpref` | 5 | 47.341 um | 168.840 um |
+| Load reference `xpn` | 5 | 50.685 um | 168.840 um |
+| Load half-unit stack (`xloadsa`, `xloadsb`) | 2 | 42.915 um | 142.160 um |
+| Sink (`xsink`) | 25 | 49.076 um | 6.555 um |
+| Sink reference `xnref` | 5 | 49.560 um | 7.424 um |
+
+| From | To | dx | dy | Distance |
+|---|---|---|---|---|
+| Load | `xpref` | -0.889 um | -0.100 um | 0.894 um |
+| Load | `xpn` | +2.455 um | -0.100 um | 2.457 um |
+| `xpref` | `xpn` | +3.344 um | 0 | 3.344 um |
+| Sink | `xnref` | +0.484 um | +0.869 um | 0.995 um |
+
+The rows `sink_a`, `load_a` and `load_c` are palindromes, and `sink_b` and `load_b` are not.
