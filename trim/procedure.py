@@ -25,9 +25,9 @@ SLOPE_MIN_CODES = 3  # codes apart before a slope between two trips is judged
 WIDEST_BRACKET_UA = WIDEST_STEP_UA + ORDER_TOLERANCE_UA
 
 # DAC span from code -16 to +15, -4 to +3.75 uA by design. A healthy DAC
-# gives 7.51 to 7.60 uA, and the pulsed trip of the channel moves 7.6 to 8.0 uA
-# over the same codes (42 samples at tt, ss and ff, fine staircases). A dead
-# t1 takes 0.5 uA off, so the tolerance stays below that.
+# gives 7.51 to 7.60 uA, and the pulsed trip of the channel moves 7.5 to 8.0 uA
+# over the same codes (20 samples each at tt, ss and ff, fine staircases). A
+# dead t1 takes 0.5 uA off, so the tolerance stays below that.
 SPAN_CODES = (CODE_MIN, CODE_MAX)
 SPAN_UA = 7.75
 SPAN_TOLERANCE_UA = 0.45

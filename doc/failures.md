@@ -78,7 +78,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **A dead trim bit left test as a good part.** With t3 of the trim DAC tied off, the transistor trim bench wrote code 0 at +0.35 uA at tt and code 4 at +0.05 uA at ff_0C_1v90, and exited 0. The procedure used the widest healthy step only to size its residual bound, so a bracket 2.4 uA wide passed, and a bracket away from the dead bit's carry looked healthy. The procedure now refuses a bracket wider than 0.7 uA (the 0.6 uA sign-bit step plus the order tolerance), refuses a slope outside 0.125 to 0.5 uA a code between codes at least three apart, reads the trips at codes -16 and +15 once and refuses a span outside 7.30 to 8.20 uA, and stops at six staircases a part. The same copy is now refused at both corners (`make trim-dead-bit`).
 - **Flags did not reach the tester's record.** The end-of-range flag stayed inside the procedure's result. Every result and every refusal now goes to the tester through `log_result`, and the trim bench prints the flags, the span, the slope and the number of staircases as figures without a row.
-- **The pulsed trip spans more than the DAC.** The trim DAC alone gives 7.51 to 7.60 uA from code -16 to +15, but the pulsed trip of the channel moves 7.6 to 8.0 uA over the same codes (40 samples at tt_27C_1v80 and ss_0C_1v70, 2 at ff). The span window was first centred on the DAC alone, which left 0.2 uA of margin above the healthy parts. The window was kept at 7.75 +- 0.45 uA and its comment gives the measured spread, because a wider window would let a dead t1 (0.5 uA) through more often.
+- **The pulsed trip spans more than the DAC.** The trim DAC alone gives 7.51 to 7.60 uA from code -16 to +15, but the pulsed trip of the channel moves 7.5 to 8.0 uA over the same codes (20 samples each of tt, ss and ff in `make trim-hold-grid`). The span window was first centred on the DAC alone, which left 0.2 uA of margin on either side of the healthy parts. The window was kept at 7.75 +- 0.45 uA and its comment gives the measured spread, because a wider window would let a dead t1 (0.5 uA) through more often.
 - **A dead t0 is not caught.** A dead 0.25 uA bit leaves steps of 0.5 and 0 uA and a span 0.25 uA short, both inside what a healthy part can read. It stays a listed miss in the tests. The trimmed error it leaves is within the residual bound of 0.35 uA.
 - **Budget against a flat sign-bit window.** A synthetic DAC with a 0.6 uA sign-bit step and its trip exactly on the first fine amplitude needs a window move and a seventh staircase, so it is refused. The transistor parts used five or six staircases, and the case stays a listed miss.
 - **Narrow high pulse on `hit_n` at the pair limit.** In `make pulse-pair`, the closest pair that counts 2 leaves `hit_n` high for 0.37 ns (tt_27C_1v80) and 0.43 ns (ss_0C_1v70) at half supply, while the counter's flip-flop needs 0.47 ns at its sharpest edge in the slow Liberty corner. The transistor counter counted both pulses, but the Liberty view gives no such guarantee, so the margin stands in the pending list. A spacing 20 ps wider at tt and 10 ps wider at ss_0C_1v70 gives more than 0.47 ns.

@@ -171,3 +171,15 @@ Command: `make core-centroids`, at commit 7a3550d on 2026-12-24. The script plac
 | Sink | `xnref` | +0.484 um | +0.869 um | 0.995 um |
 
 The rows `sink_a`, `load_a` and `load_c` are palindromes, and `sink_b` and `load_b` are not.
+
+## Trim hold grid, 20 samples
+
+Twenty mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V by the procedure with its DAC checks, then held at their own corner and at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA. Command: `make trim-hold-grid` (corners tt_27C_1v80, ss_0C_1v70 and ff_85C_1v70), at commit 0e8bb79 on 2026-12-25, 67 min of CPU.
+
+| Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | Codes | DAC span |
+|---|---|---|---|---|---|---|
+| tt | +0.35 to +0.65 uA | -0.35 to -0.05 uA | +0.05 to +0.45 uA | -0.55 to -0.25 uA | -4 to +3 | 7.6 to 8.0 uA |
+| ss | +0.35 to +0.65 uA | -0.35 to -0.05 uA | +0.15 to +0.45 uA | -0.45 to -0.05 uA | -7 to 0 | 7.6 to 8.0 uA |
+| ff | +0.55 to +0.75 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | -0.95 to -0.55 uA | 0 to +8 | 7.5 to 8.0 uA |
+
+All 60 samples were written within six staircases, none was flagged, and every held error is inside the limit. The worst is a fast part at 85 C and 1.9 V, -0.95 uA, 0.05 uA inside the limit; that combination is inside the specified range but is not a locked corner. The trip moves with the supply more than with temperature. The samples held at tt_27C_1v80 and ss_0C_1v70 read the same errors and codes as the trim row run above, so the two configurations draw the same mismatch.
