@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+from simulation.bench import (  # noqa: E402
+    REQUIRED, BenchError, Setting, counter_lines, setting_from_environment)
 from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
 
 CHANNEL = ROOT / "circuits" / "channel.sp"
@@ -27,8 +29,6 @@ PULSE_START_NS = 30
 EDGE_NS = 2.0
 TOP_NS = 3.0  # 5 ns at half maximum with 2 ns edges
 PIN_EDGE_NS = 0.2
-HIT_LOAD_F = 7e-15  # clock pins of the four flip-flops that d_cosim replaces
-BRIDGE_DELAY = "10p"  # XSPICE bridges default to 1 ns
 
 # The delay terms come from a held step, so that no compared pulse is fitted.
 STEP_UA = 48.0
@@ -51,49 +51,6 @@ AC_FREQUENCY_HZ = 10e6
 CAPACITANCE_FREQUENCY_HZ = 3e9
 
 
-class BenchError(Exception):
-    pass
-
-
-@dataclass
-class Setting:
-    corner: str
-    temp_c: float
-    vdd_v: float
-    vref_v: float
-    ibias_a: float
-    header: Path
-    netlist: Path
-    directory: Path
-
-
-REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS",
-            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-
-
-def setting_from_environment(environment):
-    missing = [name for name in REQUIRED if not environment.get(name)]
-    if missing:
-        raise BenchError("environment lacks " + ", ".join(missing))
-    try:
-        setting = Setting(
-            corner=environment["SIGNOFF_CORNER"],
-            temp_c=float(environment["SIGNOFF_TEMP"]),
-            vdd_v=float(environment["SIGNOFF_VDD"]),
-            vref_v=float(environment["SIGNOFF_VREF"]),
-            ibias_a=float(environment["SIGNOFF_IBIAS"]),
-            header=Path(environment["SIGNOFF_HEADER"]),
-            netlist=Path(environment["SIGNOFF_NETLIST"]),
-            directory=Path(environment["SIGNOFF_DIR"]),
-        )
-    except ValueError as error:
-        raise BenchError(f"unreadable corner value: {error}") from error
-    for path in (setting.header, setting.netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    return setting
-
-
 @dataclass
 class Parameters:
     r_in: float
@@ -113,22 +70,6 @@ class Parameters:
 
 
 # DECKS
-def counter_lines(model=COUNTER_MODEL):
-    """The counter RTL through d_cosim, with the bridges' delays set."""
-    return [
-        ".subckt counter hit_n inhibit rst_n count3 count2 count1 count0 vdd vss",
-        f"chit_load hit_n vss {HIT_LOAD_F:g}",
-        "ainputs [hit_n inhibit rst_n] [hit_d inhibit_d rst_d] counter_inputs",
-        f".model counter_inputs adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
-        f"rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}",
-        "acore [hit_d inhibit_d rst_d] [count3_d count2_d count1_d count0_d] counter_core",
-        f'.model counter_core d_cosim simulation="{Path(model).resolve()}"',
-        "aoutputs [count3_d count2_d count1_d count0_d] [count3 count2 count1 count0] counter_outputs",
-        ".model counter_outputs dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
-        ".ends",
-    ]
-
-
 def pins_and_sources(setting, reset_points=None, inhibit_points=None):
     reset = reset_points or f"0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + PIN_EDGE_NS}n {{vdd}}"
     inhibit = inhibit_points or "0 0"

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from trim import procedure  # noqa: E402
+from simulation.bench import BenchError, counter_lines, setting_from_environment  # noqa: E402
 from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
 
 # The core comes from $SIGNOFF_NETLIST, extracted, so only the channel is included.
@@ -38,7 +39,6 @@ READ_BEFORE_NEXT_NS = 1
 PIN_EDGE_NS = 0.2
 PULSE_CORNERS = [(0, False), (2, True), (5, True), (7, False)]  # ns from the pulse start, at the amplitude
 MAX_STEP_NS = 0.25  # 2 ns put the trip 0.1 uA low against a run held to 20 ps
-HIT_LOAD_F = 7e-15  # clock pins of the four flip-flops that the model replaces
 FLAGS = (procedure.END_OF_RANGE, procedure.NO_BRACKET)
 
 
@@ -48,52 +48,6 @@ class Phase:
     name: str
     temp_c: float
     vdd_v: float
-
-
-@dataclass
-class Setting:
-    corner: str
-    temp_c: float
-    vdd_v: float
-    vref_v: float
-    ibias_a: float
-    seed: str
-    header: Path
-    netlist: Path
-    directory: Path
-
-
-# SIGNOFF_SEED is absent on a nominal run without mismatch
-REQUIRED = ["SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_IBIAS",
-            "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-
-
-class BenchError(Exception):
-    pass
-
-
-def setting_from_environment(environment):
-    missing = [name for name in REQUIRED if not environment.get(name)]
-    if missing:
-        raise BenchError("environment lacks " + ", ".join(missing))
-    try:
-        setting = Setting(
-            corner=environment["SIGNOFF_CORNER"],
-            temp_c=float(environment["SIGNOFF_TEMP"]),
-            vdd_v=float(environment["SIGNOFF_VDD"]),
-            vref_v=float(environment["SIGNOFF_VREF"]),
-            ibias_a=float(environment["SIGNOFF_IBIAS"]),
-            seed=environment.get("SIGNOFF_SEED", "none"),
-            header=Path(environment["SIGNOFF_HEADER"]),
-            netlist=Path(environment["SIGNOFF_NETLIST"]),
-            directory=Path(environment["SIGNOFF_DIR"]),
-        )
-    except ValueError as error:
-        raise BenchError(f"unreadable corner value: {error}") from error
-    for path in (setting.header, setting.netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    return setting
 
 
 def phases(setting):
@@ -110,21 +64,6 @@ def phase_problems(phase, measured_temp_c, measured_vdd_v):
 
 
 # DECK
-def counter_lines(model):
-    """The counter subcircuit as the RTL run by Verilator through d_cosim."""
-    return [
-        ".subckt counter hit_n inhibit rst_n count3 count2 count1 count0 vdd vss",
-        f"chit_load hit_n vss {HIT_LOAD_F:g}",
-        "ainputs [hit_n inhibit rst_n] [hit_d inhibit_d rst_d] counter_inputs",
-        ".model counter_inputs adc_bridge in_low={vdd/2} in_high={vdd/2}",
-        "acore [hit_d inhibit_d rst_d] [count3_d count2_d count1_d count0_d] counter_core",
-        f'.model counter_core d_cosim simulation="{Path(model).resolve()}"',
-        "aoutputs [count3_d count2_d count1_d count0_d] [count3 count2 count1 count0] counter_outputs",
-        ".model counter_outputs dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n",
-        ".ends",
-    ]
-
-
 def deck(setting, includes=INCLUDES, counter_model=COUNTER_MODEL):
     for path in [*includes, counter_model]:
         if not Path(path).is_file():

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import trim_bench  # noqa: E402
+from simulation import bench as bench_setup  # noqa: E402
 from simulation import ngspice as ngspice_module  # noqa: E402
 from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
 
@@ -273,7 +274,7 @@ def test_hold_grid_covers_four_conditions(setting, tmp_path):
 
 
 def test_main_exits_non_zero_on_missing_environment(monkeypatch):
-    for name in trim_bench.REQUIRED:
+    for name in bench_setup.REQUIRED:
         monkeypatch.delenv(name, raising=False)
     assert trim_bench.main([]) == 1
 
