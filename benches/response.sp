@@ -44,6 +44,12 @@ save xdut.xcounter.clknet_1_0__leaf_hit_n xdut.xcounter.clknet_1_1__leaf_hit_n
 option method=gear
 tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
+* A channel that never fires reads as the end of the window, which fails the
+* row instead of voiding the run.
+let t_hit = 1.63u
+let t_x = 1.63u
+let t_leaf0 = 1.63u
+let t_leaf1 = 1.63u
 meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
 meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias_vm) fall=1
 let delay_ns = (t_hit - t_thr)*1e9
