@@ -1,12 +1,12 @@
 current_design counter
 
 # CLOCK
-# Two pulses count apart only from 6.65 ns (tt) or 6.9 ns (ss, 0 C) between
-# starts, so 5 ns leaves margin. hit_n counts on its fall and is high for only
-# 0.72 ns between such a pair, which the waveform carries into the
-# flip-flops' minimum pulse width check.
+# Two 32 uA pulses count apart only from 6.54 ns (tt) or 6.84 ns (ss, 0 C)
+# between starts, so 5 ns leaves margin. At that limit hit_n is high for only
+# 0.39 ns at half supply (make pulse-pair on the routed counter), which the
+# waveform carries into the flip-flops' minimum pulse width check.
 set period 5.0
-set high_time 0.72
+set high_time 0.39
 create_clock -name hit -period $period -waveform [list [expr {$period - $high_time}] $period] [get_ports hit_n]
 set_clock_uncertainty 0.1 [get_clocks hit]
 
