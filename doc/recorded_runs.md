@@ -186,7 +186,7 @@ Command: `signoff sim signoff/channel.toml counter flow -j 2`, at commit 6481982
 | Clock pulse width slack, slow and fast | 0.235 ns and 0.673 ns |
 | Detailed-route and antenna violations | 0 and 0 |
 
-The slow corner is ss_100C_1v60 and the fast one ff_n40C_1v95, which bound the channel's 1.7 to 1.9 V and 0 to 85 C. The clock is the fall of `hit_n` at 5 ns, shorter than the 6.65 ns (tt) and 6.9 ns (ss_0C_1v70) at which two pulses still count apart. Its high time is 0.72 ns, the time that `hit_n` spends above half supply between such a pair. At the flip-flops' clock pins that pulse is 0.765 ns wide after the clock tree, against a minimum of 0.530 ns for dfrtn_1 at the slow corner and 0.095 ns at the fast one. Note that above 90% of the supply the pulse is only 0.40 ns wide, and the Liberty minimum is stated at half supply.
+The slow corner is ss_100C_1v60 and the fast one ff_n40C_1v95, which bound the channel's 1.7 to 1.9 V and 0 to 85 C. The clock is the fall of `hit_n` at 5 ns, shorter than the 6.65 ns (tt) and 6.9 ns (ss_0C_1v70) at which two pulses still count apart. In this run its high time was 0.72 ns, the figure first given for the time that `hit_n` spends above half supply between such a pair, and the clock pulse at the flip-flops came out 0.765 ns wide against a minimum of 0.530 ns for dfrtn_1 at the slow corner and 0.095 ns at the fast one. The pair run on the routed counter (Pulse pairs, below) measured 0.39 ns, and with that high time the clock pulse at the flip-flops is 0.095 ns short of the slow corner's minimum (listed). Note that above 90% of the supply the pulse is only 0.40 ns wide, and the Liberty minimum is stated at half supply.
 
 The planted fault `counter_saturation_gray` was applied to a scratch copy of commit 6481982 and built with `make counter`, and the counter bench then counted 566 failures, because the faulty counter stops at 10. The clean copy counts none.
 
@@ -245,6 +245,8 @@ Every spacing read 1 or 2, and 0 before the first pulse. The count was 1 below t
 
 The flip-flop `sky130_fd_sc_hd__dfrtn_1` has a minimum high pulse width on `CLK_N` of 0.47 ns at the sharpest edge (0.01 ns) in the slow Liberty corner `ss_100C_1v60`, rising with the edge to about 0.8 ns at the measured edges. At the limit `hit_n` is high for 0.37 ns (tt) and 0.43 ns (ss_0C_1v70), below that width, although the transistor counter counted both pulses. The high time first exceeds 0.47 ns at 6.56 ns (1.06 ns) at tt and at 6.85 ns (0.64 ns) at ss_0C_1v70, and exceeds 0.8 ns at 6.56 ns and 6.86 ns.
 
+The same target on the routed counter (clock tree and port buffers included), at commit 7d34031 on 2026-12-25, gave the same limits, 6.54 ns at tt_27C_1v80 and 6.84 ns at ss_0C_1v70, with every spacing reading 1 or 2 and 0 before the first pulse. At the limit `hit_n` was high for 0.39 ns (tt) and 0.44 ns (ss_0C_1v70) at half supply, and for 0.48 and 0.65 ns one 10 ps step wider. The counter's constraints now carry the 0.39 ns high time, and the `flow` bench reports the clock pulse width at the flip-flops 0.095 ns short of dfrtn_1's 0.530 ns minimum at the slow Liberty corner (`signoff sim signoff/channel.toml flow`, commit dfd133b). The Gray state moves one bit a count, so a flip-flop that a narrow clock leaves undecided can only give n or n+1, but no run shows what the real cell does there.
+
 ## Low threshold codes with a pedestal
 
 Threshold codes 3 and 4 with a +3 uA pedestal that ramps with the supply, trim code 0, reset released 1.5 us after the ramp, then six 12 uA pulses 50 ns apart. Command: `make low-codes`, at commit c2191fd on 2026-12-24, 16.8 min of CPU. The counter is the synthesised netlist.
@@ -254,6 +256,8 @@ Threshold codes 3 and 4 with a +3 uA pedestal that ramps with the supply, trim c
 | tt_27C_1v80 | 3 | low (latched) | 6 | high |
 | ss_0C_1v70 | 6 | high | 6 | high |
 | ff_85C_1v70 | 1 | low (latched) | 6 | high |
+
+The same target on the routed counter, at commit 7d34031 on 2026-12-25, gave the same six counts and levels.
 
 Every run read 0 before the first pulse, with `hit_n` high. At code 3 the channel stayed fired after a pulse at tt and at ff_85C_1v70 and counted no further pulse. Code 4 counted every pulse at the three corners, so it is the lowest usable code with a +3 uA pedestal.
 
