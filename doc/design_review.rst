@@ -18,7 +18,7 @@ The last column names the test or run that covers each finding. Where that test 
      - With nothing at ``x`` but the 50 uA load, M1 can never carry more than 50 uA, so the channel can absorb a mean detector current no larger than the trip. The 100 MHz train averages 16 uA (22.4 uA with a 5 ns flat top), ``in`` sags, ``x`` stays low after the first pulse and only one of 12 pulses is counted.
      - serious
      - A lower clamp at ``x`` sources M1's demand beyond the load and never lets ``x`` fall below ``in`` + 0.15 V, so M1 stays saturated and ``in`` stays regulated. The pulse is defined as 5 ns at half maximum.
-     - ``train`` at every corner (locked row, in CI), which also prints the minimum of ``in``. ``overload`` (320 uA, then 32 uA 10 ns later) carries no row and runs at every corner in ``make extra-benches`` (recorded runs). The flat-top margin run is not built yet.
+     - ``train`` at every corner (locked row, in CI), which also prints the minimum of ``in``. ``overload`` (320 uA, then 32 uA 10 ns later) carries no row and runs at every corner in ``make extra-benches`` (recorded runs). ``make train-flat-top`` (5 ns flat top, +3 uA pedestal) counted 12 at every corner (recorded runs).
    * - R2
      - The first inverter switches at 1.0 V or below, while an unclamped ``x`` rests near vdd - 0.4 V. A pulse then removes about 13 fC before the inverter switches, which puts the pulsed trip about 4 uA above the static one, beyond the trim range, and lets it drift with temperature.
      - serious
@@ -33,7 +33,7 @@ The last column names the test or run that covers each finding. Where that test 
      - ``inhibit`` and ``rst_n`` are asynchronous to ``hit_n``. With a binary state, an ``inhibit`` edge inside the setup window at count 7 can read 0 or 15.
      - serious
      - The state is Gray-coded and saturates at 15, and ``count`` is its binary value, so such an edge can only give n or n+1.
-     - The ``channel`` bench (locked row, in CI) holds the count under ``inhibit``. A scratch sweep in 20 ps steps read only n or n+1. The counter's own RTL bench and the recorded 10 ps sweep are not built yet.
+     - The ``channel`` bench (locked row, in CI) holds the count under ``inhibit``. The ``counter`` bench (locked rows, in CI) checks the RTL against a reference model over directed cases and 20,000 seeded random events. ``make inhibit-sweep`` on the routed counter's cells in 10 ps steps at counts 7 and 15 read only n or n+1 at three corners (recorded runs).
    * - R5
      - The trim procedure could write a wrong code. One 15-pulse staircase over the 7.75 uA needed at code 0 has 0.55 uA steps, a one-count error moves the estimate by 2 to 3 codes, the sign-bit step can be out of order, and an over-count is invisible with a counter that saturates at 15.
      - serious
@@ -68,7 +68,7 @@ The last column names the test or run that covers each finding. Where that test 
      - The model has no recovery state, so its count loss against rate would be optimistic if the transistors lose pulses after a large one.
      - minor
      - The lower clamp keeps the linear model valid above the trip, and the model's pulse-pair resolution is compared with a two-pulse transistor run before the count-loss record is used.
-     - Not built yet: the model and its two-pulse comparison.
+     - ``make pulse-pair-model`` (recorded runs): the model's pair limit is 7.0 ns against the transistors' 6.64 ns at tt_27C_1v80 and 6.88 ns at ss_0C_1v70, within the 1 ns aim. ``make count-loss`` uses the transistors' limit as the dead time.
    * - R12
      - One counter read per staircase lets a truncated or double-counted staircase set a wrong code. Fourteen pulses from 12.75 to 19.25 uA with a true trip of 16 uA read 7. Lose the last three pulses and the read is 4, which is what a 17.5 uA trip gives, so the part ships 1.5 uA low. The hold phase counts the same way and cancels the error.
      - serious
@@ -139,3 +139,68 @@ The channel as first built was reviewed against the plan and run outside CI, and
      - minor
      - The NMOS unit margin is printed by ``loop`` with the other margins at every corner, and the stale row is gone. The trip table was rerun on the extracted core with ``make extra-benches``.
      - ``signoff/pending`` and the recorded runs.
+
+Review of the drawn channel
+---------------------------
+
+The channel with its core drawn and extracted was run outside CI: pulse pairs, Poisson trains, a supply step, mismatch at slow and cold, pedestals at the end codes, temperature, a dead trim bit on transistors and synthetic trim curves, the trim row held at fast, hot and high supply, a coordinate check of the drawn arrays, and the counter through the kit's stock OpenROAD flow. Every locked row held in those runs. The ten findings concern margins, the trim procedure, and what the model and the counter flow had to take into account.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - With t3 of the trim DAC tied off at tt, the transistor trim bench wrote code 0 at +0.35 uA, exactly the residual bound, and passed the part. The trip stepped 2.40 uA between codes -1 and 0. On synthetic curves a dead t3 was written unflagged at 40 of 71 offsets inside the untrimmed spread, a dead t4 at 36.
+     - serious
+     - The procedure refuses a bracket wider than the widest healthy step plus the order tolerance (0.7 uA), reads the trips at codes -16 and +15 once and refuses a span outside 7.30 to 8.20 uA or an end more than 0.65 uA from a healthy DAC's, refuses a slope outside 0.125 to 0.5 uA a code, and stops at six readings a part.
+     - Known-answer tests in ``tests/cases/`` (in CI): each bit dead in turn over the untrimmed spread, a DAC at 40% of its gain, and the staircases of the transistor run with t3 tied off (``make trim-dead-bit``, recorded runs), which the procedure now refuses at tt_27C_1v80 and ff_0C_1v90. A dead t0 is not caught and stays a listed miss, as does one good synthetic part that needs a seventh reading.
+   * - D2
+     - The end-of-range flag never left the trim bench, so a part written at an end code with no bracket, or with a DAC at 40% of its gain, looked like any other. A fitted slope outside the procedure's limits only clipped the next guess.
+     - moderate
+     - Every result and refusal goes into the tester's record with its flags, and the ``trim`` bench prints the flags, the DAC span and slope and the number of readings as figures with no row. A fitted slope outside the limits is refused. The datasheet says what a tester does with a refused or flagged part.
+     - Known-answer tests for the end code without a bracket and the DAC at 40% of its gain (in CI); ``trim`` in CI prints the flags of every sample.
+   * - D3
+     - Trimmed at 27 C and 1.8 V and held at ff, 85 C, 1.9 V, 20 samples read -0.95 to -0.55 uA, 0.05 uA inside the row. The recorded hold grid had only 5 samples there.
+     - moderate
+     - The hold grid runs 20 samples of each process, and the datasheet gives its worst figure. A design change for the supply sensitivity (about 3.75 uA/V at fast and hot) is later work.
+     - ``make trim-hold-grid`` with 20 samples of each process (recorded runs): every sample held inside the row, the worst -0.95 uA at ff, 85 C, 1.9 V. The datasheet gives it.
+   * - D4
+     - Pairs of 32 uA pulses closer than 6.65 ns (tt) or 6.9 ns (ss_0C_1v70) count once, and near that limit ``hit_n`` is high for only 0.72 ns at half supply before the second fall. Nothing showed what the flip-flops do with a clock pulse narrower than their minimum width.
+     - moderate
+     - The measured pair limit is the dead time of the count-loss law at each corner. The counter's constraints and flow check the flip-flops' minimum clock pulse width, and the pair run near the limit must read 1 or 2 and nothing else.
+     - ``make pulse-pair`` on the routed counter, 10 ps steps at tt_27C_1v80 and ss_0C_1v70 (recorded runs): every step read 1 or 2, limits 6.54 and 6.84 ns, ``hit_n`` high 0.39 and 0.44 ns at the limit. The ``flow`` bench (in CI) checks the clock pulse width with that high time, 0.095 ns short of the slow corner's minimum (listed). ``make pulse-pair-model`` compares the model's limit (7.0 ns) with these.
+   * - D5
+     - The kit's stock flow adds clock-tree and hold cells to the counter, but the channel's benches simulated the synthesised netlist, so the response and train rows judged a counter that is not the one built.
+     - moderate
+     - The flow takes the project's synthesised netlist, ``make counter`` types out the routed one, and every transistor bench simulates it. The response bench also measures to the flip-flops' clock pins.
+     - ``make counter`` routes the counter and types out its routed netlist, which ``response``, ``train`` and ``channel`` simulate in CI. ``response`` prints the delay to the flip-flops' clock pins.
+   * - D6
+     - Net ``x`` carries 71 fF at idle on the extraction against the plan's 35 fF, 29.7 fF of it wiring over four rows. About 5.8 fF is the extraction giving the edge-feedback device the whole n-diffusion of ``x`` as its source area. This charge puts the pulsed trip 0.17 to 2.53 uA above the static one.
+     - minor
+     - The budget is restated as extracted, and the datasheet gives the capacitance and the double count. Bringing ``x`` onto one row is later work for the response goal.
+     - ``make x-capacitance`` (recorded runs): 70.9 fF at 10 MHz at tt_27C_1v80, 5.6 fF of it the double count. The datasheet's layout notes.
+   * - D7
+     - The README's set-up named signoff, ngspice, Yosys and the PDK, but ``make`` also needs Verilator, g++, the klayout Python module and libngspice, which only ``.ci/run`` installed or checked.
+     - minor
+     - The README lists every prerequisite with how ``.ci/run`` installs or checks it.
+     - ``.ci/run`` on a clean clone with an empty HOME (README, Results).
+   * - D8
+     - The load and sink arrays are not common-centroid as the plan says. The rows ``load_b`` and ``sink_b`` are not palindromes, and the centroids of the two PMOS reference groups are 3.3 um apart. The effect is well under 0.1 uA at ordinary gradients.
+     - minor
+     - The rows are left as drawn, and the datasheet states the measured centroids. Redrawing them would move every extracted figure for an effect well under 0.1 uA.
+     - ``make core-centroids`` (recorded runs): load 0.89 and 2.46 um from its two references, the references 3.34 um apart, sink 1.00 um from its reference.
+   * - D9
+     - The lowest usable threshold code with a +3 uA pedestal (4) was derived, not simulated.
+     - minor
+     - A recorded run of codes 3 and 4 with a +3 uA pedestal from power-up at three corners, which the README and the datasheet cite.
+     - ``make low-codes`` on the routed counter (recorded runs): code 4 counted 6 of 6 at all three corners, code 3 latched at tt_27C_1v80 and ff_85C_1v70.
+   * - D10
+     - ``count`` is the binary value of the Gray state, decoded by gates, so while a count advances the pins pass through wrong codes (7, 15, 11, 8 within 350 ps in a Poisson run at ss_0C_1v70). A readout that samples while counting can be off by up to 7.
+     - minor
+     - The datasheet gives the readout protocol: ``inhibit`` asserted and ``hit_n`` settled before ``count`` is read. The eight-channel serial readout is to capture the Gray state and decode it after capture.
+     - The counter's Verilator bench (``counter``, in CI) reads ``count`` only with ``inhibit`` asserted and ``hit_n`` settled; its model-driven part reads 30 ns after the last pulse, with ``hit_n`` settled. The datasheet's readout protocol.

@@ -63,35 +63,150 @@ OFFSET_TABLE
 
 ## Typical curves
 
-CURVES
+Each plot is drawn by `make plots` (`scripts/plots.py`) from bench runs that the target repeats, on the extracted core. The runs behind the plots committed here were made at commit dfd133b on 2026-12-25.
+
+![Response delay against temperature](response_temperature.png)
+
+The response delay moves by less than 0.3 ns from 0 to 85 C at each process and supply (`response` swept in temperature at tt, 1.8 V, ss, 1.7 V and ff, 1.9 V). The 125 C points are outside the rated range and are given for information.
+
+![Response delay against amplitude](response_amplitude.png)
+
+The delay grows as the pulse approaches the threshold, because the charge at `x` is removed by the overdrive above the threshold (`make model-amplitude`, transistors and model).
+
+![Input impedance](input_impedance.png)
+
+The input impedance at idle is flat at about 230 Ohm up to 30 MHz and peaks at 336 Ohm near 230 MHz, where the regulation loop runs out of gain and the 2 pF detector takes over above it (`rin` with an AC sweep, tt_27C_1v80).
+
+![Threshold DAC](threshold_dac.png)
+
+![Trim DAC](trim_dac.png)
+
+The trim DAC's positive end falls short of +3.75 uA because its 0.25 uA units are series stacks of the 2 uA unit, and its sign-bit step is the widest (`trim_dac`, tt_27C_1v80).
+
+![Response waveform](response_waveform.png)
+
+One 32 uA pulse at tt_27C_1v80: `x` falls from its upper clamp through V_M to the lower clamp and `hit_n` follows, while `in` moves by a few millivolts.
 
 ## Power-up and reset
 
-POWER_UP
+The bias settles slowly because the PMOS reference mirrors carry a large gate area. After the supply has reached its level, `pbias` comes within 1 mV of its final value in 1.3 us, so `rst_n` must stay asserted for at least 1.5 us after the supply is up. Every bench that starts from a supply ramp releases `rst_n` at 1.5 us. An earlier release let a start-up edge of `hit_n` reach the counter.
+
+A dark-current pedestal present at power-up does no harm once the bias has settled. With a -3 uA pedestal, no pulses and ss_0C_1v70, `in` settled at 0.460 V and the count after reset was 0 (`make pedestal-start`, commit 0896947, recorded runs).
 
 ## Reading the counter
 
-READOUT
+`count` is the binary value of the Gray-coded state, decoded by gates. While a count advances, the pins pass through wrong codes for a few hundred picoseconds (7, 15, 11, 8 within 350 ps in one step seen at ss_0C_1v70), so a reading taken while the channel counts can be off by up to 7. Read the counter as follows:
+
+1. Assert `inhibit`. The state then holds, and a pulse already on its way can only add one count.
+2. Wait until `hit_n` has settled, at least 10 ns after `inhibit` rises. This covers the slowest response (2.7 ns at ss_85C_1v70), the clock tree and the decode.
+3. Read `count3` to `count0`.
+4. Assert `rst_n` to clear the count if the next window starts from zero, then release `inhibit`.
+
+An `inhibit` edge that arrives near a `hit_n` fall gives n or n+1 and never another value. To hold the count, `inhibit` must lead the fall by 150 ps at ff_0C_1v90, 250 ps at tt_27C_1v80 and 450 ps at ss_0C_1v70 (`make inhibit-sweep`, commit 18d3156, recorded runs). The counter saturates at 15 and holds there until reset, so a window must be short enough that 15 is rare at the expected rate.
 
 ## Threshold and pedestal
 
-PEDESTAL
+The threshold that pulses see is the threshold current plus the trim current, minus a sinking pedestal. With a sinking pedestal the channel must still release between pulses, which needs the pedestal to stay below the release level of the trip, about 2 uA under the static trip. The lowest usable threshold code is therefore set by the largest pedestal:
+
+| Pedestal | Lowest usable threshold code | Run |
+|---|---|---|
+| +3 uA (sinking) | 4 | `make low-codes`, routed counter, commit 7d34031 |
+
+At code 4 with a +3 uA pedestal, six 12 uA pulses counted 6 at tt_27C_1v80, ss_0C_1v70 and ff_85C_1v70. At code 3 the channel stayed fired after a pulse and counted 3 of 6 at tt_27C_1v80 and 1 of 6 at ff_85C_1v70, while ss_0C_1v70 counted all 6. A sourcing pedestal raises the threshold that pulses see by the same amount, so with -3 uA the smallest pulses must be 3 uA larger. The count-loss record shows this at ss_0C_1v70, where 20 uA pulses on a -3 uA pedestal fall under the pulsed trip.
 
 ## Production trim
 
-TRIM
+Every part is trimmed once, at 27 C and 1.8 V, with the threshold at code 8. The procedure is `trim/procedure.py`. It talks to the tester through one call, which sets the trim code, resets the counter, reads it once before the first pulse and once after every pulse of a staircase, and returns those readings.
+
+### Readings
+
+A reading is one staircase of at most 14 pulses of rising amplitude at one trim code, with the pulse shape of the operating conditions. A part gets at most six readings:
+
+1. A coarse staircase at code 0, from 11.75 to 20.85 uA in 0.7 uA steps. It gives the untrimmed trip and the first estimate of the code.
+2. Fine staircases, 0.1 uA apart on a grid through 16 uA, at codes chosen by interpolation between the trips already read, until two adjacent codes bracket 16 uA. When the trip falls outside a fine window the window moves, and the move counts as a reading.
+3. One fine staircase each at codes -16 and +15, centred where a healthy DAC puts the trip. An end code already read during the search is not read again.
+
+Each staircase is fitted as a whole, so one count out of place moves the trip by less than a step. The code of the bracket whose trip lies nearer 16 uA is written.
+
+### Refusals
+
+A refused part gets no code. Every refusal is raised as its own error and written into the tester's record.
+
+| Refusal | Meaning |
+|---|---|
+| `RecordError` | The counter record is missing, of the wrong type, too short or too long, not an integer, not 0 before the first pulse, above the pulses sent, decreasing, or rising by more than 1 at one pulse; or the readings fit no single transition (more than 2 counts out of place). |
+| `TripOutsideStaircase` | The untrimmed trip lies outside the coarse staircase, or a fine trip is still outside its window after 4 moves. |
+| `NoBracket` | Even the end code's trip is more than 0.35 uA from 16 uA, so no code trims the part. |
+| `BracketOutOfOrder` | The trip falls by more than 0.1 uA from a code to the next higher one. |
+| `BracketTooWide` | The two codes around 16 uA differ by more than 0.7 uA in trip, wider than a healthy DAC's widest step (the sign-bit step) plus the order tolerance. |
+| `ResidualTooLarge` | The written code's trip is more than 0.35 uA from 16 uA. |
+| `SlopeOutOfRange` | The trip slope between codes at least 3 apart, or fitted over every code read, lies outside 0.125 to 0.5 uA a code. |
+| `SpanOutOfRange` | The trip at code -16 or +15 lies more than 0.65 uA from where a healthy DAC puts it, or the span from -16 to +15 lies outside 7.30 to 8.20 uA. |
+| `ReadingBudgetExceeded` | The part would need more than six readings. |
+
+### Flags
+
+A written part can carry two flags:
+- `end_of_range`: the written code is -16 or +15, so no trim range is left on one side.
+- `no_bracket`: the end code was written although every code read lay on one side of 16 uA. It always comes with `end_of_range`.
+
+### Tester's record
+
+Every part gets one entry. A written part has `result` = `written`, `code`, `trip_ua`, `raw_trip_ua`, `bracket`, `flags`, `span_ua`, `slope_ua` and `reading_count`. A refused part has `result` = `refused`, `refusal` (the name in the table above), `message` and `reading_count`.
+
+### What to do with a part
+
+- A written part without flags passes trim. Its code is programmed on `trim4` to `trim0`.
+- A flagged part keeps its written code but is binned apart, because it has no trim range left on one side to take up drift over supply and temperature.
+- A part refused with `RecordError` is retried once, because the fault may lie in the tester's readout. A second refusal rejects it.
+- A part refused for any other reason is rejected. `BracketTooWide`, `SlopeOutOfRange` and `SpanOutOfRange` point at a defective trim DAC (a dead bit or a wrong gain), `NoBracket` and `TripOutsideStaircase` at a trip outside the trim range.
+
+The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, TRIM_RUN) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part at tt_27C_1v80 (`ReadingBudgetExceeded`) and at ff_0C_1v90 (`SpanOutOfRange`), where it used to write it (`make trim-dead-bit`, commit b062335). A dead t0 is not caught: it moves the span by only 0.25 uA and leaves every step inside what a healthy part reads, and the error it leaves stays within 0.35 uA.
 
 ## Behavioural model
 
-MODEL
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is R_in to `vref` in parallel with C_in. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, and an RC ladder of three sections gives the inverters' delay. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp and a 48 uA step), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse.
+
+| Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
+|---|---|---|---|---|---|
+MODEL_TABLE
+
+The counter runs beside the model as its RTL through d_cosim with Verilator. Two 32 uA pulses count apart when their starts are at least 7.0 ns apart in the model, against 6.64 ns (tt_27C_1v80) and 6.88 ns (ss_0C_1v70) on the transistors (`make pulse-pair-model`, commit c6e162e). That pair limit is the dead time tau of the count-loss record.
+
+![Counted fraction against rate](count_loss.png)
+
+Long Poisson trains through the model and the counter (2,000 pulses a point, amplitudes spread from 20 to 40 uA, `make count-loss`, commit 81a282d) follow the paralysable law m = n exp(-n tau). At 1 MHz the loss is 0.45% with no pedestal and 0.95% with +3 uA. With a -3 uA pedestal at ss_0C_1v70 the smallest pulses peak below the pulsed trip and 3.1% are lost at 1 MHz. Up to 20 MHz the counted fraction lies within 1% of the law except in that case and at tt_27C_1v80 with +3 uA at 10 MHz (1.1%). At 50 and 100 MHz it lies up to 5.4% off. The aim of 1% at every rate is therefore not met and stays listed.
 
 ## Counter
 
-COUNTER
+The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate kept as its own module and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`). The routed netlist has the 20 cells of synthesis, three clkbuf_8 in the clock tree on `hit_n` and a clkdlybuf4s15_1 on each of the six other ports. Every transistor bench simulates this routed netlist, except the trim and model benches, which read the RTL through d_cosim.
+
+![Routed counter](counter_layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+COUNTER_TABLE
+
+The constraints clock the counter on the fall of `hit_n` every 5 ns with a high time of 0.72 ns, the shortest that a pair of pulses at the pair limit leaves. `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
 
 ## Layout
 
-LAYOUT
+The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` with klayout.db in 98.8 by 183.4 um. It passes KLayout and Magic DRC and netgen LVS in CI, and every channel bench simulates its extracted netlist. The DACs and the counter are not drawn with the core. The counter's routed die is 60 by 60 um.
+
+![Drawn core](frontend_layout.png)
+
+The amplifier pair is drawn ABBA with dummies and its mirror interdigitated. Sink and reference, and load and reference, are rows of units with end dummies. The first inverter sits beside its replica in the same orientation. The rows `sink_a`, `load_a` and `load_c` are palindromes, but `sink_b` and `load_b` are not, so the arrays are not common-centroid. The measured centroids (`make core-centroids`, commit 7a3550d) are:
+
+| From | To | Distance |
+|---|---|---|
+| Load (24 fingers) | load reference `xpref` | 0.89 um |
+| Load | reference `xpn` | 2.46 um |
+| `xpref` | `xpn` | 3.34 um |
+| Sink (25 fingers) | sink reference `xnref` | 1.00 um |
+
+At ordinary gradients these offsets move the trip by well under 0.1 uA.
+
+The node `x` carries 70.9 fF at idle at 10 MHz on the extraction (AC current into `x` at tt_27C_1v80, `make x-capacitance`, commit 7a3550d), against the 35 fF budgeted before the core was drawn. The review of the drawn channel found 29.7 fF of it in wiring, because `x` runs over four rows. The extraction gives the edge-feedback device the whole n-diffusion of `x` as its source area, which the drain devices also carry, and this double count adds 5.6 fF. The capacitance is not flat over frequency (87.6 fF at 100 MHz, 71.4 fF at 3 GHz), and that has not been explained. This charge is what puts the pulsed trip above the static one.
 
 ## Known limits and open items
 

@@ -95,3 +95,10 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **A dead t0 is not caught.** A dead 0.25 uA bit leaves steps of 0.5 and 0 uA and a span 0.25 uA short, both inside what a healthy part can read. It stays a listed miss in the tests. The trimmed error it leaves is within the residual bound of 0.35 uA.
 - **Budget against a flat sign-bit window.** A synthetic DAC with a 0.6 uA sign-bit step and its trip exactly on the first fine amplitude needs a window move and a seventh staircase, so it is refused. The transistor parts used five or six staircases, and the case stays a listed miss.
 - **Narrow high pulse on `hit_n` at the pair limit.** In `make pulse-pair`, the closest pair that counts 2 leaves `hit_n` high for 0.37 ns (tt_27C_1v80) and 0.43 ns (ss_0C_1v70) at half supply, while the counter's flip-flop needs 0.47 ns at its sharpest edge in the slow Liberty corner. The transistor counter counted both pulses, but the Liberty view gives no such guarantee, so the margin stands in the pending list. A spacing 20 ps wider at tt and 10 ps wider at ss_0C_1v70 gives more than 0.47 ns.
+
+## Integration
+
+- **A planted fault that voided a run instead of failing a row.** With the upper clamp's length copied from the first inverter, `hit_n` never fell at ff_85C_1v70, the response deck's measures found nothing, and signoff reported the run as giving no value rather than as a missed row. The deck now presets each crossing time to the end of its window, and the bench lists those measures as allowed to fail, so a channel that never fires reads as a 29 ns response and misses the row.
+- **Clock high time taken from an estimate.** The counter's constraints first carried a 0.72 ns high time for `hit_n` between two pulses at the pair limit. The pair run on the routed counter measured 0.39 ns, and with that figure the clock pulse at the flip-flops is 0.095 ns short of the slow corner's minimum. The constraints carry the measured figure, and the shortfall is listed.
+- **Two pair targets with one name.** The model's pair comparison and the transistors' pair run were both written as `make pulse-pair`. The model's is `make pulse-pair-model`.
+- **Cell lists copied into every sweep.** The routed counter added two kit cells, and the sweep configurations that kept their own copies of the channel's cell list no longer matched it. The kit cells and the channel's blocks are now each in one file, which the sign-off and sweep configurations include.

@@ -206,8 +206,6 @@ Command: `make inhibit-sweep` on 2026-12-24, started from the working tree a min
 
 Every step read n or n+1, and no bit was undecided. At count 7 the reading changes once, from 7 to 8, at each corner. The `inhibit` edge must lead the `hit_n` fall by this much to hold, because `inhibit` passes a port buffer while `hit_n` passes the clock tree.
 
-A scratch ngspice run on the counter's cell netlist at tt swept an `inhibit` rise across a `hit_n` fall from -240 to +240 ps in 20 ps steps, from counts 1, 7 and 15. Only n or n+1 was read. The plan's sweep in 10 ps steps as a make target is not built yet and stands in the pending list.
-
 ## Trim procedure with its DAC checks
 
 The procedure now reads the trips at codes -16 and +15 once, refuses a bracket wider than 0.7 uA, a slope outside 0.125 to 0.5 uA a code and a span outside 7.30 to 8.20 uA, and stops at six staircases a part. We reran the trim row at the two corners that bound it. Command: `signoff sim signoff/channel.toml trim --corner tt_27C_1v80,ss_0C_1v70 --samples 20 -j 2`, at commit 9d21998 on 2026-12-24, about 32 min of CPU. The later commits change no decision of the procedure.
@@ -274,6 +272,8 @@ The 100 MHz train of 12 pulses of 32 uA with 2 ns edges and a 5 ns flat top (mea
 | ff_85C_1v70 | 0 | 12 | 0.449 V |
 
 Every corner counted all 12 pulses.
+
+The same target on the routed counter, at commit dfd133b on 2026-12-25, counted 0 before the train and 12 at every corner again, with the lowest level of `in` between 0.448 V (ff_0C_1v90) and 0.455 V (ss_85C_1v70).
 
 ## Capacitance of x
 
