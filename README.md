@@ -32,33 +32,40 @@ The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.
 
 ## Results
 
-The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` and every channel bench simulates its extracted netlist, with the DACs and the counter as schematics. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
+The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py`, and every channel bench simulates its extracted netlist, with the DACs as schematics and the counter as the routed netlist of the OpenROAD flow. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn with the core. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 3066d58 on 2026-12-24, with an empty HOME. It ended with SIGNOFF PASS for the core's configuration and SIGNOFF OPEN for the channel's, and took 820 s on 8 cores.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 9c376e0 on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for both the core's and the channel's configurations, caught all four planted faults, ran 435 unit tests (3 listed misses) and took 1,119 s on 8 cores. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted | 2.18 ns | 2.65 ns | 2.62 ns | 1.83 ns | 2.16 ns | met |
-| | | schematic | 1.53 ns | 1.85 ns | 1.83 ns | 1.22 ns | 1.49 ns | |
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core, routed counter | 2.17 ns | 2.64 ns | 2.62 ns | 1.83 ns | 2.16 ns | met |
+| | | schematic (commit 3066d58) | 1.53 ns | 1.85 ns | 1.83 ns | 1.22 ns | 1.49 ns | |
 | Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met |
-| | | schematic | 222.1 Ohm | 235.5 Ohm | 208.9 Ohm | 229.1 Ohm | 271.1 Ohm | |
+| | | schematic (commit 3066d58) | 222.1 Ohm | 235.5 Ohm | 208.9 Ohm | 229.1 Ohm | 271.1 Ohm | |
 | Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met, signed off |
-| 100 MHz train (`train.count`) | exactly 12 | extracted core | 12 | 12 | 12 | 12 | 12 | met |
+| 100 MHz train (`train.count`) | exactly 12 | extracted core, routed counter | 12 | 12 | 12 | 12 | 12 | met |
 | Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | met |
-| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core | 0.728 mW | | | | | met |
-| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.18 ns | | | | | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | met |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core, routed counter | 0.755 mW | | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.17 ns | | | | | met |
 | Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | | met |
-| Function at typical (`channel.count`) | exactly 6 | extracted core | 6 | | | | | met |
-| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | | | | | | | not built |
-| Counter RTL bench and reset test | 0 failures, 0 unknown bits | | | | | | | not built |
-| Counter flow: setup and hold slack, route violations | at least 0 ns, 0 violations | | | | | | | not built |
+| Function at typical (`channel.count`) | exactly 6 | extracted core, routed counter | 6 | | | | | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core | 0.018 ns | 0.020 ns | 0.057 ns | 0.032 ns | 0.041 ns | met |
+| Counter bench (`counter.failures`) | 0 failures | RTL, and RTL around the model | 0 | | | | | met |
+| Counter reset test (`counter.unknown_bits`) | 0 bits | RTL and routed netlist in Icarus | 0 | | | | | met |
+| Counter setup slack (`flow.setup_slack_ns`), slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | | met |
+| Counter hold slack (`flow.hold_slack_ns`) | at least 0 ns | routed | 0.18 ns | | | | | met |
+| Counter route violations (`flow.route_violations`) | 0 | routed | 0 | | | | | met |
 
-The schematic lines of `rin` come from `signoff sim` of `rin` with `--schematic` at commit 3066d58 (2026-12-24), which carries junction areas but no wiring. The response deck probes the extracted core's flat net `xbias_vm`, so on the schematic it finds nothing; its schematic line comes from scratch copies of that run's decks with the probe renamed to `xbias.vm`, run by ngspice on the same day. The core alone was drawn at 98.8 by 183.4 um (18,398 um2) with 1.14 pF of wiring over all its nets, and it passed KLayout and Magic DRC and netgen LVS in the same CI run. The plan budgets 270 Ohm for the worst input resistance, and the extracted core gives 275.9 Ohm at ff_85C_1v70, inside the specification's 300 Ohm but over that budget. Power at tt rose from 0.662 mW to 0.728 mW when the first inverter and its replica got a second finger (trim attempt 3).
+Planted faults, each caught in that run: `amp_output_diode_wide` (input resistance), `clamp_length_copied` (response, and a move of the model's charge term), `counter_saturation_gray` (counter bench) and `clamp_well_on_vdd` (LVS of the core).
+
+The schematic lines of `rin` come from `signoff sim` of `rin` with `--schematic` at commit 3066d58 (2026-12-24), which carries junction areas but no wiring. The response deck probes the extracted core's flat net `xbias_vm`, so on the schematic it finds nothing; its schematic line comes from scratch copies of that run's decks with the probe renamed to `xbias.vm`, run by ngspice on the same day, with the synthesised counter. The core alone was drawn at 98.8 by 183.4 um (18,398 um2) with 1.14 pF of wiring over all its nets, and it passed KLayout and Magic DRC and netgen LVS in CI. The plan budgets 270 Ohm for the worst input resistance, and the extracted core gives 275.9 Ohm at ff_85C_1v70, inside the specification's 300 Ohm but over that budget. Power at tt rose from 0.728 mW to 0.755 mW when the routed counter, with its clock tree and port buffers, replaced the synthesised one.
+
+The response bench also prints the delay to the flip-flops' clock pins, after the clock tree: 2.22, 2.92, 2.97, 2.01 and 2.41 ns at the five corners in the order of the table (same run). The clock pulse that two pulses at the pair limit leave at the flip-flops is 0.095 ns short of the slow corner's minimum width (`flow` bench, same run), which is listed.
 
 ### Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the samples of the CI run.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 9c376e0. Every sample was written within five or six readings, with a DAC span of 7.5 to 8.0 uA and no flag.
 
 | Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
 |---|---|---|---|---|
@@ -70,17 +77,27 @@ The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read fro
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 
+Held at the other supply and temperature extremes, 20 trimmed samples of each process stayed inside the row, the worst at -0.95 uA for fast parts at 85 C and 1.9 V, a combination that is not a locked corner (`make trim-hold-grid`, commit 0e8bb79, recorded runs).
+
 ### Start-up and low thresholds
 
 - Reset must stay asserted for 1.5 us after the supply reaches its level, because `pbias` settles to within 1 mV only 1.3 us after the ramp. Every bench that starts from a ramp releases `rst_n` at 1.5 us.
-- The lowest usable threshold code with a +3 uA pedestal is 4. At code c the static trip is about 2c - 1 uA (the code 0 static trip is -0.86 to -1.82 uA over the corners in `make extra-benches` at commit 0896947, and code 8 is 14.07 to 14.85 uA), and the channel must release after each pulse, 2 uA below the trip. At code 4 the release sits near +4.1 uA at the worst corner (ff_85C_1v70), above the pedestal; at code 3 it would sit near +2.1 uA, below it. This is derived from those runs, not simulated at code 4.
+- The lowest usable threshold code with a +3 uA pedestal is 4. From power-up with a +3 uA pedestal, six 12 uA pulses counted 6 at code 4 at tt_27C_1v80, ss_0C_1v70 and ff_85C_1v70, while at code 3 the channel stayed fired after a pulse at tt_27C_1v80 and ff_85C_1v70 (`make low-codes` on the routed counter, commit 7d34031, 2026-12-25).
 
 ### Simulation notes
 
-- The trim bench simulates the counter as its RTL (`rtl/counter.sv`) through ngspice's d_cosim, using a Verilator model that `make counter` builds at `build/counter/counter_cosim.so`. Every other bench keeps the transistor counter. One trim sample at ss_85C_1v70 without mismatch took 28.8 s of CPU for the whole `signoff sim` command, extraction included (`trim` bench with `--samples 0`, 4 staircases, commit 0896947, 2026-12-24), against 146 s with the transistor counter in an earlier session.
+Each bench simulates one of three counter netlists:
+
+| Counter netlist | Benches |
+|---|---|
+| Routed netlist of the OpenROAD flow (`build/counter/counter.spice`, typed out by `scripts/counter_spice.py` from the flow's `6_final.v`; 20 cells of synthesis, three clkbuf_8 in the clock tree, a clkdlybuf4s15_1 on each other port) | `channel`, `train`, `response`, `rin`, `loop`, `trip`, `overload`, `pedestal`, and the recorded `pair`, `low_codes`, `train_flat_top`, `inhibit_sweep` |
+| RTL through d_cosim (`build/counter/counter_cosim.so`, built by Verilator) | `trim`, `model` and the model's recorded runs, and the model-driven part of `counter` |
+| RTL and routed netlist in Verilator and Icarus | `counter` (self-checking bench and reset test) |
+
+- One trim sample at ss_85C_1v70 without mismatch took 28.8 s of CPU for the whole `signoff sim` command, extraction included (`trim` bench with `--samples 0`, 4 staircases, commit 0896947, 2026-12-24), against 146 s with the transistor counter in an earlier session.
 - The decks that simulate the counter's cells use Gear with a 50 ps step, and `make half-step` repeats them at 25 ps with every count unchanged.
 
-The sweeps that are not in CI (`make extra-benches`, `half-step`, `pedestal-start`, `crossings`, `trim-hold-grid`, `loop-trim`) are in the notes Recorded runs. The design failures met so far are in the notes Design failures, and the review findings with their tests are in Design review of the channel, all under `doc/`. The layout of the core is `doc/frontend_layout.png`.
+The macro's datasheet is `doc/datasheet.md`. The sweeps that are not in CI are in the notes Recorded runs, the design failures in the notes Design failures, and the review findings with their tests in Design review of the channel, all under `doc/`.
 
 ## Running it
 

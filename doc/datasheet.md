@@ -55,11 +55,50 @@ Every figure below was taken with the detector as a current source in parallel w
 
 ## Electrical characteristics
 
-ELECTRICAL_TABLE
+Every figure in this table comes from `.ci/run` on a clean clone of commit 9c376e0 (2026-12-25), in which both sign-off configurations ended SIGNOFF PASS. "Extracted" means the drawn core as extracted by Magic, with the DACs as schematics and the counter as its routed netlist.
+
+| Parameter | Limit | Source | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
+|---|---|---|---|---|---|---|---|
+| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.17 ns | 2.64 ns | 2.62 ns | 1.83 ns | 2.16 ns |
+| Response at typical (stretch) | at most 3 ns | extracted | 2.17 ns | | | | |
+| Delay to the flip-flops' clock pins (no limit) | | extracted | 2.22 ns | 2.92 ns | 2.97 ns | 2.01 ns | 2.41 ns |
+| 100 MHz train of 12 pulses | exactly 12 | extracted, whole channel | 12 | 12 | 12 | 12 | 12 |
+| Input resistance at 10 MHz | at most 300 Ohm | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm |
+| Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg |
+| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA |
+| Channel power over the 100 MHz train | at most 0.8 mW at typical | extracted, whole channel | 0.755 mW | 0.664 mW | 0.585 mW | 0.963 mW | 0.803 mW |
+| Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | |
+| Function at typical (4 of 32 uA and 4 of 8 uA, 3 under `inhibit`, 2 more) | exactly 6 | extracted, whole channel | 6 | | | | |
+| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.018 ns | 0.020 ns | 0.057 ns | 0.032 ns | 0.041 ns |
+| Counter bench failures | 0 | RTL, and RTL around the model | 0 | | | | |
+| Counter outputs unknown after reset | 0 | RTL and routed netlist | 0 | | | | |
+| Counter setup slack, slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | |
+| Counter hold slack | at least 0 ns | routed | 0.18 ns | | | | |
+| Counter route violations | 0 | routed | 0 | | | | |
+
+Power is specified at the typical corner only. At the other corners it is given for information. The lowest level of `in` during the train is 0.448 to 0.456 V.
 
 ## Offset before and after trim
 
-OFFSET_TABLE
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 9c376e0). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
+
+| Corner | Untrimmed | Trimmed | Held at the corner | Trim codes written | DAC span read |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 | 7.6 to 8.0 uA |
+| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 | 7.6 to 8.0 uA |
+| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 | 7.6 to 8.0 uA |
+| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 | 7.5 to 8.0 uA |
+| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 | 7.5 to 8.0 uA |
+
+Trimmed at 27 C and 1.8 V and held at every combination of 0 or 85 C and 1.7 or 1.9 V, 20 samples of each process stayed inside the +-1 uA row (`make trim-hold-grid`, commit 0e8bb79):
+
+| Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
+|---|---|---|---|---|
+| tt | +0.35 to +0.65 uA | -0.35 to -0.05 uA | +0.05 to +0.45 uA | -0.55 to -0.25 uA |
+| ss | +0.35 to +0.65 uA | -0.35 to -0.05 uA | +0.15 to +0.45 uA | -0.45 to -0.05 uA |
+| ff | +0.55 to +0.75 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | -0.95 to -0.55 uA |
+
+The worst case is a fast part at 85 C and 1.9 V, 0.05 uA inside the limit. The trip moves with the supply more than with temperature (about 3.75 uA/V on fast parts at 85 C in the review of the drawn channel).
 
 ## Typical curves
 
@@ -161,7 +200,7 @@ Every part gets one entry. A written part has `result` = `written`, `code`, `tri
 - A part refused with `RecordError` is retried once, because the fault may lie in the tester's readout. A second refusal rejects it.
 - A part refused for any other reason is rejected. `BracketTooWide`, `SlopeOutOfRange` and `SpanOutOfRange` point at a defective trim DAC (a dead bit or a wrong gain), `NoBracket` and `TripOutsideStaircase` at a trip outside the trim range.
 
-The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, TRIM_RUN) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part at tt_27C_1v80 (`ReadingBudgetExceeded`) and at ff_0C_1v90 (`SpanOutOfRange`), where it used to write it (`make trim-dead-bit`, commit b062335). A dead t0 is not caught: it moves the span by only 0.25 uA and leaves every step inside what a healthy part reads, and the error it leaves stays within 0.35 uA.
+The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 9c376e0) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part at tt_27C_1v80 (`ReadingBudgetExceeded`) and at ff_0C_1v90 (`SpanOutOfRange`), where it used to write it (`make trim-dead-bit`, commit b062335). A dead t0 is not caught: it moves the span by only 0.25 uA and leaves every step inside what a healthy part reads, and the error it leaves stays within 0.35 uA.
 
 ## Behavioural model
 
@@ -169,7 +208,13 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
-MODEL_TABLE
+| tt_27C_1v80 | 2.197 ns | 2.214 ns | 0.018 ns | 0.184 ns | 0.007 ns |
+| ss_85C_1v70 | 2.676 ns | 2.697 ns | 0.020 ns | 0.155 ns | 0.000 ns |
+| ss_0C_1v70 | 2.676 ns | 2.619 ns | 0.057 ns | 0.234 ns | 0.026 ns |
+| ff_0C_1v90 | 1.777 ns | 1.809 ns | 0.032 ns | 0.220 ns | 0.015 ns |
+| ff_85C_1v70 | 2.152 ns | 2.193 ns | 0.041 ns | 0.276 ns | 0.013 ns |
+
+These figures are from the `model` bench in CI (commit 9c376e0). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. The fitted parameters at each corner (R_in 216 to 260 Ohm, C_x 95 to 117 fF, static trip 14.0 to 14.8 uA) are printed by the bench and listed in the notes Recorded runs. The model is least accurate near the threshold, 0.15 to 0.28 ns off at 20 uA.
 
 The counter runs beside the model as its RTL through d_cosim with Verilator. Two 32 uA pulses count apart when their starts are at least 7.0 ns apart in the model, against 6.64 ns (tt_27C_1v80) and 6.88 ns (ss_0C_1v70) on the transistors (`make pulse-pair-model`, commit c6e162e). That pair limit is the dead time tau of the count-loss record.
 
@@ -185,7 +230,13 @@ The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate ke
 
 | Figure | Value | Run |
 |---|---|---|
-COUNTER_TABLE
+| Self-checking bench (directed cases and 20,000 seeded random events) and model-driven sequence | 0 failures | CI, commit 9c376e0 |
+| Outputs unknown after reset, RTL and routed netlist | 0 | CI, commit 9c376e0 |
+| Setup slack, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 1.50 and 3.86 ns | CI, commit 9c376e0 |
+| Hold slack, slow and fast | 0.77 and 0.18 ns | CI, commit 9c376e0 |
+| Clock pulse width slack at the pair limit's 0.39 ns high time, slow and fast | -0.095 and +0.34 ns | CI, commit 9c376e0 |
+| Route and antenna violations | 0 and 0 | CI, commit 9c376e0 |
+| `inhibit` edge swept across a `hit_n` fall in 10 ps steps at counts 7 and 15 | only n or n+1 | `make inhibit-sweep`, commit 18d3156 |
 
 The constraints clock the counter on the fall of `hit_n` every 5 ns with a high time of 0.72 ns, the shortest that a pair of pulses at the pair limit leaves. `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
 
@@ -210,4 +261,20 @@ The node `x` carries 70.9 fF at idle at 10 MHz on the extraction (AC current int
 
 ## Known limits and open items
 
-OPEN
+Every row of the specification is met at every corner. These figures and parts are still open. Each stands in the project's pending list, which CI prints.
+
+| Item | State |
+|---|---|
+| Pulsed minus static trip | 0.17 to 2.53 uA over the corners (`make extra-benches`, commit 0896947), against an aim of 0.5 uA. The charge at `x` (70.9 fF) and the first inverter's speed set it. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
+| Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground. |
+| Load cascodes at ff_85C_1v70 | 0.034 V inside triode at idle, which puts the cascode's inner node onto `x` as a pulse starts. The load current is unaffected. |
+| Count loss against the dead-time law | The channel follows the paralysable law, within 1% of it up to 20 MHz except at tt_27C_1v80 with +3 uA at 10 MHz (1.1%) and at ss_0C_1v70 with -3 uA (1.8 to 2.7%, and 3.1% lost at 1 MHz, because the smallest pulses peak under the pulsed trip). At 50 and 100 MHz it lies up to 5.4% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
+| Clock pulse width at the pair limit | Two pulses at the pair limit leave `hit_n` high for 0.39 ns (tt_27C_1v80) and 0.44 ns (ss_0C_1v70), and the clock pulse at the flip-flops is 0.095 ns short of dfrtn_1's 0.530 ns minimum at the slow Liberty corner. Every pair simulated counted 1 or 2, and the Gray state limits an undecided flip-flop to n or n+1, but the cell's behaviour with such a pulse has not been shown. |
+| Dead t0 in the trim DAC | Not caught by the trim procedure. The part is written within 0.35 uA of the threshold. |
+| Reading budget | One synthetic good part with a 0.6 uA sign-bit step and its trip on the first fine amplitude needs seven readings and is refused. No transistor sample has needed more than six. |
+
+Other limits of the present design:
+- `x` carries twice the capacitance budgeted before layout, and bringing it onto one row of the core is later work for the stretch response goal.
+- The drawn load and sink arrays are not common-centroid (Layout).
+- The trip's supply sensitivity on fast, hot parts leaves 0.05 uA of the trim row at 85 C and 1.9 V.
+- The DACs and the counter are not drawn with the core.
