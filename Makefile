@@ -5,6 +5,10 @@ CONFIG := signoff/channel.toml
 TYPICAL := tt_27C_1v80
 CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
 export TMPDIR := /tmp
+
+# The recorded sweeps pipe signoff through tee, so a failing run must fail the pipe.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all setup counter flow layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start \

@@ -72,11 +72,15 @@ def delay_against_temperature(values_csv):
 
 
 # PLOTS
-def figure(title, xlabel, ylabel):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, axis = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    return plt
+
+
+def figure(title, xlabel, ylabel):
+    fig, axis = pyplot().subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
     axis.set_title(title, fontsize=10)
     axis.set_xlabel(xlabel)
     axis.set_ylabel(ylabel)
@@ -85,10 +89,7 @@ def figure(title, xlabel, ylabel):
 
 
 def figure_pair(title, xlabel):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    fig, axes = plt.subplots(1, 2, figsize=(WIDTH_IN * 1.5, HEIGHT_IN), dpi=DPI)
+    fig, axes = pyplot().subplots(1, 2, figsize=(WIDTH_IN * 1.5, HEIGHT_IN), dpi=DPI)
     fig.suptitle(title, fontsize=10)
     for axis in axes:
         axis.set_xlabel(xlabel)
