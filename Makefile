@@ -10,6 +10,7 @@ export TMPDIR := /tmp
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup counter flow layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start \
   crossings inhibit-sweep pulse-pair-model count-loss model-amplitude plots trim-dead-bit pulse-pair low-codes train-flat-top \
@@ -44,7 +45,7 @@ $(ROUTED): build/counter/counter_synth.v flow/config.mk flow/counter.sdc flow/fl
 	python3 flow/flow.py route build/counter/flow --netlist $< --cores $(NUM_CORES)
 
 build/counter/counter.spice: $(ROUTED) scripts/counter_spice.py
-	python3 scripts/counter_spice.py $(ROUTED) $@
+	python3 scripts/counter_spice.py $(ROUTED) $@ $(basename $(ROUTED)).spef
 
 # Verilator model of the RTL counter for d_cosim, used by the trim bench only.
 # vlnggen exits with 0 when Verilator fails, so the library is checked for.

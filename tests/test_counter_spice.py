@@ -48,3 +48,29 @@ def test_command_exit_code(tmp_path):
     assert result.returncode != 0
     assert "cannot parse connection" in result.stderr
     assert not output.exists()
+
+
+# ROUTED WIRING
+def test_wiring_known_answer(tmp_path):
+    output = tmp_path / "counter.spice"
+    counter_spice.convert(str(CASES / "counter_small.v"), str(output), str(KIT), str(CASES / "counter_small.spef"))
+    assert body(output) == body(CASES / "counter_small_wired.spice")
+
+
+def test_wiring_unit(tmp_path):
+    output = tmp_path / "counter.spice"
+    counter_spice.convert(str(CASES / "counter_small.v"), str(output), str(KIT),
+                          str(CASES / "counter_small_femtofarad.spef"))
+    assert "cwire_hit_n hit_n vss 0.0021f" in body(output)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("counter_small_no_unit.spef", "no \\*C_UNIT"),
+    ("counter_small_unknown_net.spef", "state\\[7\\] is not in"),
+    ("counter_small_garbled.spef", "cannot parse"),
+    ("no_such_wiring.spef", "SPEF not found"),
+])
+def test_wiring_refusals(tmp_path, case, message):
+    with pytest.raises(counter_spice.NetlistError, match=message):
+        counter_spice.convert(str(CASES / "counter_small.v"), str(tmp_path / "counter.spice"), str(KIT),
+                              str(CASES / case))

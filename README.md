@@ -109,7 +109,8 @@ The project's sign-off is the `signoff` command installed on the machine. Only a
 | ngspice and libngspice (`/usr/local/lib/libngspice.so`) | every bench; libngspice for the trim and model benches | comes with the machine; checked |
 | sky130A PDK under `$PDK_ROOT` | models, cells, DRC and LVS decks | comes with the machine; checked |
 | Yosys with `read_slang` | counter synthesis | comes with the machine; checked |
-| OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` | routed counter (`make counter`) and the `flow` bench | comes with the machine; checked |
+| OpenROAD and OpenROAD-flow-scripts at `$FLOW_HOME` (default `/opt/orfs/flow` in both the Makefile and `.ci/run`) | routed counter (`make counter`) | comes with the machine; checked |
+| OpenSTA's `sta` | timing of the routed counter in the `flow` bench | comes with OpenROAD on the machine; checked |
 | Verilator and g++ | counter RTL for d_cosim (`ngspice vlnggen`) and the counter's self-checking bench | Debian packages, installed when missing |
 | Icarus Verilog | reset test of the RTL and the routed netlist | Debian package, installed when missing |
 | OpenVAF | Verilog-A model (`make model`) | comes with the machine; checked |
