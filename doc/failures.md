@@ -102,3 +102,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Clock high time taken from an estimate.** The counter's constraints first carried a 0.72 ns high time for `hit_n` between two pulses at the pair limit. The pair run on the routed counter measured 0.39 ns, and with that figure the clock pulse at the flip-flops is 0.095 ns short of the slow corner's minimum. The constraints carry the measured figure, and the shortfall is listed.
 - **Two pair targets with one name.** The model's pair comparison and the transistors' pair run were both written as `make pulse-pair`. The model's is `make pulse-pair-model`.
 - **Cell lists copied into every sweep.** The routed counter added two kit cells, and the sweep configurations that kept their own copies of the channel's cell list no longer matched it. The kit cells and the channel's blocks are now each in one file, which the sign-off and sweep configurations include.
+
+## Load cascodes
+
+- **Load cascodes in triode at ff, 85 C, 1.7 V.** The `pcas` diode (one finger, W=3 L=4 at 2 uA) held the PMOS unit drains 0.33 to 0.5 V below vdd, and with `x` idling 0.2 V above V_M the load cascodes sat 0.034 V inside triode there, which put the 92 fF of `loadmid` onto `x` as a pulse began. The diode is now three fingers of 3 um, which lifts `pcas` and every unit drain by about 0.08 V. The cascodes keep 0.046 V at that corner and the load units 0.063 V at ss_0C_1v70, the two margins that trade against each other. This was the first of at most three attempts, and it met the aim.

@@ -22,6 +22,20 @@ How the pulsed trip moves from 27 C and 1.8 V to the corners was measured by scr
 
 The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.91 to -3.96 uA and +3.60 to +3.64 uA over the five corners, and was monotonic. The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit.
 
+## Load cascode margin
+
+Command: `signoff sim signoff/channel.toml loop --corner NAME` at each of the five corners, at commit 5d5c886 on 2026-12-25, and `trip` at the two extreme corners (`signoff sim signoff/channel.toml trip --corner ss_0C_1v70,ff_85C_1v70`). The loop bench runs the block schematics with the extracted wiring lumped, as in CI. Margins are V_DS minus V_DSAT at idle, at threshold code 8.
+
+| Corner | Load unit margin | Load cascode margin | Phase margin at the pulse peak | Static trip |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.113 V | 0.243 V | 57.0 deg | 14.82 uA |
+| ss_85C_1v70 | 0.068 V | 0.136 V | 56.6 deg | 14.73 uA |
+| ss_0C_1v70 | 0.063 V | 0.298 V | 57.1 deg | 14.91 uA |
+| ff_0C_1v90 | 0.166 V | 0.288 V | 60.9 deg | 14.61 uA |
+| ff_85C_1v70 | 0.164 V | 0.046 V | 62.2 deg | 13.98 uA |
+
+Before the change (commit c271629) the ff_85C_1v70 cascode margin was -0.034 V and the ss_0C_1v70 load unit margin 0.130 V. The pulsed trip at code 8 moved from 17.38 to 17.63 uA at ss_0C_1v70 and from 15.38 to 14.88 uA at ff_85C_1v70 (0.25 uA steps), because `loadmid` no longer loads `x` at the fast hot corner. The extracted input resistance at ff_85C_1v70 went from 275.9 to 276.8 Ohm (`signoff sim signoff/channel.toml rin --corner ff_85C_1v70`, same commit).
+
 ## Half step
 
 Command: `make half-step`, at commit 0896947 on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
