@@ -44,7 +44,7 @@ xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 * which adds 0.2 to 2.5 uA to the pulsed trip over the five corners, so the
 * pulsed trip before trim sits near the threshold.
 * Unit 25 is dropped while the channel fires, so a pulse that has moved x through
-* V_M loses 2 uA of pull-up and commits. Both edges of hit_n still follow x
+* V_M loses 2 uA of pull-up and commits. Both edges of raw_n still follow x
 * through V_M, and the release comes 2 uA below the trip.
 xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 23 fixed units, one switched and a stack, 49 uA at idle
 xload2 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit

@@ -1,6 +1,6 @@
-.subckt frontend in vref ibias hit_n nbias ncas pbias pcas vdd vss
+.subckt frontend in vref ibias raw_n nbias ncas pbias pcas vdd vss
 xbias ibias nbias ncas pbias pcas vclh vcll vdd vss bias
 xinput in g x fire nbias ncas pbias pcas vclh vcll vdd vss cg_input
 xamp vref in g pbias vdd vss fb_amp
-xgain x hit_n fire vdd vss gain_stage
+xgain x raw_n fire vdd vss gain_stage
 .ends

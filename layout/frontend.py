@@ -63,15 +63,15 @@ DEVICES = {
     "xp2":      (1, "p", "z", "y", "vdd", 3, 0.15, 1),
     "xn3":      (1, "n", "fire", "z", "vss", 0.42, 0.15, 1),
     "xp3":      (1, "p", "fire", "z", "vdd", 0.84, 0.15, 1),
-    "xn4":      (1, "n", "hit_n", "fire", "vss", 1, 0.15, 1),
-    "xp4":      (1, "p", "hit_n", "fire", "vdd", 2, 0.15, 1),
-    "xfb":      (1, "n", "x", "hit_n", "x", 0.42, 0.5, 1),
+    "xn4":      (1, "n", "raw_n", "fire", "vss", 1, 0.15, 1),
+    "xp4":      (1, "p", "raw_n", "fire", "vdd", 2, 0.15, 1),
+    "xfb":      (1, "n", "x", "raw_n", "x", 0.42, 0.5, 1),
 }
 
 # Shorted dummies: drain, gate and source on one net, so LVS drops them.
 DUMMIES = {"dn": ("n", "vss"), "dnl": ("nlvt", "vss"), "dp": ("p", "vdd"), "dt": ("p", "tail")}
 
-PORTS = ["in", "vref", "ibias", "hit_n", "nbias", "ncas", "pbias", "pcas", "vdd", "vss"]
+PORTS = ["in", "vref", "ibias", "raw_n", "nbias", "ncas", "pbias", "pcas", "vdd", "vss"]
 PROBES = ["g", "x"]
 
 # LAYERS
