@@ -1,0 +1,283 @@
+Spacor hit shaper, runts, pairs and trains of raw_n falls
+.include circuits/bias.sp
+
+* SUPPLY AND BIAS
+* The shaper has a supply of its own, so that its current is read apart from
+* the bias block, the driver and the load.
+vdd vdd 0 {vdd}
+vshaper vdd_shaper 0 {vdd}
+iibias 0 ibias {ibias}
+xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
+
+* DRIVER
+* A copy of the gain stage's output inverter. fire is the sum of three pulses,
+* each with its own start, top width and height (ps and thousandths of vdd).
+.param edge=80
+.param t1=20000 w1=3000 h1=1000
+.param t2=0 w2=0 h2=0
+.param t3=0 w3=0 h3=0
+.param train=0
+vfire1 fire fire12 pulse(0 {h1*vdd/1000} {t1*1e-12} {edge*1e-12} {edge*1e-12} {w1*1e-12} 1)
+vfire2 fire12 fire23 pulse(0 {h2*vdd/1000} {t2*1e-12} {edge*1e-12} {edge*1e-12} {w2*1e-12} 1)
+vfire3 fire23 firetr pulse(0 {h3*vdd/1000} {t3*1e-12} {edge*1e-12} {edge*1e-12} {w3*1e-12} 1)
+vtrain firetr 0 pulse(0 {train*vdd} 20n {edge*1e-12} {edge*1e-12} 3n 10n 12)
+xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* LOAD
+* The routed counter's clock input is one clkbuf_8, at most 4.33 fF over the
+* kit's Liberty corners, and 5 fF of route is added.
+chit hit_n 0 9.4f
+
+xdut raw_n hit_n nbias pbias vdd_shaper 0 hit_shaper
+
+.control
+set num_threads=1
+option method=gear
+save raw_n hit_n vshaper#branch
+
+* CASES
+* family 0 single fall, 1 long low, 2 runt, 3 pair, 4 pair closing to one
+* fall, 5 runt then full fall, 6 three falls inside one served period
+let cases = 120
+let c_family = vector(cases)*0
+let c_w1 = vector(cases)*0
+let c_h1 = vector(cases)*0
+let c_t2 = vector(cases)*0
+let c_w2 = vector(cases)*0
+let c_t3 = vector(cases)*0
+let c_edge = vector(cases)*0 + 80
+let n = 0
+
+let c_family[n] = 0
+let c_w1[n] = 3000
+let c_h1[n] = 1000
+let n = n + 1
+let c_family[n] = 1
+let c_w1[n] = 30000
+let c_h1[n] = 1000
+let n = n + 1
+
+* runts in height, a triangle and a short top
+foreach top 0 150
+  let h = 400
+  while h le 700
+    let c_family[n] = 2
+    let c_w1[n] = $top
+    let c_h1[n] = h
+    let n = n + 1
+    let h = h + 20
+  end
+end
+
+* runts in width, full height with fast edges
+let w = 0
+while w le 60
+  let c_family[n] = 2
+  let c_w1[n] = w
+  let c_h1[n] = 1000
+  let c_edge[n] = 20
+  let n = n + 1
+  let w = w + 10
+end
+
+* pairs 300 ps apart at fire's low level, spacing swept through the low time
+* and across the end of the high time; then a short first pulse
+foreach s 700 1000 1500 2000 2500 3000 3500 4000 4400 4600 4800 5000 5200 5400 5600 5800 6000 6200 6600 7000 8000
+  let c_family[n] = 3
+  let c_w1[n] = $s - 300 - 160
+  let c_h1[n] = 1000
+  let c_t2[n] = $s
+  let c_w2[n] = 3000
+  let n = n + 1
+end
+foreach s 1500 3000 4600 5200 5800
+  let c_family[n] = 3
+  let c_w1[n] = 200
+  let c_h1[n] = 1000
+  let c_t2[n] = $s
+  let c_w2[n] = 3000
+  let n = n + 1
+end
+
+* pairs whose high time closes to nothing
+let g = -60
+while g le 100
+  let c_family[n] = 4
+  let c_w1[n] = 3000
+  let c_h1[n] = 1000
+  let c_t2[n] = 3000 + 160 + g
+  let c_w2[n] = 3000
+  let n = n + 1
+  let g = g + 10
+end
+
+* a runt near the threshold, then a full fall 3 ns later
+foreach h 500 540 580 620
+  let c_family[n] = 5
+  let c_w1[n] = 0
+  let c_h1[n] = $h
+  let c_t2[n] = 3000
+  let c_w2[n] = 3000
+  let n = n + 1
+end
+
+* three falls inside one served period; the third is lost
+foreach s 1000 1500
+  let c_family[n] = 6
+  let c_w1[n] = $s - 300 - 160
+  let c_h1[n] = 1000
+  let c_t2[n] = $s
+  let c_w2[n] = $s - 300 - 160
+  let c_t3[n] = 2*$s
+  let n = n + 1
+end
+let cases = n
+
+* SWEEP
+let start = 12e-9
+let raw_falls = 0
+let hit_falls = 0
+let fall_errors = 0
+let least_period = 1
+let least_high = 1
+let least_low = 1
+let greatest_period = 0
+let delay = 1
+let k = 0
+while k lt cases
+  let family = c_family[k]
+  let v_w1 = c_w1[k]
+  let v_h1 = c_h1[k]
+  let v_t2 = c_t2[k] + 20000
+  let v_w2 = c_w2[k]
+  let v_h2 = 1000*(c_t2[k] gt 0)
+  let v_t3 = c_t3[k] + 20000
+  let v_h3 = 1000*(c_t3[k] gt 0)
+  let v_edge = c_edge[k]
+  alterparam w1=$&v_w1
+  alterparam h1=$&v_h1
+  alterparam t2=$&v_t2
+  alterparam w2=$&v_w2
+  alterparam h2=$&v_h2
+  alterparam t3=$&v_t3
+  alterparam w3=$&v_w2
+  alterparam h3=$&v_h3
+  alterparam edge=$&v_edge
+  alterparam train=0
+  reset
+  let stop = (20000 + c_t3[k] + c_t2[k] + v_w1 + 15000)*1e-12
+  tran 10p $&stop 0 10p
+
+  * falls after the start-up window, counted on booleans at half supply
+  let half = 0.5*v(vdd)[0]
+  let rawb = (v(raw_n) gt half) or (time lt start)
+  let hitb = (v(hit_n) gt half) or (time lt start)
+  let points = length(time)
+  let rawf = mean(rawb[0,points-2] gt rawb[1,points-1])*(points-1)
+  let hitf = mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1)
+  let hitr = mean(hitb[0,points-2] lt hitb[1,points-1])*(points-1)
+  let raw_falls = raw_falls + rawf
+  let hit_falls = hit_falls + hitf
+
+  * counts that the pending rule allows
+  let low_count = rawf
+  let high_count = rawf
+  if family eq 2
+    meas tran raw_min min v(raw_n) from=19n to=$&stop
+    let low_count = raw_min lt 0.25*v(vdd)[0]
+    let high_count = raw_min lt 0.75*v(vdd)[0]
+  end
+  if family eq 5
+    let runt_end = 22e-9
+    meas tran raw_min min v(raw_n) from=19n to=$&runt_end
+    let low_count = 1 + (raw_min lt 0.25*v(vdd)[0])
+    let high_count = 1 + (raw_min lt 0.75*v(vdd)[0])
+  end
+  if family eq 4
+    let gap_from = (20000 + v_w1)*1e-12
+    let gap_to = (v_t2 + 200)*1e-12
+    meas tran raw_max max v(raw_n) from=$&gap_from to=$&gap_to
+    let low_count = 1 + (raw_max gt 0.75*v(vdd)[0])
+    let high_count = 1 + (raw_max gt 0.25*v(vdd)[0])
+  end
+  if family eq 6
+    let low_count = 2
+    let high_count = 2
+  end
+  let wrong = (hitf lt low_count) or (hitf gt high_count) or (hitr ne hitf)
+  let fall_errors = fall_errors + wrong
+  echo "case $&k family $&family w1 $&v_w1 h1 $&v_h1 t2 $&v_t2 raw $&rawf hit $&hitf allowed $&low_count to $&high_count"
+
+  * low, high and period of each served fall
+  let j = 1
+  while j le hitf
+    meas tran tf when v(hit_n)=$&half fall=$&j td=$&start
+    meas tran tr when v(hit_n)=$&half rise=$&j td=$&start
+    let low_ns = (tr - tf)*1e9
+    let least_low = (least_low*1e9 lt low_ns)*least_low + (least_low*1e9 ge low_ns)*low_ns*1e-9
+    if j gt 1
+      let period_ns = (tf - tf_last)*1e9
+      let high_ns = (tf - tr_last)*1e9
+      echo "  period_ns $&period_ns high_ns $&high_ns"
+      let least_period = (least_period*1e9 lt period_ns)*least_period + (least_period*1e9 ge period_ns)*period_ns*1e-9
+      let least_high = (least_high*1e9 lt high_ns)*least_high + (least_high*1e9 ge high_ns)*high_ns*1e-9
+    end
+    let tf_last = tf
+    let tr_last = tr
+    let j = j + 1
+  end
+
+  * response and pending service
+  if family eq 0
+    meas tran raw_fall when v(raw_n)=$&half fall=1 td=$&start
+    meas tran hit_fall when v(hit_n)=$&half fall=1 td=$&start
+    let delay = hit_fall - raw_fall
+  end
+  if (family eq 3) and (hitf eq 2)
+    meas tran raw_fall2 when v(raw_n)=$&half fall=2 td=$&start
+    meas tran hit_fall1 when v(hit_n)=$&half fall=1 td=$&start
+    meas tran hit_fall2 when v(hit_n)=$&half fall=2 td=$&start
+    let served = hit_fall2 - hit_fall1
+    if (hit_fall2 - raw_fall2 gt delay + 0.1e-9) and (served gt greatest_period)
+      let greatest_period = served
+    end
+  end
+  destroy all
+  let k = k + 1
+end
+
+* 100 MHZ TRAIN
+alterparam h1=0
+alterparam h2=0
+alterparam h3=0
+alterparam edge=80
+alterparam train=1
+reset
+tran 10p 140n 0 10p
+let half = 0.5*v(vdd)[0]
+let hitb = (v(hit_n) gt half) or (time lt start)
+let points = length(time)
+let hitf = mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1)
+let hit_falls = hit_falls + hitf
+let raw_falls = raw_falls + 12
+let fall_errors = fall_errors + (hitf ne 12)
+meas tran supply avg vshaper#branch from=20n to=120n
+
+let least_period_ns = least_period*1e9
+let least_high_ns = least_high*1e9
+let least_low_ns = least_low*1e9
+let greatest_period_ns = greatest_period*1e9
+let delay_ns = delay*1e9
+let supply_ua = -supply*1e6
+echo "least_period_ns = $&least_period_ns"
+echo "least_high_ns = $&least_high_ns"
+echo "least_low_ns = $&least_low_ns"
+echo "greatest_period_ns = $&greatest_period_ns"
+echo "delay_ns = $&delay_ns"
+echo "supply_ua = $&supply_ua"
+echo "hit_falls = $&hit_falls"
+echo "raw_falls = $&raw_falls"
+echo "fall_errors = $&fall_errors"
+.endc
+.end
