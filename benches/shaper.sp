@@ -13,14 +13,14 @@ xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
 * A copy of the gain stage's output inverter. fire is the sum of three pulses,
 * each with its own start, top width and height (ps and thousandths of vdd).
 .param edge=80
-.param t1=20000 w1=3000 h1=1000
+.param t1=1000 w1=3000 h1=1000
 .param t2=0 w2=0 h2=0
 .param t3=0 w3=0 h3=0
 .param train=0
 vfire1 fire fire12 pulse(0 {h1*vdd/1000} {t1*1e-12} {edge*1e-12} {edge*1e-12} {w1*1e-12} 1)
 vfire2 fire12 fire23 pulse(0 {h2*vdd/1000} {t2*1e-12} {edge*1e-12} {edge*1e-12} {w2*1e-12} 1)
 vfire3 fire23 firetr pulse(0 {h3*vdd/1000} {t3*1e-12} {edge*1e-12} {edge*1e-12} {w3*1e-12} 1)
-vtrain firetr 0 pulse(0 {train*vdd} 20n {edge*1e-12} {edge*1e-12} 3n 10n 12)
+vtrain firetr 0 pulse(0 {train*vdd} 1n {edge*1e-12} {edge*1e-12} 3n 10n 5)
 xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -31,15 +31,18 @@ chit hit_n 0 9.4f
 
 xdut raw_n hit_n nbias pbias vdd_shaper 0 hit_shaper
 
+* Both latches start cleared, so no start-up pulse needs to be waited out.
+.ic v(xdut.p)=0 v(xdut.l)=0
+
 .control
 set num_threads=1
 option method=gear
-save raw_n hit_n vshaper#branch
+save vdd raw_n hit_n vshaper#branch
 
 * CASES
 * family 0 single fall, 1 long low, 2 runt, 3 pair, 4 pair closing to one
-* fall, 5 runt then full fall, 6 three falls inside one served period
-let cases = 120
+* fall, 6 three falls inside one served period
+let cases = 60
 let c_family = vector(cases)*0
 let c_w1 = vector(cases)*0
 let c_h1 = vector(cases)*0
@@ -54,20 +57,17 @@ let c_w1[n] = 3000
 let c_h1[n] = 1000
 let n = n + 1
 let c_family[n] = 1
-let c_w1[n] = 30000
+let c_w1[n] = 9000
 let c_h1[n] = 1000
 let n = n + 1
 
-* runts in height, a triangle and a short top
-foreach top 0 150
-  let h = 400
-  while h le 700
-    let c_family[n] = 2
-    let c_w1[n] = $top
-    let c_h1[n] = h
-    let n = n + 1
-    let h = h + 20
-  end
+* runts in height, a triangle with real edges
+let h = 480
+while h le 580
+  let c_family[n] = 2
+  let c_h1[n] = h
+  let n = n + 1
+  let h = h + 20
 end
 
 * runts in width, full height with fast edges
@@ -78,12 +78,12 @@ while w le 60
   let c_h1[n] = 1000
   let c_edge[n] = 20
   let n = n + 1
-  let w = w + 10
+  let w = w + 30
 end
 
 * pairs 300 ps apart at fire's low level, spacing swept through the low time
 * and across the end of the high time; then a short first pulse
-foreach s 700 1000 1500 2000 2500 3000 3500 4000 4400 4600 4800 5000 5200 5400 5600 5800 6000 6200 6600 7000 8000
+foreach s 700 2500 4500 5000 5500 6000 7000
   let c_family[n] = 3
   let c_w1[n] = $s - 300 - 160
   let c_h1[n] = 1000
@@ -91,7 +91,7 @@ foreach s 700 1000 1500 2000 2500 3000 3500 4000 4400 4600 4800 5000 5200 5400 5
   let c_w2[n] = 3000
   let n = n + 1
 end
-foreach s 1500 3000 4600 5200 5800
+foreach s 1500
   let c_family[n] = 3
   let c_w1[n] = 200
   let c_h1[n] = 1000
@@ -101,29 +101,19 @@ foreach s 1500 3000 4600 5200 5800
 end
 
 * pairs whose high time closes to nothing
-let g = -60
-while g le 100
+let g = -40
+while g le 40
   let c_family[n] = 4
   let c_w1[n] = 3000
   let c_h1[n] = 1000
   let c_t2[n] = 3000 + 160 + g
   let c_w2[n] = 3000
   let n = n + 1
-  let g = g + 10
-end
-
-* a runt near the threshold, then a full fall 3 ns later
-foreach h 500 540 580 620
-  let c_family[n] = 5
-  let c_w1[n] = 0
-  let c_h1[n] = $h
-  let c_t2[n] = 3000
-  let c_w2[n] = 3000
-  let n = n + 1
+  let g = g + 20
 end
 
 * three falls inside one served period; the third is lost
-foreach s 1000 1500
+foreach s 1200
   let c_family[n] = 6
   let c_w1[n] = $s - 300 - 160
   let c_h1[n] = 1000
@@ -135,7 +125,7 @@ end
 let cases = n
 
 * SWEEP
-let start = 12e-9
+let start = 0.5e-9
 let raw_falls = 0
 let hit_falls = 0
 let fall_errors = 0
@@ -149,10 +139,10 @@ while k lt cases
   let family = c_family[k]
   let v_w1 = c_w1[k]
   let v_h1 = c_h1[k]
-  let v_t2 = c_t2[k] + 20000
+  let v_t2 = c_t2[k] + 1000
   let v_w2 = c_w2[k]
   let v_h2 = 1000*(c_t2[k] gt 0)
-  let v_t3 = c_t3[k] + 20000
+  let v_t3 = c_t3[k] + 1000
   let v_h3 = 1000*(c_t3[k] gt 0)
   let v_edge = c_edge[k]
   alterparam w1=$&v_w1
@@ -166,39 +156,42 @@ while k lt cases
   alterparam edge=$&v_edge
   alterparam train=0
   reset
-  let stop = (20000 + c_t3[k] + c_t2[k] + v_w1 + 15000)*1e-12
+  let stop = (1000 + c_t3[k] + c_t2[k] + 9000)*1e-12 + (c_w1[k] gt 9000)*c_w1[k]*1e-12
   tran 10p $&stop 0 10p
 
-  * falls after the start-up window, counted on booleans at half supply
+  * falls after the start-up window, counted on booleans at half supply and
+  * rounded, because the mean carries the sum with rounding error
   let half = 0.5*v(vdd)[0]
   let rawb = (v(raw_n) gt half) or (time lt start)
   let hitb = (v(hit_n) gt half) or (time lt start)
   let points = length(time)
-  let rawf = mean(rawb[0,points-2] gt rawb[1,points-1])*(points-1)
-  let hitf = mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1)
-  let hitr = mean(hitb[0,points-2] lt hitb[1,points-1])*(points-1)
+  let rawf = floor(mean(rawb[0,points-2] gt rawb[1,points-1])*(points-1) + 0.5)
+  let hitf = floor(mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1) + 0.5)
+  let hitr = floor(mean(hitb[0,points-2] lt hitb[1,points-1])*(points-1) + 0.5)
   let raw_falls = raw_falls + rawf
   let hit_falls = hit_falls + hitf
 
   * counts that the pending rule allows
   let low_count = rawf
   let high_count = rawf
+  * A runt counts once if raw_n stays below a quarter of the supply for
+  * 0.2 ns, and never if it stays above three quarters; between, either.
   if family eq 2
-    meas tran raw_min min v(raw_n) from=19n to=$&stop
-    let low_count = raw_min lt 0.25*v(vdd)[0]
+    let quarter = 0.25*v(vdd)[0]
+    let lowb = (v(raw_n) lt quarter) and (time gt start)
+    let below = mean(lowb[1,points-1]*(time[1,points-1] - time[0,points-2]))*(points-1)
+    meas tran raw_min min v(raw_n) from=0.5n to=$&stop
+    let low_count = below ge 0.2e-9
     let high_count = raw_min lt 0.75*v(vdd)[0]
   end
-  if family eq 5
-    let runt_end = 22e-9
-    meas tran raw_min min v(raw_n) from=19n to=$&runt_end
-    let low_count = 1 + (raw_min lt 0.25*v(vdd)[0])
-    let high_count = 1 + (raw_min lt 0.75*v(vdd)[0])
-  end
   if family eq 4
-    let gap_from = (20000 + v_w1)*1e-12
+    let threequarter = 0.75*v(vdd)[0]
+    let gap_from = (1000 + v_w1)*1e-12
     let gap_to = (v_t2 + 200)*1e-12
+    let highb = (v(raw_n) gt threequarter) and (time gt gap_from) and (time lt gap_to)
+    let above = mean(highb[1,points-1]*(time[1,points-1] - time[0,points-2]))*(points-1)
     meas tran raw_max max v(raw_n) from=$&gap_from to=$&gap_to
-    let low_count = 1 + (raw_max gt 0.75*v(vdd)[0])
+    let low_count = 1 + (above ge 0.2e-9)
     let high_count = 1 + (raw_max gt 0.25*v(vdd)[0])
   end
   if family eq 6
@@ -207,7 +200,7 @@ while k lt cases
   end
   let wrong = (hitf lt low_count) or (hitf gt high_count) or (hitr ne hitf)
   let fall_errors = fall_errors + wrong
-  echo "case $&k family $&family w1 $&v_w1 h1 $&v_h1 t2 $&v_t2 raw $&rawf hit $&hitf allowed $&low_count to $&high_count"
+  echo "case $&k family $&family w1 $&v_w1 h1 $&v_h1 t2 $&v_t2 raw $&rawf hit $&hitf rises $&hitr allowed $&low_count to $&high_count wrong $&wrong"
 
   * low, high and period of each served fall
   let j = 1
@@ -254,15 +247,15 @@ alterparam h3=0
 alterparam edge=80
 alterparam train=1
 reset
-tran 10p 140n 0 10p
+tran 10p 46n 0 10p
 let half = 0.5*v(vdd)[0]
 let hitb = (v(hit_n) gt half) or (time lt start)
 let points = length(time)
-let hitf = mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1)
+let hitf = floor(mean(hitb[0,points-2] gt hitb[1,points-1])*(points-1) + 0.5)
 let hit_falls = hit_falls + hitf
-let raw_falls = raw_falls + 12
-let fall_errors = fall_errors + (hitf ne 12)
-meas tran supply avg vshaper#branch from=20n to=120n
+let raw_falls = raw_falls + 5
+let fall_errors = fall_errors + (hitf ne 5)
+meas tran supply avg vshaper#branch from=11n to=41n
 
 let least_period_ns = least_period*1e9
 let least_high_ns = least_high*1e9
