@@ -39,7 +39,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 .control
 set num_threads=1
 * The core is simulated as extracted, which flattens the bias block's vm to xbias_vm.
-save pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
+save vdd pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
 * The routed counter's clock tree ends in two leaf nets, two flip-flops on each.
 save xdut.xcounter.clknet_1_0__leaf_hit_n xdut.xcounter.clknet_1_1__leaf_hit_n
 option method=gear
@@ -63,6 +63,19 @@ meas tran t_leaf0 when v(xdut.xcounter.clknet_1_0__leaf_hit_n)=v(half) fall=1
 meas tran t_leaf1 when v(xdut.xcounter.clknet_1_1__leaf_hit_n)=v(half) fall=1
 let clock_pin_delay_ns = (max(t_leaf0, t_leaf1) - t_thr)*1e9
 echo "clock_pin_delay_ns = $&clock_pin_delay_ns"
+
+* EDGES OF hit_n AT THE COUNTER
+* 20 to 80 %, the Liberty slew thresholds, for the counter's input transition.
+let low20 = 0.2*v(vdd)[0]
+let high80 = 0.8*v(vdd)[0]
+let fall_s = 1u
+let rise_s = 1u
+meas tran fall_s trig v(xdut.hit_n) val=$&high80 fall=1 targ v(xdut.hit_n) val=$&low20 fall=1
+meas tran rise_s trig v(xdut.hit_n) val=$&low20 rise=1 targ v(xdut.hit_n) val=$&high80 rise=1
+let hit_fall_ns = fall_s*1e9
+let hit_rise_ns = rise_s*1e9
+echo "hit_fall_ns = $&hit_fall_ns"
+echo "hit_rise_ns = $&hit_rise_ns"
 
 * WAVEFORM FOR THE DATASHEET
 wrdata response_wave.txt v(pulse) v(in) v(xdut.xfrontend.x) v(xdut.hit_n)
