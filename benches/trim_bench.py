@@ -39,7 +39,7 @@ READ_BEFORE_NEXT_NS = 1
 PIN_EDGE_NS = 0.2
 PULSE_CORNERS = [(0, False), (2, True), (5, True), (7, False)]  # ns from the pulse start, at the amplitude
 MAX_STEP_NS = 0.25  # 2 ns put the trip 0.1 uA low against a run held to 20 ps
-FLAGS = (procedure.END_OF_RANGE, procedure.NO_BRACKET)
+FLAGS = (procedure.END_OF_RANGE, procedure.NO_BRACKET, procedure.RESIDUAL_UNRESOLVED)
 
 
 # ENVIRONMENT AND PHASES

@@ -1,3 +1,4 @@
+import functools
 import json
 from pathlib import Path
 
@@ -7,8 +8,10 @@ import pytest
 from trim import procedure
 from trim.procedure import (
     RESIDUAL_BOUND_UA,
+    RESIDUAL_UNRESOLVED,
     BracketOutOfOrder,
     BracketTooWide,
+    DacStepOutOfRange,
     ReadingBudgetExceeded,
     SlopeOutOfRange,
     SpanOutOfRange,
@@ -32,14 +35,16 @@ class CurveTester:
     """Ideal comparator on a trip curve, with optional faults in its counter record.
 
     raw_ua is the trip at code 0 and sign_step_ua the step from code -1 to 0.
-    A dead bit adds no current.
+    A dead bit adds no current, and a stuck bit adds its current at every code.
     """
 
-    def __init__(self, raw_ua, gain_ua=0.25, sign_step_ua=None, dead_bits=(), fault=None, record_fault=None):
+    def __init__(self, raw_ua, gain_ua=0.25, sign_step_ua=None, dead_bits=(), fault=None, record_fault=None,
+                 stuck_bits=()):
         self.raw_ua = raw_ua
         self.gain_ua = gain_ua
         self.sign_step_ua = gain_ua if sign_step_ua is None else sign_step_ua
         self.dead_bits = set(dead_bits)
+        self.stuck_bits = set(stuck_bits)
         self.fault = fault
         self.record_fault = record_fault
         self.staircases = []
@@ -52,7 +57,9 @@ class CurveTester:
         gain = self.gain_ua
         weights = {4: -(15 * gain + self.sign_step_ua), 3: 8 * gain, 2: 4 * gain, 1: 2 * gain, 0: gain}
         bits = dict(zip((4, 3, 2, 1, 0), procedure.code_bits(code)))
-        current = sum(weights[bit] * bits[bit] for bit in weights if bit not in self.dead_bits)
+        bits.update({bit: 0 for bit in self.dead_bits})
+        bits.update({bit: 1 for bit in self.stuck_bits})
+        current = sum(weights[bit] * bits[bit] for bit in weights)
         return round(self.raw_ua + current, 9)  # keeps a trip on an amplitude exactly there
 
     def staircase(self, code, amplitudes):
@@ -75,6 +82,22 @@ class CurveTester:
 
     def best_code(self, target=16.0):
         return min(range(-16, 16), key=lambda code: (abs(self.trip(code) - target), abs(code + 0.5)))
+
+
+class MissedCounts:
+    """Count faults that lose each count with a fixed probability.
+
+    The losses are drawn once a part, by staircase and pulse, so that two
+    versions of the procedure see the same losses on the same staircases.
+    """
+
+    def __init__(self, rate, seed, part):
+        draws = np.random.default_rng([seed, part]).random((procedure.MAX_READINGS, procedure.MAX_PULSES))
+        self.lost = draws < rate
+
+    def __call__(self, index, increments):
+        return [0 if value == 1 and self.lost[index][position] else value
+                for position, value in enumerate(increments)]
 
 
 def within_one_or_refused(tester, start_code=None):
@@ -228,8 +251,9 @@ UNTRIMMED_SPREAD = [round(raw, 2) for raw in np.arange(12.5, 19.26, 0.05)]  # -3
 
 
 @pytest.mark.parametrize("bit", [
-    pytest.param(0, marks=pytest.mark.xfail(reason="a dead t0 leaves steps of 0.5 and 0 uA and a span 0.25 uA "
-                                                  "short, inside the tolerance of both checks", strict=True)),
+    pytest.param(0, marks=pytest.mark.xfail(reason="118 of 136 offsets are written with no flag, because a dead t0 "
+                                                  "leaves steps of 0.5 and 0 uA and a span 0.25 uA short, inside the "
+                                                  "tolerance of both checks", strict=True)),
     1, 2, 3, 4])
 def test_dead_bit_refused_over_the_untrimmed_spread(bit):
     written = []
@@ -243,6 +267,20 @@ def test_dead_bit_refused_over_the_untrimmed_spread(bit):
     assert written == []
 
 
+def test_dead_t0_count_in_the_listed_miss():
+    silent_parts = 0
+    for raw in UNTRIMMED_SPREAD:
+        tester = CurveTester(raw, dead_bits=[0], **MEASURED_DAC)
+        try:
+            result = trim(tester)
+        except TrimError:
+            continue
+        if not result.flags:
+            silent_parts += 1
+            assert abs(tester.trip(result.code) - 16.0) <= RESIDUAL_BOUND_UA
+    assert silent_parts == 118
+
+
 def test_healthy_dac_written_within_the_budget():
     for raw in UNTRIMMED_SPREAD:
         tester = CurveTester(raw, **MEASURED_DAC)
@@ -250,6 +288,169 @@ def test_healthy_dac_written_within_the_budget():
         assert len(tester.staircases) <= procedure.MAX_READINGS
         assert result.span_ua == pytest.approx(7.6, abs=0.11)
         assert result.slope_ua == pytest.approx(0.245, abs=0.01)
+
+
+# DEAD AND STUCK LOW BITS AT THREE SPANS
+# A DAC of equal steps whose span from code -16 to +15 is 7.6, 7.75 or
+# 8.0 uA, the spread of the pulsed trip over healthy parts and beyond the
+# span window's centre.
+SPANS_UA = [7.6, 7.75, 8.0]
+DAC_FAULTS = [("dead", 0), ("stuck", 0), ("dead", 1), ("stuck", 1)]
+DAC_REFUSALS = {"BracketOutOfOrder", "BracketTooWide", "DacStepOutOfRange", "SlopeOutOfRange", "SpanOutOfRange"}
+
+
+def span_dac(span_ua):
+    return {"gain_ua": span_ua / 31, "sign_step_ua": span_ua / 31}
+
+
+@functools.lru_cache(maxsize=None)
+def survey(span_ua, fault=None):
+    """Outcome of every untrimmed offset: written with its true error and flags, or refused."""
+    outcomes = []
+    for raw in UNTRIMMED_SPREAD:
+        faults = {} if fault is None else {f"{fault[0]}_bits": [fault[1]]}
+        tester = CurveTester(raw, **span_dac(span_ua), **faults)
+        try:
+            result = trim(tester)
+        except TrimError as error:
+            outcomes.append({"raw": raw, "refusal": type(error).__name__, "readings": len(tester.staircases)})
+            continue
+        outcomes.append({"raw": raw, "code": result.code, "error": tester.trip(result.code) - 16.0,
+                         "flags": result.flags, "readings": len(tester.staircases),
+                         "best_error": tester.trip(tester.best_code()) - 16.0, "span": result.span_ua})
+    return outcomes
+
+
+def silent(outcomes):
+    return [outcome for outcome in outcomes if "code" in outcome and not outcome["flags"]]
+
+
+@pytest.mark.parametrize("span", SPANS_UA)
+@pytest.mark.parametrize("kind, bit", DAC_FAULTS)
+def test_faulty_bit_never_written_beyond_the_bound(span, kind, bit):
+    outcomes = survey(span, (kind, bit))
+    assert len(outcomes) == 136
+    assert all(outcome["readings"] <= procedure.MAX_READINGS for outcome in outcomes)
+    beyond = [(outcome["raw"], outcome["code"], round(outcome["error"], 3)) for outcome in silent(outcomes)
+              if abs(outcome["error"]) > RESIDUAL_BOUND_UA + 1e-9]
+    assert beyond == []
+
+
+@pytest.mark.parametrize("span", SPANS_UA)
+def test_healthy_dac_at_each_span(span):
+    outcomes = survey(span)
+    assert len(silent(outcomes)) == 136
+    for outcome in outcomes:
+        assert outcome["readings"] <= procedure.MAX_READINGS
+        assert abs(outcome["error"]) <= abs(outcome["best_error"]) + procedure.FINE_STEP_UA + 1e-9
+        assert abs(outcome["error"]) <= (span / 31 + procedure.FINE_STEP_UA) / 2 + 1e-9
+        assert outcome["span"] == pytest.approx(span, abs=0.1)
+
+
+# Parts written with no flag, as counted over the 136 offsets.
+SILENT_FAULTY_PARTS = {
+    (7.6, "dead", 0): 120, (7.6, "stuck", 0): 121, (7.75, "dead", 0): 119, (7.75, "stuck", 0): 120,
+    (8.0, "dead", 0): 121, (8.0, "stuck", 0): 113, (7.75, "dead", 1): 41, (7.75, "stuck", 1): 40,
+    (8.0, "dead", 1): 52, (8.0, "stuck", 1): 39,
+}
+
+
+def silent_parts_miss(span, kind, bit):
+    count = SILENT_FAULTY_PARTS.get((span, kind, bit))
+    if count is None:
+        return []
+    reason = (f"{count} of 136 offsets are written with no flag and within the bound: the bracket and the span "
+              f"read like a healthy DAC's")
+    return [pytest.mark.xfail(reason=reason, strict=True)]
+
+
+@pytest.mark.parametrize("span, kind, bit", [
+    pytest.param(span, kind, bit, marks=silent_parts_miss(span, kind, bit), id=f"{span}-{kind}-t{bit}")
+    for span in SPANS_UA for kind, bit in DAC_FAULTS])
+def test_faulty_bit_refused_or_flagged(span, kind, bit):
+    assert silent(survey(span, (kind, bit))) == []
+
+
+# Budget refusals left, as counted over the 136 offsets.
+BUDGET_REFUSED_FAULTY_PARTS = {(7.75, "dead", 1): 2, (7.75, "stuck", 1): 2, (8.0, "dead", 1): 5,
+                               (8.0, "stuck", 1): 5}
+
+
+def budget_refusals_miss(span, kind, bit):
+    count = BUDGET_REFUSED_FAULTY_PARTS.get((span, kind, bit))
+    if count is None:
+        return []
+    reason = (f"{count} of 136 offsets are refused as ReadingBudgetExceeded: every trip read before the budget "
+              f"ran out, the span included, is one a healthy DAC can give")
+    return [pytest.mark.xfail(reason=reason, strict=True)]
+
+
+@pytest.mark.parametrize("span, kind, bit", [
+    pytest.param(span, kind, bit, marks=budget_refusals_miss(span, kind, bit), id=f"{span}-{kind}-t{bit}")
+    for span in SPANS_UA for kind, bit in DAC_FAULTS])
+def test_faulty_bit_refusal_names_the_dac(span, kind, bit):
+    assert refused_apart_from_the_dac(survey(span, (kind, bit))) == []
+
+
+def refused_apart_from_the_dac(outcomes):
+    return [outcome for outcome in outcomes if outcome.get("refusal", "BracketTooWide") not in DAC_REFUSALS]
+
+
+@pytest.mark.parametrize("span", SPANS_UA)
+@pytest.mark.parametrize("kind, bit", DAC_FAULTS)
+def test_listed_counts_of_faulty_parts(span, kind, bit):
+    outcomes = survey(span, (kind, bit))
+    assert len(silent(outcomes)) == SILENT_FAULTY_PARTS.get((span, kind, bit), 0)
+    assert len(refused_apart_from_the_dac(outcomes)) == BUDGET_REFUSED_FAULTY_PARTS.get((span, kind, bit), 0)
+    assert {outcome["refusal"] for outcome in refused_apart_from_the_dac(outcomes)} <= {"ReadingBudgetExceeded"}
+
+
+def test_healthy_jump_limits():
+    narrowest, widest = procedure.healthy_jump_ua(10, 11)
+    assert narrowest == pytest.approx(7.3 / 31 - 0.2) and widest == pytest.approx(8.2 / 31 + 0.2)
+    narrowest, widest = procedure.healthy_jump_ua(-1, 0)
+    assert narrowest == pytest.approx(-0.3) and widest == pytest.approx(0.8)
+    narrowest, widest = procedure.healthy_jump_ua(-2, 1)
+    assert narrowest == pytest.approx(2 * 7.3 / 31 - 0.3) and widest == pytest.approx(2 * 8.2 / 31 + 0.8)
+    narrowest, widest = procedure.healthy_jump_ua(10, 13)
+    assert narrowest == pytest.approx(3 * 7.3 / 31 - 0.2) and widest == pytest.approx(3 * 8.2 / 31 + 0.2)
+
+
+def test_dac_steps_in_both_orders():
+    procedure.check_dac_steps({10: 15.2, 11: 15.5, 13: 16.0}, "test")
+    with pytest.raises(DacStepOutOfRange, match=r"\+1\.200 uA from code 10 to code 13"):
+        procedure.check_dac_steps({13: 16.4, 10: 15.2}, "test")
+    with pytest.raises(DacStepOutOfRange, match=r"\+0\.000 uA from code 10 to code 11"):
+        procedure.check_dac_steps({11: 15.75, 10: 15.75}, "test")
+    with pytest.raises(DacStepOutOfRange, match=r"-1\.000 uA from code 4 to code 7"):
+        procedure.check_dac_steps({4: 16.5, 7: 15.5}, "test")
+    procedure.check_dac_steps({-1: 15.7, 0: 16.4}, "test")
+    procedure.check_dac_steps({0: 16.0, -1: 16.1}, "test")
+
+
+# HEALTHY PARTS WITH LOST COUNTS
+# Refused parts of this set (seed 1, 2% of counts lost, the 136 offsets at
+# each span for both DAC shapes, two draws each) before the DAC checks were
+# added at the end of the search. The figure must not rise.
+MISSED_COUNT_REFUSALS = 43
+
+
+def test_healthy_refusals_with_lost_counts_do_not_rise():
+    part = 0
+    refusals = []
+    for dac in [span_dac(span) for span in SPANS_UA] + \
+               [{"gain_ua": 0.243 * span / 7.6, "sign_step_ua": 0.31 * span / 7.6} for span in SPANS_UA]:
+        for raw in UNTRIMMED_SPREAD:
+            for _ in range(2):
+                tester = CurveTester(raw, fault=MissedCounts(0.02, 1, part), **dac)
+                part += 1
+                try:
+                    trim(tester)
+                except TrimError as error:
+                    refusals.append(type(error).__name__)
+                assert len(tester.staircases) <= procedure.MAX_READINGS
+    assert part == 1632
+    assert len(refusals) <= MISSED_COUNT_REFUSALS
 
 
 def test_bracket_step_in_both_orders():
@@ -408,7 +609,8 @@ class CaseError(Exception):
 
 
 CASE_FILES = ["trim_dead_bit", "trim_end_code", "trim_tie_at_edge", "trim_fine_step_drop",
-              "trim_count_before_first_pulse", "trim_interpolation", "trim_dac_checks"]
+              "trim_count_before_first_pulse", "trim_interpolation", "trim_dac_checks", "trim_dac_faults",
+              "trim_second_reading"]
 CASE_KEYS = {
     "trim": ({"name", "kind", "curve", "expected"}, {"fault", "start_code", "miss"}),
     "measure": ({"name", "kind", "curve", "code", "centre_ua", "expected"}, {"fault", "miss"}),
@@ -416,7 +618,7 @@ CASE_KEYS = {
     "record": ({"name", "kind", "record", "pulses", "expected"}, {"miss"}),
     "order": ({"name", "kind", "trips", "expected"}, {"miss"}),
 }
-CURVE_KEYS = {"raw_ua", "gain_ua", "sign_step_ua", "dead_bits"}
+CURVE_KEYS = {"raw_ua", "gain_ua", "sign_step_ua", "dead_bits", "stuck_bits"}
 FAULT_KINDS = {"count_before_first_pulse", "lost_count", "extra_count"}
 EXPECTED_KEYS = {
     "trim": ({"code", "refusal"}, {"match", "trip_ua", "flags", "measured_codes", "drop_codes", "drop_ua",
@@ -427,8 +629,8 @@ EXPECTED_KEYS = {
     "order": ({"accepted", "refusal"}, {"match"}),
 }
 REFUSALS = {error.__name__: error for error in (RecordError, TripOutsideStaircase, NoBracket, BracketOutOfOrder,
-                                                 ResidualTooLarge, BracketTooWide, SlopeOutOfRange, SpanOutOfRange,
-                                                 ReadingBudgetExceeded)}
+                                                 ResidualTooLarge, BracketTooWide, DacStepOutOfRange, SlopeOutOfRange,
+                                                 SpanOutOfRange, ReadingBudgetExceeded)}
 
 
 def number(value, where):
@@ -459,12 +661,13 @@ def check_case(case, where):
     check_keys(case, required, optional, where)
     if "curve" in case:
         check_keys(case["curve"], {"raw_ua"}, CURVE_KEYS, f"{where} curve")
-        for key in CURVE_KEYS - {"dead_bits"}:
+        for key in CURVE_KEYS - {"dead_bits", "stuck_bits"}:
             if key in case["curve"]:
                 number(case["curve"][key], f"{where} curve {key}")
-        for bit in case["curve"].get("dead_bits", []):
-            if integer(bit, f"{where} dead bit") not in range(5):
-                raise CaseError(f"{where} dead bit {bit} is not 0 to 4")
+        for key in ("dead_bits", "stuck_bits"):
+            for bit in case["curve"].get(key, []):
+                if integer(bit, f"{where} {key}") not in range(5):
+                    raise CaseError(f"{where} {key} {bit} is not 0 to 4")
     if case.get("fault") is not None:
         fault = case["fault"]
         check_keys(fault, {"kind", "staircases"}, {"position", "count"}, f"{where} fault")
@@ -541,7 +744,7 @@ def make_tester(case):
     increment_fault, record_fault = make_fault(case.get("fault"))
     curve = case["curve"]
     return CurveTester(curve["raw_ua"], curve.get("gain_ua", 0.25), curve.get("sign_step_ua"),
-                       curve.get("dead_bits", ()), increment_fault, record_fault)
+                       curve.get("dead_bits", ()), increment_fault, record_fault, curve.get("stuck_bits", ()))
 
 
 def run_trim_case(case):

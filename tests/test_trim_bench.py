@@ -283,6 +283,7 @@ def test_main_exits_non_zero_on_missing_environment(monkeypatch):
 def test_flags_and_dac_figures_are_printed(setting, tmp_path):
     figures, _ = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=FakeSimulator)
     assert figures["flag_end_of_range"] == 0 and figures["flag_no_bracket"] == 0
+    assert figures["flag_residual_unresolved"] == 0
     assert figures["dac_span_ua"] == pytest.approx(7.75, abs=0.11)
     assert figures["dac_slope_ua"] == pytest.approx(0.25, abs=0.01)
     assert figures["trim_readings"] <= 6

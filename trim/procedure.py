@@ -24,6 +24,13 @@ SLOPE_MAX_UA = CODE_STEP_UA * 2
 SLOPE_MIN_CODES = 3  # codes apart before a slope between two trips is judged
 WIDEST_BRACKET_UA = WIDEST_STEP_UA + ORDER_TOLERANCE_UA
 
+# A fine trip lies within half a fine step of the truth, so a written trip
+# read more than this far from the target may be off by more than the
+# bound. One more staircase on the grid moved by half a fine step then
+# halves the reading step.
+RESOLVED_RESIDUAL_UA = RESIDUAL_BOUND_UA - FINE_STEP_UA / 2
+SECOND_READING_BOUND_UA = RESIDUAL_BOUND_UA - FINE_STEP_UA / 4
+
 # DAC span from code -16 to +15, -4 to +3.75 uA by design. A healthy DAC
 # gives 7.51 to 7.60 uA, and the pulsed trip of the channel moves 7.5 to 8.0 uA
 # over the same codes (20 samples each at tt, ss and ff, fine staircases). A
@@ -33,8 +40,18 @@ SPAN_UA = 7.75
 SPAN_TOLERANCE_UA = 0.45
 MAX_READINGS = 6  # staircases a part, coarse and span readings included
 
+# Trip change between two codes that a healthy DAC can give: every step
+# other than the sign-bit step within the gains that the span window allows,
+# the sign-bit step from -0.1 to 0.6 uA, and one fine step of reading plus
+# one count out of place on top.
+WIDEST_GAIN_UA = (SPAN_UA + SPAN_TOLERANCE_UA) / (CODE_MAX - CODE_MIN)
+NARROWEST_GAIN_UA = (SPAN_UA - SPAN_TOLERANCE_UA) / (CODE_MAX - CODE_MIN)
+NARROWEST_STEP_UA = -ORDER_TOLERANCE_UA  # sign-bit step
+JUMP_TOLERANCE_UA = 2 * FINE_STEP_UA
+
 END_OF_RANGE = "end_of_range"
 NO_BRACKET = "no_bracket"
+RESIDUAL_UNRESOLVED = "residual_unresolved"
 
 
 # ERRORS
@@ -59,6 +76,10 @@ class BracketOutOfOrder(TrimError):
 
 
 class BracketTooWide(TrimError):
+    pass
+
+
+class DacStepOutOfRange(TrimError):
     pass
 
 
@@ -317,7 +338,17 @@ def search(tester, target_ua, start_code, log):
     trips = {}
     while True:
         limit = MAX_READINGS - sum(1 for end in SPAN_CODES if end not in trips and end != code)
-        trips[code] = measure_trip(tester, code, centre, log=log, limit=limit)
+        try:
+            trips[code] = measure_trip(tester, code, centre, log=log, limit=limit)
+        except ReadingBudgetExceeded as error:
+            # The readings kept for the span go to the DAC checks instead, so
+            # that a broken DAC is refused as such and not binned with a
+            # noisy part.
+            how = f"search stopped at reading {len(log)}: {error}"
+            check_dac_steps(trips, how)
+            if trips:
+                check_dac_after_search(tester, trips, log, how)
+            raise
         check_order(trips)
         bracket = find_bracket(trips, target_ua)
         if bracket or range_end(trips, target_ua) is not None:
@@ -348,10 +379,74 @@ def search(tester, target_ua, start_code, log):
     check_slope(slope, f"fitted over codes {sorted(trips)}")
     span = check_span(trips)
 
+    # second reading of a trip near the bound
     flags = ()
+    trip = trips[chosen]
+    if abs(trip - target_ua) > RESOLVED_RESIDUAL_UA + 1e-9:
+        if len(log) < MAX_READINGS:
+            trip = second_reading(tester, chosen, trip, target_ua, bracket, log)
+        else:
+            flags = (RESIDUAL_UNRESOLVED,)
+
     if chosen in (CODE_MIN, CODE_MAX):
-        flags = (END_OF_RANGE,) if bracket else (END_OF_RANGE, NO_BRACKET)
-    return TrimResult(chosen, trips[chosen], raw_trip, bracket, dict(trips), log, flags, target_ua, span, slope)
+        flags = ((END_OF_RANGE,) if bracket else (END_OF_RANGE, NO_BRACKET)) + flags
+    return TrimResult(chosen, trip, raw_trip, bracket, dict(trips), log, flags, target_ua, span, slope)
+
+
+def check_dac_after_search(tester, trips, log, how):
+    last = log[-1].code if log[-1].code in trips else min(trips, key=lambda code: abs(code - log[-1].code))
+    for end in SPAN_CODES:
+        if end not in trips and len(log) < MAX_READINGS:
+            trips[end] = span_trip(tester, end, trips[last] + trim_current_ua(end) - trim_current_ua(last), log)
+    check_order(trips)
+    check_dac_steps(trips, how)
+    if all(end in trips for end in SPAN_CODES):
+        check_slope(fitted_slope(trips), f"fitted over codes {sorted(trips)}, {how}")
+        check_span(trips)
+
+
+def second_reading(tester, code, trip_ua, target_ua, bracket, log):
+    """Trip at the written code from its first fine reading and one more on the grid moved by half a step."""
+    amplitudes = staircase(window_start(trip_ua) + FINE_STEP_UA / 2, FINE_STEP_UA)
+    fit = run_staircase(tester, code, amplitudes, log).fit
+    if not fit.inside:
+        raise TripOutsideStaircase(
+            f"trip at code {code} left a second staircase centred on its first reading ({trip_ua:.3f} uA)")
+    trip = (trip_ua + fit.trip_ua) / 2
+    residual = trip - target_ua
+    if abs(residual) <= SECOND_READING_BOUND_UA + 1e-9:
+        return trip
+
+    message = (f"trip at code {code} reads {trip:.3f} uA over two staircases, {residual:+.3f} uA from "
+               f"{target_ua} uA, beyond the {RESIDUAL_BOUND_UA:.2f} uA that a healthy DAC leaves")
+    if bracket is None:
+        raise NoBracket(message)
+
+    # Both codes of the bracket then lie beyond the bound, further apart
+    # than the widest step of a healthy DAC.
+    raise DacStepOutOfRange(f"{message}, so codes {bracket[0]} and {bracket[1]} are more than "
+                            f"{WIDEST_STEP_UA:g} uA apart")
+
+
+def healthy_jump_ua(low, high):
+    """Narrowest and widest trip change from code low to code high that a healthy DAC gives."""
+    steps = high - low
+    if low < 0 <= high:
+        return ((steps - 1) * NARROWEST_GAIN_UA + NARROWEST_STEP_UA - JUMP_TOLERANCE_UA,
+                (steps - 1) * WIDEST_GAIN_UA + WIDEST_STEP_UA + JUMP_TOLERANCE_UA)
+    return steps * NARROWEST_GAIN_UA - JUMP_TOLERANCE_UA, steps * WIDEST_GAIN_UA + JUMP_TOLERANCE_UA
+
+
+def check_dac_steps(trips, how):
+    codes = sorted(trips)
+    for index, low in enumerate(codes):
+        for high in codes[index + 1:]:
+            jump = trips[high] - trips[low]
+            narrowest, widest = healthy_jump_ua(low, high)
+            if not narrowest - 1e-9 <= jump <= widest + 1e-9:
+                raise DacStepOutOfRange(
+                    f"trip moves {jump:+.3f} uA from code {low} to code {high}, outside the {narrowest:+.2f} to "
+                    f"{widest:+.2f} uA of a healthy DAC ({how})")
 
 
 def span_trip(tester, code, predicted_ua, log):
