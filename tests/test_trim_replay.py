@@ -27,6 +27,7 @@ def test_transistor_run_with_t3_dead_is_refused(run, problem):
     assert run["result"]["result"] == "refused"
     assert type(refusal.value).__name__ == run["result"]["refusal"]
     assert len(tester.asked) == run["result"]["reading_count"] <= procedure.MAX_READINGS
+    assert run["result"]["refusal"] in {"BracketTooWide", "DacStepOutOfRange", "SlopeOutOfRange", "SpanOutOfRange"}
 
 
 STAIRCASE = {"code": 0, "amplitudes_ua": [16.0, 16.1], "readings": [0, 0, 1]}
