@@ -163,9 +163,10 @@ A reading is one staircase of at most 14 pulses of rising amplitude at one trim 
 
 1. A coarse staircase at code 0, from 11.75 to 20.85 uA in 0.7 uA steps. It gives the untrimmed trip and the first estimate of the code.
 2. Fine staircases, 0.1 uA apart on a grid through 16 uA, at codes chosen by interpolation between the trips already read, until two adjacent codes bracket 16 uA. When the trip falls outside a fine window the window moves, and the move counts as a reading.
-3. One fine staircase each at codes -16 and +15, centred where a healthy DAC puts the trip. An end code already read during the search is not read again.
+3. One fine staircase each at codes -16 and +15, centred where a healthy DAC puts the trip. An end code already read during the search is not read again. These two readings are kept back during the search, and if the search runs out of readings they are still taken, so that a broken DAC is refused as such.
+4. A second fine staircase at the written code when its trip reads more than 0.30 uA from 16 uA and a reading is left. It lies on the grid moved by 0.05 uA, and the mean of the two readings must lie within 0.325 uA of 16 uA.
 
-Each staircase is fitted as a whole, so one count out of place moves the trip by less than a step. The code of the bracket whose trip lies nearer 16 uA is written.
+Each staircase is fitted as a whole, so one count out of place moves the trip by less than a step. The code of the bracket whose trip lies nearer 16 uA is written. A fine reading places the trip within 0.05 uA, so a trip read within 0.30 uA of 16 uA is within the 0.35 uA bound, and the second staircase narrows the rest to 0.025 uA.
 
 ### Refusals
 
@@ -178,16 +179,20 @@ A refused part gets no code. Every refusal is raised as its own error and writte
 | `NoBracket` | Even the end code's trip is more than 0.35 uA from 16 uA, so no code trims the part. |
 | `BracketOutOfOrder` | The trip falls by more than 0.1 uA from a code to the next higher one. |
 | `BracketTooWide` | The two codes around 16 uA differ by more than 0.7 uA in trip, wider than a healthy DAC's widest step (the sign-bit step) plus the order tolerance. |
+| `DacStepOutOfRange` | The trip moves between two codes read by more or less than a healthy DAC gives over those codes (below), judged when the search runs out of readings. It is also raised when the written code's trip lies beyond 0.35 uA over two staircases, because both codes of its bracket are then more than 0.6 uA apart. |
 | `ResidualTooLarge` | The written code's trip is more than 0.35 uA from 16 uA. |
 | `SlopeOutOfRange` | The trip slope between codes at least 3 apart, or fitted over every code read, lies outside 0.125 to 0.5 uA a code. |
 | `SpanOutOfRange` | The trip at code -16 or +15 lies more than 0.65 uA from where a healthy DAC puts it, or the span from -16 to +15 lies outside 7.30 to 8.20 uA. |
-| `ReadingBudgetExceeded` | The part would need more than six readings. |
+| `ReadingBudgetExceeded` | The part would need more than six readings, and every trip read, the span included, is one a healthy DAC can give. |
+
+A healthy DAC moves the trip from code a to a higher code b by 0.2355 to 0.2645 uA a code (the span window of 7.30 to 8.20 uA over 31 codes) and by -0.1 to 0.6 uA at the sign-bit step. The range allowed for a jump is that sum widened by 0.2 uA on each side, one fine step of reading and one count out of place. With t0 dead or stuck, two adjacent codes give the same trip, and with t1 dead or stuck, the trip moves 1.25 uA over three codes where at most 0.99 uA is allowed.
 
 ### Flags
 
-A written part can carry two flags:
+A written part can carry three flags:
 - `end_of_range`: the written code is -16 or +15, so no trim range is left on one side.
 - `no_bracket`: the end code was written although every code read lay on one side of 16 uA. It always comes with `end_of_range`.
+- `residual_unresolved`: the written trip reads more than 0.30 uA from 16 uA and no reading was left for the second staircase, so the error may reach 0.40 uA.
 
 ### Tester's record
 
@@ -196,11 +201,25 @@ Every part gets one entry. A written part has `result` = `written`, `code`, `tri
 ### What to do with a part
 
 - A written part without flags passes trim. Its code is programmed on `trim4` to `trim0`.
-- A flagged part keeps its written code but is binned apart, because it has no trim range left on one side to take up drift over supply and temperature.
+- A flagged part keeps its written code but is binned apart, because it has no trim range left on one side to take up drift over supply and temperature, or its error may lie beyond the bound.
 - A part refused with `RecordError` is retried once, because the fault may lie in the tester's readout. A second refusal rejects it.
-- A part refused for any other reason is rejected. `BracketTooWide`, `SlopeOutOfRange` and `SpanOutOfRange` point at a defective trim DAC (a dead bit or a wrong gain), `NoBracket` and `TripOutsideStaircase` at a trip outside the trim range.
+- A part refused for any other reason is rejected. `BracketOutOfOrder`, `BracketTooWide`, `DacStepOutOfRange`, `SlopeOutOfRange` and `SpanOutOfRange` point at a defective trim DAC (a dead or stuck bit or a wrong gain), `NoBracket` and `TripOutsideStaircase` at a trip outside the trim range, and `ReadingBudgetExceeded` most often at a noisy reading.
 
-The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 9c376e0) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part at tt_27C_1v80 (`ReadingBudgetExceeded`) and at ff_0C_1v90 (`SpanOutOfRange`), where it used to write it (`make trim-dead-bit`, commit b062335). A dead t0 is not caught: it moves the span by only 0.25 uA and leaves every step inside what a healthy part reads, and the error it leaves stays within 0.35 uA.
+### Broken trim DAC
+
+On synthetic trip curves of equal steps, with t0 or t1 dead (no current) or stuck (current at every code), 136 untrimmed offsets from -3.5 to +3.25 uA gave the parts below (`tests/test_trim.py`). Every part written without a flag lies within 0.30 uA of 16 uA, and healthy parts were all written within 0.16 uA.
+
+| Trim DAC | 7.6 uA span | 7.75 uA span | 8.0 uA span |
+|---|---|---|---|
+| Healthy | 136 written | 136 written | 136 written |
+| t0 dead | 120 written, 2 flagged, 14 refused as a DAC | 119 written, 1 flagged, 16 refused as a DAC | 121 written, 15 refused as a DAC |
+| t0 stuck | 121 written, 15 refused as a DAC | 120 written, 16 refused as a DAC | 113 written, 23 refused as a DAC |
+| t1 dead | 136 refused as a DAC | 41 written, 93 refused as a DAC, 2 for the budget | 52 written, 79 refused as a DAC, 5 for the budget |
+| t1 stuck | 136 refused as a DAC | 40 written, 94 refused as a DAC, 2 for the budget | 39 written, 92 refused as a DAC, 5 for the budget |
+
+A dead or stuck t0 leaves steps of 0 and 0.5 uA. It is refused when the search reads two adjacent codes with the same trip and then runs out of readings, and otherwise the bracket is a 0.5 uA step, which the bracket check cannot tell from a healthy sign-bit step. Healthy synthetic parts that lose 2% of their counts at random were refused at the same rate as before the DAC checks at the end of the search were added, 479 of 16,320 (2.9%): 447 as `ReadingBudgetExceeded`, 15 as `RecordError`, 16 as `DacStepOutOfRange` and 1 as `SpanOutOfRange` (`scripts/trim_refusal_rate.py`, seed 1).
+
+The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 9c376e0) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part as `SpanOutOfRange` at tt_27C_1v80 and ff_0C_1v90 (`make trim-dead-bit`, commit bb567e7). At tt_27C_1v80 the search ran out of readings at code -1, and the span reading kept for the end found code -16 above its window.
 
 ## Behavioural model
 
