@@ -42,6 +42,9 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Trimmed error of +1.1 to +1.8 uA at ss_0C_1v70.** Every slow sample trimmed at 27 C and 1.8 V holds about 1.3 uA high at 0 C and 1.7 V, and one fast sample reads +1.075 uA at 0 C and 1.9 V. Before the Schmitt second stage the same shift showed at 85 C and 1.7 V instead (+1.2 uA), so we suspect the gain stage thresholds against the clamp levels. The cause is not found yet, and the row stands in the pending list.
 - **Trim attempt 2: one sample of 100 at +1.15 uA.** With the load one unit short of the sink, the drawn core's shorter tracks at `x` and the two buffer inverters, the CI run of commit 8c24690 read -0.15 to +0.15 uA at tt_27C_1v80, +0.25 to +0.55 uA at ss_85C_1v70, +0.55 to +1.15 uA at ss_0C_1v70, -0.35 to +0.25 uA at ff_0C_1v90 and +0.25 to +0.95 uA at ff_85C_1v70 (20 samples each). The static trip hardly moves with supply, but the pulsed trip at tt rises 0.75 uA from 1.9 to 1.7 V, so the remaining drift is the dynamic term. Near V_M the node `x` is held only by the two clamps at about 0.5 uA each, which gives it a time constant of about 2 ns against a 3 ns pulse top. The row stays listed; attempt 3 should make `x` faster near V_M without moving the static trip, and the two tries above that raised the clamp currents show that this cannot come from the clamp replicas alone.
 - **Trim attempt 3: every sample inside the limit.** Changed at commit 4c05f8d: the gain stage's n half is drawn straight under its p half, which cut the wiring of `y` and `z` from 10.5 and 11.8 fF to 7.3 and 9.2 fF; the first inverter and its replica have two fingers each; the upper clamp and its four replicas are twice as wide, so `x` idles nearer V_M; a stack of two load units in series (about 1 uA) re-centres the untrimmed trip, which the first three changes had lowered by about 0.5 uA; the load switch sits behind its cascode; and the column and tracks of `x` keep apart from the other nets. Commit 0896947 added the edge feedback from `hit_n` onto `x` (see the drawn-core notes for both). `signoff sim` of the `trim` bench with 20 samples per corner on commit 0896947 (2026-12-24) read -0.15 to +0.15 uA at tt_27C_1v80, +0.15 to +0.45 uA at ss_85C_1v70, +0.35 to +0.65 uA at ss_0C_1v70, -0.35 to +0.15 uA at ff_0C_1v90 and -0.05 to +0.65 uA at ff_85C_1v70, with no sample refused. The runs that led to these changes are in the notes Recorded runs, under benches without a row.
+- **A broken t1 written beyond the residual bound.** On synthetic curves of equal steps with t1 dead or stuck and a DAC span of 7.75 or 8.0 uA, the procedure wrote 40 to 53 of 136 untrimmed offsets with no flag, one or two of them at 0.39 to 0.40 uA from the threshold. Their brackets (-1 to 0, -13 to -12, 7 to 8) step 0.75 uA where t1 and t0 turn off together and read 0.7 uA, inside the bracket check, and the span reads 0.5 uA short, inside its window. A fine reading places the trip only within 0.05 uA, so a trip read at 0.35 uA may lie at 0.40 uA. The written code now gets a second staircase on the grid moved by 0.05 uA when it reads more than 0.30 uA off, and is flagged `residual_unresolved` when no reading is left. No part written without a flag now lies beyond 0.30 uA, and 39 to 52 broken parts a case are still written within it.
+- **A broken DAC binned with noisy parts.** A dead or stuck t0 or t1 was refused as `ReadingBudgetExceeded` at 14 to 29 of 136 offsets a case, the same refusal that healthy parts get when counts are lost. When the search runs out of readings, the two span readings kept for the end are now taken and every pair of codes read is judged against a healthy DAC, so these parts are refused as `DacStepOutOfRange` or `SpanOutOfRange`. Two to five parts a case with t1 broken at 7.75 and 8.0 uA are still refused for the budget, because every trip read before the budget ran out looks healthy. Of 16,320 healthy parts that lose 2% of counts, 16 are now refused as `DacStepOutOfRange` instead of `ReadingBudgetExceeded`, and the number refused is unchanged at 479.
+- **Two lost counts can move a written trip.** With a different draw of the lost counts than the recorded seed, one healthy synthetic part of 16,320 was written 0.38 uA from the threshold: codes 7 and 8 both read 15.85 uA where the truth is 15.62 and 15.86 uA. The fit accepts two counts out of place, and the written code is chosen on the trips as read. This is open.
 
 ## Core, second pass
 
