@@ -292,8 +292,7 @@ def test_healthy_dac_written_within_the_budget():
 
 # DEAD AND STUCK LOW BITS AT THREE SPANS
 # A DAC of equal steps whose span from code -16 to +15 is 7.6, 7.75 or
-# 8.0 uA, the spread of the pulsed trip over healthy parts and beyond the
-# span window's centre.
+# 8.0 uA, which covers the spread of the pulsed trip over healthy parts.
 SPANS_UA = [7.6, 7.75, 8.0]
 DAC_FAULTS = [("dead", 0), ("stuck", 0), ("dead", 1), ("stuck", 1)]
 DAC_REFUSALS = {"BracketOutOfOrder", "BracketTooWide", "DacStepOutOfRange", "SlopeOutOfRange", "SpanOutOfRange"}
@@ -323,6 +322,10 @@ def survey(span_ua, fault=None):
 
 def silent(outcomes):
     return [outcome for outcome in outcomes if "code" in outcome and not outcome["flags"]]
+
+
+def refused_apart_from_the_dac(outcomes):
+    return [outcome for outcome in outcomes if "refusal" in outcome and outcome["refusal"] not in DAC_REFUSALS]
 
 
 @pytest.mark.parametrize("span", SPANS_UA)
@@ -392,10 +395,6 @@ def test_faulty_bit_refusal_names_the_dac(span, kind, bit):
     assert refused_apart_from_the_dac(survey(span, (kind, bit))) == []
 
 
-def refused_apart_from_the_dac(outcomes):
-    return [outcome for outcome in outcomes if outcome.get("refusal", "BracketTooWide") not in DAC_REFUSALS]
-
-
 @pytest.mark.parametrize("span", SPANS_UA)
 @pytest.mark.parametrize("kind, bit", DAC_FAULTS)
 def test_listed_counts_of_faulty_parts(span, kind, bit):
@@ -428,10 +427,29 @@ def test_dac_steps_in_both_orders():
     procedure.check_dac_steps({0: 16.0, -1: 16.1}, "test")
 
 
+def test_second_staircase_record_checked():
+    def truncate_last(index, increments):
+        return increments[:-1] if index == 5 else increments
+
+    tester = CurveTester(16.33, sign_step_ua=0.7, fault=truncate_last)
+    with pytest.raises(RecordError, match="short record"):
+        trim(tester)
+    assert tester.staircases[5] == (0, staircase(15.75, 0.1))
+    assert tester.entries[0]["refusal"] == "RecordError" and tester.entries[0]["reading_count"] == 5
+
+
+def test_second_staircase_reaches_the_record():
+    tester = CurveTester(16.33, sign_step_ua=0.7)
+    result = trim(tester)
+    assert [code for code, _ in tester.staircases] == [0, -1, 0, -16, 15, 0]
+    assert tester.entries == [result.entry()]
+    assert tester.entries[0]["trip_ua"] == pytest.approx(16.325) and tester.entries[0]["reading_count"] == 6
+
+
 # HEALTHY PARTS WITH LOST COUNTS
 # Refused parts of this set (seed 1, 2% of counts lost, the 136 offsets at
-# each span for both DAC shapes, two draws each) before the DAC checks were
-# added at the end of the search. The figure must not rise.
+# each span for both DAC shapes, two draws each) with the procedure that had
+# no second staircase and no DAC checks after the search. It must not rise.
 MISSED_COUNT_REFUSALS = 43
 
 
