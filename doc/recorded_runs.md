@@ -221,14 +221,14 @@ The trip span is wider than the DAC's own 7.51 to 7.60 uA because the pulsed tri
 
 ## Dead trim bit
 
-Command: `make trim-dead-bit`, at commit b062335 on 2026-12-24, about 1 min of CPU. The target ties t3 off in a scratch copy of the trim DAC under build/ and runs the trim bench without mismatch. Both parts were refused, and their trim staircases are the known-answer case `tests/cases/trim_dead_bit_transistor.json`.
+Command: `make trim-dead-bit`, at commit bb567e7 on 2026-12-25, about 1 min of CPU. The target ties t3 off in a scratch copy of the trim DAC under build/ and runs the trim bench without mismatch. Its two corners were run here as two `signoff sim` runs of one corner each, and `trim/replay.py` wrote the case from both run folders. Both parts were refused as a broken DAC, and their trim staircases are the known-answer case `tests/cases/trim_dead_bit_transistor.json`.
 
 | Corner | Refusal | Staircases | What the procedure saw |
 |---|---|---|---|
-| tt_27C_1v80 | ReadingBudgetExceeded | 4 | the trip at code -1 lay 2.4 uA below the one at code 0, so code -1 took three windows |
+| tt_27C_1v80 | SpanOutOfRange | 5 | the trip at code -1 lay 2.4 uA below the one at code 0, so code -1 took three windows and the search ran out of readings. The span reading kept for the end found code -16 above 10.9 uA against the 10.2 uA that a healthy DAC gives |
 | ff_0C_1v90 | SpanOutOfRange | 5 | codes 3 and 4 bracketed 16 uA, but the trip at code +15 lay below 18.2 uA against the 18.8 uA that a healthy DAC gives |
 
-Before the repair the same copy was written as code 0 at +0.35 uA (tt_27C_1v80) and code 4 at +0.05 uA (ff_0C_1v90).
+At commit b062335 the tt_27C_1v80 part was refused as ReadingBudgetExceeded after four staircases, the refusal that a noisy part gets. Before that repair the same copy was written as code 0 at +0.35 uA (tt_27C_1v80) and code 4 at +0.05 uA (ff_0C_1v90).
 
 ## Pulse pairs
 
