@@ -1,6 +1,7 @@
 PYTHON := build/venv/bin/python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 FRONTEND := signoff/frontend.toml
+SHAPER := signoff/hit_shaper.toml
 CONFIG := signoff/channel.toml
 TYPICAL := tt_27C_1v80
 CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
@@ -91,6 +92,7 @@ test: setup counter layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run $(FRONTEND) || status=1; \
+	signoff run $(SHAPER) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "Pending items (signoff/pending):"; \
 	cat signoff/pending; \
@@ -98,6 +100,7 @@ test: setup counter layout model
 
 signoff: setup counter layout model
 	signoff run $(FRONTEND)
+	signoff run $(SHAPER)
 	signoff run $(CONFIG)
 
 # RECORDED SWEEPS
@@ -150,7 +153,7 @@ loop-trim: setup counter layout
 
 # Benches without a locked row, which signoff run leaves out
 extra-benches: setup counter layout
-	signoff sim $(CONFIG) trip overload trim_dac --corner $(CORNERS) \
+	signoff sim $(CONFIG) trip overload trim_dac --corner $(CORNERS) -j 4 \
 	  --out build/signoff/extra | tee build/extra_benches.log
 
 # Train and typical sequence with the maximum step halved to 25 ps; every count must stay as in CI.

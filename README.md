@@ -9,9 +9,9 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
              |                                 |
   thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
-                              |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
-  detector ----- in ----------+-------- M1     |   |                              ^    ^
-  (2 pF, sinks)   |                     | g   [upper and lower clamps of x,    inhibit rst_n
+                              |                x --+--[inv]--[inv]-- raw_n --[hit shaper]-- hit_n --> [counter] --> count[3:0]
+  detector ----- in ----------+-------- M1     |   |                                                  ^    ^
+  (2 pF, sinks)   |                     | g   [upper and lower clamps of x,                        inhibit rst_n
                   |          +---[feedback amp]   levels from an inverter replica]
              [50 uA sink]    in (inverting), vref (non-inverting)
 ```
@@ -20,15 +20,16 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 |---|---|---|
 | Common-gate input | `circuits/cg_input.sp` | in g x fire nbias ncas pbias pcas vclh vcll vdd vss |
 | Feedback amplifier | `circuits/fb_amp.sp` | inp inn out pbias vdd vss |
-| Gain stage | `circuits/gain_stage.sp` | x hit_n fire vdd vss |
+| Gain stage | `circuits/gain_stage.sp` | x raw_n fire vdd vss |
 | Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vdd vss |
-| Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias hit_n nbias ncas pbias pcas vdd vss |
+| Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias raw_n nbias ncas pbias pcas vdd vss |
+| Hit shaper (drawn) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
 | Threshold DAC | `circuits/threshold_dac.sp` | out b3 b2 b1 b0 pbias pcas vdd vss |
 | Trim DAC | `circuits/trim_dac.sp` | out t4 t3 t2 t1 t0 nbias ncas pbias pcas vdd vss |
 | Counter | `rtl/counter.sv` | hit_n inhibit rst_n count[3:0] |
 | Channel | `circuits/channel.sp` | in vref ibias thr3..thr0 trim4..trim0 inhibit rst_n count3..count0 vdd vss |
 
-The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
+The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The hit shaper serves each fall of the gain stage's output `raw_n` with one clock pulse on `hit_n` of a guaranteed least low and high time, and holds one further fall pending while it is busy. The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
 
 ## Results
 
@@ -121,7 +122,7 @@ The project's sign-off is the `signoff` command installed on the machine. Only a
 ```
 make          # builds the venv, the routed counter, the model and the layout, then runs the channel and response benches at typical
 make layout   # draws the core into build/layout/frontend.gds
-make test     # unit tests, then signoff run on signoff/frontend.toml and signoff/channel.toml, then prints signoff/pending
+make test     # unit tests, then signoff run on signoff/frontend.toml, signoff/hit_shaper.toml and signoff/channel.toml, then prints signoff/pending
 make plots    # reruns the datasheet's curves and redraws the PNG plots in doc/
 ```
 

@@ -4,23 +4,23 @@ These runs are too long for CI or are one-off checks of a design point. Each ent
 
 ## Benches without a row
 
-`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 0896947 on 2026-12-24.
+`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 15711d2 on 2026-12-25, with the wider `pcas` diode and the hit shaper's first cut in the channel.
 
 | Corner | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static | Static trip, code 0 | Pulsed trip, code 0 |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 14.74 uA | 16.13 uA | 1.39 uA | -1.15 uA | +0.13 uA |
-| ss_85C_1v70 | 14.64 uA | 17.13 uA | 2.49 uA | -1.20 uA | +0.88 uA |
-| ss_0C_1v70 | 14.85 uA | 17.38 uA | 2.53 uA | -0.86 uA | +1.38 uA |
-| ff_0C_1v90 | 14.70 uA | 14.88 uA | 0.17 uA | -1.21 uA | -0.88 uA |
-| ff_85C_1v70 | 14.07 uA | 15.38 uA | 1.31 uA | -1.82 uA | -1.13 uA |
+| tt_27C_1v80 | 14.79 uA | 16.13 uA | 1.34 uA | -1.20 uA | +0.13 uA |
+| ss_85C_1v70 | 14.70 uA | 17.13 uA | 2.43 uA | -1.14 uA | +1.13 uA |
+| ss_0C_1v70 | 14.82 uA | 17.63 uA | 2.81 uA | -0.89 uA | +1.63 uA |
+| ff_0C_1v90 | 14.71 uA | 14.88 uA | 0.16 uA | -1.22 uA | -0.88 uA |
+| ff_85C_1v70 | 14.07 uA | 14.88 uA | 0.81 uA | -1.82 uA | -1.13 uA |
 
-The load is 1 uA short of the sink (23 units, the switched unit and a stack of two units in series), so the static trip sits 1.2 to 1.9 uA below the threshold and the pulsed trip lands near it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. The run at commit 05d68ca, before trim attempt 3, gave pulsed minus static of 0.80 to 3.05 uA with the load 2 uA short. At commit 4c05f8d, before the edge feedback from `hit_n` onto `x`, it was 0.65 to 2.18 uA; with the feedback the slow corners' pulsed minus static grew by 0.35 to 0.4 uA and the ff_0C_1v90 one fell by 0.5 uA. The feedback's gate adds charge at `x`; why the fast cold corner gained was not looked into.
+The load is 1 uA short of the sink (23 units, the switched unit and a stack of two units in series), so the static trip sits 1.2 to 1.9 uA below the threshold and the pulsed trip lands near it. The pulsed trips were found with 0.25 uA steps, and in every firing pulse `hit_n` went fully low. Against the run at commit 0896947 (0.17 to 2.53 uA), the wider `pcas` diode lowered the fast hot corner's pulsed trip by 0.5 uA, because `loadmid` no longer loads `x` there, and raised the slow cold one's by 0.25 uA. The run at commit 05d68ca, before trim attempt 3, gave pulsed minus static of 0.80 to 3.05 uA with the load 2 uA short. At commit 4c05f8d, before the edge feedback from the gain stage's output onto `x`, it was 0.65 to 2.18 uA; with the feedback the slow corners' pulsed minus static grew by 0.35 to 0.4 uA and the ff_0C_1v90 one fell by 0.5 uA. The feedback's gate adds charge at `x`; why the fast cold corner gained was not looked into.
 
 How the pulsed trip moves from 27 C and 1.8 V to the corners was measured by scratch runs of the `trip` deck on copies of the extracted core, with the staircase refined to 0.05 uA steps and the copies' devices or wiring edited (not committed; 2026-12-24). With the drawing of commit ed6aed5 the move on a slow part was +0.95 uA at 0 C and 1.7 V. Halving the wiring of `y` and `z` brought it to +0.70 uA, and removing all wiring of `x` only to +0.90 uA. Drawing the gain stage's n half under its p half gave +0.70 uA, and two fingers in the first inverter and its replica +0.50 uA. On a fast part at 85 C and 1.7 V the move was +0.70 uA, and it fell to +0.25 uA with the wiring of `loadmid` removed, because the load cascodes sit in triode at idle there and put that node's 92 fF onto `x`. A wider upper clamp lowers the idle level of `x` and brought the move to +0.25 uA without touching `loadmid`. Commit 4c05f8d is the drawing that these runs led to.
 
-`overload` counted 2 at every corner for 320 uA followed 10 ns later by 32 uA, and 2 pulses with a +3 uA pedestal at threshold code 15 (none at idle with the pedestal). `in` fell to 0.32 V at its lowest (ss_85C_1v70) after the 320 uA pulse.
+`overload` counted 2 at every corner for 320 uA followed 10 ns later by 32 uA, and 2 pulses with a +3 uA pedestal at threshold code 15 (none at idle with the pedestal). `in` fell to 0.32 V at its lowest (ss_85C_1v70) after the 320 uA pulse (commit 15711d2).
 
-The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.91 to -3.96 uA and +3.60 to +3.64 uA over the five corners, and was monotonic. The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit.
+The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.90 to -3.96 uA and +3.60 to +3.65 uA over the five corners, and was monotonic (commit 15711d2). The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit.
 
 ## Load cascode margin
 
