@@ -72,10 +72,17 @@ doc/counter_layout.png: $(ROUTED) flow/flow.py
 
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/hit_shaper.gds
 
 build/layout/frontend.gds: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py $@
+
+# The shaper is drawn from its schematic with the core's drawing helpers.
+build/layout/hit_shaper.gds: layout/hit_shaper.py layout/frontend.py circuits/hit_shaper.sp
+	$(LAYOUT_PYTHON) layout/hit_shaper.py $@
+
+doc/hit_shaper_layout.png: layout/hit_shaper.py layout/frontend.py circuits/hit_shaper.sp
+	$(LAYOUT_PYTHON) layout/hit_shaper.py build/layout/hit_shaper.gds $@
 
 doc/frontend_layout.png: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds $@

@@ -17,6 +17,8 @@ xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
 .param t2=0 w2=0 h2=0
 .param t3=0 w3=0 h3=0
 .param train=0
+.param window=9000   $ ps simulated after the last event
+.csparam window={window}
 vfire1 fire fire12 pulse(0 {h1*vdd/1000} {t1*1e-12} {edge*1e-12} {edge*1e-12} {w1*1e-12} 1)
 vfire2 fire12 fire23 pulse(0 {h2*vdd/1000} {t2*1e-12} {edge*1e-12} {edge*1e-12} {w2*1e-12} 1)
 vfire3 fire23 firetr pulse(0 {h3*vdd/1000} {t3*1e-12} {edge*1e-12} {edge*1e-12} {w3*1e-12} 1)
@@ -156,7 +158,7 @@ while k lt cases
   alterparam edge=$&v_edge
   alterparam train=0
   reset
-  let stop = (1000 + c_t3[k] + c_t2[k] + 9000)*1e-12 + (c_w1[k] gt 9000)*c_w1[k]*1e-12
+  let stop = (1000 + c_t3[k] + c_t2[k] + window)*1e-12 + (c_w1[k] gt 9000)*c_w1[k]*1e-12
   tran 10p $&stop 0 10p
 
   * falls after the start-up window, counted on booleans at half supply and
