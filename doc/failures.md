@@ -109,3 +109,9 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 ## Load cascodes
 
 - **Load cascodes in triode at ff, 85 C, 1.7 V.** The `pcas` diode (one finger, W=3 L=4 at 2 uA) held the PMOS unit drains 0.33 to 0.5 V below vdd, and with `x` idling 0.2 V above V_M the load cascodes sat 0.034 V inside triode there, which put the 92 fF of `loadmid` onto `x` as a pulse began. The diode is now three fingers of 3 um, which lifts `pcas` and every unit drain by about 0.08 V. The cascodes keep 0.046 V at that corner and the load units 0.063 V at ss_0C_1v70, the two margins that trade against each other. This was the first of at most three attempts, and it met the aim.
+
+## Counter clock
+
+- **No floor under the counter's clock.** The gain stage's output could fall twice 3.08 ns apart (a small pulse that barely trips, then a large one, at ss_0C_1v70) and, at the pair limit, stay high between the falls for a time that closes smoothly to zero. The flip-flops need 3.50 ns and 0.53 ns at the slow Liberty corner. A hit shaper now sits between the gain stage and the counter, and the counter's constraints are written at the shaper's guaranteed period and high time, which the shaper's own rows hold.
+- **Pair limits read from a clipped pulse.** The pair deck made its two pulses with one periodic source whose period was shorter than the pulse, so ngspice cut the first pulse's fall when the second began and the two currents never added. The limits it recorded were about 0.1 ns short. The deck now sums two sources, and the limits and everything taken from them were rerun.
+- **Counter simulated without its wiring.** The transistor benches ran the routed counter's cells with no routed capacitance. `scripts/counter_spice.py` now adds each net's total capacitance from the flow's SPEF (1 to 9 fF a net).
