@@ -155,14 +155,21 @@ At code 4 with a +3 uA pedestal, six 12 uA pulses counted 6 at tt_27C_1v80, ss_0
 
 ## Production trim
 
-Every part is trimmed once, at 27 C and 1.8 V, with the threshold at code 8. The procedure is `trim/procedure.py`. It talks to the tester through one call, which sets the trim code, resets the counter, reads it once before the first pulse and once after every pulse of a staircase, and returns those readings.
+Every part is trimmed once, at 27 C and 1.8 V, with the threshold at code 8. The procedure is `trim/procedure.py`. It calls the tester in two ways:
+
+| Call | What the tester does |
+|---|---|
+| `staircase(code, amplitudes)` | sets the trim code, resets the counter, applies one pulse of each amplitude in order, and returns the count read once before the first pulse and once after every pulse |
+| `log_result(entry)` | stores the part's entry in the tester's record (below), once a part, whether written or refused |
+
+Within a staircase the benches release `rst_n` 10 ns after the code is set, apply the first pulse at 20 ns and the next pulses 20 ns apart, and read the count 1 ns before each next pulse would start. A tester may space the pulses further apart, but not closer, because the channel must be settled before each reading.
 
 ### Readings
 
 A reading is one staircase of at most 14 pulses of rising amplitude at one trim code, with the pulse shape of the operating conditions. A part gets at most six readings:
 
 1. A coarse staircase at code 0, from 11.75 to 20.85 uA in 0.7 uA steps. It gives the untrimmed trip and the first estimate of the code.
-2. Fine staircases, 0.1 uA apart on a grid through 16 uA, at codes chosen by interpolation between the trips already read, until two adjacent codes bracket 16 uA. When the trip falls outside a fine window the window moves, and the move counts as a reading.
+2. Fine staircases, 0.1 uA apart on a grid through 16 uA, at codes chosen by interpolation between the trips already read, until two adjacent codes bracket 16 uA. When the trip falls outside a fine window the window moves, and the move counts as a reading. A trip that fits the window's first or last step as well as the step beyond it is read once more on a window centred on it, because one wrong count past the edge gives the same readings, and that extra reading counts too.
 3. One fine staircase each at codes -16 and +15, centred where a healthy DAC puts the trip. An end code already read during the search is not read again. These two readings are kept back during the search, and if the search runs out of readings they are still taken, so that a broken DAC is refused as such.
 4. A second fine staircase at the written code when its trip reads more than 0.30 uA from 16 uA and a reading is left. It lies on the grid moved by 0.05 uA, and the mean of the two readings must lie within 0.325 uA of 16 uA.
 
