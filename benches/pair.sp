@@ -1,6 +1,5 @@
 Spacor channel, pulse pairs across the dead time
 .include circuits/frontend.sp
-.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 
@@ -40,7 +39,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save vdd xdut.raw_n xdut.hit_n count3 count2 count1 count0
+save vdd xdut.hit_n count3 count2 count1 count0
 option method=gear
 
 * Loop state lives in string variables, because destroy clears vectors.
@@ -143,12 +142,10 @@ foreach kind 1 2 3 4
     meas tran c0 find v(count0) at=44n
     let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 
-    * FALLS OF raw_n AND hit_n
-    let raw = v(xdut.raw_n) gt half
+    * FALLS OF hit_n
     let hit = v(xdut.hit_n) gt half
-    let points = length(raw)
-    let raw_falls = mean((raw[0,points-2] - raw[1,points-1]) gt 0.5)*(points - 1)
-    let hit_falls = mean((hit[0,points-2] - hit[1,points-1]) gt 0.5)*(points - 1)
+    let points = length(hit)
+    let hit_falls = floor(mean((hit[0,points-2] - hit[1,points-1]) gt 0.5)*(points - 1) + 0.5)
     let high_ns = 1000
     let period_ns = 1000
     if hit_falls ge 2
@@ -165,12 +162,12 @@ foreach kind 1 2 3 4
       end
     end
 
-    * PREDICTED COUNT
-    * A pair gives at most two falls of raw_n, and the pending flag serves both.
-    if (count ne raw_falls) + (count ne hit_falls)
+    * COUNT AGAINST THE FALLS
+    * Every fall of hit_n through half supply must be counted.
+    if count ne hit_falls
       let errors = $count_errors + 1
       set count_errors = "$&errors"
-      echo "count error, $name at $&spacing ps: count $&count, raw_n falls $&raw_falls, hit_n falls $&hit_falls"
+      echo "count error, $name at $&spacing ps: count $&count, hit_n falls $&hit_falls"
     end
     if (count lt 1) + (count gt 2)
       let others = $other_counts + 1
@@ -178,7 +175,7 @@ foreach kind 1 2 3 4
     end
     let done = $runs + 1
     set runs = "$&done"
-    echo "run $name at $&spacing ps: count $&count, raw_n falls $&raw_falls, hit_n falls $&hit_falls, high $&high_ns ns, period $&period_ns ns"
+    echo "run $name at $&spacing ps: count $&count, hit_n falls $&hit_falls, high $&high_ns ns, period $&period_ns ns"
 
     * BISECTION
     if ($step eq 0) * (count ne 1)

@@ -1,11 +1,14 @@
 current_design counter
 
 # CLOCK
-# hit_n comes from the hit shaper, which holds every fall at least 4.5 ns after
-# the last and every high time at least 1.2 ns, at every corner and over
-# mismatch (the shaper's own rows). The clock is exactly that waveform.
-set period 4.5
-set high_time 1.2
+# Two 32 uA pulses count apart only from about 6.6 ns (tt) or 6.9 ns (ss, 0 C)
+# between starts, so 5 ns leaves margin for equal pulses. At that limit hit_n
+# is high for only 0.39 ns at half supply (make pulse-pair on the routed
+# counter), which the waveform carries into the flip-flops' minimum pulse
+# width check. Unequal pairs can fall closer than 5 ns, and no circuit yet
+# bounds either figure.
+set period 5.0
+set high_time 0.39
 create_clock -name hit -period $period -waveform [list [expr {$period - $high_time}] $period] [get_ports hit_n]
 set_clock_uncertainty 0.1 [get_clocks hit]
 

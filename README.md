@@ -91,7 +91,7 @@ Each bench simulates one of three counter netlists:
 
 | Counter netlist | Benches |
 |---|---|
-| Routed netlist of the OpenROAD flow (`build/counter/counter.spice`, typed out by `scripts/counter_spice.py` from the flow's `6_final.v`; 20 cells of synthesis, three clkbuf_2 in the clock tree, a clkdlybuf4s15_1 on each other port) | `channel`, `train`, `response`, `rin`, `loop`, `trip`, `overload`, `pedestal`, and the recorded `pair`, `low_codes`, `train_flat_top`, `inhibit_sweep` |
+| Routed netlist of the OpenROAD flow (`build/counter/counter.spice`, typed out by `scripts/counter_spice.py` from the flow's `6_final.v`; 20 cells of synthesis, three clkbuf_8 in the clock tree, a clkdlybuf4s15_1 on each other port) | `channel`, `train`, `response`, `rin`, `loop`, `trip`, `overload`, `pedestal`, and the recorded `pair`, `low_codes`, `train_flat_top`, `inhibit_sweep` |
 | RTL through d_cosim (`build/counter/counter_cosim.so`, built by Verilator) | `trim`, `model` and the model's recorded runs, and the model-driven part of `counter` |
 | RTL and routed netlist in Verilator and Icarus | `counter` (self-checking bench and reset test) |
 
