@@ -17,7 +17,7 @@ xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
 .param t2=0 w2=0 h2=0
 .param t3=0 w3=0 h3=0
 .param train=0
-.param window=9000   $ ps simulated after the last event
+.param window=12000   $ ps simulated after the last event
 .csparam window={window}
 vfire1 fire fire12 pulse(0 {h1*vdd/1000} {t1*1e-12} {edge*1e-12} {edge*1e-12} {w1*1e-12} 1)
 vfire2 fire12 fire23 pulse(0 {h2*vdd/1000} {t2*1e-12} {edge*1e-12} {edge*1e-12} {w2*1e-12} 1)
@@ -63,24 +63,26 @@ let c_w1[n] = 9000
 let c_h1[n] = 1000
 let n = n + 1
 
-* runts in height, a triangle with real edges
+* runts in height, real edges and a 300 ps top
 let h = 480
-while h le 580
+while h le 600
   let c_family[n] = 2
+  let c_w1[n] = 300
   let c_h1[n] = h
   let n = n + 1
   let h = h + 20
 end
 
-* runts in width, full height with fast edges
-let w = 0
-while w le 60
+* runts in width, full height with fast edges; the narrowest top is 1 ps,
+* because ngspice reads a pulse width of zero as the whole run
+let w = 1
+while w le 241
   let c_family[n] = 2
   let c_w1[n] = w
   let c_h1[n] = 1000
   let c_edge[n] = 20
   let n = n + 1
-  let w = w + 30
+  let w = w + 60
 end
 
 * pairs 300 ps apart at fire's low level, spacing swept through the low time
