@@ -12,7 +12,19 @@ KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt", 
 PORTS = ["raw_n", "hit_n", "nbias", "pbias", "vdd", "vss"]
 PROBES = ["p", "l"]   # the bench starts both latches cleared through .ic
 TIMING = ("a", "b", "da", "db")
-TAP_EVERY = 8         # devices between taps, well inside the latch-up distance
+
+# GEOMETRY
+S = 0.29              # source or drain strip
+GAP = 0.6             # between slots
+TAP_EVERY = 6         # slots between taps, well inside the latch-up distance
+TAP_HEIGHT = 0.5
+SHIFT = 0.2           # gate contact moved off the gate, away from the drain strap
+CONTACT_LOW = 0.16    # poly pad above the NMOS diffusion edge
+CONTACT_HIGH = 0.49
+SUPPLIES = ("vdd", "vss")
+PAIR_REACH = 8        # netlist positions searched for a partner
+
+snap = frontend.snap
 
 
 # DEVICES FROM THE SCHEMATIC
@@ -26,15 +38,6 @@ def read_devices(path):
         sizes = dict(word.split("=") for word in words[6:] if "=" in word)
         devices[name] = (1, KINDS[words[5]], drain, gate, source, float(sizes["w"]), float(sizes["l"]), 1)
     return devices
-
-
-def row_items(names, tap_net, tap_kind):
-    items = [frontend.Tap(tap_net, tap_kind)]
-    for index, name in enumerate(names):
-        items.append(frontend.Segment([name]))
-        if (index + 1) % TAP_EVERY == 0 or index == len(names) - 1:
-            items.append(frontend.Tap(tap_net, tap_kind))
-    return items
 
 
 # TRACKS
@@ -128,106 +131,236 @@ def draw_tracks(drawing, spans, columns):
             drawing.box("met3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
 
 
-# TOP
-# One NMOS row below one PMOS row that is drawn mirrored, so the gates of both
-# face one shared channel in the middle and each input runs on one short track.
-# The PMOS sources and drains go to a channel above and the NMOS ones below.
-def mirrored(channel, offset):
-    return {net: [(x, offset - y) for x, y in stubs] for net, stubs in channel.items()}
+# SLOTS
+# A slot holds an NMOS device under a PMOS device on the same gate net, one
+# poly line through both, the drain on the right. Where the two drains are one
+# net, a met1 strap joins them across the middle, so most nets stay in the
+# middle channel and need no column.
+def slots(devices):
+    names = list(devices)
+    used = set()
+    result = []
+    for index, name in enumerate(names):
+        if name in used:
+            continue
+        used.add(name)
+        kind = devices[name][1]
+        partner = None
+        for other in sorted(names, key=lambda other: abs(names.index(other) - index)):
+            if abs(names.index(other) - index) > PAIR_REACH:
+                break
+            if other in used or (devices[other][1] == "p") == (kind == "p"):
+                continue
+            if devices[other][3] == devices[name][3] and devices[other][6] == devices[name][6]:
+                partner = other
+                break
+        if partner:
+            used.add(partner)
+        result.append((name, partner) if kind != "p" else (partner, name))
+    return result
 
 
-def merged(first, second):
-    joined = {net: list(stubs) for net, stubs in first.items()}
-    for net, stubs in second.items():
-        joined.setdefault(net, []).extend(stubs)
-    return joined
+def ordered(pairs, devices, passes=6):
+    """Slots reordered so that the summed span of the signal nets, in slots, is least."""
+    nets = [{net for name in pair if name for net in devices[name][2:5] if net not in SUPPLIES} for pair in pairs]
 
+    def spread(order):
+        place = {slot: index for index, slot in enumerate(order)}
+        total = 0
+        for net in set().union(*nets):
+            where = [place[slot] for slot in order if net in nets[slot]]
+            total += max(where) - min(where)
+        return total
 
-def middle_tracks(lower, upper, columns):
-    """Track index for each net of the middle channel, index 0 nearest the NMOS row.
-
-    A PMOS gate stub comes down to its track and an NMOS one goes up to its
-    own; where two such stubs of different nets share an x, the PMOS net's
-    track must lie above the NMOS net's, or the stubs touch. NMOS-only nets
-    are packed at the bottom, PMOS-only nets at the top, and nets with gates
-    in both rows between, one track each in an order that keeps the rule.
-    """
-    shared = sorted(set(lower) & set(upper), key=lambda net: min(x for x, y in lower[net] + upper[net]))
-    above = {net: set() for net in shared}
-    for net in shared:
-        for other in shared:
-            if other != net and any(abs(xp - xn) < 0.45 for xp, y in upper[net] for xn, y in lower[other]):
-                above[net].add(other)
-    order = []
-    placed = set()
-    for _ in range(len(shared) ** 2 + 1):
-        ready = [net for net in shared if net not in placed and above[net] <= placed]
-        if not ready:
+    # pairwise exchanges while any of them shortens the nets, in a fixed order
+    order = list(range(len(pairs)))
+    cost = spread(order)
+    for _ in range(passes):
+        better = False
+        for i in range(len(order)):
+            for j in range(i + 1, len(order)):
+                order[i], order[j] = order[j], order[i]
+                trial = spread(order)
+                if trial < cost:
+                    cost, better = trial, True
+                else:
+                    order[i], order[j] = order[j], order[i]
+        if not better:
             break
-        order.append(ready[0])
-        placed.add(ready[0])
-    assert len(order) == len(shared), "gate stubs of the middle channel cannot be ordered"
+    return [pairs[slot] for slot in order]
 
-    index = {}
-    bottom = pack_tracks({net: lower[net] for net in lower if net not in upper}, columns)
-    index.update(bottom)
-    base = max(bottom.values(), default=-1) + 1
-    for position, net in enumerate(order):
-        index[net] = base + position
-    base += len(order)
-    for net, track in pack_tracks({net: upper[net] for net in upper if net not in lower}, columns).items():
-        index[net] = base + track
-    return index
+
+def split_units(devices):
+    """The tall units as two parallel halves, which LVS merges, so the rows stay low."""
+    split = {}
+    for name, spec in devices.items():
+        count, kind, drain, gate, source, w, l, fingers = spec
+        if w >= 4:
+            for half in ("a", "b"):
+                split[f"{name}_{half}"] = (count, kind, drain, gate, source, w / 2, l, 1)
+        else:
+            split[name] = spec
+    return split
+
+
+def contact_column(drawing, xc, y0, height):
+    count = max(1, int((height - 0.2 - frontend.CUT) / frontend.LICON_PITCH + 1e-6) + 1)
+    start = y0 + snap((height - (count - 1) * frontend.LICON_PITCH - frontend.CUT) / 2)
+    for k in range(count):
+        drawing.cut("licon", xc, start + k * frontend.LICON_PITCH + frontend.CUT / 2, frontend.CUT)
+    li_low = start - 0.08
+    li_high = start + (count - 1) * frontend.LICON_PITCH + frontend.CUT + 0.08
+    count = max(1, int((height - 0.24 - frontend.CUT) / frontend.MCON_PITCH + 1e-6) + 1)
+    start = y0 + snap((height - (count - 1) * frontend.MCON_PITCH - frontend.CUT) / 2)
+    li_low = min(li_low, start)
+    li_high = max(li_high, start + (count - 1) * frontend.MCON_PITCH + frontend.CUT)
+    drawing.box("li1", xc - frontend.CUT / 2, li_low, xc + frontend.CUT / 2, li_high)
+    for k in range(count):
+        drawing.cut("mcon", xc, start + k * frontend.MCON_PITCH + frontend.CUT / 2, frontend.CUT)
+    return start, start + (count - 1) * frontend.MCON_PITCH + frontend.CUT
+
+
+def draw_device(drawing, spec, x0, lower):
+    """One finger, drain on the right; the NMOS hangs below y = 0, the PMOS sits on lower."""
+    count, kind, drain, gate, source, w, l, fingers = spec
+    y0, y1 = (-w, 0) if kind != "p" else (lower, lower + w)
+    x1 = x0 + 2 * S + l
+    drawing.box("diff", x0, y0, x1, y1)
+    drawing.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind == "nlvt":
+        drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    strips = []
+    for net, xc in ((source, x0 + S / 2), (drain, x0 + S + l + S / 2)):
+        low, high = contact_column(drawing, xc, y0, w)
+        strips.append((net, snap(xc), low, high))
+    return strips, (y0, y1)
 
 
 def build(path):
-    devices = read_devices(SCHEMATIC)
-    frontend.DEVICES = devices
+    devices = split_units(read_devices(SCHEMATIC))
     frontend.PORTS = PORTS
     frontend.PROBES = PROBES
     frontend.TRACK_WIDTH = {"vdd": 0.5, "vss": 0.5}
+    pairs = ordered(slots(devices), devices)
 
-    nmos = frontend.Row("n", row_items([name for name in devices if devices[name][1] != "p"], "vss", "p"))
-    pmos = frontend.Row("p", row_items([name for name in devices if devices[name][1] == "p"], "vdd", "n"))
-    width = max(nmos.width, pmos.width)
-    for row in (nmos, pmos):
-        shift = (width - row.width) / 2
-        for item in row.items:
-            item.x = frontend.snap(item.x + shift)
+    # PLACEMENT
+    x = 0
+    placed = []          # (kind, x, lower name, upper name)
+    for index, (lower, upper) in enumerate(pairs):
+        if index % TAP_EVERY == 0:
+            placed.append(("tap", x, None, None))
+            x += S + 0.5
+        width = max(2 * S + devices[name][6] for name in (lower, upper) if name)
+        placed.append(("slot", x, lower, upper))
+        x += width + GAP
+    placed.append(("tap", x, None, None))
+    right = x + S
 
-    # the PMOS row is drawn at zero, then mirrored into place
-    upper = frontend.Drawing.__new__(frontend.Drawing)
-    upper.regions = {name: db.Region() for name in frontend.LAYERS}
-    frontend.draw_row(upper, pmos, 0)
+    # MIDDLE CHANNEL PLAN
+    # Gate contacts sit just above the NMOS edge; every middle stub comes from
+    # below, so the middle channel is packed like an outer one.
+    gate_anchor = CONTACT_LOW + 0.08 - 0.06
+    middle, straps, bottom, top = {}, [], {}, {}
+    plan = []
+    for kind, x0, lower, upper in placed:
+        if kind == "tap":
+            continue
+        spec = devices[lower or upper]
+        l = spec[6]
+        gate_x = x0 + S + l / 2
+        contact_x = snap(gate_x - SHIFT) if l < 0.5 else snap(gate_x)
+        middle.setdefault(spec[3], []).append((contact_x, gate_anchor))
+        drains = [devices[name][2] for name in (lower, upper) if name]
+        strap = lower and upper and devices[lower][2] == devices[upper][2] and drains[0] not in SUPPLIES
+        if strap:
+            middle.setdefault(drains[0], []).append((snap(x0 + S + l + S / 2), gate_anchor))
+        plan.append((x0, lower, upper, gate_x, contact_x, strap))
+
+    # ROW AND CHANNEL HEIGHTS
+    lowest = min(-devices[lower][5] for x0, lower, upper, *rest in plan if lower)
+    lowest = min(lowest, -TAP_HEIGHT)
     scratch = frontend.Drawing.__new__(frontend.Drawing)
     scratch.regions = {name: db.Region() for name in frontend.LAYERS}
-    frontend.draw_row(scratch, nmos, 0)
+    outer = {"bottom": {}, "top": {}}
+    for x0, lower, upper, gate_x, contact_x, strap in plan:
+        for name in (lower, upper):
+            if not name:
+                continue
+            strips, extent = draw_device(scratch, devices[name], x0, 0)
+            for index, (net, xc, low, high) in enumerate(strips):
+                if strap and index == 1:
+                    continue
+                if devices[name][1] == "p":
+                    outer["top"].setdefault(net, []).append((xc, low - 0.06))
+                else:
+                    outer["bottom"].setdefault(net, []).append((xc, high + 0.06))
+    for kind, x0, lower, upper in placed:
+        if kind == "tap":
+            outer["bottom"].setdefault("vss", []).append((snap(x0 + S / 2), 0))
+            outer["top"].setdefault("vdd", []).append((snap(x0 + S / 2), 0))
+    columns = place_columns([outer["bottom"], middle, outer["top"]])
+    below = pack_tracks(outer["bottom"], columns)
+    inside = pack_tracks(middle, columns)
+    above = pack_tracks(outer["top"], columns)
+    middle_start = CONTACT_HIGH + 0.02 + 0.45
+    gap_top = snap(middle_start + channel_height(inside) + 0.45)
 
-    middle_plan = merged(nmos.top, pmos.top)
-    columns = place_columns([nmos.bottom, middle_plan, pmos.bottom])
-    below = pack_tracks(nmos.bottom, columns)
-    middle = middle_tracks(nmos.top, mirrored(pmos.top, 0), columns)
-    above = pack_tracks(pmos.bottom, columns)
-
+    # DRAWING
     drawing = frontend.Drawing()
     drawing.top.name = "hit_shaper"
     spans = {}
-    nmos.bottom, nmos.top = {}, {}
-    base = frontend.snap(channel_height(below) + 0.45 + nmos.below)
-    frontend.draw_row(drawing, nmos, base)
-    frontend.draw_channel(drawing, nmos.bottom, track_positions(below, base - nmos.below - 0.45, True), True, spans)
-    start = base + nmos.above + 0.45
-    tracks = track_positions(middle, start, False)
-    frontend.draw_channel(drawing, nmos.top, tracks, False, spans)
+    bottom, top = {}, {}
+    highest = gap_top + TAP_HEIGHT
+    for x0, lower, upper, gate_x, contact_x, strap in plan:
+        l = devices[lower or upper][6]
+        extents = {}
+        anchors = {}
+        for name in (lower, upper):
+            if not name:
+                continue
+            strips, extent = draw_device(drawing, devices[name], x0, gap_top)
+            extents[devices[name][1] == "p"] = extent
+            for index, (net, xc, low, high) in enumerate(strips):
+                if strap and index == 1:
+                    anchors[devices[name][1] == "p"] = (xc, low, high)
+                    continue
+                if devices[name][1] == "p":
+                    top.setdefault(net, []).append((xc, low - 0.06))
+                else:
+                    bottom.setdefault(net, []).append((xc, high + 0.06))
+            if devices[name][1] == "p":
+                highest = max(highest, extent[1])
 
-    offset = frontend.snap(start + channel_height(middle) + 0.45 + pmos.above)
-    flip = db.Trans(db.Trans.M0, 0, round(offset * 1000))
-    for name, region in upper.regions.items():
-        drawing.regions[name].insert(region.transformed(flip))
-    frontend.draw_channel(drawing, mirrored(pmos.top, offset), tracks, True, spans)
-    tracks = track_positions(above, offset + pmos.below + 0.45, False)
-    frontend.draw_channel(drawing, mirrored(pmos.bottom, offset), tracks, False, spans)
+        # gate: one poly line through both devices and the pad beside it
+        poly_low = extents[False][0] - 0.13 if False in extents else CONTACT_LOW
+        poly_high = extents[True][1] + 0.13 if True in extents else CONTACT_HIGH
+        drawing.box("poly", gate_x - l / 2, poly_low, gate_x + l / 2, poly_high)
+        drawing.box("poly", contact_x - 0.165, CONTACT_LOW, contact_x + 0.165, CONTACT_HIGH)
+        drawing.cut("licon", contact_x, 0.24 + frontend.CUT / 2, frontend.CUT)
+        drawing.box("npc", contact_x - 0.185, 0.14, contact_x + 0.185, 0.51)
+        drawing.box("li1", contact_x - 0.165, 0.24, contact_x + 0.165, 0.24 + frontend.CUT)
+        drawing.cut("mcon", contact_x, 0.24 + frontend.CUT / 2, frontend.CUT)
+        if strap:
+            xc = anchors[False][0]
+            drawing.box("met1", xc - frontend.M1_WIDE / 2, anchors[False][1] - 0.06,
+                        xc + frontend.M1_WIDE / 2, anchors[True][2] + 0.06)
 
+    for kind, x0, lower, upper in placed:
+        if kind != "tap":
+            continue
+        drawing.box("tap", x0, -TAP_HEIGHT, x0 + S, 0)
+        drawing.box("psdm", x0 - 0.125, -TAP_HEIGHT - 0.125, x0 + S + 0.125, 0.125)
+        low, high = contact_column(drawing, x0 + S / 2, -TAP_HEIGHT, TAP_HEIGHT)
+        bottom.setdefault("vss", []).append((snap(x0 + S / 2), high + 0.06))
+        drawing.box("tap", x0, gap_top, x0 + S, gap_top + TAP_HEIGHT)
+        drawing.box("nsdm", x0 - 0.125, gap_top - 0.125, x0 + S + 0.125, gap_top + TAP_HEIGHT + 0.125)
+        low, high = contact_column(drawing, x0 + S / 2, gap_top, TAP_HEIGHT)
+        top.setdefault("vdd", []).append((snap(x0 + S / 2), low - 0.06))
+    drawing.box("nwell", -0.4, gap_top - 0.4, right + 0.4, highest + 0.4)
+
+    frontend.draw_channel(drawing, bottom, track_positions(below, lowest - 0.13 - 0.45, True), True, spans)
+    frontend.draw_channel(drawing, middle, track_positions(inside, middle_start, False), False, spans)
+    frontend.draw_channel(drawing, top, track_positions(above, highest + 0.13 + 0.45, False), False, spans)
     columns = {net: column for net, column in columns.items() if len({y for y, xs in spans.get(net, [])}) > 1}
     draw_tracks(drawing, spans, columns)
     frontend.label_nets(drawing, spans, columns)
@@ -236,7 +369,8 @@ def build(path):
     drawing.top.shapes(drawing.index["boundary"]).insert(bbox.enlarged(500, 500))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     drawing.layout.write(path)
-    print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(devices)} devices")
+    print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(pairs)} slots, "
+          f"{sum(1 for item in plan if item[5])} straps")
 
 
 if __name__ == "__main__":
