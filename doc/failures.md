@@ -102,3 +102,15 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Clock high time taken from an estimate.** The counter's constraints first carried a 0.72 ns high time for `hit_n` between two pulses at the pair limit. The pair run on the routed counter measured 0.39 ns, and with that figure the clock pulse at the flip-flops is 0.095 ns short of the slow corner's minimum. The constraints carry the measured figure, and the shortfall is listed.
 - **Two pair targets with one name.** The model's pair comparison and the transistors' pair run were both written as `make pulse-pair`. The model's is `make pulse-pair-model`.
 - **Cell lists copied into every sweep.** The routed counter added two kit cells, and the sweep configurations that kept their own copies of the channel's cell list no longer matched it. The kit cells and the channel's blocks are now each in one file, which the sign-off and sweep configurations include.
+
+## Hit shaper
+
+- **Timing node driven below ground.** The first low timer switched its pbias unit on and off at the unit's source. Each time the switch closed, the unit's channel formed and took its charge partly from the timing node, which fell to -0.6 V before the ramp began, so the low time depended on the unit's channel charge. The units now run all the time and are steered into the timing node or away from it, so their drains stay near the node they feed and neither the timing node nor pbias and nbias are kicked.
+- **One unit for both timers.** Steering a single unit first into the low timer and then into the ready timer put the low timer's end level on the unit's drain into the ready timer's node at each hand-over, 0.6 V of a 0.9 V swing. Each timer has its own unit.
+- **Ready stuck half way.** The ready timer's unit is steered off at ready, and near the detector's threshold this formed a loop that settled with `ready` at 0.8 V, which also slowed the output latch's set. A keeper gated by `ready` pulls `b` on down once the detector starts to move.
+- **Low timer's switch closing on slow cold parts.** The NMOS switch from the pbias unit could not pass `a` above 0.7 V at ss_0C_1v70, where body effect raised its threshold, and the ramp bent over. The switches into `a` and `b` are nfet_01v8_lvt.
+- **Pending fall lost in the hand-over, and a ready time of nothing.** The clear of the pending latch first lasted until `ready` fell, and the ready timer's precharge waited for `p` to clear. A fall during that window set `p` again, which stopped the precharge, so the clear went on and wiped the new fall, and in the worst case `b` was never set and the next high time collapsed. A taken latch now ends the clear as soon as `p` has fallen and gates the precharge, which then always runs to its end.
+- **A runt served twice.** Keeping the arm of a fall during the clear let a raw_n that hovered at mid level set the pending latch again after its own service, two falls of `hit_n` for one of `raw_n`. The arm is cleared by `p` alone again. A raw_n that sits at mid level for nanoseconds is not an output the gain stage gives.
+- **Runts that were steps.** The bench's runts were first pulses with a top of zero, which ngspice reads as a top lasting the whole run, so `raw_n` sat at mid level. The narrowest top is now 1 ps.
+- **Fall counts off by rounding.** The counts are a mean of booleans times the number of steps, which carried rounding error, so a count of one compared unequal to a count of one. The counts are rounded with `floor(x + 0.5)`.
+- **Wiring of the drawn shaper.** Drawn with the core's channel router, every signal net of the shaper carried 7 to 20 fF of wiring, against 2 to 4 fF of device capacitance, because each net ran through its own track in every channel it touched and a met3 column across all of them. The extracted shaper held `hit_n` low for 8 to 12 ns, and the pending fall of a pair was lost behind a slow hand-over. Paired slots (one poly line for an NMOS and PMOS pair, drains joined by a met1 strap) keep most nets in one channel, but the signal nets still carry 3 to 17 fF, and the drawn shaper stays far slower than the schematic (see the recorded runs).

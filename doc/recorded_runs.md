@@ -321,3 +321,42 @@ Twenty mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V 
 | ff | +0.55 to +0.75 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | -0.95 to -0.55 uA | 0 to +8 | 7.5 to 8.0 uA |
 
 All 60 samples were written within six staircases, none was flagged, and every held error is inside the limit. The worst is a fast part at 85 C and 1.9 V, -0.95 uA, 0.05 uA inside the limit; that combination is inside the specified range but is not a locked corner. The trip moves with the supply more than with temperature. The samples held at tt_27C_1v80 and ss_0C_1v70 read the same errors and codes as the trim row run above, so the two configurations draw the same mismatch.
+
+## Hit shaper
+
+The `shaper` bench drives the shaper alone from a copy of the gain stage's output inverter, with the bias block's schematic and a 9.4 fF load for the counter's clock input and its route. It runs 24 transients (a single fall, a 9 ns low, runts of swept height and width, pairs of falls 0.7 to 7 ns apart, pairs whose high time closes to nothing, three falls inside one served period) and a 100 MHz train of five falls. `greatest_period_ns` is the largest fall-to-fall time of `hit_n` over the pairs whose second fall was served from the pending flag, that is the period under back-to-back pending service. A runt may count 0 or 1 unless `raw_n` stays below a quarter of the supply for 0.2 ns (then 1) or above three quarters (then 0), and a pair whose high time closes counts 1 or 2 unless `raw_n` stays above three quarters of the supply for 0.2 ns (then 2). `fall_errors` counts the cases outside these counts and those whose `hit_n` did not rise again. A sample took 32 to 41 s of CPU on the schematic, above the 15 s aimed at.
+
+Schematic, at commit 52a324b on 2026-12-25 (the circuit is unchanged at 42d6c9c). Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --schematic --samples 0 -j 2 --out build/signoff/shaper_schematic`.
+
+| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 5.65 ns | 5.77 ns | 3.01 ns | 2.64 ns | 0.245 ns | 20.9 uA | 40 / 46 | 0 |
+| ss_85C_1v70 | 6.19 ns | 6.34 ns | 3.12 ns | 3.07 ns | 0.316 ns | 19.7 uA | 36 / 44 | 0 |
+| ss_0C_1v70 | 6.51 ns | 6.66 ns | 3.32 ns | 3.19 ns | 0.327 ns | 18.6 uA | 36 / 43 | 0 |
+| ff_0C_1v90 | 5.29 ns | 5.37 ns | 2.93 ns | 2.36 ns | 0.197 ns | 23.2 uA | 43 / 47 | 0 |
+| ff_85C_1v70 | 5.09 ns | 5.18 ns | 2.71 ns | 2.37 ns | 0.234 ns | 21.7 uA | 40 / 45 | 0 |
+
+On the schematic the least period holds its 4.5 ns at every corner, but the greatest period misses its 6.0 ns at both slow corners (6.34 and 6.66 ns), the added delay misses its 0.3 ns at both slow corners, and the supply current is about twice its 10 uA everywhere. About 1 ns of each period is logic delay, which grows by 0.4 ns from the fast to the slow corners, while the ramps follow the supply. The two always-on bias units draw 4 uA of the supply current.
+
+Drawn and extracted (layout of commit 42d6c9c), with 40 ns after the last event so that every pulse ends. Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 --at window=40000 -j 2 --out build/signoff/shaper_drawn`, on 2026-12-25.
+
+| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 14.84 ns | 14.98 ns | 8.13 ns | 6.59 ns | 0.473 ns | 34.4 uA | 32 / 43 | 2 |
+| ss_85C_1v70 | 16.16 ns | 16.22 ns | 8.31 ns | 7.61 ns | 0.607 ns | 27.3 uA | 28 / 42 | 2 |
+| ss_0C_1v70 | 17.46 ns | 17.50 ns | 9.05 ns | 8.14 ns | 0.639 ns | 25.6 uA | 27 / 42 | 3 |
+| ff_0C_1v90 | 14.15 ns | 14.26 ns | 7.97 ns | 6.06 ns | 0.380 ns | 40.5 uA | 34 / 45 | 2 |
+| ff_85C_1v70 | 13.40 ns | 13.52 ns | 7.28 ns | 6.01 ns | 0.449 ns | 38.0 uA | 32 / 43 | 2 |
+
+The drawn shaper is about 2.6 times slower than its schematic. Its signal nets carry 3 to 17 fF of wiring each (`a` 5.9 fF, `b` 6.2 fF, `hit` 13.9 fF, `t_n` 15.9 fF), against 2 to 4 fF of device capacitance. At every corner the 100 MHz train lost falls, because a period of 13 to 17 ns cannot serve a fall every 10 ns, and a pair 0.7 ns apart counted 1, because its second fall arrived before the slow hand-over had taken the first. At ss_0C_1v70 a full-height `raw_n` low of 0.24 ns was not served either. The least period and the least high time hold their rows with a wide margin, but the drawn shaper misses the greatest period, the delay, the supply current and its own counts.
+
+Schematic with 20 mismatch samples at the two corners that bound the period, at commit 52a324b on 2026-12-25. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ss_0C_1v70,ff_85C_1v70 --schematic --samples 20 -j 2 --out build/signoff/shaper_schematic_mc`.
+
+| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply | Errors |
+|---|---|---|---|---|---|---|---|
+| ss_0C_1v70 | 5.93 to 7.57 ns (sigma 0.42) | 6.07 to 7.70 ns | 3.21 to 3.45 ns | 2.68 to 4.17 ns | 0.320 to 0.335 ns | 18.5 to 18.9 uA | 0 to 1 |
+| ff_85C_1v70 | 4.83 to 5.48 ns (sigma 0.17) | 4.90 to 5.55 ns | 2.54 to 2.92 ns | 2.11 to 2.61 ns | 0.230 to 0.239 ns | 20.9 to 22.9 uA | 0 |
+
+The least period holds 4.5 ns in all 40 samples (4.83 ns at its lowest) and the least high time 1.2 ns (2.54 ns). At ss_0C_1v70 the low time spreads far more than the ready time (sigma 0.39 ns against 0.07 ns), so the mismatch of the low timer's switch and detector near the end of its ramp, where the switch passes `a` weakly, is the term to size next. In 3 of the 20 slow samples (6, 11 and 17) the pair 0.7 ns apart counted 1, because its second fall came before the hand-over had taken the first.
+
+Drawn and extracted with 20 mismatch samples at ff_85C_1v70, the corner of the least period, layout of commit 42d6c9c on 2026-12-25. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 --at window=40000 -j 2 --out build/signoff/shaper_drawn_mc`. The least period was 12.81 to 13.95 ns (sigma 0.32 ns), the least high time 6.96 to 7.75 ns, the greatest period 12.91 to 14.05 ns, the delay 0.439 to 0.455 ns and the supply current 36.4 to 44.9 uA, and every sample had the two errors of the corner run. The locked row and the least-high row hold by far, and every other budget is missed as in the corner run.
