@@ -210,9 +210,14 @@ while k lt cases
   let j = 1
   while j le hitf
     meas tran tf when v(hit_n)=$&half fall=$&j td=$&start
+    * A rise that never comes leaves tr at the end of the run and no low
+    * time; the fall count then differs from the rise count, an error.
+    let tr = stop
     meas tran tr when v(hit_n)=$&half rise=$&j td=$&start
-    let low_ns = (tr - tf)*1e9
-    let least_low = (least_low*1e9 lt low_ns)*least_low + (least_low*1e9 ge low_ns)*low_ns*1e-9
+    if tr lt stop
+      let low_ns = (tr - tf)*1e9
+      let least_low = (least_low*1e9 lt low_ns)*least_low + (least_low*1e9 ge low_ns)*low_ns*1e-9
+    end
     if j gt 1
       let period_ns = (tf - tf_last)*1e9
       let high_ns = (tf - tr_last)*1e9
@@ -228,6 +233,7 @@ while k lt cases
   * response and pending service
   if family eq 0
     meas tran raw_fall when v(raw_n)=$&half fall=1 td=$&start
+    let hit_fall = stop
     meas tran hit_fall when v(hit_n)=$&half fall=1 td=$&start
     let delay = hit_fall - raw_fall
   end

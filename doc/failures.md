@@ -114,3 +114,4 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Runts that were steps.** The bench's runts were first pulses with a top of zero, which ngspice reads as a top lasting the whole run, so `raw_n` sat at mid level. The narrowest top is now 1 ps.
 - **Fall counts off by rounding.** The counts are a mean of booleans times the number of steps, which carried rounding error, so a count of one compared unequal to a count of one. The counts are rounded with `floor(x + 0.5)`.
 - **Wiring of the drawn shaper.** Drawn with the core's channel router, every signal net of the shaper carried 7 to 20 fF of wiring, against 2 to 4 fF of device capacitance, because each net ran through its own track in every channel it touched and a met3 column across all of them. The extracted shaper held `hit_n` low for 8 to 12 ns, and the pending fall of a pair was lost behind a slow hand-over. Paired slots (one poly line for an NMOS and PMOS pair, drains joined by a met1 strap) keep most nets in one channel, but the signal nets still carry 3 to 17 fF, and the drawn shaper stays far slower than the schematic (see the recorded runs).
+- **A slow shaper voided the bench's run.** On the drawn shaper `hit_n` was still low at the end of the 12 ns window, the measure of its rise found nothing, and signoff dropped the whole run. The rise is now preset to the end of the run and listed as allowed to fail, so such a fall adds no low time and counts as an error, and the run still prints every figure.

@@ -324,7 +324,7 @@ All 60 samples were written within six staircases, none was flagged, and every h
 
 ## Hit shaper
 
-The `shaper` bench drives the shaper alone from a copy of the gain stage's output inverter, with the bias block's schematic and a 9.4 fF load for the counter's clock input and its route. It runs 24 transients (a single fall, a 9 ns low, runts of swept height and width, pairs of falls 0.7 to 7 ns apart, pairs whose high time closes to nothing, three falls inside one served period) and a 100 MHz train of five falls. `greatest_period_ns` is the largest fall-to-fall time of `hit_n` over the pairs whose second fall was served from the pending flag, that is the period under back-to-back pending service. A runt may count 0 or 1 unless `raw_n` stays below a quarter of the supply for 0.2 ns (then 1) or above three quarters (then 0), and a pair whose high time closes counts 1 or 2 unless `raw_n` stays above three quarters of the supply for 0.2 ns (then 2). `fall_errors` counts the cases outside these counts and those whose `hit_n` did not rise again. A sample took 32 to 41 s of CPU on the schematic, above the 15 s aimed at.
+The `shaper` bench drives the shaper alone from a copy of the gain stage's output inverter, with the bias block's schematic and a 9.4 fF load for the counter's clock input and its route. It runs 24 transients (a single fall, a 9 ns low, runts of swept height and width, pairs of falls 0.7 to 7 ns apart, pairs whose high time closes to nothing, three falls inside one served period) and a 100 MHz train of five falls. `greatest_period_ns` is the largest fall-to-fall time of `hit_n` over the pairs whose second fall was served from the pending flag, that is the period under back-to-back pending service. A runt may count 0 or 1 unless `raw_n` stays below a quarter of the supply for 0.2 ns (then 1) or above three quarters (then 0), and a pair whose high time closes counts 1 or 2 unless `raw_n` stays above three quarters of the supply for 0.2 ns (then 2). `fall_errors` counts the cases outside these counts and those whose `hit_n` did not rise again within 12 ns of the last event (the bench's `window`). A sample took 32 to 41 s of CPU on the schematic, above the 15 s aimed at.
 
 Schematic, at commit 52a324b on 2026-12-25 (the circuit is unchanged at 42d6c9c). Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --schematic --samples 0 -j 2 --out build/signoff/shaper_schematic`.
 
