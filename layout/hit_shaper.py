@@ -1,4 +1,6 @@
+import math
 import os
+import random
 import sys
 
 import klayout.db as db
@@ -12,6 +14,11 @@ KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt", 
 PORTS = ["raw_n", "hit_n", "nbias", "pbias", "vdd", "vss"]
 PROBES = ["p", "l"]   # the bench starts both latches cleared through .ic
 TIMING = ("a", "b", "da", "db")
+
+# The timers' times scale with their nodes' wiring, and the response runs
+# through p, l_n, l, f and hit_n, so these nets are kept shortest.
+WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 3, "l_n": 3, "l": 3, "f": 3, "hit_n": 3,
+          "hit": 2, "ready": 2, "rst_n": 2, "t_n": 2}
 
 # GEOMETRY
 S = 0.29              # source or drain strip
@@ -160,34 +167,46 @@ def slots(devices):
     return result
 
 
-def ordered(pairs, devices, passes=6):
-    """Slots reordered so that the summed span of the signal nets, in slots, is least."""
-    nets = [{net for name in pair if name for net in devices[name][2:5] if net not in SUPPLIES} for pair in pairs]
+def ordered(pairs, devices, steps=60000, seed=7):
+    """Slots reordered by annealing so that the weighted span of the signal nets, in um, is least."""
+    width = [max(2 * S + devices[name][6] for name in pair if name) + GAP for pair in pairs]
+    members = {}
+    for slot, pair in enumerate(pairs):
+        for net in {net for name in pair if name for net in devices[name][2:5] if net not in SUPPLIES}:
+            members.setdefault(net, []).append(slot)
+    nets = [(WEIGHT.get(net, 1), group) for net, group in sorted(members.items()) if len(group) > 1]
 
-    def spread(order):
-        place = {slot: index for index, slot in enumerate(order)}
-        total = 0
-        for net in set().union(*nets):
-            where = [place[slot] for slot in order if net in nets[slot]]
-            total += max(where) - min(where)
+    def cost(order):
+        place = [0.0] * len(order)
+        x = 0.0
+        for slot in order:
+            place[slot] = x + width[slot] / 2
+            x += width[slot]
+        total = 0.0
+        for weight, group in nets:
+            where = [place[slot] for slot in group]
+            total += weight * (max(where) - min(where))
         return total
 
-    # pairwise exchanges while any of them shortens the nets, in a fixed order
+    # swaps and reversed runs, cooled over a fixed number of steps
+    generator = random.Random(seed)
     order = list(range(len(pairs)))
-    cost = spread(order)
-    for _ in range(passes):
-        better = False
-        for i in range(len(order)):
-            for j in range(i + 1, len(order)):
-                order[i], order[j] = order[j], order[i]
-                trial = spread(order)
-                if trial < cost:
-                    cost, better = trial, True
-                else:
-                    order[i], order[j] = order[j], order[i]
-        if not better:
-            break
-    return [pairs[slot] for slot in order]
+    current = cost(order)
+    best, best_order = current, list(order)
+    for step in range(steps):
+        temperature = 20.0 * (1 - step / steps) + 0.01
+        i, j = sorted(generator.sample(range(len(order)), 2))
+        trial = list(order)
+        if generator.random() < 0.5:
+            trial[i], trial[j] = trial[j], trial[i]
+        else:
+            trial[i:j + 1] = reversed(trial[i:j + 1])
+        value = cost(trial)
+        if value < current or generator.random() < math.exp((current - value) / temperature):
+            order, current = trial, value
+            if value < best:
+                best, best_order = value, list(trial)
+    return [pairs[slot] for slot in best_order]
 
 
 def split_units(devices):
