@@ -58,16 +58,16 @@ xlp2 lnc rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xlp3 l_n p lnc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ reset stack, ends the low time
 xlp4 l_n ready lnc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ reset stack, ends the low time
 xli1 l l_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
-xli2 l l_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ third stage of the response, also charges f through the filter
+xli2 l l_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58   $ third stage of the response, also charges f through the filter
 
 * METASTABILITY FILTER
 * f rises only once l stands a threshold above l_n, so a latch that hangs near
 * its balance point leaves f and hit_n where they are.
-xfp f l_n l vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ fourth stage of the response, drives the output stage's gate
+xfp f l_n l vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps=5.58   $ fourth stage of the response, drives the output stage's gate
 xfn f l_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
 
 * OUTPUT
-xon hit_n f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58   $ last stage of the response, about 13 fF with the clock input and route
+xon hit_n f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ last stage of the response, about 30 fF drawn with the clock input and route
 xop hit_n f vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ rise in about the time of the fall
 xhn hit hit_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ hit starts both timers and carries about 11 fF of wiring
 xhp hit hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xhn
