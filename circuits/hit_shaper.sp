@@ -76,7 +76,7 @@ xhp hit hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * A pbias unit charges a from vss while hit_n is low and is steered to vss
 * otherwise. It runs all the time, so its drain stays near the node it feeds,
 * no channel charge of the unit reaches a and pbias is not kicked.
-xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half the length of the core's PMOS unit, about 4 uA for the drawn node's wiring
+xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the core's PMOS unit at 1.5 um length, about 5 uA for the drawn node's wiring
 xsa a hit da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, little charge into a; low threshold, so it still passes a near 0.8 V on slow cold parts
 xda da hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
 xra a hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, clears a while hit_n is high
@@ -91,7 +91,7 @@ xka2 a rst_n ka vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * An nbias unit discharges b from vdd after hit_n rises, until ready. The low
 * time ends where a rises through the detector's threshold and this one where
 * b falls through it, so their sum follows the supply and not the threshold.
-xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ half the length of the core's NMOS unit, about 4 uA for the drawn node's wiring
+xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ the core's NMOS unit at 1.5 um length, about 5 uA for the drawn node's wiring
 xsbn b steer db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes b down to the detector's threshold
 xdb db steer vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
 xgn1 steer hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ minimum
