@@ -16,8 +16,9 @@ PROBES = ["p", "l"]   # the bench starts both latches cleared through .ic
 TIMING = ("a", "b", "da", "db")
 
 # The timers' times scale with their nodes' wiring, the response runs through
-# p, l_n, l, f and hit_n, and a close pair needs a quick hand-over through hit,
-# clr_n, p_n and arm_n, so these nets are kept shortest.
+# p, l_n, l, f and hit_n, and a close pair needs a quick hand-over through f,
+# clr_n, p_n and arm_n, so these nets are kept shortest. f carries both, so it
+# weighs most.
 WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 3, "l": 3, "f": 10, "hit_n": 3,
           "hit": 3, "clr_n": 3, "p_n": 3, "arm_n": 3, "ready": 2, "rst_n": 2, "t_n": 2}
 
