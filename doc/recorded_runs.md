@@ -326,7 +326,7 @@ All 60 samples were written within six staircases, none was flagged, and every h
 
 The `shaper` bench drives the shaper alone from a copy of the gain stage's output inverter, with the bias block's schematic and a 9.4 fF load for the counter's clock input and its route. It runs 24 transients (a single fall, a 9 ns low, runts of swept height and width, pairs of falls 0.7 to 7 ns apart, pairs whose high time closes to nothing, three falls inside one served period) and a 100 MHz train of five falls. `greatest_period_ns` is the largest fall-to-fall time of `hit_n` over the pairs whose second fall was served from the pending flag, that is the period under back-to-back pending service. A runt may count 0 or 1 unless `raw_n` stays below a quarter of the supply for 0.2 ns (then 1) or above three quarters (then 0), and a pair whose high time closes counts 1 or 2 unless `raw_n` stays above three quarters of the supply for 0.2 ns (then 2). `fall_errors` counts the cases outside these counts and those whose `hit_n` did not rise again within 12 ns of the last event (the bench's `window`). A sample took 32 to 41 s of CPU on the schematic, above the 15 s aimed at.
 
-Schematic, at commit 52a324b on 2026-12-25 (the circuit is unchanged at 42d6c9c). Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --schematic --samples 0 -j 2 --out build/signoff/shaper_schematic`.
+Schematic, at commit 52a324b on 2026-12-25, before the circuit was sized for its drawn wiring. Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --schematic --samples 0 -j 2 --out build/signoff/shaper_schematic`.
 
 | Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
 |---|---|---|---|---|---|---|---|---|
@@ -338,18 +338,6 @@ Schematic, at commit 52a324b on 2026-12-25 (the circuit is unchanged at 42d6c9c)
 
 On the schematic the least period holds its 4.5 ns at every corner, but the greatest period misses its 6.0 ns at both slow corners (6.34 and 6.66 ns), the added delay misses its 0.3 ns at both slow corners, and the supply current is about twice its 10 uA everywhere. About 1 ns of each period is logic delay, which grows by 0.4 ns from the fast to the slow corners, while the ramps follow the supply. The two always-on bias units draw 4 uA of the supply current.
 
-Drawn and extracted (layout of commit 42d6c9c), with 40 ns after the last event so that every pulse ends. Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 --at window=40000 -j 2 --out build/signoff/shaper_drawn`, on 2026-12-25.
-
-| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 14.84 ns | 14.98 ns | 8.13 ns | 6.59 ns | 0.473 ns | 34.4 uA | 32 / 43 | 2 |
-| ss_85C_1v70 | 16.16 ns | 16.22 ns | 8.31 ns | 7.61 ns | 0.607 ns | 27.3 uA | 28 / 42 | 2 |
-| ss_0C_1v70 | 17.46 ns | 17.50 ns | 9.05 ns | 8.14 ns | 0.639 ns | 25.6 uA | 27 / 42 | 3 |
-| ff_0C_1v90 | 14.15 ns | 14.26 ns | 7.97 ns | 6.06 ns | 0.380 ns | 40.5 uA | 34 / 45 | 2 |
-| ff_85C_1v70 | 13.40 ns | 13.52 ns | 7.28 ns | 6.01 ns | 0.449 ns | 38.0 uA | 32 / 43 | 2 |
-
-The drawn shaper is about 2.6 times slower than its schematic. Its signal nets carry 3 to 17 fF of wiring each (`a` 5.9 fF, `b` 6.2 fF, `hit` 13.9 fF, `t_n` 15.9 fF), against 2 to 4 fF of device capacitance. At every corner the 100 MHz train lost falls, because a period of 13 to 17 ns cannot serve a fall every 10 ns, and a pair 0.7 ns apart counted 1, because its second fall arrived before the slow hand-over had taken the first. At ss_0C_1v70 a full-height `raw_n` low of 0.24 ns was not served either. The least period and the least high time hold their rows with a wide margin, but the drawn shaper misses the greatest period, the delay, the supply current and its own counts.
-
 Schematic with 20 mismatch samples at the two corners that bound the period, at commit 52a324b on 2026-12-25. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ss_0C_1v70,ff_85C_1v70 --schematic --samples 20 -j 2 --out build/signoff/shaper_schematic_mc`.
 
 | Corner | Least period | Greatest period | Least high | Least low | Delay | Supply | Errors |
@@ -359,4 +347,38 @@ Schematic with 20 mismatch samples at the two corners that bound the period, at 
 
 The least period holds 4.5 ns in all 40 samples (4.83 ns at its lowest) and the least high time 1.2 ns (2.54 ns). At ss_0C_1v70 the low time spreads far more than the ready time (sigma 0.39 ns against 0.07 ns), so the mismatch of the low timer's switch and detector near the end of its ramp, where the switch passes `a` weakly, is the term to size next. In 3 of the 20 slow samples (6, 11 and 17) the pair 0.7 ns apart counted 1, because its second fall came before the hand-over had taken the first.
 
-Drawn and extracted with 20 mismatch samples at ff_85C_1v70, the corner of the least period, layout of commit 42d6c9c on 2026-12-25. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 --at window=40000 -j 2 --out build/signoff/shaper_drawn_mc`. The least period was 12.81 to 13.95 ns (sigma 0.32 ns), the least high time 6.96 to 7.75 ns, the greatest period 12.91 to 14.05 ns, the delay 0.439 to 0.455 ns and the supply current 36.4 to 44.9 uA, and every sample had the two errors of the corner run. The locked row and the least-high row hold by far, and every other budget is missed as in the corner run.
+The first drawn shaper (layout of commit 42d6c9c, slots in netlist order, the schematic above) was about 2.6 times slower than its schematic. Its least period was 13.40 to 17.46 ns, its delay 0.380 to 0.639 ns and its supply current 25.6 to 40.5 uA over the five corners, and it made two or three count errors at each corner (the 100 MHz train lost falls, the pair 0.7 ns apart counted 1, and at ss_0C_1v70 a full-height runt of 0.24 ns was not served).
+
+Drawn and extracted, layout of commit befa6ed (slots placed by annealing, timer units 1.5 um long, wider pending latch, arm and response stages, hand-over started from `f`), with 40 ns after the last event so that every pulse ends. Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 --at window=40000 -j 3 --out build/signoff/shaper4_drawn`, on 2026-12-25. The cell is 62.5 x 14.9 um, with DRC clean and LVS matched (`signoff run signoff/hit_shaper.toml --only drc,lvs`).
+
+| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.89 ns | 7.08 ns | 3.94 ns | 2.92 ns | 0.451 ns | 57.4 uA | 33 / 43 | 1 |
+| ss_85C_1v70 | 7.62 ns | 7.87 ns | 4.06 ns | 3.52 ns | 0.578 ns | 54.4 uA | 30 / 41 | 1 |
+| ss_0C_1v70 | 8.40 ns | 8.67 ns | 4.56 ns | 3.78 ns | 0.610 ns | 52.6 uA | 30 / 41 | 1 |
+| ff_0C_1v90 | 6.36 ns | 6.52 ns | 3.80 ns | 2.53 ns | 0.360 ns | 62.4 uA | 37 / 45 | 0 |
+| ff_85C_1v70 | 6.08 ns | 6.24 ns | 3.44 ns | 2.60 ns | 0.430 ns | 57.8 uA | 34 / 43 | 0 |
+
+The drawn shaper now serves the 100 MHz train in full at every corner, since the greatest period stays under 8.7 ns, and every runt, long low and triple counts as the pending rule allows. The one error at tt_27C_1v80 and at both slow corners is the pair 0.7 ns apart, which counts 1 because its second fall comes before the hand-over has cleared and re-armed the pending latch. The least period holds its 4.5 ns and the least high time its 1.2 ns with a wide margin. The greatest period misses its 6.0 ns at every corner (6.24 ns at ff_85C_1v70 up to 8.67 ns at ss_0C_1v70), the delay misses its 0.3 ns everywhere and its outer 0.5 ns at both slow corners, and the supply current is five to six times its 10 uA budget and far above the 20 uA that the channel's power row leaves. The signal nets carry 165 fF of wiring in all, and the timing nodes 21 fF of it.
+
+An earlier layout of the same work (commit 6fefb35, before the arm and the low timer's switch were widened) counted every case correctly at all five corners without mismatch, with a greatest period of 6.28 to 9.17 ns. With 20 mismatch samples at ss_0C_1v70 it served a single fall twice in 8 samples and stretched the low time past 8.5 ns in two, which led to the present sizes.
+
+With the bench's own window of 12 ns after the last event, ss_0C_1v70 counted three pairs as errors on the layout of commit 38cec99 (the pairs 0.7, 1.5 and 2.5 ns apart), because their second fall is served from the pending flag a period after the first and `hit_n` had not risen again by the end of the run. The drawn runs therefore use a 40 ns window.
+
+Drawn and extracted with 20 mismatch samples at ss_0C_1v70, the corner of the greatest period, layout of commit befa6ed on 2026-12-25. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ss_0C_1v70 --samples 20 --at window=40000 -j 3 --out build/signoff/shaper4_mc_ss`.
+
+| Figure | Range over 20 samples |
+|---|---|
+| Least period | 8.05 to 10.21 ns (sigma 0.57 ns) |
+| Greatest period | 8.31 to 10.45 ns |
+| Least high | 4.39 to 4.95 ns |
+| Least low | 3.47 to 5.44 ns |
+| Delay | 0.601 to 0.628 ns |
+| Supply, 100 MHz | 51.4 to 53.1 uA |
+| Errors | 1 to 2 |
+
+Every sample counts the pair 0.7 ns apart as 1, and sample 11 also serves only one of three falls 1.2 ns apart, where two are due. The low time still spreads four times as much as the high time, and in sample 17 the greatest period reaches 10.45 ns, which leaves that part little margin for the 100 MHz train.
+
+The same with 20 mismatch samples at ff_85C_1v70, the corner of the least period. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 --at window=40000 -j 3 --out build/signoff/shaper4_mc_ff`. The least period was 5.78 to 6.43 ns (sigma 0.16 ns), so the locked row holds with 1.28 ns to spare, and the least high time 3.24 to 3.67 ns. The greatest period was 5.95 to 6.59 ns, the delay 0.422 to 0.439 ns and the supply current 57.1 to 58.6 uA. Ten of the 20 samples count the pair 0.7 ns apart as 1, the only error at this corner.
+
+With its 12 ns window a sample of the bench took 41 s of CPU on the drawn shaper at tt_27C_1v80 (`signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/shaper4_cpu`), so the 15 s aimed at for CI is not reached. With the inputs held, the drawn shaper takes 11.8 uA at tt_27C_1v80, nearly all of it in the two timer units.
