@@ -117,7 +117,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Placement in netlist order.** The slots first stood in netlist order, so `t_n`, `ready`, `hit` and `hit_n` ran 33 to 54 um. Annealing the order on the span of the nets, weighted towards the timing nodes, the response path and the hand-over, shortened these tracks, but the summed wiring of the signal nets fell only from 165 to 142 fF, because most of a net's capacitance is its stubs, channels and column and not its length. Putting the supply tracks next to the rows raised the sum to 161 fF and was dropped. The wider devices of the present schematic bring it back to 165 fF.
 - **Timers sized on the schematic.** The timers have no capacitor of their own, and on the drawn shaper `a` and `b` with the units' drains together carry about 21 fF of wiring, so both times grew about 2.5 times. The units are now 1.5 um long instead of the core's 4 um, which holds the drawn period under 8.7 ns at ss_0C_1v70 without mismatch. Their ratio to the core's units now depends on the length, and together they draw about 12 uA instead of 4 uA.
 - **A runt lost on slow parts.** On the drawn shaper at ss_0C_1v70 a full-height runt of 0.24 ns raised `p`, but `p_n` had not fallen when `raw_n` rose again, so the clear stack pulled `p` back down and the runt was never served. A wider clear stack, tried for a quicker hand-over, made this worse. The NAND that drives `p_n` is now 1.5 um wide and the clear stack stays at minimum, so the set wins.
-- **A close pair lost behind the hand-over.** A second fall 0.7 ns after the first found the pending latch still set, because its clear began only once `hit` rose, three stages after the output latch. The arm then fell again with `raw_n` and took the second set away. The clear now starts from `f`, which is already past the metastability filter, and the last three stages of the response are wider for the drawn load on `hit_n`. This served the pair at every corner without mismatch, but the wider arm below costs the margin again at ss_0C_1v70, where the pair still counts 1 in every mismatch sample (see the recorded runs).
+- **A close pair lost behind the hand-over.** A second fall 0.7 ns after the first found the pending latch still set, because its clear began only once `hit` rose, three stages after the output latch. The arm then fell again with `raw_n` and took the second set away. The clear now starts from `f`, which is already past the metastability filter, and the last three stages of the response are wider for the drawn load on `hit_n`. This served the pair at every corner without mismatch, but the wider arm below took the margin back. The pair counts 1 again at tt_27C_1v80 and at both slow corners, in every mismatch sample at ss_0C_1v70 and in half of them at ff_85C_1v70 (see the recorded runs).
 - **A single fall served twice.** With the clear started from `f`, the clear reached `p_n` before the disarm (`arm` down, then `arm_n` up through two PMOS in series) had finished on 8 of 20 mismatch samples at ss_0C_1v70. The set stack, still armed while `raw_n` stayed low, set `p` again, and one fall of `raw_n` gave two pulses of `hit_n`. The disarm devices are now wider. Widening the PMOS on `arm` alone slowed the rise of `arm` after a re-arm, so every pair whose second fall came 0.4 ns after `raw_n` rose counted 1, and the pull-up of `arm` is widened with it.
 - **Low time on slow cold parts with mismatch.** At the units' higher current the minimum switch into `a` needed more overdrive, so the ramp bent over below the detector's threshold on some mismatch samples at ss_0C_1v70, and the low time reached 8.8 ns. The switch is now 1.5 um wide.
 - **Supply current of the drawn shaper.** Nearly every signal net switches once per served fall, so at 100 MHz the drawn shaper draws 51 to 60 uA, of which about 12 uA is the two timer units. The 20 uA left for the shaper allows about 90 fF of switched capacitance, devices and wiring together, and the schematic's devices alone come close to that. The row cannot be met by the layout alone. It needs logic with fewer nets or a shaper drawn with its nets in li1 and met1 inside the rows.
