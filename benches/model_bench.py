@@ -27,13 +27,18 @@ SIDE_AMPLITUDES_UA = (20.0, 64.0)
 RESET_RELEASE_NS = 10
 PULSE_START_NS = 30
 EDGE_NS = 2.0
+DETECTOR_PF = 2.0
 TOP_NS = 3.0  # 5 ns at half maximum with 2 ns edges
 PIN_EDGE_NS = 0.2
 
-# The delay terms come from a held step, so that no compared pulse is fitted.
+# The delay terms come from held steps, so that no compared pulse is fitted.
+# The slow step sets how the gate delay follows the slew of x, and the large
+# pulse sets the current that the common gate passes.
 STEP_UA = 48.0
+SLOW_STEP_UA = 24.0
 STEP_TOP_NS = 40.0
 STEP_RUN_NS = 90.0
+LARGE_UA = 400.0
 PULSE_RUN_NS = 60.0
 PULSE_STEP_NS = 0.02
 
@@ -45,16 +50,29 @@ RAMP_TOP_UA = 20.0
 RAMP_END_UA = 8.0
 RAMP_STEP_NS = 1.0
 
-# The loop holds in inductive up to about 1 GHz, so the node's own capacitance
-# is read at 3 GHz, where only the common-gate device's gm is left.
-AC_FREQUENCY_HZ = 10e6
-CAPACITANCE_FREQUENCY_HZ = 3e9
+# The regulated input is inductive up to about 1 GHz. The amplifier's gain
+# and pole are fitted at 10 and 100 MHz, and the common gate's own gm and the
+# node's capacitance at 3 GHz, where little of the amplifier is left.
+LOOP_FREQUENCIES_HZ = (10e6, 100e6)
+NODE_FREQUENCY_HZ = 3e9
+
+# Nodes that carry the gain stage's output and the shaper's timing
+RAW_NODE = "xchannel.hit_n"
+MODEL_RAW_NODE = "ncomparator#y3"
+MODEL_X_NODE = "ncomparator#x"
+TRIP_ITERATIONS = 4
+TRIP_TOLERANCE_UA = 0.01
+T_LOW_DEFAULT = 2.6e-9
+T_HIGH_DEFAULT = 2.6e-9
 
 
 @dataclass
 class Parameters:
-    r_in: float
+    gm_cg: float
+    a_amp: float
+    tau_amp: float
     c_in: float
+    i_cg_max: float
     i_trip: float
     i_hyst: float
     c_x: float
@@ -62,7 +80,14 @@ class Parameters:
     v_high: float
     v_slope_high: float
     v_slope_low: float
+    v_gain: float
     tau_gate: float
+    t_low: float = T_LOW_DEFAULT
+    t_high: float = T_HIGH_DEFAULT
+
+    @property
+    def r_in(self):
+        return 1 / (self.gm_cg * (1 + self.a_amp))
 
     def card(self):
         values = " ".join(f"{name}={value:.6g}" for name, value in asdict(self).items())
@@ -87,17 +112,16 @@ def pins_and_sources(setting, reset_points=None, inhibit_points=None):
         "",
         "* DETECTOR",
         "* Each source is a voltage in uA, turned into the current that the detector sinks.",
-        ".param a1=0 t1=30n top1=3n a2=0 t2=60n ramp=0",
-        f"vpulse1 pulse1 0 pwl(0 0 {{t1}} 0 {{t1+{EDGE_NS}n}} {{a1}} {{t1+{EDGE_NS}n+top1}} {{a1}} "
-        f"{{t1+{2 * EDGE_NS}n+top1}} 0)",
-        f"vpulse2 pulse2 0 pwl(0 0 {{t2}} 0 {{t2+{EDGE_NS}n}} {{a2}} {{t2+{EDGE_NS + TOP_NS}n}} {{a2}} "
-        f"{{t2+{2 * EDGE_NS + TOP_NS}n}} 0)",
+        f".param a1=0 t1=30n top1=3n a2=0 t2=60n ramp=0 edge={EDGE_NS}n cdet={DETECTOR_PF}p",
+        "vpulse1 pulse1 0 pwl(0 0 {t1} 0 {t1+edge} {a1} {t1+edge+top1} {a1} {t1+2*edge+top1} 0)",
+        f"vpulse2 pulse2 0 pwl(0 0 {{t2}} 0 {{t2+edge}} {{a2}} {{t2+edge+{TOP_NS}n}} {{a2}} "
+        f"{{t2+2*edge+{TOP_NS}n}} 0)",
         f"vramp ramp 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_TOP_NS}n {{{RAMP_TOP_UA}*ramp}} "
         f"{RAMP_END_NS}n {{{RAMP_END_UA}*ramp}})",
         "gpulse1 in 0 pulse1 0 1u",
         "gpulse2 in 0 pulse2 0 1u",
         "gramp in 0 ramp 0 1u",
-        "cdetector in 0 2p",
+        "cdetector in 0 {cdet}",
     ]
     return lines
 
@@ -223,13 +247,19 @@ class Runner:
 CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.xfrontend.x",
                  "xchannel.xfrontend.xbias_vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
+MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
 
 
-def pulse_settings(amplitude_ua, top_ns=TOP_NS, second_ua=0.0, second_start_ns=None):
+def pulse_settings(amplitude_ua, top_ns=TOP_NS, second_ua=0.0, second_start_ns=None, edge_ns=EDGE_NS,
+                   detector_pf=DETECTOR_PF):
     return {
         "a1": amplitude_ua, "t1": PULSE_START_NS * 1e-9, "top1": top_ns * 1e-9,
         "a2": second_ua, "t2": (second_start_ns or PULSE_START_NS + 40) * 1e-9, "ramp": 0.0,
+        "edge": edge_ns * 1e-9, "cdet": detector_pf * 1e-12,
     }
+
+
+RAMP_SETTINGS = {**pulse_settings(0.0), "ramp": 1.0}
 
 
 def response_delay(time, traces, hit_node):
@@ -241,60 +271,71 @@ def response_delay(time, traces, hit_node):
     return (hit - start) * 1e9, start
 
 
-def admittance_run(runner, setting):
-    runner.load(ac_deck(setting), "model_ac.sp")
-    runner.command("op")
-    figures = []
-    for frequency in (AC_FREQUENCY_HZ, CAPACITANCE_FREQUENCY_HZ):
+def impedance_points(runner, frequencies):
+    points = {}
+    for frequency in frequencies:
         runner.command(f"ac lin 1 {frequency:g} {frequency:g}")
         runner.command("let z_real = real(v(in))")
         runner.command("let z_imag = imag(v(in))")
         z_real = float(runner.simulator.vector("z_real")[0])
         z_imag = float(runner.simulator.vector("z_imag")[0])
-        figures.append(measure.admittance(z_real, z_imag, frequency))
-    r_in = figures[0][0]
-    c_in = figures[1][1]
-    if c_in <= 0:
-        raise MeasureError(f"no input capacitance at {CAPACITANCE_FREQUENCY_HZ:g} Hz ({c_in:g} F)")
-    return r_in, c_in
+        points[frequency] = measure.admittance_point(z_real, z_imag, frequency)
+    return points
+
+
+def admittance_run(runner, setting):
+    runner.load(ac_deck(setting), "model_ac.sp")
+    runner.command("op")
+    return impedance_points(runner, (*LOOP_FREQUENCIES_HZ, NODE_FREQUENCY_HZ))
+
+
+def ramp_figures(time, raw, level):
+    """Static trip and release in A from the raw output's fall and rise on the slow ramp."""
+    rising_end = RAMP_TOP_NS * 1e-9
+    t_trip = measure.crossing(time, raw, level, "fall", after=RAMP_START_NS * 1e-9, name="raw output")
+    if t_trip > rising_end:
+        raise MeasureError("the raw output did not fall on the rising ramp")
+    t_release = measure.crossing(time, raw, level, "rise", after=rising_end, name="raw output")
+    i_trip = measure.ramp_current(t_trip, RAMP_START_NS * 1e-9, rising_end, 0.0, RAMP_TOP_UA) * 1e-6
+    i_release = measure.ramp_current(t_release, rising_end, RAMP_END_NS * 1e-9, RAMP_TOP_UA, RAMP_END_UA) * 1e-6
+    return i_trip, i_release
 
 
 def ramp_run(runner):
-    time, traces = runner.transient(RAMP_END_NS, RAMP_STEP_NS, CHANNEL_NODES, {
-        "a1": 0.0, "a2": 0.0, "ramp": 1.0})
-    hit = traces["xchannel.hit_n"]
-    supply = traces["vdd"]
+    time, traces = runner.transient(RAMP_END_NS, RAMP_STEP_NS, CHANNEL_NODES, RAMP_SETTINGS)
     x = traces["xchannel.xfrontend.x"]
+    i_trip, i_release = ramp_figures(time, traces[RAW_NODE], traces["vdd"] / 2)
     rising_end = RAMP_TOP_NS * 1e-9
-    t_trip = measure.crossing(time, hit, supply / 2, "fall", after=RAMP_START_NS * 1e-9, name="hit_n")
-    if t_trip > rising_end:
-        raise MeasureError("hit_n did not fall on the rising ramp")
-    t_release = measure.crossing(time, hit, supply / 2, "rise", after=rising_end, name="hit_n")
-    i_trip = measure.ramp_current(t_trip, RAMP_START_NS * 1e-9, rising_end, 0.0, RAMP_TOP_UA) * 1e-6
-    i_release = measure.ramp_current(t_release, rising_end, RAMP_END_NS * 1e-9, RAMP_TOP_UA,
-                                     RAMP_END_UA) * 1e-6
     t_half = RAMP_START_NS * 1e-9 + (i_trip * 1e6 / 2) / RAMP_TOP_UA * (rising_end - RAMP_START_NS * 1e-9)
-    figures = {
+    return {
         "i_trip": i_trip,
-        "i_hyst": i_trip - i_release,
+        "i_release": i_release,
         "v_high": measure.value_at(time, x, 0.5 * RAMP_START_NS * 1e-9, "x"),
         "v_half": measure.value_at(time, x, t_half, "x"),
         "v_m": measure.value_at(time, traces["xchannel.xfrontend.xbias_vm"], t_half, "xbias_vm"),
     }
-    return figures
 
 
-def step_run(runner, nodes, hit_node, x_node=None, vm=None):
-    time, traces = runner.transient(STEP_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(STEP_UA, STEP_TOP_NS))
+def x_figures(time, traces, x, level, hit_node, top_ns):
+    """Delay, x crossing level, gate delay, lowest x and the return of x, all in ns from the threshold crossing."""
     delay, start = response_delay(time, traces, hit_node)
-    figures = {"delay_ns": delay}
-    if x_node:
-        x = traces[x_node]
-        level = vm if vm is not None else traces["xchannel.xfrontend.xbias_vm"]
-        figures["x_cross_ns"] = (measure.crossing(time, x, level, "fall", after=start, name="x") - start) * 1e9
-        settled = (PULSE_START_NS + EDGE_NS + STEP_TOP_NS - 2) * 1e-9
-        figures["v_low"] = measure.value_at(time, x, settled, "x")
-    return figures
+    x_fall = measure.crossing(time, x, level, "fall", after=start, name="x")
+    x_rise = measure.crossing(time, x, level, "rise", after=x_fall, name="x")
+    settled = (PULSE_START_NS + EDGE_NS + top_ns - 2) * 1e-9
+    return {
+        "delay_ns": delay,
+        "x_cross_ns": (x_fall - start) * 1e9,
+        "gate_ns": delay - (x_fall - start) * 1e9,
+        "x_return_ns": (x_rise - start) * 1e9,
+        "v_low": measure.value_at(time, x, settled, "x"),
+    }
+
+
+def transistor_pulse(runner, amplitude_ua, top_ns):
+    run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
+    time, traces = runner.transient(run_ns, PULSE_STEP_NS, CHANNEL_NODES, pulse_settings(amplitude_ua, top_ns))
+    return x_figures(time, traces, traces["xchannel.xfrontend.x"], traces["xchannel.xfrontend.xbias_vm"],
+                     "xchannel.hit_n", top_ns)
 
 
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
@@ -302,49 +343,166 @@ def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     return response_delay(time, traces, hit_node)[0]
 
 
+# MODEL RUNS
+def model_ac_deck(setting, parameters):
+    return [
+        "* Spacor model bench, input admittance of the model",
+        f".param vdd={setting.vdd_v}",
+        "vsupply vdd 0 {vdd}",
+        f"vvref vref_drive 0 {setting.vref_v}",
+        "rvref vref_drive vref 1k",
+        "iprobe 0 in dc 0 ac 1",
+        "ncomparator in vref hit_n vdd 0 comparator_model",
+        parameters.card(),
+        "chit hit_n 0 5f",
+        ".end",
+    ]
+
+
+def model_admittance(runner, setting, parameters, frequencies):
+    runner.load(model_ac_deck(setting, parameters), "model_own_ac.sp")
+    runner.command("op")
+    return impedance_points(runner, frequencies)
+
+
+class ModelRuns:
+    """The model at this corner, loaded once for every run with the same parameters."""
+
+    def __init__(self, runner, setting, counter_model):
+        self.runner = runner
+        self.setting = setting
+        self.counter_model = counter_model
+        self.card = None
+
+    def load(self, parameters):
+        card = parameters.card()
+        if card != self.card:
+            self.runner.load(model_deck(self.setting, parameters, self.counter_model), "model_channel.sp")
+            self.card = card
+
+    def pulse(self, parameters, amplitude_ua, top_ns):
+        self.load(parameters)
+        run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
+        time, traces = self.runner.transient(run_ns, PULSE_STEP_NS, MODEL_BLOCK_NODES,
+                                             pulse_settings(amplitude_ua, top_ns))
+        return x_figures(time, traces, traces[MODEL_X_NODE], parameters.v_m, "hit_n", top_ns)
+
+    def ramp(self, parameters):
+        self.load(parameters)
+        time, traces = self.runner.transient(RAMP_END_NS, RAMP_STEP_NS, MODEL_BLOCK_NODES, RAMP_SETTINGS)
+        return ramp_figures(time, traces[MODEL_RAW_NODE], 0.5)
+
+
 # MODEL FIT
-def model_step(runner, setting, parameters, counter_model):
-    runner.load(model_deck(setting, parameters, counter_model), "model_channel.sp")
-    nodes = MODEL_NODES + ["ncomparator#x"]
-    time, traces = runner.transient(STEP_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(STEP_UA, STEP_TOP_NS))
-    delay, start = response_delay(time, traces, "hit_n")
-    x_cross = measure.crossing(time, traces["ncomparator#x"], parameters.v_m, "fall", after=start, name="model x")
-    return delay, (x_cross - start) * 1e9
+def fit_trip(model, parameters, ramp):
+    """Trip and hysteresis moved until the model's own ramp trips and releases where the transistors' does."""
+    for _ in range(TRIP_ITERATIONS):
+        trip, release = model.ramp(parameters)
+        trip_error = trip - ramp["i_trip"]
+        release_error = release - ramp["i_release"]
+        if max(abs(trip_error), abs(release_error)) < TRIP_TOLERANCE_UA * 1e-6:
+            break
+        parameters.i_trip -= trip_error
+        parameters.i_hyst += release_error - trip_error
+    return parameters
 
 
-def fit_delay_terms(runner, setting, parameters, step, counter_model):
-    """C_x from the time x takes to reach V_M on the step, then the ladder from the rest of the delay."""
+def fit_gate(model, parameters, step, slow):
+    """tau_gate holds the gate delay on the step, and v_gain sets how much longer it is on the slow step."""
+    def gate_delay(tau, amplitude):
+        parameters.tau_gate = tau
+        return model.pulse(parameters, amplitude, STEP_TOP_NS)["gate_ns"]
+
+    def slow_gate(v_gain):
+        parameters.v_gain = v_gain
+        parameters.tau_gate = measure.bisect(lambda tau: gate_delay(tau, STEP_UA), 1e-12, 2e-9,
+                                             step["gate_ns"], steps=16)
+        return gate_delay(parameters.tau_gate, SLOW_STEP_UA)
+
+    parameters.v_gain = measure.bisect_log(slow_gate, 1e-3, 3.0, slow["gate_ns"], steps=12)
+    slow_gate(parameters.v_gain)
+    return parameters
+
+
+def fit_delay_terms(model, parameters, step, slow, large):
+    """C_x from the time x takes to reach V_M on the step, then the gate, then the common gate's limit."""
     def x_cross(c_x):
         parameters.c_x = c_x
-        return model_step(runner, setting, parameters, counter_model)[1]
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["x_cross_ns"]
 
-    def gate_delay(tau):
-        parameters.tau_gate = tau
-        delay, cross = model_step(runner, setting, parameters, counter_model)
-        return delay - cross
+    # A limit so low that x stays down to the end of the run counts as the
+    # latest return, which keeps the search inside its bounds.
+    def x_return(i_cg_max):
+        parameters.i_cg_max = i_cg_max
+        try:
+            return -model.pulse(parameters, LARGE_UA, TOP_NS)["x_return_ns"]
+        except MeasureError:
+            return -PULSE_RUN_NS
 
     for _ in range(2):
-        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=24)
-        parameters.tau_gate = measure.bisect(gate_delay, 1e-12, 2e-9, step["delay_ns"] - step["x_cross_ns"], steps=24)
+        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
+        fit_gate(model, parameters, step, slow)
+        parameters.i_cg_max = measure.bisect_log(x_return, 40e-6, 4e-3, -large["x_return_ns"], steps=14)
     return parameters
 
 
 # RUN
 def characterise(setting, runner, counter_model=COUNTER_MODEL):
-    """Model parameters from block runs of the transistors at this corner."""
-    r_in, c_in = admittance_run(runner, setting)
+    """Model parameters and the figures they are fitted to, from block runs of the transistors at this corner."""
+    admittance = admittance_run(runner, setting)
+    gm_cg, a_amp, tau_amp, c_in = measure.input_fit(admittance, LOOP_FREQUENCIES_HZ, NODE_FREQUENCY_HZ)
     runner.load(transistor_deck(setting, counter_model), "model_transistors.sp")
     ramp = ramp_run(runner)
-    step = step_run(runner, CHANNEL_NODES, "xchannel.hit_n", "xchannel.xfrontend.x")
-    i_firing = STEP_UA * 1e-6 - (ramp["i_trip"] - ramp["i_hyst"])
+    step = transistor_pulse(runner, STEP_UA, STEP_TOP_NS)
+    slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
+    large = transistor_pulse(runner, LARGE_UA, TOP_NS)
+    i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
-        r_in=r_in, c_in=c_in, i_trip=ramp["i_trip"], i_hyst=ramp["i_hyst"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, tau_gate=0.3e-9)
-    block = {"transistor_step_delay_ns": step["delay_ns"], "transistor_step_x_cross_ns": step["x_cross_ns"],
-             "v_low": step["v_low"], "v_half": ramp["v_half"], "i_knee_ua": knee * 1e6}
-    return parameters, block, step
+        gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
+        i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9)
+    targets = {"admittance": admittance, "ramp": ramp, "step": step, "slow": slow, "large": large,
+               "i_knee_ua": knee * 1e6}
+    return parameters, targets
+
+
+def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
+    parameters, targets = characterise(setting, runner, counter_model)
+    model = ModelRuns(runner, setting, counter_model)
+    fit_trip(model, parameters, targets["ramp"])
+    fit_delay_terms(model, parameters, targets["step"], targets["slow"], targets["large"])
+    return parameters, targets
+
+
+def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL):
+    """The fitted model's own figures beside the transistors' block figures."""
+    model = ModelRuns(runner, setting, counter_model)
+    trip, release = model.ramp(parameters)
+    ramp = targets["ramp"]
+    figures = {
+        "transistor_trip_ua": ramp["i_trip"] * 1e6, "model_trip_ua": trip * 1e6,
+        "trip_difference_ua": (trip - ramp["i_trip"]) * 1e6,
+        "transistor_release_ua": ramp["i_release"] * 1e6, "model_release_ua": release * 1e6,
+        "release_difference_ua": (release - ramp["i_release"]) * 1e6,
+    }
+    for name, amplitude, top in (("step", STEP_UA, STEP_TOP_NS), ("slow", SLOW_STEP_UA, STEP_TOP_NS),
+                                 ("large", LARGE_UA, TOP_NS)):
+        own = model.pulse(parameters, amplitude, top)
+        for key in ("x_cross_ns", "gate_ns", "x_return_ns"):
+            figures[f"transistor_{name}_{key}"] = targets[name][key]
+            figures[f"model_{name}_{key}"] = own[key]
+    admittance = targets["admittance"]
+    own = model_admittance(runner, setting, parameters, LOOP_FREQUENCIES_HZ)
+    for frequency in LOOP_FREQUENCIES_HZ:
+        tag = f"{frequency / 1e6:g}mhz"
+        for source, point in (("transistor", admittance[frequency]), ("model", own[frequency])):
+            resistance, capacitance = measure.parallel_rc(point, frequency)
+            figures[f"{source}_r_{tag}_ohm"] = resistance
+            figures[f"{source}_c_{tag}_pf"] = capacitance * 1e12
+    figures["i_knee_ua"] = targets["i_knee_ua"]
+    return figures
 
 
 def compare(setting, runner, parameters, amplitudes, counter_model=COUNTER_MODEL):
@@ -355,30 +513,24 @@ def compare(setting, runner, parameters, amplitudes, counter_model=COUNTER_MODEL
     return transistor, model
 
 
-def open_runner(osdi=OSDI):
+def open_runner(osdi=OSDI, log_path="ngspice.log"):
     if not Path(osdi).is_file():
         raise BenchError(f"missing file {osdi}")
-    simulator = NgSpice(log_path="ngspice.log")
+    simulator = NgSpice(log_path=log_path)
     simulator.command("set num_threads=1")
     simulator.command(f"osdi {Path(osdi).resolve()}")
     return Runner(simulator)
 
 
-def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
-    parameters, block, step = characterise(setting, runner, counter_model)
-    parameters = fit_delay_terms(runner, setting, parameters, step, counter_model)
-    return parameters, block
-
-
 def bench(setting, report=print):
     runner = open_runner()
     try:
-        parameters, block = fitted_parameters(setting, runner)
+        parameters, targets = fitted_parameters(setting, runner)
 
         # parameters go out first, so a channel that stops firing still shows them
         for line in parameter_lines(parameters):
             report(line)
-        for name, value in block.items():
+        for name, value in fit_report(setting, runner, parameters, targets).items():
             report(f"{name} = {value:.4f}")
         sys.stdout.flush()
 
@@ -398,10 +550,12 @@ def bench(setting, report=print):
         runner.simulator.close()
 
 
-PRINT_UNITS = {"r_in": ("r_in_ohm", 1), "c_in": ("c_in_ff", 1e15), "i_trip": ("i_trip_ua", 1e6),
+PRINT_UNITS = {"gm_cg": ("gm_cg_ms", 1e3), "a_amp": ("a_amp", 1), "tau_amp": ("tau_amp_ns", 1e9),
+               "c_in": ("c_in_ff", 1e15), "i_cg_max": ("i_cg_max_ua", 1e6), "i_trip": ("i_trip_ua", 1e6),
                "i_hyst": ("i_hyst_ua", 1e6), "c_x": ("c_x_ff", 1e15), "v_m": ("v_m_v", 1),
                "v_high": ("v_high_v", 1), "v_slope_high": ("v_slope_high_v", 1),
-               "v_slope_low": ("v_slope_low_v", 1), "tau_gate": ("tau_gate_ns", 1e9)}
+               "v_slope_low": ("v_slope_low_v", 1), "v_gain": ("v_gain_v", 1), "tau_gate": ("tau_gate_ns", 1e9),
+               "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9)}
 
 
 def parameter_lines(parameters):
@@ -409,6 +563,7 @@ def parameter_lines(parameters):
     for name, value in asdict(parameters).items():
         label, scale = PRINT_UNITS[name]
         lines.append(f"{label} = {value * scale:.4f}")
+    lines.append(f"r_in_ohm = {parameters.r_in:.4f}")
     return lines
 
 

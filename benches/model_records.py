@@ -20,13 +20,22 @@ OUTPUT = ROOT / "build" / "model"
 COUNT_NODES = ["vdd", "count3", "count2", "count1", "count0"]
 
 # PULSE PAIRS
+# The limit of each pair is bisected on the transistors and the model in the
+# same run. The near-trip pulse sits this far above the transistors' pulsed trip.
 PAIR_UA = 32.0
-PAIR_FIRST_NS = 4.0
-PAIR_LAST_NS = 12.0
-PAIR_STEP_NS = 0.1
+LARGE_PAIR_UA = 64.0
+OVERLOAD_UA = 320.0
+NEAR_TRIP_ABOVE_UA = 0.5
+PAIR_FIRST_NS = 2.0
+PAIR_LAST_NS = 16.0
 PAIR_RESOLUTION_NS = 0.01
-PAIR_TAIL_NS = 40.0
-PAIR_STEP_LIMIT_NS = 0.02
+PAIR_TAIL_NS = 30.0
+PAIR_STEP_LIMIT_NS = 0.01  # narrow hit_n pulses are under-read at coarser steps
+PULSED_TRIP_LOW_UA = 10.0
+PULSED_TRIP_HIGH_UA = 32.0
+PULSED_TRIP_RESOLUTION_UA = 0.05
+VARIANT_DETECTOR_PF = 3.0
+VARIANT_EDGE_NS = 4.0
 
 # POISSON TRAINS
 RATES_MHZ = (1, 2, 5, 10, 20, 50, 100)
@@ -51,27 +60,24 @@ def read_counter(time, traces, at):
 
 
 # PAIR LIMIT
-def pair_count(runner, spacing_ns):
+def pair_count(runner, first_ua, second_ua, spacing_ns):
     stop = bench.PULSE_START_NS + spacing_ns + PAIR_TAIL_NS
-    settings = bench.pulse_settings(PAIR_UA, second_ua=PAIR_UA, second_start_ns=bench.PULSE_START_NS + spacing_ns)
+    settings = bench.pulse_settings(first_ua, second_ua=second_ua,
+                                    second_start_ns=bench.PULSE_START_NS + spacing_ns)
     time, traces = runner.transient(stop, PAIR_STEP_LIMIT_NS, COUNT_NODES, settings)
     return read_counter(time, traces, (stop - 1) * 1e-9)
 
 
-def pair_sweep(runner):
-    spacings = np.round(np.arange(PAIR_FIRST_NS, PAIR_LAST_NS + PAIR_STEP_NS / 2, PAIR_STEP_NS), 6)
-    counts = [pair_count(runner, spacing) for spacing in spacings]
-    return measure.pair_limit(spacings, counts), spacings, counts
-
-
-def pair_bisection(runner):
-    """Pair limit by halving, assuming one change from 1 to 2 counts inside the sweep's range."""
+def pair_bisection(runner, first_ua, second_ua):
+    """Least spacing at which the pair counts 2, assuming one change from 1 to 2 counts in the range."""
     low, high = PAIR_FIRST_NS, PAIR_LAST_NS
-    if pair_count(runner, low) != 1 or pair_count(runner, high) != 2:
-        raise MeasureError("the pair limit lies outside the sweep's range")
+    ends = pair_count(runner, first_ua, second_ua, low), pair_count(runner, first_ua, second_ua, high)
+    if ends != (1, 2):
+        raise MeasureError(f"a {first_ua:g} then {second_ua:g} uA pair read {ends[0]} at {low} ns "
+                           f"and {ends[1]} at {high} ns, so its limit lies outside the range")
     while high - low > PAIR_RESOLUTION_NS:
         middle = 0.5 * (low + high)
-        count = pair_count(runner, middle)
+        count = pair_count(runner, first_ua, second_ua, middle)
         if count not in (1, 2):
             raise MeasureError(f"a pair {middle:.3f} ns apart read {count}")
         if count == 2:
@@ -81,12 +87,72 @@ def pair_bisection(runner):
     return high
 
 
+def pulsed_trip(runner):
+    """Least amplitude of a lone pulse that counts, in uA."""
+    def count(amplitude):
+        stop = bench.PULSE_START_NS + PAIR_TAIL_NS
+        time, traces = runner.transient(stop, bench.PULSE_STEP_NS, COUNT_NODES, bench.pulse_settings(amplitude))
+        return read_counter(time, traces, (stop - 1) * 1e-9)
+
+    low, high = PULSED_TRIP_LOW_UA, PULSED_TRIP_HIGH_UA
+    if count(low) != 0 or count(high) != 1:
+        raise MeasureError("the pulsed trip lies outside the amplitude range")
+    while high - low > PULSED_TRIP_RESOLUTION_UA:
+        middle = 0.5 * (low + high)
+        reading = count(middle)
+        if reading not in (0, 1):
+            raise MeasureError(f"a lone {middle:.3f} uA pulse read {reading}")
+        if reading == 1:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def pair_kinds(near_ua):
+    return {
+        "equal": (PAIR_UA, PAIR_UA),
+        "near_then_large": (near_ua, LARGE_PAIR_UA),
+        "large_then_near": (LARGE_PAIR_UA, near_ua),
+        "overload": (OVERLOAD_UA, PAIR_UA),
+    }
+
+
 def pair_limits(setting, runner, parameters):
+    """Pair limits of the transistors and the model at this corner, with the pulsed trips they rest on."""
     runner.load(bench.transistor_deck(setting), "pairs_transistors.sp")
-    transistor = pair_bisection(runner)
+    transistor_trip = pulsed_trip(runner)
+    near = transistor_trip + NEAR_TRIP_ABOVE_UA
+    kinds = pair_kinds(near)
+    transistor = {name: pair_bisection(runner, *amplitudes) for name, amplitudes in kinds.items()}
     runner.load(bench.model_deck(setting, parameters), "pairs_model.sp")
-    model, spacings, counts = pair_sweep(runner)
-    return transistor, model
+    model_trip = pulsed_trip(runner)
+    model = {name: pair_bisection(runner, *amplitudes) for name, amplitudes in kinds.items()}
+    figures = {"transistor_pulsed_trip_ua": transistor_trip, "model_pulsed_trip_ua": model_trip,
+               "near_trip_pulse_ua": near}
+    for name in kinds:
+        figures[f"transistor_{name}_pair_ns"] = transistor[name]
+        figures[f"model_{name}_pair_ns"] = model[name]
+        figures[f"{name}_pair_difference_ns"] = model[name] - transistor[name]
+    figures["worst_pair_difference_ns"] = max(abs(model[name] - transistor[name]) for name in kinds)
+    return figures
+
+
+def variant_delays(setting, runner, parameters):
+    """Delay at 32 uA with a 3 pF detector and with 4 ns edges, transistors and model."""
+    variants = {"3pf": {"detector_pf": VARIANT_DETECTOR_PF}, "4ns_edges": {"edge_ns": VARIANT_EDGE_NS}}
+    figures = {}
+    for source, deck, hit_node, nodes in (
+            ("transistor", bench.transistor_deck(setting), "xchannel.hit_n", bench.CHANNEL_NODES),
+            ("model", bench.model_deck(setting, parameters), "hit_n", bench.MODEL_NODES)):
+        runner.load(deck, f"variants_{source}.sp")
+        for name, changes in variants.items():
+            settings = bench.pulse_settings(PAIR_UA, **changes)
+            time, traces = runner.transient(bench.PULSE_RUN_NS, bench.PULSE_STEP_NS, nodes, settings)
+            figures[f"{source}_delay_{name}_ns"] = bench.response_delay(time, traces, hit_node)[0]
+    for name in variants:
+        figures[f"delay_error_{name}_ns"] = figures[f"model_delay_{name}_ns"] - figures[f"transistor_delay_{name}_ns"]
+    return figures
 
 
 # POISSON TRAINS
@@ -205,11 +271,17 @@ def main(argv=None):
         figures = {}
         try:
             parameters, _ = bench.fitted_parameters(setting, runner)
-            if arguments.record in ("pairs", "count-loss"):
-                transistor, model = pair_limits(setting, runner, parameters)
+            if arguments.record == "pairs":
+                figures.update(pair_limits(setting, runner, parameters))
+                report(figures)
+                figures.update(variant_delays(setting, runner, parameters))
+            if arguments.record == "count-loss":
+                runner.load(bench.transistor_deck(setting), "pairs_transistors.sp")
+                transistor = pair_bisection(runner, PAIR_UA, PAIR_UA)
+                runner.load(bench.model_deck(setting, parameters), "pairs_model.sp")
+                model = pair_bisection(runner, PAIR_UA, PAIR_UA)
                 figures.update(transistor_pair_limit_ns=transistor, model_pair_limit_ns=model,
                                pair_difference_ns=abs(model - transistor))
-            if arguments.record == "count-loss":
                 rows = count_loss(setting, runner, parameters, transistor * 1e-9)
                 path = OUTPUT / f"count_loss_{setting.corner}.csv"
                 write_csv(path, rows)
@@ -232,11 +304,21 @@ def main(argv=None):
     except (bench.BenchError, SimulationError, MeasureError) as error:
         print(f"model_records: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    report(figures)
     for line in bench.parameter_lines(parameters):
         print(line)
     return 0
+
+
+def report(figures):
+    """Prints each figure once, so a long record shows what it has before a later step fails."""
+    for name, value in figures.items():
+        if name not in PRINTED:
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+            PRINTED.add(name)
+
+
+PRINTED = set()
 
 
 if __name__ == "__main__":

@@ -5,15 +5,19 @@
 module comparator(in, vref, hit_n, vdd, vss);
   inout in, vref, hit_n, vdd, vss;
   electrical in, vref, hit_n, vdd, vss;
-  electrical x, y1, y2, y3;
+  electrical g, x, y1, y2, y3;
+  electrical armed, request, low, low_time, high, high_time;
 
   // INPUT
-  parameter real r_in = 230 from (0:inf);          // input resistance to vref, ohm
-  parameter real c_in = 0.5e-12 from [0:inf);      // input capacitance of the core and DACs, F
+  parameter real gm_cg = 0.75e-3 from (0:inf);      // common-gate transconductance, S
+  parameter real a_amp = 4.8 from (0:inf);          // feedback amplifier gain at low frequency
+  parameter real tau_amp = 0.65e-9 from (0:inf);    // feedback amplifier time constant, s
+  parameter real c_in = 0.28e-12 from [0:inf);      // capacitance of the input node, F
+  parameter real i_cg_max = 250e-6 from (0:inf);    // largest current that the common gate adds to its idle, A
 
   // DECISION AT X
   parameter real i_trip = 15e-6;                    // static trip, A
-  parameter real i_hyst = 2e-6 from [0:inf);        // load unit dropped while firing, A
+  parameter real i_hyst = 2e-6 from [0:inf);        // trip minus release, A
   parameter real c_x = 70e-15 from (0:inf);         // capacitance at x, F
   parameter real v_m = 0.9 from (0:inf);            // first inverter switching point, V
   parameter real v_high = 1.1 from (0:inf);         // x at idle, V
@@ -21,43 +25,116 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real v_slope_low = 0.06 from (0:inf);   // lower clamp, V per e-fold of current
 
   // GAIN STAGE
-  parameter real v_gain = 0.01 from (0:inf);        // x swing that switches the first inverter, V
+  parameter real v_gain = 0.05 from (0:inf);        // overdrive of x that the first inverter's drive saturates at, V
   parameter real tau_gate = 0.3e-9 from (0:inf);    // time constant of each ladder section, s
   parameter real r_out = 100 from (0:inf);          // output resistance at hit_n, ohm
 
-  real supply, i_x, firing, i_load, i_knee, i_up, i_down, drive;
+  // HIT SHAPER
+  parameter real t_low = 2.6e-9 from (0:inf);       // least low time of hit_n, s
+  parameter real t_high = 2.6e-9 from (0:inf);      // least high time of hit_n, s
+  parameter real tau_latch = 10e-12 from (0:inf);   // regeneration time of the shaper's latches, s
+
+  // Widths of the smooth steps, as a fraction of a level from 0 to 1. The
+  // dropped load unit switches within 0.2 mV of x around v_m, so that its
+  // positive feedback cannot trip the model before x reaches v_m.
+  localparam real w_fire = 1e-3;
+  localparam real w_logic = 0.02;
+
+  real supply, v_amp, ratio, i_m1, i_cg, firing, i_load, i_knee, i_up, i_down, overdrive, swing;
+  real raw_low, running, arm_set, request_set, request_clear, low_set, low_done, high_done;
+
+  analog function real beyond;
+    input level, threshold, width;
+    real level, threshold, width;
+    begin
+      beyond = 0.5 * (1.0 + tanh((level - threshold) / width));
+    end
+  endfunction
+
+  // A latch from 0 to 1 that holds its state, regenerating with tau_latch.
+  analog function real latch;
+    input state, set, clear;
+    real state, set, clear;
+    begin
+      latch = 0.5 * (1.0 + tanh((state - 0.5 + set - clear) / w_logic)) - state;
+    end
+  endfunction
 
   analog begin
     supply = V(vdd, vss);
 
-    // input held at vref through r_in
-    i_x = V(vref, in) / r_in;
-    I(vdd, in) <+ i_x;
+    // REGULATED INPUT
+    // The amplifier output g carries its own deviation from idle, and its
+    // target is limited to the swing that i_cg_max gives through gm_cg, so it
+    // cannot wind up beyond the current that the common gate can pass.
+    v_amp = i_cg_max / gm_cg;
+    I(g, vss) <+ V(g, vss) - v_amp * tanh(a_amp * V(vref, in) / v_amp);
+    I(g, vss) <+ ddt(tau_amp * V(g, vss));
+    i_m1 = gm_cg * (V(vref, in) + V(g, vss));
+    ratio = i_m1 / i_cg_max;
+    i_cg = i_m1 / sqrt(sqrt(1.0 + ratio * ratio * ratio * ratio));
+    I(vdd, in) <+ i_cg;
     I(in, vss) <+ ddt(c_in * V(in, vss));
 
-    // The load unit that fire drops follows the middle of the ladder, where
-    // fire sits in the transistor chain. The ladder carries a level from 0 to 1.
-    firing = 1.0 - V(y2, vss);
+    // TRIP AT X
+    // I_trip is the load's surplus over the sink and the DACs, so x crosses
+    // v_m when the common gate's current beyond idle reaches i_trip. The upper
+    // clamp carries the whole surplus at idle, so a pulse must first remove
+    // about c_x * (v_high - v_m). Both clamps pass i_knee with x at v_m.
+    firing = 1.0 - beyond(V(y2, vss), 0.5, w_fire);
     i_load = i_trip - i_hyst * firing;
-
-    // charge balance at x between the clamps
-    // The upper clamp carries the whole trip current at idle, so a pulse must
-    // remove about c_x * (v_high - v_m) before the decision. Both clamps pass
-    // i_knee with x at v_m.
     i_knee = i_trip * exp((v_m - v_high) / v_slope_high);
     i_up = i_trip * limexp((V(x, vss) - v_high) / v_slope_high);
     i_down = i_knee * limexp((v_m - V(x, vss)) / v_slope_low);
-    I(vss, x) <+ i_load - i_x - i_up + i_down;
+    I(vss, x) <+ i_load - i_cg - i_up + i_down;
     I(x, vss) <+ ddt(c_x * V(x, vss));
 
-    // inverters as a switching point and an RC ladder
-    drive = 0.5 * (1.0 + tanh((V(x, vss) - v_m) / v_gain));
-    I(y1, vss) <+ V(y1, vss) - drive;
+    // GAIN STAGE
+    // The first inverter integrates the overdrive of x past v_m, so its delay
+    // follows the slew of x, and the two sections after it add a fixed delay.
+    // Its output settles at 0 or 1, with a width of 1% of v_gain between.
+    overdrive = tanh((V(x, vss) - v_m) / v_gain);
+    swing = sqrt(overdrive * overdrive + 1e-4);
+    I(y1, vss) <+ -(0.5 * overdrive + 0.5 * swing * (1.0 - 2.0 * V(y1, vss)));
     I(y1, vss) <+ ddt(tau_gate * V(y1, vss));
     I(y2, vss) <+ V(y2, vss) - V(y1, vss);
     I(y2, vss) <+ ddt(tau_gate * V(y2, vss));
     I(y3, vss) <+ V(y3, vss) - V(y2, vss);
     I(y3, vss) <+ ddt(tau_gate * V(y3, vss));
-    I(hit_n, vss) <+ (V(hit_n, vss) - supply * V(y3, vss)) / r_out;
+
+    // HIT SHAPER
+    // Each fall of raw_n (y3 low) arms one request, and a request is served
+    // with a low time of t_low and a high time of t_high. A fall that comes
+    // while hit_n is held stays pending, and a third fall is lost.
+    raw_low = 1.0 - beyond(V(y3, vss), 0.5, w_logic);
+    arm_set = (1.0 - raw_low) * (1.0 - V(request, vss));
+    I(armed, vss) <+ -latch(V(armed, vss), arm_set, V(request, vss));
+    I(armed, vss) <+ ddt(tau_latch * V(armed, vss));
+
+    // A served request is cleared in the first tenth of the low time only,
+    // so a fall during the rest of it stays pending.
+    request_set = raw_low * V(armed, vss);
+    request_clear = V(low, vss) * (1.0 - beyond(V(low_time, vss), 0.1, w_logic)) * (1.0 - request_set);
+    I(request, vss) <+ -latch(V(request, vss), request_set, request_clear);
+    I(request, vss) <+ ddt(tau_latch * V(request, vss));
+
+    // The high time starts when the low time ends, and only then is the low
+    // latch cleared, so the two latches never race.
+    low_done = beyond(V(low_time, vss), 1.0, w_logic);
+    low_set = V(request, vss) * (1.0 - V(high, vss));
+    I(low, vss) <+ -latch(V(low, vss), low_set, V(high, vss));
+    I(low, vss) <+ ddt(tau_latch * V(low, vss));
+    running = beyond(V(low, vss), 0.5, w_logic);
+    I(low_time, vss) <+ -(running - (1.0 - running) * V(low_time, vss) * t_low / tau_latch);
+    I(low_time, vss) <+ ddt(t_low * V(low_time, vss));
+
+    high_done = beyond(V(high_time, vss), 1.0, w_logic);
+    I(high, vss) <+ -latch(V(high, vss), low_done, high_done);
+    I(high, vss) <+ ddt(tau_latch * V(high, vss));
+    running = beyond(V(high, vss), 0.5, w_logic);
+    I(high_time, vss) <+ -(running - (1.0 - running) * V(high_time, vss) * t_high / tau_latch);
+    I(high_time, vss) <+ ddt(t_high * V(high_time, vss));
+
+    I(hit_n, vss) <+ (V(hit_n, vss) - supply * (1.0 - V(low, vss))) / r_out;
   end
 endmodule

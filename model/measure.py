@@ -62,16 +62,73 @@ def falling_edges(time, values, level, name="trace"):
     return times
 
 
+def low_intervals(time, values, level, name="trace"):
+    """(fall, rise) times of every low pulse; a trace that ends low is refused."""
+    time, values = check_trace(time, values, name)
+    intervals = []
+    for fall in falling_edges(time, values, level, name):
+        try:
+            rise = crossing(time, values, level, "rise", after=fall, name=name)
+        except MeasureError as error:
+            raise MeasureError(f"{name} falls at {fall:g} s and never rises") from error
+        intervals.append((fall, rise))
+    return intervals
+
+
 # BLOCK FIGURES
-def admittance(z_real, z_imag, frequency):
-    """Input resistance and capacitance from the impedance at one frequency."""
+def admittance_point(z_real, z_imag, frequency):
+    """Admittance from the impedance at one frequency."""
     z = complex(z_real, z_imag)
     if not (math.isfinite(z.real) and math.isfinite(z.imag)) or abs(z) == 0 or frequency <= 0:
         raise MeasureError(f"unusable impedance {z} at {frequency:g} Hz")
     y = 1 / z
     if y.real <= 0:
         raise MeasureError(f"impedance {z} at {frequency:g} Hz has no positive conductance")
+    return y
+
+
+def parallel_rc(y, frequency):
+    """Resistance and capacitance in parallel that give the admittance at one frequency."""
     return 1 / y.real, y.imag / (2 * math.pi * frequency)
+
+
+def input_admittance(gm_cg, a_amp, tau_amp, c_in, frequency):
+    """Regulated common gate: gm (1 + A / (1 + s tau)) beside the node's capacitance."""
+    s = 2j * math.pi * frequency
+    return gm_cg * (1 + a_amp / (1 + s * tau_amp)) + s * c_in
+
+
+def input_fit(points, loop_frequencies, node_frequency, iterations=30):
+    """gm_cg, a_amp, tau_amp and c_in from admittances at two loop frequencies and one high frequency.
+
+    The amplifier term is taken from the two loop points, where 1/A is linear in
+    frequency, and gm and the capacitance from the high point, where the
+    amplifier's remaining gain is subtracted. The two steps are repeated until
+    they agree.
+    """
+    try:
+        loop = [(2 * math.pi * f, points[f]) for f in loop_frequencies]
+        node_omega, node = 2 * math.pi * node_frequency, points[node_frequency]
+    except KeyError as error:
+        raise MeasureError(f"no admittance at {error.args[0]:g} Hz") from error
+    if len(loop) != 2 or loop[0][0] >= loop[1][0] or loop[1][0] >= node_omega:
+        raise MeasureError("input fit needs two loop frequencies in order below the node frequency")
+    gm_cg, c_in = node.real, node.imag / node_omega
+    a_amp = tau_amp = None
+    for _ in range(iterations):
+        terms = [y - gm_cg - 1j * omega * c_in for omega, y in loop]
+        if min(abs(term) for term in terms) < 1e-6 * abs(node):
+            raise MeasureError("the admittance shows no amplifier term below the node frequency")
+        inverse = [gm_cg / term for term in terms]
+        a_amp = 2 / (inverse[0].real + inverse[1].real)
+        tau_amp = a_amp * 0.5 * sum(value.imag / omega for (omega, _), value in zip(loop, inverse))
+        gain = a_amp / (1 + 1j * node_omega * tau_amp)
+        gm_cg = node.real / (1 + gain.real)
+        c_in = (node.imag - gm_cg * gain.imag) / node_omega
+    for name, value in (("gm_cg", gm_cg), ("a_amp", a_amp), ("tau_amp", tau_amp), ("c_in", c_in)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"input fit gives {name} = {value:g}")
+    return gm_cg, a_amp, tau_amp, c_in
 
 
 def ramp_current(time, start, stop, low, high):
@@ -114,6 +171,13 @@ def bisect(function, low, high, target, steps=40):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def bisect_log(function, low, high, target, steps=40):
+    """As bisect, halving the ratio of the bounds instead of their difference."""
+    if not 0 < low < high:
+        raise MeasureError(f"logarithmic bounds {low:g} and {high:g}")
+    return math.exp(bisect(lambda value: function(math.exp(value)), math.log(low), math.log(high), target, steps))
 
 
 # DEAD TIME

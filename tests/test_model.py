@@ -59,22 +59,61 @@ def test_falling_edges_counts_each_fall():
 
 
 # BLOCK FIGURES
-def test_admittance_recovers_parallel_rc():
+def test_admittance_point_and_parallel_rc_recover_a_known_pair():
     resistance, capacitance, frequency = 230.0, 0.27e-12, 3e9
     y = 1 / resistance + 2j * math.pi * frequency * capacitance
     z = 1 / y
-    r, c = measure.admittance(z.real, z.imag, frequency)
+    point = measure.admittance_point(z.real, z.imag, frequency)
+    r, c = measure.parallel_rc(point, frequency)
     assert r == pytest.approx(resistance, rel=1e-9)
     assert c == pytest.approx(capacitance, rel=1e-9)
 
 
-def test_admittance_refuses_garbled_impedance():
+def test_admittance_point_refuses_garbled_impedance():
     with pytest.raises(MeasureError):
-        measure.admittance(float("nan"), 0.0, 1e6)
+        measure.admittance_point(float("nan"), 0.0, 1e6)
     with pytest.raises(MeasureError):
-        measure.admittance(0.0, 0.0, 1e6)
+        measure.admittance_point(0.0, 0.0, 1e6)
     with pytest.raises(MeasureError):
-        measure.admittance(-100.0, 5.0, 1e6)
+        measure.admittance_point(-100.0, 5.0, 1e6)
+
+
+LOOP = (10e6, 100e6)
+NODE = 3e9
+
+
+def regulated_points(gm_cg=0.73e-3, a_amp=4.96, tau_amp=0.66e-9, c_in=0.296e-12):
+    return {f: measure.input_admittance(gm_cg, a_amp, tau_amp, c_in, f) for f in (*LOOP, NODE)}
+
+
+def test_input_fit_recovers_a_regulated_input():
+    gm_cg, a_amp, tau_amp, c_in = measure.input_fit(regulated_points(), LOOP, NODE)
+    assert gm_cg == pytest.approx(0.73e-3, rel=1e-6)
+    assert a_amp == pytest.approx(4.96, rel=1e-6)
+    assert tau_amp == pytest.approx(0.66e-9, rel=1e-6)
+    assert c_in == pytest.approx(0.296e-12, rel=1e-6)
+
+
+def test_regulated_input_is_inductive_below_the_crossover():
+    points = regulated_points()
+    r_10, c_10 = measure.parallel_rc(points[10e6], 10e6)
+    r_100, c_100 = measure.parallel_rc(points[100e6], 100e6)
+    assert r_10 == pytest.approx(1 / (0.73e-3 * 5.96), rel=0.01)
+    assert r_100 > r_10
+    assert c_10 < -1.5e-12
+    assert c_10 < c_100 < 0
+
+
+def test_input_fit_refuses_missing_or_unusable_points():
+    points = regulated_points()
+    del points[100e6]
+    with pytest.raises(MeasureError):
+        measure.input_fit(points, LOOP, NODE)
+    with pytest.raises(MeasureError):
+        measure.input_fit(regulated_points(), LOOP[::-1], NODE)
+    capacitive = {f: 1 / 230.0 + 2j * math.pi * f * 0.3e-12 for f in (*LOOP, NODE)}
+    with pytest.raises(MeasureError):
+        measure.input_fit(capacitive, LOOP, NODE)
 
 
 def test_clamp_slopes_recover_an_exponential_law():
@@ -105,6 +144,9 @@ def test_ramp_current_and_bisect():
     assert measure.bisect(lambda x: x * x, 0.0, 4.0, 2.0) == pytest.approx(math.sqrt(2), rel=1e-6)
     with pytest.raises(MeasureError):
         measure.bisect(lambda x: x, 0.0, 1.0, 2.0)
+    assert measure.bisect_log(lambda x: x * x, 1e-3, 3.0, 0.25) == pytest.approx(0.5, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.bisect_log(lambda x: x, 0.0, 1.0, 0.5)
 
 
 # DEAD TIME
@@ -198,19 +240,78 @@ def test_bench_refuses_a_missing_environment():
         model_bench.setting_from_environment(environment)
 
 
+def typical_parameters(**changes):
+    values = dict(gm_cg=0.73e-3, a_amp=4.96, tau_amp=0.66e-9, c_in=0.296e-12, i_cg_max=300e-6, i_trip=14.8e-6,
+                  i_hyst=1.9e-6, c_x=70e-15, v_m=0.92, v_high=1.1, v_slope_high=0.076, v_slope_low=0.052,
+                  v_gain=0.3, tau_gate=0.25e-9)
+    values.update(changes)
+    return model_bench.Parameters(**values)
+
+
 def test_model_card_names_every_parameter():
-    parameters = model_bench.Parameters(
-        r_in=230.0, c_in=0.27e-12, i_trip=14.8e-6, i_hyst=2.2e-6, c_x=98e-15, v_m=0.92, v_high=1.1,
-        v_slope_high=0.076, v_slope_low=0.052, tau_gate=0.26e-9)
+    parameters = typical_parameters(c_x=98e-15)
     card = parameters.card()
     source = (ROOT / "model" / "comparator.va").read_text()
-    for name in ("r_in", "c_in", "i_trip", "i_hyst", "c_x", "v_m", "v_high", "v_slope_high",
-                 "v_slope_low", "tau_gate"):
+    for name in ("gm_cg", "a_amp", "tau_amp", "c_in", "i_cg_max", "i_trip", "i_hyst", "c_x", "v_m", "v_high",
+                 "v_slope_high", "v_slope_low", "v_gain", "tau_gate", "t_low", "t_high"):
         assert f" {name}=" in card
         assert f"parameter real {name} " in source
     lines = model_bench.parameter_lines(parameters)
-    assert "r_in_ohm = 230.0000" in lines
     assert "c_x_ff = 98.0000" in lines
+    assert "t_low_ns = 2.6000" in lines
+    assert f"r_in_ohm = {1 / (0.73e-3 * 5.96):.4f}" in lines
+
+
+# TRIP FIT
+class OffsetModel:
+    """Stands in for the model runs: its ramp trips 0.45 uA under i_trip and releases 0.6 uA over i_trip - i_hyst."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def ramp(self, parameters):
+        self.runs += 1
+        return parameters.i_trip - 0.45e-6, parameters.i_trip - parameters.i_hyst + 0.6e-6
+
+
+def test_fit_trip_moves_the_model_onto_the_transistors_ramp():
+    target = {"i_trip": 15.2e-6, "i_release": 13.1e-6}
+    parameters = typical_parameters(i_trip=15.2e-6, i_hyst=2.1e-6)
+    model = OffsetModel()
+    model_bench.fit_trip(model, parameters, target)
+    trip, release = model.ramp(parameters)
+    assert trip == pytest.approx(15.2e-6, abs=1e-9)
+    assert release == pytest.approx(13.1e-6, abs=1e-9)
+    assert parameters.i_trip == pytest.approx(15.65e-6, abs=1e-9)
+    assert parameters.i_hyst == pytest.approx(3.15e-6, abs=1e-9)
+    assert model.runs <= model_bench.TRIP_ITERATIONS + 1
+
+
+def ramp_trace(trip_ua, release_ua, level=0.9, high=1.8):
+    time = np.linspace(0, model_bench.RAMP_END_NS * 1e-9, 65001)
+    start, top, end = (model_bench.RAMP_START_NS * 1e-9, model_bench.RAMP_TOP_NS * 1e-9,
+                       model_bench.RAMP_END_NS * 1e-9)
+    t_trip = start + trip_ua / model_bench.RAMP_TOP_UA * (top - start)
+    t_release = top + (model_bench.RAMP_TOP_UA - release_ua) / (
+        model_bench.RAMP_TOP_UA - model_bench.RAMP_END_UA) * (end - top)
+    raw = np.where((time > t_trip) & (time < t_release), 0.0, high)
+    return time, raw
+
+
+def test_ramp_figures_read_trip_and_release():
+    time, raw = ramp_trace(14.8, 12.9)
+    trip, release = model_bench.ramp_figures(time, raw, 0.9)
+    assert trip == pytest.approx(14.8e-6, abs=0.01e-6)
+    assert release == pytest.approx(12.9e-6, abs=0.01e-6)
+
+
+def test_ramp_figures_refuse_a_ramp_that_never_trips():
+    time, raw = ramp_trace(14.8, 12.9)
+    with pytest.raises(MeasureError):
+        model_bench.ramp_figures(time, np.full_like(raw, 1.8), 0.9)
+    late = np.where(time > model_bench.RAMP_TOP_NS * 1e-9 + 1e-7, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        model_bench.ramp_figures(time, late, 0.9)
 
 
 def test_model_uses_no_discrete_time_functions():
@@ -287,3 +388,108 @@ def test_reset_plan_reads_every_window_before_its_reset():
     first_read = reads[0]
     eighth_end = starts[7] + model_records.PULSE_LENGTH_NS * 1e-9
     assert eighth_end < first_read < starts[8]
+
+
+# HIT SHAPER IN THE MODEL
+def test_low_intervals_pair_each_fall_with_its_rise():
+    time = np.linspace(0, 20e-9, 2001)
+    hit = np.where(((time > 2e-9) & (time < 5e-9)) | ((time > 9e-9) & (time < 10.5e-9)), 0.0, 1.8)
+    intervals = measure.low_intervals(time, hit, 0.9)
+    assert len(intervals) == 2
+    assert intervals[0][0] == pytest.approx(2e-9, abs=2e-11)
+    assert intervals[0][1] - intervals[0][0] == pytest.approx(3e-9, abs=2e-11)
+    assert intervals[1][1] - intervals[1][0] == pytest.approx(1.5e-9, abs=2e-11)
+    held = np.where(time > 15e-9, 0.0, 1.8)
+    with pytest.raises(MeasureError):
+        measure.low_intervals(time, held, 0.9)
+
+
+@pytest.fixture(scope="module")
+def model_runner(tmp_path_factory):
+    """One libngspice with the model loaded, since the library cannot load it twice in one process."""
+    osdi = ROOT / "build" / "model" / "comparator.osdi"
+    if not osdi.is_file():
+        raise AssertionError(f"missing {osdi}; run make model")
+    directory = tmp_path_factory.mktemp("model")
+    runner = model_bench.open_runner(osdi, log_path=directory / "ngspice.log")
+    runner.directory = directory
+    yield runner
+    runner.simulator.close()
+
+
+def shaper_run(runner, starts_ns, t_low_ns, t_high_ns, amplitude_ua=64.0, stop_ns=80.0):
+    """hit_n of the model alone for 64 uA pulses at the given starts."""
+    parameters = typical_parameters(t_low=t_low_ns * 1e-9, t_high=t_high_ns * 1e-9)
+    lines = ["* model shaper test", ".param vdd=1.8", "vsupply vdd 0 1.8", "vvref vref 0 0.5",
+             "cdetector in 0 2p", "ncomparator in vref hit_n vdd 0 comparator_model", parameters.card(),
+             "chit hit_n 0 12f"]
+    for index, start in enumerate(starts_ns):
+        lines.append(f"vpulse{index} pulse{index} 0 pwl(0 0 {start}n 0 {start + 2}n {amplitude_ua} "
+                     f"{start + 5}n {amplitude_ua} {start + 7}n 0)")
+        lines.append(f"gpulse{index} in 0 pulse{index} 0 1u")
+    lines += [".option method=gear", ".end"]
+    runner.load(lines, str(runner.directory / "shaper.sp"))
+    time, traces = runner.transient(stop_ns, 0.01, ["hit_n"])
+    return time, traces["hit_n"]
+
+
+def test_model_shaper_gives_one_clock_pulse_a_fall(model_runner):
+    time, hit = shaper_run(model_runner, [10.0], 3.0, 3.0)
+    intervals = measure.low_intervals(time, hit, 0.9)
+    assert len(intervals) == 1
+    assert intervals[0][1] - intervals[0][0] == pytest.approx(3.0e-9, abs=0.1e-9)
+
+
+def test_model_shaper_serves_a_pending_fall_after_the_high_time(model_runner):
+    # Pulses 9 ns apart fall twice at the gain stage; a 12 ns period holds the second.
+    time, hit = shaper_run(model_runner, [10.0, 19.0], 6.0, 6.0)
+    intervals = measure.low_intervals(time, hit, 0.9)
+    assert len(intervals) == 2
+    assert intervals[1][0] - intervals[0][0] == pytest.approx(12.0e-9, abs=0.15e-9)
+    assert intervals[1][0] - intervals[0][1] >= 6.0e-9 - 0.05e-9
+
+
+def test_model_shaper_loses_only_a_third_fall_in_one_period(model_runner):
+    time, hit = shaper_run(model_runner, [10.0, 19.0, 28.0], 10.0, 10.0, stop_ns=90.0)
+    assert len(measure.low_intervals(time, hit, 0.9)) == 2
+    time, hit = shaper_run(model_runner, [10.0, 19.0, 40.0], 10.0, 10.0, stop_ns=90.0)
+    assert len(measure.low_intervals(time, hit, 0.9)) == 3
+
+
+# MODEL'S OWN TRIP
+class ModelRamp:
+    """The model alone on the bench's slow ramp, as the bench's model runs see it."""
+
+    def __init__(self, runner):
+        self.runner = runner
+
+    def ramp(self, parameters):
+        bench = model_bench
+        lines = ["* model ramp test", ".param vdd=1.8", "vsupply vdd 0 1.8", "vvref vref 0 0.5",
+                 "cdetector in 0 2p", "ncomparator in vref hit_n vdd 0 comparator_model", parameters.card(),
+                 "chit hit_n 0 12f",
+                 f"vramp ramp 0 pwl(0 0 {bench.RAMP_START_NS}n 0 {bench.RAMP_TOP_NS}n {bench.RAMP_TOP_UA} "
+                 f"{bench.RAMP_END_NS}n {bench.RAMP_END_UA})",
+                 "gramp in 0 ramp 0 1u", ".option method=gear", ".end"]
+        self.runner.load(lines, str(self.runner.directory / "ramp.sp"))
+        time, traces = self.runner.transient(bench.RAMP_END_NS, bench.RAMP_STEP_NS, [bench.MODEL_RAW_NODE])
+        return bench.ramp_figures(time, traces[bench.MODEL_RAW_NODE], 0.5)
+
+
+# With a large v_gain the first inverter integrates so little overdrive on the
+# ramp that the trip comes about 0.1 uA late, which the fit takes out.
+def test_model_trips_and_releases_where_its_parameters_say(model_runner):
+    for i_trip, i_hyst in ((14.8e-6, 1.9e-6), (16.5e-6, 2.4e-6)):
+        parameters = typical_parameters(i_trip=i_trip, i_hyst=i_hyst, v_gain=0.02)
+        trip, release = ModelRamp(model_runner).ramp(parameters)
+        assert trip == pytest.approx(i_trip, abs=0.1e-6)
+        assert release == pytest.approx(i_trip - i_hyst, abs=0.1e-6)
+
+
+def test_fitted_model_trips_on_its_target(model_runner):
+    target = {"i_trip": 15.35e-6, "i_release": 13.05e-6}
+    model = ModelRamp(model_runner)
+    parameters = model_bench.fit_trip(model, typical_parameters(i_trip=14.0e-6, i_hyst=1.0e-6), target)
+    trip, release = model.ramp(parameters)
+    assert trip == pytest.approx(15.35e-6, abs=0.02e-6)
+    assert release == pytest.approx(13.05e-6, abs=0.02e-6)
