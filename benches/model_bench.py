@@ -60,6 +60,9 @@ NODE_FREQUENCY_HZ = 3e9
 RAW_NODE = "xchannel.hit_n"
 MODEL_RAW_NODE = "ncomparator#y3"
 MODEL_X_NODE = "ncomparator#x"
+I_CG_MAX_LOW = 40e-6
+I_CG_MAX_HIGH = 4e-3
+LIMIT_TOLERANCE_NS = 0.05
 TRIP_ITERATIONS = 4
 TRIP_TOLERANCE_UA = 0.01
 T_LOW_DEFAULT = 2.6e-9
@@ -424,6 +427,21 @@ def fit_gate(model, parameters, step, slow):
     return parameters
 
 
+def limit_fit(x_return, target):
+    """The common gate's limit, or no limit where the model without one returns no earlier than the transistors.
+
+    At some corners the transistors' common gate does not limit the large pulse
+    at all, and the model without a limit is then within a few picoseconds of
+    them, on either side.
+    """
+    if x_return(I_CG_MAX_HIGH) < target:
+        if target - x_return(I_CG_MAX_HIGH) > LIMIT_TOLERANCE_NS:
+            raise MeasureError(f"the model returns {target - x_return(I_CG_MAX_HIGH):.3f} ns late "
+                               "after the large pulse even with no limit")
+        return I_CG_MAX_HIGH
+    return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
+
+
 def fit_delay_terms(model, parameters, step, slow, large):
     """C_x from the time x takes to reach V_M on the step, then the gate, then the common gate's limit."""
     def x_cross(c_x):
@@ -442,7 +460,7 @@ def fit_delay_terms(model, parameters, step, slow, large):
     for _ in range(2):
         parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
         fit_gate(model, parameters, step, slow)
-        parameters.i_cg_max = measure.bisect_log(x_return, 40e-6, 4e-3, -large["x_return_ns"], steps=14)
+        parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
     return parameters
 
 

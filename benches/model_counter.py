@@ -15,12 +15,13 @@ from model.measure import MeasureError  # noqa: E402
 from simulation.ngspice import SimulationError  # noqa: E402
 
 # Typical parameters, as printed by the model bench at tt_27C_1v80 on the
-# extracted core (signoff sim signoff/channel.toml model, commit c6e162e, 2026-12-24).
-# The sequence below stays clear of the trip and of the pair limit, so no
-# reading depends on the corner.
+# extracted core (signoff sim signoff/channel.toml model, commit 636cdf6 with
+# the common-gate limit's fallback, 2026-12-25). The sequence below stays
+# clear of the trip and of the pair limit, so no reading depends on the corner.
 TYPICAL = bench.Parameters(
-    r_in=228.67, c_in=274.24e-15, i_trip=14.833e-6, i_hyst=2.1954e-6, c_x=98.057e-15, v_m=0.9235,
-    v_high=1.1049, v_slope_high=0.0761, v_slope_low=0.0523, tau_gate=0.2555e-9)
+    gm_cg=0.6870e-3, a_amp=5.345, tau_amp=0.6974e-9, c_in=292.37e-15, i_cg_max=4e-3, i_trip=14.737e-6,
+    i_hyst=2.0581e-6, c_x=69.315e-15, v_m=0.9235, v_high=1.1043, v_slope_high=0.0762, v_slope_low=0.0524,
+    v_gain=0.1306, tau_gate=0.1693e-9)
 SUPPLY_V = 1.8
 VREF_V = 0.5
 

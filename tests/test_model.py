@@ -493,3 +493,20 @@ def test_fitted_model_trips_on_its_target(model_runner):
     trip, release = model.ramp(parameters)
     assert trip == pytest.approx(15.35e-6, abs=0.02e-6)
     assert release == pytest.approx(13.05e-6, abs=0.02e-6)
+
+
+# COMMON-GATE LIMIT
+def test_limit_fit_finds_the_limit_that_returns_x_on_time():
+    def x_return(i_cg_max):
+        return -(7.5 + 1e-4 / i_cg_max)
+    assert model_bench.limit_fit(x_return, -7.9) == pytest.approx(250e-6, rel=1e-3)
+    assert model_bench.limit_fit(x_return, -8.5) == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_limit_fit_takes_no_limit_only_when_the_model_is_close_without_one():
+    def x_return(i_cg_max):
+        return -(7.5 + 1e-4 / i_cg_max)
+    unlimited = x_return(model_bench.I_CG_MAX_HIGH)
+    assert model_bench.limit_fit(x_return, unlimited + 0.01) == model_bench.I_CG_MAX_HIGH
+    with pytest.raises(MeasureError):
+        model_bench.limit_fit(x_return, unlimited + 0.2)

@@ -80,6 +80,13 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Negative input capacitance.** Read from the core's admittance at 10 MHz, the input capacitance came out at -2.4 pF, because the regulation loop makes the input inductive from 100 kHz up to about 1 GHz. The model bench takes R_in from the conductance at 10 MHz and the node's own capacitance at 3 GHz, where only the common-gate device's gm is left (0.27 pF at tt).
 - **Long trains with collapsed pulses.** The first count-loss run lost 16% of the pulses at 1 MHz. The train's PWL times were printed with six digits, which at 2 ms is a 20 ns grid, so pulse corners merged. Times are now printed in ns with four decimals, and the same train lost 0.8%, one count for each of its 16 gaps under 7 ns.
 - **Two Verilator counters in one deck crashed ngspice.** Two d_cosim instances of the counter's library, or of a copy of it, end in a segmentation fault. The count-loss run therefore reads one counter and resets it only in gaps of the train where no pulse is near, so the reset hides no edge.
+- **Model tripped early on its own ramp.** The dropped load unit followed the ladder through a tanh 10 mV wide, a positive feedback of about 110 uA/V against the clamps' 44 uA/V near V_M, so the model folded over 0.43 to 0.59 uA below `i_trip` and kept only half the transistors' hysteresis. The bench copied the transistors' trip into the parameter, so nothing saw it. The unit now switches within 0.2 mV of x around V_M, and the trip and release are fitted on the model's own ramp.
+- **Input fit with a negative gm.** Fitting gm, the amplifier's gain and pole and the node capacitance exactly to the admittance at 10 and 100 MHz gave gm = -0.36 mS at ss_0C_1v70, because one amplifier pole does not give both points exactly. gm and the node capacitance now come from 3 GHz and the amplifier's gain and pole from 1/A, which is linear in frequency, at 10 and 100 MHz, repeated until the two agree.
+- **Gate delay that did not follow the slew of x.** A wider tanh in front of the linear ladder moved the gate delay on a 24 uA step only from 1.00 to 1.08 ns, against 1.35 ns on the transistors, because a linear lag delays a symmetric input by nearly the same time whatever its slope. The first section now integrates the overdrive of x past V_M, so a slow x drives it late.
+- **No common-gate limit fitted on 160 and 240 uA pulses.** Without any limit, the model's x came back through V_M 0.1 to 0.2 ns after the transistors' on these pulses, so a limit could only make it later. On the transistors x returns 7.58, 7.75 and 8.33 ns after the threshold crossing at 160, 240 and 320 uA (ss_0C_1v70), so the limit acts only above about 250 uA. It is fitted on a 400 uA pulse.
+- **Shaper timer stuck below its end.** The high-time timer discharged through a term weighted by one minus the latch level, and with the latch at 0.998 that term held the timer at 0.997, short of its threshold, so a pending fall was never served. The timers now charge and discharge on a sharp step of the latch level.
+- **`above` is a keyword.** OpenVAF refused a function named `above`, which Verilog-AMS reserves as an event.
+- **The model loaded twice in one process.** A second libngspice instance in the same test process refused the model's instance line. The tests share one instance, which loads the model once.
 
 ## Counter flow and benches
 
