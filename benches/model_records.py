@@ -70,21 +70,9 @@ def pair_count(runner, first_ua, second_ua, spacing_ns):
 
 def pair_bisection(runner, first_ua, second_ua):
     """Least spacing at which the pair counts 2, assuming one change from 1 to 2 counts in the range."""
-    low, high = PAIR_FIRST_NS, PAIR_LAST_NS
-    ends = pair_count(runner, first_ua, second_ua, low), pair_count(runner, first_ua, second_ua, high)
-    if ends != (1, 2):
-        raise MeasureError(f"a {first_ua:g} then {second_ua:g} uA pair read {ends[0]} at {low} ns "
-                           f"and {ends[1]} at {high} ns, so its limit lies outside the range")
-    while high - low > PAIR_RESOLUTION_NS:
-        middle = 0.5 * (low + high)
-        count = pair_count(runner, first_ua, second_ua, middle)
-        if count not in (1, 2):
-            raise MeasureError(f"a pair {middle:.3f} ns apart read {count}")
-        if count == 2:
-            high = middle
-        else:
-            low = middle
-    return high
+    return measure.least_reaching(lambda spacing: pair_count(runner, first_ua, second_ua, spacing),
+                                  PAIR_FIRST_NS, PAIR_LAST_NS, PAIR_RESOLUTION_NS, before=1, after=2,
+                                  name=f"a {first_ua:g} then {second_ua:g} uA pair")
 
 
 def pulsed_trip(runner):
@@ -94,19 +82,8 @@ def pulsed_trip(runner):
         time, traces = runner.transient(stop, bench.PULSE_STEP_NS, COUNT_NODES, bench.pulse_settings(amplitude))
         return read_counter(time, traces, (stop - 1) * 1e-9)
 
-    low, high = PULSED_TRIP_LOW_UA, PULSED_TRIP_HIGH_UA
-    if count(low) != 0 or count(high) != 1:
-        raise MeasureError("the pulsed trip lies outside the amplitude range")
-    while high - low > PULSED_TRIP_RESOLUTION_UA:
-        middle = 0.5 * (low + high)
-        reading = count(middle)
-        if reading not in (0, 1):
-            raise MeasureError(f"a lone {middle:.3f} uA pulse read {reading}")
-        if reading == 1:
-            high = middle
-        else:
-            low = middle
-    return high
+    return measure.least_reaching(count, PULSED_TRIP_LOW_UA, PULSED_TRIP_HIGH_UA, PULSED_TRIP_RESOLUTION_UA,
+                                  before=0, after=1, name="a lone pulse")
 
 
 def pair_kinds(near_ua):

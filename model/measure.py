@@ -180,26 +180,30 @@ def bisect_log(function, low, high, target, steps=40):
     return math.exp(bisect(lambda value: function(math.exp(value)), math.log(low), math.log(high), target, steps))
 
 
+def least_reaching(reading, low, high, resolution, before, after, name="reading"):
+    """Least argument at which a reading changes from `before` to `after`, by halving.
+
+    It assumes one change inside [low, high], and returns the upper end of the
+    last interval, so the answer reads `after` and lies within the resolution
+    above the change.
+    """
+    ends = reading(low), reading(high)
+    if ends != (before, after):
+        raise MeasureError(f"{name} read {ends[0]} at {low:g} and {ends[1]} at {high:g}, "
+                           f"so its change from {before} to {after} lies outside the range")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        value = reading(middle)
+        if value not in (before, after):
+            raise MeasureError(f"{name} read {value} at {middle:g}")
+        if value == after:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 # DEAD TIME
-def pair_limit(spacings, counts):
-    """Smallest spacing from which every wider pair counts 2."""
-    spacings = np.asarray(spacings, dtype=float)
-    counts = np.asarray(counts)
-    if spacings.size == 0 or spacings.shape != counts.shape:
-        raise MeasureError("pair record is empty or uneven")
-    if np.any(np.diff(spacings) <= 0):
-        raise MeasureError("pair spacings must rise")
-    bad = counts[(counts != 1) & (counts != 2)]
-    if bad.size:
-        raise MeasureError(f"a pair read {int(bad[0])}, neither 1 nor 2")
-    if counts[-1] != 2:
-        raise MeasureError("the widest pair did not count 2")
-    if counts[0] != 1:
-        raise MeasureError("the closest pair counted 2, so the limit lies below the sweep")
-    single = np.nonzero(counts == 1)[0]
-    return float(spacings[single[-1] + 1])
-
-
 def nonparalysable(rate, tau):
     return rate / (1 + rate * tau)
 

@@ -150,25 +150,6 @@ def test_ramp_current_and_bisect():
 
 
 # DEAD TIME
-def test_pair_limit_is_the_first_spacing_after_the_last_single():
-    spacings = [4.0, 5.0, 6.0, 7.0, 8.0]
-    assert measure.pair_limit(spacings, [1, 1, 2, 1, 2]) == 8.0
-    assert measure.pair_limit(spacings, [1, 1, 1, 2, 2]) == 7.0
-
-
-def test_pair_limit_refuses_a_bad_record():
-    with pytest.raises(MeasureError):
-        measure.pair_limit([4.0, 5.0], [1, 3])
-    with pytest.raises(MeasureError):
-        measure.pair_limit([4.0, 5.0], [2, 2])
-    with pytest.raises(MeasureError):
-        measure.pair_limit([4.0, 5.0], [1, 1])
-    with pytest.raises(MeasureError):
-        measure.pair_limit([5.0, 4.0], [1, 2])
-    with pytest.raises(MeasureError):
-        measure.pair_limit([], [])
-
-
 def test_dead_time_laws():
     rate, tau = 10e6, 6.65e-9
     assert measure.nonparalysable(rate, tau) == pytest.approx(10e6 / 1.0665, rel=1e-9)
@@ -510,3 +491,30 @@ def test_limit_fit_takes_no_limit_only_when_the_model_is_close_without_one():
     assert model_bench.limit_fit(x_return, unlimited + 0.01) == model_bench.I_CG_MAX_HIGH
     with pytest.raises(MeasureError):
         model_bench.limit_fit(x_return, unlimited + 0.2)
+
+
+# PAIR LIMITS
+def test_least_reaching_finds_the_limit_within_its_resolution():
+    limit = measure.least_reaching(lambda spacing: 2 if spacing >= 6.636 else 1, 2.0, 16.0, 0.01, 1, 2)
+    assert 6.636 <= limit < 6.646
+    trip = measure.least_reaching(lambda amplitude: int(amplitude >= 17.38), 10.0, 32.0, 0.05, 0, 1)
+    assert 17.38 <= trip < 17.43
+
+
+def test_least_reaching_refuses_a_limit_outside_the_range_or_a_third_reading():
+    with pytest.raises(MeasureError):
+        measure.least_reaching(lambda spacing: 2, 2.0, 16.0, 0.01, 1, 2)
+    with pytest.raises(MeasureError):
+        measure.least_reaching(lambda spacing: 1, 2.0, 16.0, 0.01, 1, 2)
+    with pytest.raises(MeasureError):
+        measure.least_reaching(lambda spacing: 2 if spacing > 15 else 1 if spacing < 3 else 3, 2.0, 16.0,
+                               0.01, 1, 2)
+
+
+def test_pair_kinds_cover_both_orders_of_the_unequal_pair():
+    import model_records
+    kinds = model_records.pair_kinds(17.9)
+    assert kinds["equal"] == (32.0, 32.0)
+    assert kinds["near_then_large"] == (17.9, 64.0)
+    assert kinds["large_then_near"] == (64.0, 17.9)
+    assert kinds["overload"] == (320.0, 32.0)
