@@ -68,10 +68,21 @@ def pair_count(runner, first_ua, second_ua, spacing_ns):
     return read_counter(time, traces, (stop - 1) * 1e-9)
 
 
-def pair_bisection(runner, first_ua, second_ua):
-    """Least spacing at which the pair counts 2, assuming one change from 1 to 2 counts in the range."""
-    return measure.least_reaching(lambda spacing: pair_count(runner, first_ua, second_ua, spacing),
-                                  PAIR_FIRST_NS, PAIR_LAST_NS, PAIR_RESOLUTION_NS, before=1, after=2,
+def pair_bisection(runner, first_ua, second_ua, over_counts=None):
+    """Least spacing at which the pair counts 2, assuming one change from 1 to 2 counts in the range.
+
+    A channel without the hit shaper can clock the counter twice on the runt
+    between two pulses at the limit. Such a pair has separated, so it reads as
+    2, and each one is listed in over_counts.
+    """
+    def count(spacing):
+        reading = pair_count(runner, first_ua, second_ua, spacing)
+        if reading > 2 and over_counts is not None:
+            over_counts.append((spacing, reading))
+            return 2
+        return reading
+
+    return measure.least_reaching(count, PAIR_FIRST_NS, PAIR_LAST_NS, PAIR_RESOLUTION_NS, before=1, after=2,
                                   name=f"a {first_ua:g} then {second_ua:g} uA pair")
 
 
@@ -101,10 +112,12 @@ def pair_limits(setting, runner, parameters):
     transistor_trip = pulsed_trip(runner)
     near = transistor_trip + NEAR_TRIP_ABOVE_UA
     kinds = pair_kinds(near)
-    transistor = {name: pair_bisection(runner, *amplitudes) for name, amplitudes in kinds.items()}
+    over_counts = {"transistor": [], "model": []}
+    transistor = {name: pair_bisection(runner, *amplitudes, over_counts["transistor"])
+                  for name, amplitudes in kinds.items()}
     runner.load(bench.model_deck(setting, parameters), "pairs_model.sp")
     model_trip = pulsed_trip(runner)
-    model = {name: pair_bisection(runner, *amplitudes) for name, amplitudes in kinds.items()}
+    model = {name: pair_bisection(runner, *amplitudes, over_counts["model"]) for name, amplitudes in kinds.items()}
     figures = {"transistor_pulsed_trip_ua": transistor_trip, "model_pulsed_trip_ua": model_trip,
                "near_trip_pulse_ua": near}
     for name in kinds:
@@ -112,6 +125,10 @@ def pair_limits(setting, runner, parameters):
         figures[f"model_{name}_pair_ns"] = model[name]
         figures[f"{name}_pair_difference_ns"] = model[name] - transistor[name]
     figures["worst_pair_difference_ns"] = max(abs(model[name] - transistor[name]) for name in kinds)
+    for source, pairs in over_counts.items():
+        figures[f"{source}_over_counts"] = len(pairs)
+        for spacing, reading in pairs:
+            print(f"{source} pair {spacing:.4f} ns apart read {reading}", file=sys.stderr)
     return figures
 
 

@@ -518,3 +518,21 @@ def test_pair_kinds_cover_both_orders_of_the_unequal_pair():
     assert kinds["near_then_large"] == (17.9, 64.0)
     assert kinds["large_then_near"] == (64.0, 17.9)
     assert kinds["overload"] == (320.0, 32.0)
+
+
+def test_pair_bisection_lists_an_over_count_as_a_separated_pair(monkeypatch):
+    import model_records
+    readings = {}
+
+    def pair_count(runner, first_ua, second_ua, spacing):
+        readings[spacing] = 3 if abs(spacing - 6.55) < 0.004 else 2 if spacing > 6.55 else 1
+        return readings[spacing]
+
+    monkeypatch.setattr(model_records, "pair_count", pair_count)
+    over_counts = []
+    limit = model_records.pair_bisection(None, 320.0, 32.0, over_counts)
+    assert 6.546 <= limit <= 6.56
+    assert all(reading == 3 for _, reading in over_counts)
+    assert len(over_counts) == sum(1 for value in readings.values() if value == 3)
+    with pytest.raises(MeasureError):
+        model_records.pair_bisection(None, 320.0, 32.0)
