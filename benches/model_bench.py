@@ -56,6 +56,11 @@ RAMP_STEP_NS = 1.0
 LOOP_FREQUENCIES_HZ = (10e6, 100e6)
 NODE_FREQUENCY_HZ = 3e9
 
+# The charge at x is fitted on the pulsed trip, the least lone pulse that fires.
+PULSED_TRIP_LOW_UA = 10.0
+PULSED_TRIP_HIGH_UA = 32.0
+PULSED_TRIP_RESOLUTION_UA = 0.02
+
 # Nodes that carry the gain stage's output and the shaper's timing
 RAW_NODE = "xchannel.hit_n"
 MODEL_RAW_NODE = "ncomparator#y3"
@@ -341,6 +346,18 @@ def transistor_pulse(runner, amplitude_ua, top_ns):
                      "xchannel.hit_n", top_ns)
 
 
+def fires(runner, nodes, hit_node, amplitude_ua):
+    time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
+    return int(np.min(traces[hit_node] - traces["vdd"] / 2) < 0)
+
+
+def pulsed_trip(runner, nodes, hit_node):
+    """Least amplitude of a lone detector pulse that makes hit_n fall, in A."""
+    return measure.least_reaching(lambda amplitude: fires(runner, nodes, hit_node, amplitude), PULSED_TRIP_LOW_UA,
+                                  PULSED_TRIP_HIGH_UA, PULSED_TRIP_RESOLUTION_UA, before=0, after=1,
+                                  name="a lone pulse") * 1e-6
+
+
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
     return response_delay(time, traces, hit_node)[0]
@@ -390,6 +407,10 @@ class ModelRuns:
                                              pulse_settings(amplitude_ua, top_ns))
         return x_figures(time, traces, traces[MODEL_X_NODE], parameters.v_m, "hit_n", top_ns)
 
+    def pulsed_trip(self, parameters):
+        self.load(parameters)
+        return pulsed_trip(self.runner, MODEL_NODES, "hit_n")
+
     def ramp(self, parameters):
         self.load(parameters)
         time, traces = self.runner.transient(RAMP_END_NS, RAMP_STEP_NS, MODEL_BLOCK_NODES, RAMP_SETTINGS)
@@ -411,19 +432,19 @@ def fit_trip(model, parameters, ramp):
 
 
 def fit_gate(model, parameters, step, slow):
-    """tau_gate holds the gate delay on the step, and v_gain sets how much longer it is on the slow step."""
-    def gate_delay(tau, amplitude):
+    """tau_gate holds the delay on the step, and v_gain sets how much longer it is on the slow step."""
+    def delay(tau, amplitude):
         parameters.tau_gate = tau
-        return model.pulse(parameters, amplitude, STEP_TOP_NS)["gate_ns"]
+        return model.pulse(parameters, amplitude, STEP_TOP_NS)["delay_ns"]
 
-    def slow_gate(v_gain):
+    def slow_delay(v_gain):
         parameters.v_gain = v_gain
-        parameters.tau_gate = measure.bisect(lambda tau: gate_delay(tau, STEP_UA), 1e-12, 2e-9,
-                                             step["gate_ns"], steps=16)
-        return gate_delay(parameters.tau_gate, SLOW_STEP_UA)
+        parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["delay_ns"],
+                                             steps=16)
+        return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_log(slow_gate, 1e-3, 3.0, slow["gate_ns"], steps=12)
-    slow_gate(parameters.v_gain)
+    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 3.0, slow["delay_ns"], steps=12)
+    slow_delay(parameters.v_gain)
     return parameters
 
 
@@ -442,11 +463,11 @@ def limit_fit(x_return, target):
     return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
 
 
-def fit_delay_terms(model, parameters, step, slow, large):
-    """C_x from the time x takes to reach V_M on the step, then the gate, then the common gate's limit."""
-    def x_cross(c_x):
+def fit_delay_terms(model, parameters, trip, step, slow, large):
+    """C_x from the pulsed trip, then the gate from the two steps, then the common gate's limit."""
+    def pulsed_trip(c_x):
         parameters.c_x = c_x
-        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["x_cross_ns"]
+        return model.pulsed_trip(parameters)
 
     # A limit so low that x stays down to the end of the run counts as the
     # latest return, which keeps the search inside its bounds.
@@ -458,7 +479,7 @@ def fit_delay_terms(model, parameters, step, slow, large):
             return -PULSE_RUN_NS
 
     for _ in range(2):
-        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
+        parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
         fit_gate(model, parameters, step, slow)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
     return parameters
@@ -474,6 +495,7 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
     step = transistor_pulse(runner, STEP_UA, STEP_TOP_NS)
     slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
     large = transistor_pulse(runner, LARGE_UA, TOP_NS)
+    trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
     i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
@@ -481,8 +503,8 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
         gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
         i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
         v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9)
-    targets = {"admittance": admittance, "ramp": ramp, "step": step, "slow": slow, "large": large,
-               "i_knee_ua": knee * 1e6}
+    targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
+               "large": large, "i_knee_ua": knee * 1e6}
     return parameters, targets
 
 
@@ -490,7 +512,7 @@ def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     parameters, targets = characterise(setting, runner, counter_model)
     model = ModelRuns(runner, setting, counter_model)
     fit_trip(model, parameters, targets["ramp"])
-    fit_delay_terms(model, parameters, targets["step"], targets["slow"], targets["large"])
+    fit_delay_terms(model, parameters, targets["pulsed_trip"], targets["step"], targets["slow"], targets["large"])
     return parameters, targets
 
 
@@ -504,11 +526,13 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
         "trip_difference_ua": (trip - ramp["i_trip"]) * 1e6,
         "transistor_release_ua": ramp["i_release"] * 1e6, "model_release_ua": release * 1e6,
         "release_difference_ua": (release - ramp["i_release"]) * 1e6,
+        "transistor_pulsed_trip_ua": targets["pulsed_trip"] * 1e6,
+        "model_pulsed_trip_ua": model.pulsed_trip(parameters) * 1e6,
     }
     for name, amplitude, top in (("step", STEP_UA, STEP_TOP_NS), ("slow", SLOW_STEP_UA, STEP_TOP_NS),
                                  ("large", LARGE_UA, TOP_NS)):
         own = model.pulse(parameters, amplitude, top)
-        for key in ("x_cross_ns", "gate_ns", "x_return_ns"):
+        for key in ("delay_ns", "x_cross_ns", "gate_ns", "x_return_ns"):
             figures[f"transistor_{name}_{key}"] = targets[name][key]
             figures[f"model_{name}_{key}"] = own[key]
     admittance = targets["admittance"]

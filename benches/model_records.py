@@ -31,9 +31,6 @@ PAIR_LAST_NS = 16.0
 PAIR_RESOLUTION_NS = 0.01
 PAIR_TAIL_NS = 30.0
 PAIR_STEP_LIMIT_NS = 0.01  # narrow hit_n pulses are under-read at coarser steps
-PULSED_TRIP_LOW_UA = 10.0
-PULSED_TRIP_HIGH_UA = 32.0
-PULSED_TRIP_RESOLUTION_UA = 0.05
 VARIANT_DETECTOR_PF = 3.0
 VARIANT_EDGE_NS = 4.0
 
@@ -86,17 +83,6 @@ def pair_bisection(runner, first_ua, second_ua, over_counts=None):
                                   name=f"a {first_ua:g} then {second_ua:g} uA pair")
 
 
-def pulsed_trip(runner):
-    """Least amplitude of a lone pulse that counts, in uA."""
-    def count(amplitude):
-        stop = bench.PULSE_START_NS + PAIR_TAIL_NS
-        time, traces = runner.transient(stop, bench.PULSE_STEP_NS, COUNT_NODES, bench.pulse_settings(amplitude))
-        return read_counter(time, traces, (stop - 1) * 1e-9)
-
-    return measure.least_reaching(count, PULSED_TRIP_LOW_UA, PULSED_TRIP_HIGH_UA, PULSED_TRIP_RESOLUTION_UA,
-                                  before=0, after=1, name="a lone pulse")
-
-
 def pair_kinds(near_ua):
     return {
         "equal": (PAIR_UA, PAIR_UA),
@@ -106,17 +92,16 @@ def pair_kinds(near_ua):
     }
 
 
-def pair_limits(setting, runner, parameters):
+def pair_limits(setting, runner, parameters, transistor_trip):
     """Pair limits of the transistors and the model at this corner, with the pulsed trips they rest on."""
     runner.load(bench.transistor_deck(setting), "pairs_transistors.sp")
-    transistor_trip = pulsed_trip(runner)
     near = transistor_trip + NEAR_TRIP_ABOVE_UA
     kinds = pair_kinds(near)
     over_counts = {"transistor": [], "model": []}
     transistor = {name: pair_bisection(runner, *amplitudes, over_counts["transistor"])
                   for name, amplitudes in kinds.items()}
     runner.load(bench.model_deck(setting, parameters), "pairs_model.sp")
-    model_trip = pulsed_trip(runner)
+    model_trip = bench.pulsed_trip(runner, bench.MODEL_NODES, "hit_n") * 1e6
     model = {name: pair_bisection(runner, *amplitudes, over_counts["model"]) for name, amplitudes in kinds.items()}
     figures = {"transistor_pulsed_trip_ua": transistor_trip, "model_pulsed_trip_ua": model_trip,
                "near_trip_pulse_ua": near}
@@ -264,9 +249,9 @@ def main(argv=None):
         runner = bench.open_runner()
         figures = {}
         try:
-            parameters, _ = bench.fitted_parameters(setting, runner)
+            parameters, targets = bench.fitted_parameters(setting, runner)
             if arguments.record == "pairs":
-                figures.update(pair_limits(setting, runner, parameters))
+                figures.update(pair_limits(setting, runner, parameters, targets["pulsed_trip"] * 1e6))
                 report(figures)
                 figures.update(variant_delays(setting, runner, parameters))
             if arguments.record == "count-loss":

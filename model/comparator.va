@@ -41,7 +41,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   localparam real w_logic = 0.02;
 
   real supply, v_amp, ratio, i_m1, i_cg, firing, i_load, i_knee, i_up, i_down, overdrive, swing;
-  real raw_low, running, arm_set, request_set, request_clear, low_set, low_done, high_done;
+  real raw_low, raw_high, running, arm_set, request_set, request_clear, low_set, low_done, high_done;
 
   analog function real beyond;
     input level, threshold, width;
@@ -106,8 +106,11 @@ module comparator(in, vref, hit_n, vdd, vss);
     // Each fall of raw_n (y3 low) arms one request, and a request is served
     // with a low time of t_low and a high time of t_high. A fall that comes
     // while hit_n is held stays pending, and a third fall is lost.
-    raw_low = 1.0 - beyond(V(y3, vss), 0.5, w_logic);
-    arm_set = (1.0 - raw_low) * (1.0 - V(request, vss));
+    // The shaper reads raw_n with hysteresis, so a slow crossing near
+    // the trip gives one request and not two.
+    raw_low = 1.0 - beyond(V(y3, vss), 0.3, w_logic);
+    raw_high = beyond(V(y3, vss), 0.7, w_logic);
+    arm_set = raw_high * (1.0 - V(request, vss));
     I(armed, vss) <+ -latch(V(armed, vss), arm_set, V(request, vss));
     I(armed, vss) <+ ddt(tau_latch * V(armed, vss));
 
