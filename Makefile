@@ -60,9 +60,11 @@ build/counter/counter_cosim.so: benches/counter_cosim/counter_cosim.v rtl/counte
 # COMPARATOR MODEL
 model: build/model/comparator.osdi
 
+# The library is replaced by a rename, so a bench that has it loaded keeps its copy.
 build/model/comparator.osdi: model/comparator.va
 	mkdir -p build/model
-	openvaf model/comparator.va -o $@
+	openvaf model/comparator.va -o $@.new
+	mv $@.new $@
 
 # ROUTED COUNTER PICTURE
 # The picture in doc/ is committed; make counter routes the layout that it shows.

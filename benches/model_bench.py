@@ -61,6 +61,10 @@ PULSED_TRIP_LOW_UA = 10.0
 PULSED_TRIP_HIGH_UA = 32.0
 PULSED_TRIP_RESOLUTION_UA = 0.02
 
+# The overshoot of x after it returns, from the load unit that comes back
+OVERSHOOT_WINDOW_NS = 5.0
+OVERSHOOT_LATE_NS = 3.0
+
 # Nodes that carry the gain stage's output and the shaper's timing
 RAW_NODE = "xchannel.hit_n"
 MODEL_RAW_NODE = "ncomparator#y3"
@@ -69,6 +73,7 @@ I_CG_MAX_LOW = 40e-6
 I_CG_MAX_HIGH = 4e-3
 LIMIT_TOLERANCE_NS = 0.05
 TRIP_ITERATIONS = 4
+DELAY_FIT_PASSES = 3  # the gate moves the pulsed trip, so the charge and gate fits are repeated
 TRIP_TOLERANCE_UA = 0.01
 T_LOW_DEFAULT = 2.6e-9
 T_HIGH_DEFAULT = 2.6e-9
@@ -90,6 +95,9 @@ class Parameters:
     v_slope_low: float
     v_gain: float
     tau_gate: float
+    q_kick: float = 0.0
+    tau_store: float = 4e-9
+    tau_kick: float = 0.5e-9
     t_low: float = T_LOW_DEFAULT
     t_high: float = T_HIGH_DEFAULT
 
@@ -324,26 +332,33 @@ def ramp_run(runner):
     }
 
 
-def x_figures(time, traces, x, level, hit_node, top_ns):
-    """Delay, x crossing level, gate delay, lowest x and the return of x, all in ns from the threshold crossing."""
+def x_figures(time, traces, x, level, hit_node, top_ns, x_idle):
+    """Delay, x crossing level, gate delay and the return of x in ns from the threshold crossing, with the
+    lowest x while firing and the overshoot of x above idle after its return."""
     delay, start = response_delay(time, traces, hit_node)
     x_fall = measure.crossing(time, x, level, "fall", after=start, name="x")
     x_rise = measure.crossing(time, x, level, "rise", after=x_fall, name="x")
     settled = (PULSE_START_NS + EDGE_NS + top_ns - 2) * 1e-9
+    after = (time > x_rise) & (time < x_rise + OVERSHOOT_WINDOW_NS * 1e-9)
+    if not np.any(after):
+        raise MeasureError("the run ends before the overshoot of x")
     return {
         "delay_ns": delay,
         "x_cross_ns": (x_fall - start) * 1e9,
         "gate_ns": delay - (x_fall - start) * 1e9,
         "x_return_ns": (x_rise - start) * 1e9,
         "v_low": measure.value_at(time, x, settled, "x"),
+        "overshoot_v": float(np.max(x[after])) - x_idle,
+        "overshoot_late_v": measure.value_at(time, x, x_rise + OVERSHOOT_LATE_NS * 1e-9, "x") - x_idle,
     }
 
 
 def transistor_pulse(runner, amplitude_ua, top_ns):
     run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
     time, traces = runner.transient(run_ns, PULSE_STEP_NS, CHANNEL_NODES, pulse_settings(amplitude_ua, top_ns))
-    return x_figures(time, traces, traces["xchannel.xfrontend.x"], traces["xchannel.xfrontend.xbias_vm"],
-                     "xchannel.hit_n", top_ns)
+    x = traces["xchannel.xfrontend.x"]
+    return x_figures(time, traces, x, traces["xchannel.xfrontend.xbias_vm"], "xchannel.hit_n", top_ns,
+                     measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "x"))
 
 
 def fires(runner, nodes, hit_node, amplitude_ua):
@@ -405,7 +420,9 @@ class ModelRuns:
         run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
         time, traces = self.runner.transient(run_ns, PULSE_STEP_NS, MODEL_BLOCK_NODES,
                                              pulse_settings(amplitude_ua, top_ns))
-        return x_figures(time, traces, traces[MODEL_X_NODE], parameters.v_m, "hit_n", top_ns)
+        x = traces[MODEL_X_NODE]
+        return x_figures(time, traces, x, parameters.v_m, "hit_n", top_ns,
+                         measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "model x"))
 
     def pulsed_trip(self, parameters):
         self.load(parameters)
@@ -432,19 +449,50 @@ def fit_trip(model, parameters, ramp):
 
 
 def fit_gate(model, parameters, step, slow):
-    """tau_gate holds the delay on the step, and v_gain sets how much longer it is on the slow step."""
+    """tau_gate holds the delay on the step, and v_gain sets how much longer it is on the slow step.
+
+    A gate so slow that the model does not fire on the step counts as the
+    latest delay, which keeps each search inside its bounds.
+    """
     def delay(tau, amplitude):
         parameters.tau_gate = tau
-        return model.pulse(parameters, amplitude, STEP_TOP_NS)["delay_ns"]
+        try:
+            return model.pulse(parameters, amplitude, STEP_TOP_NS)["delay_ns"]
+        except MeasureError:
+            return STEP_RUN_NS
 
     def slow_delay(v_gain):
         parameters.v_gain = v_gain
-        parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["delay_ns"],
-                                             steps=16)
+        try:
+            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["delay_ns"],
+                                                 steps=16)
+        except MeasureError:
+            return STEP_RUN_NS
         return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 3.0, slow["delay_ns"], steps=12)
+    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 1.5, slow["delay_ns"], steps=12)
     slow_delay(parameters.v_gain)
+    return parameters
+
+
+def fit_kick(model, parameters, step, large):
+    """q_kick and tau_kick from the overshoot of x after the held step, tau_store from that after the large pulse."""
+    def peak(q_kick):
+        parameters.q_kick = q_kick
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_v"]
+
+    def late(tau_kick):
+        parameters.tau_kick = tau_kick
+        parameters.q_kick = measure.bisect(peak, 0.0, 40e-15, step["overshoot_v"], steps=14)
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_late_v"]
+
+    def short_peak(tau_store):
+        parameters.tau_store = tau_store
+        return -model.pulse(parameters, LARGE_UA, TOP_NS)["overshoot_v"]
+
+    parameters.tau_kick = measure.bisect_log(late, 0.05e-9, 5e-9, step["overshoot_late_v"], steps=12)
+    late(parameters.tau_kick)
+    parameters.tau_store = measure.bisect_log(short_peak, 0.1e-9, 50e-9, -large["overshoot_v"], steps=12)
     return parameters
 
 
@@ -478,10 +526,12 @@ def fit_delay_terms(model, parameters, trip, step, slow, large):
         except MeasureError:
             return -PULSE_RUN_NS
 
-    for _ in range(2):
+    for _ in range(DELAY_FIT_PASSES):
         parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
         fit_gate(model, parameters, step, slow)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
+    fit_kick(model, parameters, step, large)
+    fit_kick(model, parameters, step, large)
     return parameters
 
 
@@ -532,7 +582,7 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
     for name, amplitude, top in (("step", STEP_UA, STEP_TOP_NS), ("slow", SLOW_STEP_UA, STEP_TOP_NS),
                                  ("large", LARGE_UA, TOP_NS)):
         own = model.pulse(parameters, amplitude, top)
-        for key in ("delay_ns", "x_cross_ns", "gate_ns", "x_return_ns"):
+        for key in ("delay_ns", "x_cross_ns", "gate_ns", "x_return_ns", "overshoot_v", "overshoot_late_v"):
             figures[f"transistor_{name}_{key}"] = targets[name][key]
             figures[f"model_{name}_{key}"] = own[key]
     admittance = targets["admittance"]
@@ -597,6 +647,7 @@ PRINT_UNITS = {"gm_cg": ("gm_cg_ms", 1e3), "a_amp": ("a_amp", 1), "tau_amp": ("t
                "i_hyst": ("i_hyst_ua", 1e6), "c_x": ("c_x_ff", 1e15), "v_m": ("v_m_v", 1),
                "v_high": ("v_high_v", 1), "v_slope_high": ("v_slope_high_v", 1),
                "v_slope_low": ("v_slope_low_v", 1), "v_gain": ("v_gain_v", 1), "tau_gate": ("tau_gate_ns", 1e9),
+               "q_kick": ("q_kick_fc", 1e15), "tau_store": ("tau_store_ns", 1e9), "tau_kick": ("tau_kick_ns", 1e9),
                "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9)}
 
 

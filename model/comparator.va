@@ -5,7 +5,7 @@
 module comparator(in, vref, hit_n, vdd, vss);
   inout in, vref, hit_n, vdd, vss;
   electrical in, vref, hit_n, vdd, vss;
-  electrical g, x, y1, y2, y3;
+  electrical g, x, stored, y1, y2, y3;
   electrical armed, request, low, low_time, high, high_time;
 
   // INPUT
@@ -23,6 +23,9 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real v_high = 1.1 from (0:inf);         // x at idle, V
   parameter real v_slope_high = 0.06 from (0:inf);  // upper clamp, V per e-fold of current
   parameter real v_slope_low = 0.06 from (0:inf);   // lower clamp, V per e-fold of current
+  parameter real q_kick = 3e-15 from [0:inf);       // charge the dropped unit stores while off, C
+  parameter real tau_store = 4e-9 from (0:inf);     // time constant of storing it, s
+  parameter real tau_kick = 0.5e-9 from (0:inf);    // time constant of giving it to x on release, s
 
   // GAIN STAGE
   parameter real v_gain = 0.05 from (0:inf);        // overdrive of x that the first inverter's drive saturates at, V
@@ -40,7 +43,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   localparam real w_fire = 1e-3;
   localparam real w_logic = 0.02;
 
-  real supply, v_amp, ratio, i_m1, i_cg, firing, i_load, i_knee, i_up, i_down, overdrive, swing;
+  real supply, v_amp, ratio, i_m1, i_cg, firing, i_kick, i_load, i_knee, i_up, i_down, overdrive, swing;
   real raw_low, raw_high, running, arm_set, request_set, request_clear, low_set, low_done, high_done;
 
   analog function real beyond;
@@ -86,7 +89,12 @@ module comparator(in, vref, hit_n, vdd, vss);
     i_knee = i_trip * exp((v_m - v_high) / v_slope_high);
     i_up = i_trip * limexp((V(x, vss) - v_high) / v_slope_high);
     i_down = i_knee * limexp((v_m - V(x, vss)) / v_slope_low);
-    I(vss, x) <+ i_load - i_cg - i_up + i_down;
+    // While the unit is dropped its drain charges up, and on release that
+    // charge goes into x, which lifts x above v_high for a few ns.
+    I(stored, vss) <+ -(firing * tau_kick / tau_store * (1.0 - V(stored, vss)) - (1.0 - firing) * V(stored, vss));
+    I(stored, vss) <+ ddt(tau_kick * V(stored, vss));
+    i_kick = q_kick / tau_kick * (1.0 - firing) * V(stored, vss);
+    I(vss, x) <+ i_load + i_kick - i_cg - i_up + i_down;
     I(x, vss) <+ ddt(c_x * V(x, vss));
 
     // GAIN STAGE
