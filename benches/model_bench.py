@@ -71,7 +71,7 @@ MODEL_RAW_NODE = "ncomparator#y3"
 MODEL_X_NODE = "ncomparator#x"
 I_CG_MAX_LOW = 40e-6
 I_CG_MAX_HIGH = 4e-3
-LIMIT_TOLERANCE_NS = 0.05
+LIMIT_TOLERANCE_NS = 0.1
 TRIP_ITERATIONS = 4
 DELAY_FIT_PASSES = 3  # the gate moves the pulsed trip, so the charge and gate fits are repeated
 TRIP_TOLERANCE_UA = 0.01
@@ -476,23 +476,28 @@ def fit_gate(model, parameters, step, slow):
 
 
 def fit_kick(model, parameters, step, large):
-    """q_kick and tau_kick from the overshoot of x after the held step, tau_store from that after the large pulse."""
+    """q_kick and tau_kick from the overshoot of x after the held step, tau_store from that after the large pulse.
+
+    The transistors' overshoot also has a slow tail that one time constant does
+    not follow, so tau_kick and tau_store stop at their bounds where the
+    target lies beyond them, and the bench prints both overshoots.
+    """
     def peak(q_kick):
         parameters.q_kick = q_kick
         return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_v"]
 
     def late(tau_kick):
         parameters.tau_kick = tau_kick
-        parameters.q_kick = measure.bisect(peak, 0.0, 40e-15, step["overshoot_v"], steps=14)
+        parameters.q_kick = measure.bisect(peak, 0.0, 2e-12, step["overshoot_v"], steps=24)
         return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_late_v"]
 
     def short_peak(tau_store):
         parameters.tau_store = tau_store
         return -model.pulse(parameters, LARGE_UA, TOP_NS)["overshoot_v"]
 
-    parameters.tau_kick = measure.bisect_log(late, 0.05e-9, 5e-9, step["overshoot_late_v"], steps=12)
+    parameters.tau_kick = measure.bisect_bounded(late, 0.05e-9, 50e-9, step["overshoot_late_v"], steps=12)
     late(parameters.tau_kick)
-    parameters.tau_store = measure.bisect_log(short_peak, 0.1e-9, 50e-9, -large["overshoot_v"], steps=12)
+    parameters.tau_store = measure.bisect_bounded(short_peak, 0.1e-9, 50e-9, -large["overshoot_v"], steps=12)
     return parameters
 
 
@@ -511,8 +516,12 @@ def limit_fit(x_return, target):
     return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
 
 
-def fit_delay_terms(model, parameters, trip, step, slow, large):
-    """C_x from the pulsed trip, then the gate from the two steps, then the common gate's limit."""
+def fit_delay_terms(model, parameters, ramp, trip, step, slow, large):
+    """The gate from the two steps, C_x from the pulsed trip and the common gate's limit, then the kick.
+
+    The gate's lag moves the trip on the ramp and the pulsed trip, so each pass
+    fits the trip again and takes C_x after the gate.
+    """
     def pulsed_trip(c_x):
         parameters.c_x = c_x
         return model.pulsed_trip(parameters)
@@ -527,11 +536,13 @@ def fit_delay_terms(model, parameters, trip, step, slow, large):
             return -PULSE_RUN_NS
 
     for _ in range(DELAY_FIT_PASSES):
-        parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
+        fit_trip(model, parameters, ramp)
         fit_gate(model, parameters, step, slow)
+        parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
     fit_kick(model, parameters, step, large)
     fit_kick(model, parameters, step, large)
+    fit_trip(model, parameters, ramp)
     return parameters
 
 
@@ -561,8 +572,8 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
 def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     parameters, targets = characterise(setting, runner, counter_model)
     model = ModelRuns(runner, setting, counter_model)
-    fit_trip(model, parameters, targets["ramp"])
-    fit_delay_terms(model, parameters, targets["pulsed_trip"], targets["step"], targets["slow"], targets["large"])
+    fit_delay_terms(model, parameters, targets["ramp"], targets["pulsed_trip"], targets["step"], targets["slow"],
+                    targets["large"])
     return parameters, targets
 
 

@@ -180,6 +180,15 @@ def bisect_log(function, low, high, target, steps=40):
     return math.exp(bisect(lambda value: function(math.exp(value)), math.log(low), math.log(high), target, steps))
 
 
+def bisect_bounded(function, low, high, target, steps=40):
+    """As bisect_log, but a target beyond the function's range gives the nearer bound."""
+    if function(low) >= target:
+        return low
+    if function(high) <= target:
+        return high
+    return bisect_log(function, low, high, target, steps)
+
+
 def least_reaching(reading, low, high, resolution, before, after, name="reading"):
     """Least argument at which a reading changes from `before` to `after`, by halving.
 

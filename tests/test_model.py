@@ -536,3 +536,9 @@ def test_pair_bisection_lists_an_over_count_as_a_separated_pair(monkeypatch):
     assert len(over_counts) == sum(1 for value in readings.values() if value == 3)
     with pytest.raises(MeasureError):
         model_records.pair_bisection(None, 320.0, 32.0)
+
+
+def test_bisect_bounded_stops_at_the_nearer_bound():
+    assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 2.0) == pytest.approx(2.0, rel=1e-6)
+    assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 9.0) == 4.0
+    assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 0.5) == 1.0

@@ -93,7 +93,7 @@ A scratch ngspice run on the synthesised counter's cell netlist at tt swept an `
 The comparator model (`model/comparator.va`) takes its parameters from block runs of the extracted core with the DACs at threshold code 8 and trim code 0, at each corner. The fit has changed since the first entries below, which are kept as they were recorded.
 
 - The input is the regulated common gate, gm_cg (1 + A / (1 + s tau_amp)) beside the node's capacitance c_in. gm_cg and c_in come from the core's admittance at 3 GHz, and the amplifier's gain and pole from 10 and 100 MHz, so the input is inductive below the loop's crossover as on the transistors.
-- The common gate passes at most `i_cg_max` above its idle current, and the amplifier's output cannot wind up past the same current. It is fitted so that `x` comes back through V_M after a lone 400 uA pulse when the transistors' does. Where the model without a limit already returns within 0.05 ns of the transistors, no limit is taken (4 mA).
+- The common gate passes at most `i_cg_max` above its idle current, and the amplifier's output cannot wind up past the same current. It is fitted so that `x` comes back through V_M after a lone 400 uA pulse when the transistors' does. Where the model without a limit already returns within 0.1 ns of the transistors, no limit is taken (4 mA).
 - The static trip and release are fitted on the model's own 5 uA/us ramp until they equal the transistors' within 0.01 uA. The dropped load unit switches within 0.2 mV of `x` around V_M, so the fit moves `i_trip` and `i_hyst` by less than 0.15 uA.
 - `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors on a 48 uA step held for 40 ns. The first gate section integrates the overdrive of `x` past V_M, so the gate delay follows the slew of `x`; `tau_gate` holds the gate delay on the 48 uA step and `v_gain` the gate delay on a 24 uA step.
 - The hit shaper serves each fall of the gain stage's output with one low time `t_low` and one high time `t_high` on `hit_n`, and holds one fall pending.
