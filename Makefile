@@ -1,6 +1,7 @@
 PYTHON := build/venv/bin/python
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 FRONTEND := signoff/frontend.toml
+SHAPER := signoff/hit_shaper.toml
 CONFIG := signoff/channel.toml
 TYPICAL := tt_27C_1v80
 CORNERS := tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70
@@ -13,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup counter flow layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start \
-  crossings inhibit-sweep pulse-pair-model count-loss model-amplitude plots trim-dead-bit pulse-pair low-codes train-flat-top \
+  crossings inhibit-sweep shaper-search pulse-pair-model count-loss model-amplitude plots trim-dead-bit pulse-pair low-codes train-flat-top \
   core-centroids x-capacitance clean
 
 all: main
@@ -75,10 +76,17 @@ doc/counter_layout.png: $(ROUTED) flow/flow.py
 
 # CORE LAYOUT
 # The picture in doc/ is committed; rebuild it by hand after a change to the layout.
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/hit_shaper.gds
 
 build/layout/frontend.gds: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py $@
+
+# The shaper is drawn from its schematic with the core's drawing helpers.
+build/layout/hit_shaper.gds: layout/hit_shaper.py layout/frontend.py circuits/hit_shaper.sp
+	$(LAYOUT_PYTHON) layout/hit_shaper.py $@
+
+doc/hit_shaper_layout.png: layout/hit_shaper.py layout/frontend.py circuits/hit_shaper.sp
+	$(LAYOUT_PYTHON) layout/hit_shaper.py build/layout/hit_shaper.gds $@
 
 doc/frontend_layout.png: layout/frontend.py
 	$(LAYOUT_PYTHON) layout/frontend.py build/layout/frontend.gds $@
@@ -93,6 +101,7 @@ test: setup counter layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	signoff run $(FRONTEND) || status=1; \
+	signoff run $(SHAPER) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "Pending items (signoff/pending):"; \
 	cat signoff/pending; \
@@ -100,6 +109,7 @@ test: setup counter layout model
 
 signoff: setup counter layout model
 	signoff run $(FRONTEND)
+	signoff run $(SHAPER)
 	signoff run $(CONFIG)
 
 # RECORDED SWEEPS
@@ -121,10 +131,17 @@ trim-dead-bit: setup counter layout
 	  --generator "make trim-dead-bit (trim/replay.py)" \
 	  --description "Trim-phase staircases of the trim bench on the channel with t3 of the trim DAC tied off, no mismatch"
 
-# Pairs of 32 uA pulses 6.5 to 7.0 ns apart in 10 ps steps; results go in doc/recorded_runs.md.
+# Pair limits of equal, unequal (both orders) and overload pairs, bisected to
+# under 2 ps with a 10 ps step; results go in doc/recorded_runs.md.
 pulse-pair: setup counter layout
 	signoff sim sweeps/recorded.toml pair --corner tt_27C_1v80,ss_0C_1v70 -j 2 \
 	  --out build/signoff/pulse_pair | tee build/pulse_pair.log
+
+# The same limits, then 11 spacings 2 ps apart across each, through the whole
+# extracted channel; every count must be the one that the pending flag predicts.
+shaper-search: setup counter layout
+	signoff sim sweeps/recorded.toml pair --corner tt_27C_1v80,ss_0C_1v70,ff_0C_1v90 --at sweep=5 -j 3 \
+	  --out build/signoff/shaper_search | tee build/shaper_search.log
 
 # Threshold codes 3 and 4 with a +3 uA pedestal from power-up; results go in doc/recorded_runs.md.
 low-codes: setup counter layout
@@ -145,7 +162,7 @@ loop-trim: setup counter layout
 
 # Benches without a locked row, which signoff run leaves out
 extra-benches: setup counter layout
-	signoff sim $(CONFIG) trip overload trim_dac --corner $(CORNERS) \
+	signoff sim $(CONFIG) trip overload trim_dac --corner $(CORNERS) -j 4 \
 	  --out build/signoff/extra | tee build/extra_benches.log
 
 # Train and typical sequence with the maximum step halved to 25 ps; every count must stay as in CI.
