@@ -186,7 +186,9 @@ pedestal-start: setup counter layout
 # Each corner fits the model to its own block runs first; results go in doc/recorded_runs.md.
 MODEL_CORNERS := tt_27C_1v80,ss_0C_1v70
 
-# Two 32 uA pulses 4 to 12 ns apart through the model, against the transistors' limit.
+# Pair limits of equal, unequal (both orders) and overload pairs, bisected on the
+# transistors and the model in the same run, and the delay at 32 uA with a 3 pF
+# detector and with 4 ns edges; results go in doc/recorded_runs.md.
 pulse-pair-model: setup counter layout model
 	mkdir -p build/model
 	signoff sim sweeps/model.toml model_pairs --corner $(MODEL_CORNERS) -j 2 \

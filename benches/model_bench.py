@@ -65,8 +65,16 @@ PULSED_TRIP_RESOLUTION_UA = 0.02
 OVERSHOOT_WINDOW_NS = 5.0
 OVERSHOOT_LATE_NS = 3.0
 
+# The shaper's block run: the second fall of raw_n comes while hit_n is low,
+# so it is served when the high time ends.
+SHAPER_FALLS_NS = (30.0, 31.5)
+SHAPER_WIDTH_NS = 1.0
+SHAPER_EDGE_NS = 0.08
+SHAPER_RUN_NS = 45.0
+SHAPER_STEP_NS = 0.01
+
 # Nodes that carry the gain stage's output and the shaper's timing
-RAW_NODE = "xchannel.hit_n"
+RAW_NODE = "xchannel.raw_n"
 MODEL_RAW_NODE = "ncomparator#y3"
 MODEL_X_NODE = "ncomparator#x"
 I_CG_MAX_LOW = 40e-6
@@ -196,9 +204,9 @@ def ac_deck(setting):
         lines.append(f"rtrim{bit} low_drive trim{bit} 1k")
     lines += [
         "cbump in 0 100f   $ bump and route, as in the channel",
-        "chit hit_n 0 12f   $ route and counter clock pins",
+        "craw raw_n 0 5f   $ route to the shaper",
         "iprobe 0 in dc 0 ac 1",
-        "xcore in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend",
+        "xcore in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend",
         "xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac",
         "xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac",
         ".end",
@@ -260,7 +268,7 @@ class Runner:
 
 
 # TRANSISTOR BLOCK RUNS
-CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.xfrontend.x",
+CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.raw_n", "xchannel.xfrontend.x",
                  "xchannel.xfrontend.xbias_vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
 MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
@@ -376,6 +384,51 @@ def pulsed_trip(runner, nodes, hit_node):
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
     return response_delay(time, traces, hit_node)[0]
+
+
+def shaper_deck(setting):
+    """The shaper alone, biased by an idle core and driven by a copy of the gain stage's output inverter."""
+    first, second = SHAPER_FALLS_NS
+    fire = (f"0 0 {first}n 0 {first + SHAPER_EDGE_NS}n {{vdd}} {first + SHAPER_WIDTH_NS}n {{vdd}} "
+            f"{first + SHAPER_WIDTH_NS + SHAPER_EDGE_NS}n 0 {second}n 0 {second + SHAPER_EDGE_NS}n {{vdd}} "
+            f"{second + SHAPER_WIDTH_NS}n {{vdd}} {second + SHAPER_WIDTH_NS + SHAPER_EDGE_NS}n 0")
+    return [
+        "* Spacor model bench, hit shaper alone",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        "vsupply vdd 0 {vdd}",
+        f"vvref vref_drive 0 {setting.vref_v}",
+        "rvref vref_drive vref 1k",
+        f"iibias 0 ibias {setting.ibias_a}",
+        "cdetector in 0 2.1p",
+        "xcore in vref ibias core_raw nbias ncas pbias pcas vdd 0 frontend",
+        "",
+        "* DRIVER",
+        f"vfire fire 0 pwl({fire})",
+        "xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "craw raw_n 0 5f",
+        "xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper",
+        "chit hit_n 0 12f   $ route and counter clock pins",
+        ".option method=gear",
+        ".end",
+    ]
+
+
+def shaper_run(runner, setting):
+    """T_low and T_high of the drawn shaper from one fall of raw_n and a second that arrives while hit_n is low."""
+    runner.load(shaper_deck(setting), "model_shaper.sp")
+    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, ["vdd", "raw_n", "hit_n"])
+    return shaper_times(time, traces["hit_n"], traces["vdd"] / 2, SHAPER_FALLS_NS[0] * 1e-9)
+
+
+def shaper_times(time, hit, level, first_fall):
+    """Low time of the first served fall and the high time before the pending one is served, in s."""
+    intervals = measure.low_intervals(time, hit, level, "shaper hit_n")
+    served = [interval for interval in intervals if interval[0] > first_fall - 1e-9]
+    if len(served) != 2:
+        raise MeasureError(f"the shaper gave {len(served)} low times for a fall and a pending fall, not 2")
+    return served[0][1] - served[0][0], served[1][0] - served[0][1]
 
 
 # MODEL RUNS
@@ -557,13 +610,15 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
     slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
     large = transistor_pulse(runner, LARGE_UA, TOP_NS)
     trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
+    t_low, t_high = shaper_run(runner, setting)
     i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
         gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
         i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9)
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9,
+        t_low=t_low, t_high=t_high)
     targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
                "large": large, "i_knee_ua": knee * 1e6}
     return parameters, targets

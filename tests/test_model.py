@@ -542,3 +542,31 @@ def test_bisect_bounded_stops_at_the_nearer_bound():
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 2.0) == pytest.approx(2.0, rel=1e-6)
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 9.0) == 4.0
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 0.5) == 1.0
+
+
+# SHAPER BLOCK RUN
+def shaper_trace(lows):
+    time = np.linspace(0, 45e-9, 4501)
+    hit = np.full(time.shape, 1.8)
+    for fall, rise in lows:
+        hit[(time > fall) & (time < rise)] = 0.0
+    return time, hit
+
+
+def test_shaper_times_read_the_low_time_and_the_high_time_before_the_pending_fall():
+    time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 38.0e-9)])
+    t_low, t_high = model_bench.shaper_times(time, hit, 0.9, 30e-9)
+    assert t_low == pytest.approx(2.7e-9, abs=0.02e-9)
+    assert t_high == pytest.approx(2.4e-9, abs=0.02e-9)
+
+
+def test_shaper_times_refuse_a_lost_pending_fall_or_a_start_up_pulse_alone():
+    time, hit = shaper_trace([(30.2e-9, 32.9e-9)])
+    with pytest.raises(MeasureError):
+        model_bench.shaper_times(time, hit, 0.9, 30e-9)
+    time, hit = shaper_trace([(2e-9, 4e-9), (30.2e-9, 32.9e-9)])
+    with pytest.raises(MeasureError):
+        model_bench.shaper_times(time, hit, 0.9, 30e-9)
+    time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 50e-9)])
+    with pytest.raises(MeasureError):
+        model_bench.shaper_times(time, hit, 0.9, 30e-9)
