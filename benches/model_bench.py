@@ -419,7 +419,7 @@ def shaper_run(runner, setting):
     """T_low and T_high of the drawn shaper from one fall of raw_n and a second that arrives while hit_n is low."""
     runner.load(shaper_deck(setting), "model_shaper.sp")
     time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, ["vdd", "raw_n", "hit_n"])
-    return shaper_times(time, traces["hit_n"], traces["vdd"] / 2, SHAPER_FALLS_NS[0] * 1e-9)
+    return shaper_times(time, traces["hit_n"], float(np.median(traces["vdd"])) / 2, SHAPER_FALLS_NS[0] * 1e-9)
 
 
 def shaper_times(time, hit, level, first_fall):
