@@ -65,12 +65,13 @@ PULSED_TRIP_RESOLUTION_UA = 0.02
 OVERSHOOT_WINDOW_NS = 5.0
 OVERSHOOT_LATE_NS = 3.0
 
-# The shaper's block run: the second fall of raw_n comes while hit_n is low,
-# so it is served when the high time ends.
-SHAPER_FALLS_NS = (30.0, 31.5)
+# The shaper's block run, in which the second fall of raw_n comes just after
+# hit_n rises, so it is served when the high time ends
+SHAPER_FIRST_NS = 30.0
+SHAPER_AFTER_RISE_NS = 0.3
 SHAPER_WIDTH_NS = 1.0
 SHAPER_EDGE_NS = 0.08
-SHAPER_RUN_NS = 45.0
+SHAPER_RUN_NS = 70.0
 SHAPER_STEP_NS = 0.01
 
 # Nodes that carry the gain stage's output and the shaper's timing
@@ -388,10 +389,8 @@ def pulse_delay(runner, nodes, hit_node, amplitude_ua):
 
 def shaper_deck(setting):
     """The shaper alone, biased by an idle core and driven by a copy of the gain stage's output inverter."""
-    first, second = SHAPER_FALLS_NS
-    fire = (f"0 0 {first}n 0 {first + SHAPER_EDGE_NS}n {{vdd}} {first + SHAPER_WIDTH_NS}n {{vdd}} "
-            f"{first + SHAPER_WIDTH_NS + SHAPER_EDGE_NS}n 0 {second}n 0 {second + SHAPER_EDGE_NS}n {{vdd}} "
-            f"{second + SHAPER_WIDTH_NS}n {{vdd}} {second + SHAPER_WIDTH_NS + SHAPER_EDGE_NS}n 0")
+    fire = "0 0 {f1} 0 {f1+edge} {vdd} {f1+width} {vdd} {f1+width+edge} 0 {f2} 0 {f2+edge} {vdd} " \
+           "{f2+width} {vdd} {f2+width+edge} 0"
     return [
         "* Spacor model bench, hit shaper alone",
         f".include {setting.header}",
@@ -404,6 +403,7 @@ def shaper_deck(setting):
         "xcore in vref ibias core_raw nbias ncas pbias pcas vdd 0 frontend",
         "",
         "* DRIVER",
+        f".param f1={SHAPER_FIRST_NS}n f2={SHAPER_RUN_NS * 2}n edge={SHAPER_EDGE_NS}n width={SHAPER_WIDTH_NS}n",
         f"vfire fire 0 pwl({fire})",
         "xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -416,19 +416,33 @@ def shaper_deck(setting):
 
 
 def shaper_run(runner, setting):
-    """T_low and T_high of the drawn shaper from one fall of raw_n and a second that arrives while hit_n is low."""
+    """T_low and T_high of the drawn shaper.
+
+    A lone fall of raw_n gives T_low. A second run repeats it with another fall
+    just after hit_n has risen, which the shaper holds until T_high ends.
+    """
     runner.load(shaper_deck(setting), "model_shaper.sp")
-    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, ["vdd", "raw_n", "hit_n"])
-    return shaper_times(time, traces["hit_n"], float(np.median(traces["vdd"])) / 2, SHAPER_FALLS_NS[0] * 1e-9)
+    nodes = ["vdd", "raw_n", "hit_n"]
+    first = SHAPER_FIRST_NS * 1e-9
+    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes,
+                                    {"f1": first, "f2": 2 * SHAPER_RUN_NS * 1e-9})
+    level = float(np.median(traces["vdd"])) / 2
+    lows = served_lows(time, traces["hit_n"], level, first, 1)
+    t_low = lows[0][1] - lows[0][0]
+    second = lows[0][1] + SHAPER_AFTER_RISE_NS * 1e-9
+    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes, {"f1": first, "f2": second})
+    lows = served_lows(time, traces["hit_n"], level, first, 2)
+    return t_low, lows[1][0] - lows[0][1]
 
 
-def shaper_times(time, hit, level, first_fall):
-    """Low time of the first served fall and the high time before the pending one is served, in s."""
+def served_lows(time, hit, level, first_fall, expected):
+    """The low times of hit_n from the first fall of raw_n on, which must number `expected`."""
     intervals = measure.low_intervals(time, hit, level, "shaper hit_n")
     served = [interval for interval in intervals if interval[0] > first_fall - 1e-9]
-    if len(served) != 2:
-        raise MeasureError(f"the shaper gave {len(served)} low times for a fall and a pending fall, not 2")
-    return served[0][1] - served[0][0], served[1][0] - served[0][1]
+    if len(served) != expected or len(served) != len(intervals):
+        raise MeasureError(f"the shaper gave {len(served)} low times from the first fall and {len(intervals)} "
+                           f"in all, where {expected} were due")
+    return served
 
 
 # MODEL RUNS

@@ -553,20 +553,20 @@ def shaper_trace(lows):
     return time, hit
 
 
-def test_shaper_times_read_the_low_time_and_the_high_time_before_the_pending_fall():
+def test_served_lows_read_the_low_and_high_times():
     time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 38.0e-9)])
-    t_low, t_high = model_bench.shaper_times(time, hit, 0.9, 30e-9)
-    assert t_low == pytest.approx(2.7e-9, abs=0.02e-9)
-    assert t_high == pytest.approx(2.4e-9, abs=0.02e-9)
+    lows = model_bench.served_lows(time, hit, 0.9, 30e-9, 2)
+    assert lows[0][1] - lows[0][0] == pytest.approx(2.7e-9, abs=0.02e-9)
+    assert lows[1][0] - lows[0][1] == pytest.approx(2.4e-9, abs=0.02e-9)
 
 
-def test_shaper_times_refuse_a_lost_pending_fall_or_a_start_up_pulse_alone():
+def test_served_lows_refuse_a_lost_fall_a_start_up_pulse_or_a_low_that_never_ends():
     time, hit = shaper_trace([(30.2e-9, 32.9e-9)])
     with pytest.raises(MeasureError):
-        model_bench.shaper_times(time, hit, 0.9, 30e-9)
+        model_bench.served_lows(time, hit, 0.9, 30e-9, 2)
     time, hit = shaper_trace([(2e-9, 4e-9), (30.2e-9, 32.9e-9)])
     with pytest.raises(MeasureError):
-        model_bench.shaper_times(time, hit, 0.9, 30e-9)
+        model_bench.served_lows(time, hit, 0.9, 30e-9, 1)
     time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 50e-9)])
     with pytest.raises(MeasureError):
-        model_bench.shaper_times(time, hit, 0.9, 30e-9)
+        model_bench.served_lows(time, hit, 0.9, 30e-9, 2)
