@@ -71,7 +71,7 @@ SHAPER_FIRST_NS = 30.0
 SHAPER_AFTER_RISE_NS = 0.3
 SHAPER_WIDTH_NS = 1.0
 SHAPER_EDGE_NS = 0.08
-SHAPER_RUN_NS = 70.0
+SHAPER_RUN_NS = 120.0
 SHAPER_STEP_NS = 0.01
 
 # Nodes that carry the gain stage's output and the shaper's timing
