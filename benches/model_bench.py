@@ -107,6 +107,7 @@ class Parameters:
     q_kick: float = 0.0
     tau_store: float = 4e-9
     tau_kick: float = 0.5e-9
+    tau_shaper: float = 0.2e-9
     t_low: float = T_LOW_DEFAULT
     t_high: float = T_HIGH_DEFAULT
 
@@ -341,10 +342,11 @@ def ramp_run(runner):
     }
 
 
-def x_figures(time, traces, x, level, hit_node, top_ns, x_idle):
-    """Delay, x crossing level, gate delay and the return of x in ns from the threshold crossing, with the
-    lowest x while firing and the overshoot of x above idle after its return."""
+def x_figures(time, traces, x, level, hit_node, top_ns, x_idle, raw, raw_level):
+    """Delays to hit_n and to raw_n, x crossing level, gate delay and the return of x in ns from the threshold
+    crossing, with the lowest x while firing and the overshoot of x above idle after its return."""
     delay, start = response_delay(time, traces, hit_node)
+    raw_fall = measure.crossing(time, raw, raw_level, "fall", after=start, name="raw_n")
     x_fall = measure.crossing(time, x, level, "fall", after=start, name="x")
     x_rise = measure.crossing(time, x, level, "rise", after=x_fall, name="x")
     settled = (PULSE_START_NS + EDGE_NS + top_ns - 2) * 1e-9
@@ -353,8 +355,9 @@ def x_figures(time, traces, x, level, hit_node, top_ns, x_idle):
         raise MeasureError("the run ends before the overshoot of x")
     return {
         "delay_ns": delay,
+        "raw_ns": (raw_fall - start) * 1e9,
         "x_cross_ns": (x_fall - start) * 1e9,
-        "gate_ns": delay - (x_fall - start) * 1e9,
+        "gate_ns": (raw_fall - x_fall) * 1e9,
         "x_return_ns": (x_rise - start) * 1e9,
         "v_low": measure.value_at(time, x, settled, "x"),
         "overshoot_v": float(np.max(x[after])) - x_idle,
@@ -367,7 +370,8 @@ def transistor_pulse(runner, amplitude_ua, top_ns):
     time, traces = runner.transient(run_ns, PULSE_STEP_NS, CHANNEL_NODES, pulse_settings(amplitude_ua, top_ns))
     x = traces["xchannel.xfrontend.x"]
     return x_figures(time, traces, x, traces["xchannel.xfrontend.xbias_vm"], "xchannel.hit_n", top_ns,
-                     measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "x"))
+                     measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "x"), traces[RAW_NODE],
+                     traces["vdd"] / 2)
 
 
 def fires(runner, nodes, hit_node, amplitude_ua):
@@ -416,9 +420,9 @@ def shaper_deck(setting):
 
 
 def shaper_run(runner, setting):
-    """T_low and T_high of the drawn shaper.
+    """T_low, T_high and the delay from raw_n to hit_n of the drawn shaper.
 
-    A lone fall of raw_n gives T_low. A second run repeats it with another fall
+    A lone fall of raw_n gives T_low and the delay. A second run repeats it with another fall
     just after hit_n has risen, which the shaper holds until T_high ends.
     """
     runner.load(shaper_deck(setting), "model_shaper.sp")
@@ -429,10 +433,11 @@ def shaper_run(runner, setting):
     level = float(np.median(traces["vdd"])) / 2
     lows = served_lows(time, traces["hit_n"], level, first, 1)
     t_low = lows[0][1] - lows[0][0]
+    delay = lows[0][0] - measure.crossing(time, traces["raw_n"], level, "fall", after=first - 1e-9, name="raw_n")
     second = lows[0][1] + SHAPER_AFTER_RISE_NS * 1e-9
     time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes, {"f1": first, "f2": second})
     lows = served_lows(time, traces["hit_n"], level, first, 2)
-    return t_low, lows[1][0] - lows[0][1]
+    return t_low, lows[1][0] - lows[0][1], delay
 
 
 def served_lows(time, hit, level, first_fall, expected):
@@ -489,7 +494,8 @@ class ModelRuns:
                                              pulse_settings(amplitude_ua, top_ns))
         x = traces[MODEL_X_NODE]
         return x_figures(time, traces, x, parameters.v_m, "hit_n", top_ns,
-                         measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "model x"))
+                         measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "model x"), traces[MODEL_RAW_NODE],
+                         0.5)
 
     def pulsed_trip(self, parameters):
         self.load(parameters)
@@ -516,7 +522,7 @@ def fit_trip(model, parameters, ramp):
 
 
 def fit_gate(model, parameters, step, slow):
-    """tau_gate holds the delay on the step, and v_gain sets how much longer it is on the slow step.
+    """tau_gate holds the delay to raw_n on the step, and v_gain sets how much longer it is on the slow step.
 
     A gate so slow that the model does not fire on the step counts as the
     latest delay, which keeps each search inside its bounds.
@@ -524,20 +530,20 @@ def fit_gate(model, parameters, step, slow):
     def delay(tau, amplitude):
         parameters.tau_gate = tau
         try:
-            return model.pulse(parameters, amplitude, STEP_TOP_NS)["delay_ns"]
+            return model.pulse(parameters, amplitude, STEP_TOP_NS)["raw_ns"]
         except MeasureError:
             return STEP_RUN_NS
 
     def slow_delay(v_gain):
         parameters.v_gain = v_gain
         try:
-            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["delay_ns"],
+            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["raw_ns"],
                                                  steps=16)
         except MeasureError:
             return STEP_RUN_NS
         return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 1.5, slow["delay_ns"], steps=12)
+    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 1.5, slow["raw_ns"], steps=12)
     slow_delay(parameters.v_gain)
     return parameters
 
@@ -568,6 +574,17 @@ def fit_kick(model, parameters, step, large):
     return parameters
 
 
+def fit_shaper(model, parameters, shaper_delay_ns):
+    """tau_shaper so that hit_n falls after raw_n on the step as the drawn shaper's block run has it."""
+    def delay(tau):
+        parameters.tau_shaper = tau
+        figures = model.pulse(parameters, STEP_UA, STEP_TOP_NS)
+        return figures["delay_ns"] - figures["raw_ns"]
+
+    parameters.tau_shaper = measure.bisect_log(delay, 1e-12, 2e-9, shaper_delay_ns, steps=16)
+    return parameters
+
+
 def limit_fit(x_return, target):
     """The common gate's limit, or no limit where the model without one returns no earlier than the transistors.
 
@@ -583,7 +600,7 @@ def limit_fit(x_return, target):
     return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
 
 
-def fit_delay_terms(model, parameters, ramp, trip, step, slow, large):
+def fit_delay_terms(model, parameters, ramp, trip, step, slow, large, shaper_delay_ns):
     """The gate from the two steps, C_x from the pulsed trip and the common gate's limit, then the kick.
 
     The gate's lag moves the trip on the ramp and the pulsed trip, so each pass
@@ -607,6 +624,7 @@ def fit_delay_terms(model, parameters, ramp, trip, step, slow, large):
         fit_gate(model, parameters, step, slow)
         parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
+        fit_shaper(model, parameters, shaper_delay_ns)
     fit_kick(model, parameters, step, large)
     fit_kick(model, parameters, step, large)
     fit_trip(model, parameters, ramp)
@@ -624,7 +642,7 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
     slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
     large = transistor_pulse(runner, LARGE_UA, TOP_NS)
     trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
-    t_low, t_high = shaper_run(runner, setting)
+    t_low, t_high, shaper_delay = shaper_run(runner, setting)
     i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
@@ -634,7 +652,7 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
         v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9,
         t_low=t_low, t_high=t_high)
     targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
-               "large": large, "i_knee_ua": knee * 1e6}
+               "large": large, "shaper_delay_ns": shaper_delay * 1e9, "i_knee_ua": knee * 1e6}
     return parameters, targets
 
 
@@ -642,7 +660,7 @@ def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     parameters, targets = characterise(setting, runner, counter_model)
     model = ModelRuns(runner, setting, counter_model)
     fit_delay_terms(model, parameters, targets["ramp"], targets["pulsed_trip"], targets["step"], targets["slow"],
-                    targets["large"])
+                    targets["large"], targets["shaper_delay_ns"])
     return parameters, targets
 
 
@@ -662,7 +680,7 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
     for name, amplitude, top in (("step", STEP_UA, STEP_TOP_NS), ("slow", SLOW_STEP_UA, STEP_TOP_NS),
                                  ("large", LARGE_UA, TOP_NS)):
         own = model.pulse(parameters, amplitude, top)
-        for key in ("delay_ns", "x_cross_ns", "gate_ns", "x_return_ns", "overshoot_v", "overshoot_late_v"):
+        for key in ("delay_ns", "raw_ns", "x_cross_ns", "gate_ns", "x_return_ns", "overshoot_v", "overshoot_late_v"):
             figures[f"transistor_{name}_{key}"] = targets[name][key]
             figures[f"model_{name}_{key}"] = own[key]
     admittance = targets["admittance"]
@@ -674,6 +692,7 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
             figures[f"{source}_r_{tag}_ohm"] = resistance
             figures[f"{source}_c_{tag}_pf"] = capacitance * 1e12
     figures["i_knee_ua"] = targets["i_knee_ua"]
+    figures["transistor_shaper_delay_ns"] = targets["shaper_delay_ns"]
     return figures
 
 
@@ -728,6 +747,7 @@ PRINT_UNITS = {"gm_cg": ("gm_cg_ms", 1e3), "a_amp": ("a_amp", 1), "tau_amp": ("t
                "v_high": ("v_high_v", 1), "v_slope_high": ("v_slope_high_v", 1),
                "v_slope_low": ("v_slope_low_v", 1), "v_gain": ("v_gain_v", 1), "tau_gate": ("tau_gate_ns", 1e9),
                "q_kick": ("q_kick_fc", 1e15), "tau_store": ("tau_store_ns", 1e9), "tau_kick": ("tau_kick_ns", 1e9),
+               "tau_shaper": ("tau_shaper_ns", 1e9),
                "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9)}
 
 

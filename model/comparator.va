@@ -6,7 +6,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   inout in, vref, hit_n, vdd, vss;
   electrical in, vref, hit_n, vdd, vss;
   electrical g, x, stored, y1, y2, y3;
-  electrical armed, request, low, low_time, high, high_time;
+  electrical raw1, raw2, armed, request, low, low_time, high, high_time;
 
   // INPUT
   parameter real gm_cg = 0.75e-3 from (0:inf);      // common-gate transconductance, S
@@ -36,6 +36,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real t_low = 2.6e-9 from (0:inf);       // least low time of hit_n, s
   parameter real t_high = 2.6e-9 from (0:inf);      // least high time of hit_n, s
   parameter real tau_latch = 10e-12 from (0:inf);   // regeneration time of the shaper's latches, s
+  parameter real tau_shaper = 0.2e-9 from (0:inf);  // time constant of each of the two sections before the shaper, s
 
   // Widths of the smooth steps, as a fraction of a level from 0 to 1. The
   // dropped load unit switches within 0.2 mV of x around v_m, so that its
@@ -116,8 +117,13 @@ module comparator(in, vref, hit_n, vdd, vss);
     // while hit_n is held stays pending, and a third fall is lost.
     // The shaper reads raw_n with hysteresis, so a slow crossing near
     // the trip gives one request and not two.
-    raw_low = 1.0 - beyond(V(y3, vss), 0.3, w_logic);
-    raw_high = beyond(V(y3, vss), 0.7, w_logic);
+    // Two more sections give the shaper's own delay from raw_n to hit_n.
+    I(raw1, vss) <+ V(raw1, vss) - V(y3, vss);
+    I(raw1, vss) <+ ddt(tau_shaper * V(raw1, vss));
+    I(raw2, vss) <+ V(raw2, vss) - V(raw1, vss);
+    I(raw2, vss) <+ ddt(tau_shaper * V(raw2, vss));
+    raw_low = 1.0 - beyond(V(raw2, vss), 0.3, w_logic);
+    raw_high = beyond(V(raw2, vss), 0.7, w_logic);
     arm_set = raw_high * (1.0 - V(request, vss));
     I(armed, vss) <+ -latch(V(armed, vss), arm_set, V(request, vss));
     I(armed, vss) <+ ddt(tau_latch * V(armed, vss));

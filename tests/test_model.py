@@ -234,7 +234,8 @@ def test_model_card_names_every_parameter():
     card = parameters.card()
     source = (ROOT / "model" / "comparator.va").read_text()
     for name in ("gm_cg", "a_amp", "tau_amp", "c_in", "i_cg_max", "i_trip", "i_hyst", "c_x", "v_m", "v_high",
-                 "v_slope_high", "v_slope_low", "v_gain", "tau_gate", "t_low", "t_high"):
+                 "v_slope_high", "v_slope_low", "v_gain", "tau_gate", "q_kick", "tau_store", "tau_kick", "tau_shaper",
+                 "t_low", "t_high"):
         assert f" {name}=" in card
         assert f"parameter real {name} " in source
     lines = model_bench.parameter_lines(parameters)
