@@ -543,7 +543,7 @@ def fit_gate(model, parameters, step, slow):
             return STEP_RUN_NS
         return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 1.5, slow["raw_ns"], steps=12)
+    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 6.0, slow["raw_ns"], steps=12)
     slow_delay(parameters.v_gain)
     return parameters
 
