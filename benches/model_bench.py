@@ -525,7 +525,10 @@ def fit_gate(model, parameters, step, slow):
     """tau_gate holds the delay to raw_n on the step, and v_gain sets how much longer it is on the slow step.
 
     A gate so slow that the model does not fire on the step counts as the
-    latest delay, which keeps each search inside its bounds.
+    latest delay, which keeps each search inside its bounds. With C_x taken
+    from the pulsed trip, x reaches V_M early on the slow step at some corners,
+    and the gate cannot make up all of it; v_gain then stops at its bound and
+    the bench prints both delays.
     """
     def delay(tau, amplitude):
         parameters.tau_gate = tau
@@ -543,7 +546,7 @@ def fit_gate(model, parameters, step, slow):
             return STEP_RUN_NS
         return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_log(slow_delay, 1e-3, 6.0, slow["raw_ns"], steps=12)
+    parameters.v_gain = measure.bisect_bounded(slow_delay, 1e-3, 3.0, slow["raw_ns"], steps=12)
     slow_delay(parameters.v_gain)
     return parameters
 

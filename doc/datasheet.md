@@ -223,7 +223,7 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is R_in to `vref` in parallel with C_in. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, and an RC ladder of three sections gives the inverters' delay. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp and a 48 uA step), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse.
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, and two more sections and the hit shaper follow. The shaper serves each fall with a low time T_low and a high time T_high and holds one fall pending. The model bench fits every parameter at each corner to block runs of the extracted core and the drawn shaper (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps, a 400 uA pulse and the shaper alone), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.1 uA.
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
