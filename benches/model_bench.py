@@ -56,7 +56,7 @@ RAMP_STEP_NS = 1.0
 LOOP_FREQUENCIES_HZ = (10e6, 100e6)
 NODE_FREQUENCY_HZ = 3e9
 
-# The charge at x is fitted on the pulsed trip, the least lone pulse that fires.
+# The pulsed trip, the least lone pulse that fires, is printed for both.
 PULSED_TRIP_LOW_UA = 10.0
 PULSED_TRIP_HIGH_UA = 32.0
 PULSED_TRIP_RESOLUTION_UA = 0.02
@@ -82,7 +82,7 @@ I_CG_MAX_LOW = 40e-6
 I_CG_MAX_HIGH = 4e-3
 LIMIT_TOLERANCE_NS = 0.1
 TRIP_ITERATIONS = 4
-DELAY_FIT_PASSES = 3  # the gate moves the pulsed trip, so the charge and gate fits are repeated
+DELAY_FIT_PASSES = 3  # the gate moves the trip on the ramp, so the fits are repeated
 TRIP_TOLERANCE_UA = 0.01
 T_LOW_DEFAULT = 2.6e-9
 T_HIGH_DEFAULT = 2.6e-9
@@ -522,31 +522,31 @@ def fit_trip(model, parameters, ramp):
 
 
 def fit_gate(model, parameters, step, slow):
-    """tau_gate holds the delay to raw_n on the step, and v_gain sets how much longer it is on the slow step.
+    """tau_gate holds the gate delay (x at V_M to raw_n) on the step, and v_gain sets how much longer it is on
+    the slow step.
 
     A gate so slow that the model does not fire on the step counts as the
-    latest delay, which keeps each search inside its bounds. With C_x taken
-    from the pulsed trip, x reaches V_M early on the slow step at some corners,
-    and the gate cannot make up all of it; v_gain then stops at its bound and
-    the bench prints both delays.
+    latest delay, which keeps each search inside its bounds. Where the slow
+    step's gate delay lies beyond the gate's reach, v_gain stops at its bound
+    and the bench prints both delays.
     """
     def delay(tau, amplitude):
         parameters.tau_gate = tau
         try:
-            return model.pulse(parameters, amplitude, STEP_TOP_NS)["raw_ns"]
+            return model.pulse(parameters, amplitude, STEP_TOP_NS)["gate_ns"]
         except MeasureError:
             return STEP_RUN_NS
 
     def slow_delay(v_gain):
         parameters.v_gain = v_gain
         try:
-            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["raw_ns"],
+            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["gate_ns"],
                                                  steps=16)
         except MeasureError:
             return STEP_RUN_NS
         return delay(parameters.tau_gate, SLOW_STEP_UA)
 
-    parameters.v_gain = measure.bisect_bounded(slow_delay, 1e-3, 3.0, slow["raw_ns"], steps=12)
+    parameters.v_gain = measure.bisect_bounded(slow_delay, 1e-3, 3.0, slow["gate_ns"], steps=12)
     slow_delay(parameters.v_gain)
     return parameters
 
@@ -603,15 +603,15 @@ def limit_fit(x_return, target):
     return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
 
 
-def fit_delay_terms(model, parameters, ramp, trip, step, slow, large, shaper_delay_ns):
-    """The gate from the two steps, C_x from the pulsed trip and the common gate's limit, then the kick.
+def fit_delay_terms(model, parameters, ramp, step, slow, large, shaper_delay_ns):
+    """C_x from the time x takes to reach V_M on the step, the gate from the two steps, the common gate's limit
+    and the shaper's delay, then the kick.
 
-    The gate's lag moves the trip on the ramp and the pulsed trip, so each pass
-    fits the trip again and takes C_x after the gate.
+    The gate's lag moves the trip on the ramp, so each pass fits the trip again.
     """
-    def pulsed_trip(c_x):
+    def x_cross(c_x):
         parameters.c_x = c_x
-        return model.pulsed_trip(parameters)
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["x_cross_ns"]
 
     # A limit so low that x stays down to the end of the run counts as the
     # latest return, which keeps the search inside its bounds.
@@ -624,8 +624,8 @@ def fit_delay_terms(model, parameters, ramp, trip, step, slow, large, shaper_del
 
     for _ in range(DELAY_FIT_PASSES):
         fit_trip(model, parameters, ramp)
+        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
         fit_gate(model, parameters, step, slow)
-        parameters.c_x = measure.bisect(pulsed_trip, 5e-15, 200e-15, trip, steps=16)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
         fit_shaper(model, parameters, shaper_delay_ns)
     fit_kick(model, parameters, step, large)
@@ -662,8 +662,8 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
 def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     parameters, targets = characterise(setting, runner, counter_model)
     model = ModelRuns(runner, setting, counter_model)
-    fit_delay_terms(model, parameters, targets["ramp"], targets["pulsed_trip"], targets["step"], targets["slow"],
-                    targets["large"], targets["shaper_delay_ns"])
+    fit_delay_terms(model, parameters, targets["ramp"], targets["step"], targets["slow"], targets["large"],
+                    targets["shaper_delay_ns"])
     return parameters, targets
 
 
