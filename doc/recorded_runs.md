@@ -94,11 +94,39 @@ The comparator model (`model/comparator.va`) takes its parameters from block run
 
 - The input is the regulated common gate, gm_cg (1 + A / (1 + s tau_amp)) beside the node's capacitance c_in. gm_cg and c_in come from the core's admittance at 3 GHz, and the amplifier's gain and pole from 10 and 100 MHz, so the input is inductive below the loop's crossover as on the transistors.
 - The common gate passes at most `i_cg_max` above its idle current, and the amplifier's output cannot wind up past the same current. It is fitted so that `x` comes back through V_M after a lone 400 uA pulse when the transistors' does. Where the model without a limit already returns within 0.1 ns of the transistors, no limit is taken (4 mA).
-- The static trip and release are fitted on the model's own 5 uA/us ramp until they equal the transistors' within 0.01 uA. The dropped load unit switches within 0.2 mV of `x` around V_M, so the fit moves `i_trip` and `i_hyst` by less than 0.15 uA.
-- `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors on a 48 uA step held for 40 ns. The first gate section integrates the overdrive of `x` past V_M, so the gate delay follows the slew of `x`; `tau_gate` holds the gate delay on the 48 uA step and `v_gain` the gate delay on a 24 uA step.
-- The hit shaper serves each fall of the gain stage's output with one low time `t_low` and one high time `t_high` on `hit_n`, and holds one fall pending.
+- The static trip and release are fitted on the model's own 5 uA/us ramp, read on `raw_n`, until they equal the transistors' within 0.01 uA. The dropped load unit switches within 0.2 mV of `x` around V_M, so the fit moves `i_trip` and `i_hyst` by less than 0.3 uA, most of it for the first inverter's lag on the slow ramp.
+- `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors on a 48 uA step held for 40 ns. The first gate section integrates the overdrive of `x` past V_M, so the gate delay follows the slew of `x`. `tau_gate` holds the gate delay (`x` at V_M to `raw_n` at half supply) on the 48 uA step and `v_gain` that on a 24 uA step.
+- On release the dropped unit gives back the charge its drain stored while it was off (`q_kick`, `tau_kick`, `tau_store`), fitted on the overshoot of `x` above idle after the 48 uA step and the 400 uA pulse. The transistors' `x` overshoots by 45 to 150 mV and comes back over several ns, which raises the charge that a pulse soon after must remove.
+- The hit shaper serves each fall of the gain stage's output with one low time `t_low` and one high time `t_high` on `hit_n`, and holds one fall pending. Both come from a block run of the drawn shaper alone at the corner, biased by an idle core and driven by a copy of the gain stage's output inverter: a lone fall gives T_low and the shaper's own delay (`tau_shaper` is fitted to it), and a second fall 0.3 ns after `hit_n` rises gives T_high.
 
 Then the transistor channel and the model run the 32 uA pulse of the `response` bench, and the bench prints the difference. It also prints the model's own trip, release, step figures and input impedance beside the transistors'.
+
+### Refitted model against the transistors
+
+Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/model_tt` and the same with `--corner ss_0C_1v70`, at commit f51334b on 2026-12-25, with the drawn shaper in the channel. Each corner took about 5 min of CPU.
+
+| Figure | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| Static trip on the ramp | 14.812 uA | 14.810 uA | 14.778 uA | 14.778 uA |
+| Release on the ramp | 12.605 uA | 12.608 uA | 12.905 uA | 12.907 uA |
+| Pulsed trip (not fitted) | 16.40 uA | 16.06 uA | 17.84 uA | 18.24 uA |
+| Input, parallel R and C at 10 MHz | 227.8 Ohm, -2.32 pF | 229.8 Ohm, -2.26 pF | 227.4 Ohm, -2.07 pF | 229.0 Ohm, -2.08 pF |
+| Input, parallel R and C at 100 MHz | 266.7 Ohm, -1.82 pF | 265.4 Ohm, -1.86 pF | 262.5 Ohm, -1.74 pF | 260.0 Ohm, -1.74 pF |
+| Gate delay, 48 uA step (fitted) | 0.694 ns | 0.694 ns | 1.012 ns | 1.010 ns |
+| Gate delay, 24 uA step (fitted) | 0.839 ns | 0.839 ns | 1.380 ns | 1.373 ns |
+| Return of `x` after a 400 uA pulse (fitted) | 7.879 ns | 7.882 ns | 8.841 ns | 8.842 ns |
+| Delay at 32 uA (row, error at most 0.7 ns) | 2.924 ns | 2.876 ns | 3.693 ns | 3.662 ns |
+| Delay at 20 uA | 3.495 ns | 3.304 ns | 4.827 ns | 4.719 ns |
+| Delay at 64 uA | 2.667 ns | 2.655 ns | 3.276 ns | 3.234 ns |
+
+The model's own trip and release lie within 0.003 uA of the transistors' at both corners. The fit moved `i_trip` by -0.07 and -0.21 uA and `i_hyst` by -0.15 and -0.28 uA from the transistors' figures, for the first inverter's lag on the ramp. The input follows the transistors within 1% in resistance and 3% in capacitance at both frequencies. The delay errors are 0.048 and 0.031 ns at 32 uA, 0.19 and 0.11 ns at 20 uA and 0.01 and 0.04 ns at 64 uA. The pulsed trip, which is not fitted, is 0.34 uA low at tt_27C_1v80 and 0.40 uA high at ss_0C_1v70, and on the 24 uA step the model's `x` reaches V_M 0.10 and 0.15 ns early.
+
+| Corner | gm_cg | a_amp | tau_amp | c_in | i_cg_max | i_trip | i_hyst | c_x | v_gain | tau_gate | q_kick | tau_kick | tau_shaper | t_low | t_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.687 mS | 5.35 | 0.697 ns | 292 fF | none (4 mA) | 14.737 uA | 2.058 uA | 69.3 fF | 0.124 V | 0.178 ns | 34.7 fC | 2.24 ns | 0.218 ns | 11.83 ns | 11.91 ns |
+| ss_0C_1v70 | 0.729 mS | 5.00 | 0.654 ns | 300 fF | 348 uA | 14.573 uA | 1.592 uA | 72.0 fF | 0.731 V | 0.139 ns | 31.9 fC | 2.03 ns | 0.265 ns | 13.80 ns | 13.07 ns |
+
+The drawn shaper, extracted, holds `hit_n` low for 11.8 ns (tt_27C_1v80) and 13.8 ns (ss_0C_1v70) and adds 0.69 and 0.95 ns from `raw_n` to `hit_n`, where its schematic gives 2.72 ns low and 3.37 ns high at tt_27C_1v80 (a plain ngspice run of the schematic shaper on the schematic bias, driven as in the model bench). A fall of `raw_n` 1.5 ns after the first, while `hit_n` is low, was not served by the extracted shaper at tt_27C_1v80. The model takes the extracted shaper's T_low and T_high as measured, so the pair limits below carry them.
 
 ### Delay against the transistors
 
