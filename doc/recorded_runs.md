@@ -128,6 +128,28 @@ The model's own trip and release lie within 0.003 uA of the transistors' at both
 
 The drawn shaper, extracted, holds `hit_n` low for 11.8 ns (tt_27C_1v80) and 13.8 ns (ss_0C_1v70) and adds 0.69 and 0.95 ns from `raw_n` to `hit_n`, where its schematic gives 2.72 ns low and 3.37 ns high at tt_27C_1v80 (a plain ngspice run of the schematic shaper on the schematic bias, driven as in the model bench). A fall of `raw_n` 1.5 ns after the first, while `hit_n` is low, was not served by the extracted shaper at tt_27C_1v80. The model takes the extracted shaper's T_low and T_high as measured, so the pair limits below carry them.
 
+### Pair limits against the transistors
+
+Command: `make pulse-pair-model` at commit f51334b (the model bench's fit at that commit, with the pair record's code of commit 911174d onwards) on 2026-12-25, 20 min of wall time on two cores. Each corner fits the model to its own block runs, then bisects the least start-to-start spacing at which a pair counts 2, on the transistor channel (extracted core and shaper, counter RTL) and on the model, in the same run, from 2 to 16 ns down to 0.01 ns. The two pulses come from two sources whose currents add, and the transistor and model pair runs take a step of 10 ps at most. The near-trip pulse is 0.5 uA above the transistors' pulsed trip at the corner. No pair read other than 1 or 2.
+
+| Pair | tt_27C_1v80, transistors | tt_27C_1v80, model | Difference | ss_0C_1v70, transistors | ss_0C_1v70, model | Difference |
+|---|---|---|---|---|---|---|
+| 32 then 32 uA | 6.635 ns | 6.635 ns | 0.000 ns | 6.888 ns | 6.997 ns | +0.109 ns |
+| Near-trip then 64 uA | 6.300 ns | 6.532 ns | +0.232 ns | 6.703 ns | 6.908 ns | +0.205 ns |
+| 64 uA then near-trip | 8.125 ns | 11.023 ns | +2.898 ns | 8.474 ns | 15.412 ns | +6.939 ns |
+| 320 then 32 uA | 3.347 ns | 5.787 ns | +2.440 ns | 6.245 ns | 5.999 ns | -0.246 ns |
+
+| Delay at 32 uA | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| 3 pF detector | 3.173 ns | 3.144 ns | 3.956 ns | 3.949 ns |
+| 4 ns edges | 3.121 ns | 3.014 ns | 3.988 ns | 3.906 ns |
+
+The near-trip pulses were 16.90 uA (tt_27C_1v80) and 18.34 uA (ss_0C_1v70). The model's pulsed trips were 16.06 and 18.24 uA against the transistors' 16.40 and 17.84 uA.
+
+The aim of 0.2 ns is met for equal pairs only. The near-trip pulse that follows a 64 uA one is where the model is furthest off: the charge that the dropped unit gives back to `x` is fitted on the overshoot after a held step, the model's overshoot then lasts longer than the transistors' after a 5 ns pulse, and at ss_0C_1v70 the near-trip pulse is only 0.10 uA above the model's own pulsed trip, so it waits until `x` has settled. Before the kick was added (commit a15c9bf, `signoff sim sweeps/model.toml model_pairs --corner tt_27C_1v80`, channel without the shaper) the same pair was 2.15 ns early in the model (6.09 against 8.24 ns), so the truth lies between the two laws of the kick, and the kick's store and release need a fit on a short pulse. At tt_27C_1v80 the transistors count a 32 uA pulse that starts 3.35 ns after a 320 uA one, because `x` comes back above V_M once the large pulse ends and the second pulse then fires again; from 3.5 to 8 ns every spacing counted 2 in a sweep of 0.5 ns steps (an exploratory run, not recorded otherwise). The model does not do this and counts the pair from 5.79 ns. At ss_0C_1v70 the overload pair is within 0.25 ns, inside the 1 ns aim for recovery after an overload.
+
+The delay with a 3 pF detector is within 0.03 ns and with 4 ns edges within 0.11 ns, the model early in both.
+
 ### Delay against the transistors
 
 Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 -j 2` at commit c6e162e, and `signoff sim signoff/channel.toml model --corner ss_0C_1v70` and `--corner ff_85C_1v70` at commit b29468a, all on 2026-12-24. The model and its fit are the same at both commits. One corner took about 65 s of CPU (64 s for tt_27C_1v80 run by hand).
