@@ -146,7 +146,7 @@ Command: `make pulse-pair-model` at commit f51334b (the model bench's fit at tha
 
 The near-trip pulses were 16.90 uA (tt_27C_1v80) and 18.34 uA (ss_0C_1v70). The model's pulsed trips were 16.06 and 18.24 uA against the transistors' 16.40 and 17.84 uA.
 
-The aim of 0.2 ns is met for equal pairs only. The near-trip pulse that follows a 64 uA one is where the model is furthest off: the charge that the dropped unit gives back to `x` is fitted on the overshoot after a held step, the model's overshoot then lasts longer than the transistors' after a 5 ns pulse, and at ss_0C_1v70 the near-trip pulse is only 0.10 uA above the model's own pulsed trip, so it waits until `x` has settled. Before the kick was added (commit a15c9bf, `signoff sim sweeps/model.toml model_pairs --corner tt_27C_1v80`, channel without the shaper) the same pair was 2.15 ns early in the model (6.09 against 8.24 ns), so the truth lies between the two laws of the kick, and the kick's store and release need a fit on a short pulse. At tt_27C_1v80 the transistors count a 32 uA pulse that starts 3.35 ns after a 320 uA one, because `x` comes back above V_M once the large pulse ends and the second pulse then fires again; from 3.5 to 8 ns every spacing counted 2 in a sweep of 0.5 ns steps (an exploratory run, not recorded otherwise). The model does not do this and counts the pair from 5.79 ns. At ss_0C_1v70 the overload pair is within 0.25 ns, inside the 1 ns aim for recovery after an overload.
+The aim of 0.2 ns is met for equal pairs only. The near-trip pulse that follows a 64 uA one is where the model is furthest off. We have not found which term holds it back so long. The likely ones are the charge that the dropped unit gives back to `x` (about 35 fC over about 2 ns, stored within 0.1 ns, fitted on a held step and a 400 uA pulse but not on a 5 ns pulse of 64 uA), and at ss_0C_1v70 the near-trip pulse, which is only 0.10 uA above the model's own pulsed trip. Before the kick was added (commit a15c9bf, `signoff sim sweeps/model.toml model_pairs --corner tt_27C_1v80`, channel without the shaper) the same pair was 2.15 ns early in the model (6.09 against 8.24 ns), so the truth lies between the two laws of the kick, and the kick's store and release need a fit on a short pulse. At tt_27C_1v80 the transistors count a 32 uA pulse that starts 3.35 ns after a 320 uA one, because `x` comes back above V_M once the large pulse ends and the second pulse then fires again; from 3.5 to 8 ns every spacing counted 2 in a sweep of 0.5 ns steps on the channel without the shaper (an exploratory run, not recorded otherwise). The model does not do this and counts the pair from 5.79 ns. At ss_0C_1v70 the overload pair is within 0.25 ns, inside the 1 ns aim for recovery after an overload.
 
 The delay with a 3 pF detector is within 0.03 ns and with 4 ns edges within 0.11 ns, the model early in both.
 
