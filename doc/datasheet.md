@@ -235,7 +235,7 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 These figures are from the `model` bench in CI (commit 9c376e0), before the refit and the shaper. The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. With the refit and the drawn shaper (commit f51334b, notes Recorded runs), the errors at tt_27C_1v80 and ss_0C_1v70 are 0.048 and 0.031 ns at 32 uA, 0.19 and 0.11 ns at 20 uA and 0.01 and 0.04 ns at 64 uA, and the model's static trip and release lie within 0.003 uA of the transistors'.
 
-The counter runs beside the model as its RTL through d_cosim with Verilator. Two 32 uA pulses count apart when their starts are at least 7.0 ns apart in the model, against 6.64 ns (tt_27C_1v80) and 6.88 ns (ss_0C_1v70) on the transistors (`make pulse-pair-model`, commit c6e162e). That pair limit is the dead time tau of the count-loss record.
+The counter runs beside the model as its RTL through d_cosim with Verilator. Two 32 uA pulses count apart when their starts are at least 6.635 ns (tt_27C_1v80) and 6.997 ns (ss_0C_1v70) apart in the model, against 6.635 and 6.888 ns on the transistors with the drawn shaper (`make pulse-pair-model`, commit f51334b). Unequal and overload pairs are further off (up to 6.9 ns for a near-trip pulse after a 64 uA one), as listed in the notes Recorded runs. The equal pair limit is the dead time tau of the count-loss record.
 
 ![Counted fraction against rate](count_loss.png)
 
