@@ -128,6 +128,16 @@ The model's own trip and release lie within 0.003 uA of the transistors' at both
 
 The drawn shaper, extracted, holds `hit_n` low for 11.8 ns (tt_27C_1v80) and 13.8 ns (ss_0C_1v70) and adds 0.69 and 0.95 ns from `raw_n` to `hit_n`, where its schematic gives 2.72 ns low and 3.37 ns high at tt_27C_1v80 (a plain ngspice run of the schematic shaper on the schematic bias, driven as in the model bench). A fall of `raw_n` 1.5 ns after the first, while `hit_n` is low, was not served by the extracted shaper at tt_27C_1v80. The model takes the extracted shaper's T_low and T_high as measured, so the pair limits below carry them.
 
+The other three corners ran the same bench at the same commit (`--corner ss_85C_1v70`, `ff_0C_1v90`, `ff_85C_1v70`, each with its own `--out`).
+
+| Corner | Trip, transistors and model | Release, transistors and model | Pulsed trip, transistors and model | R and C at 10 MHz, transistors and model | R and C at 100 MHz, transistors and model | Delay at 32 uA, transistors and model | Error at 20 and 64 uA | T_low, T_high |
+|---|---|---|---|---|---|---|---|---|
+| ss_85C_1v70 | 14.585, 14.585 uA | 12.672, 12.671 uA | 17.43, 17.01 uA | 258.9 Ohm -2.32 pF, 261.2 Ohm -2.25 pF | 314.6 Ohm -1.70 pF, 313.7 Ohm -1.74 pF | 3.598, 3.549 ns | 0.252, 0.024 ns | 12.80, 11.97 ns |
+| ff_0C_1v90 | 14.647, 14.647 uA | 12.515, 12.517 uA | 15.01, 14.95 uA | 215.6 Ohm -2.20 pF, 217.5 Ohm -2.13 pF | 246.1 Ohm -1.77 pF, 244.8 Ohm -1.81 pF | 2.354, 2.317 ns | 0.112, 0.003 ns | 11.31, 11.75 ns |
+| ff_85C_1v70 | 14.014, 14.014 uA | 11.932, 11.932 uA | 15.02, 14.62 uA | 257.7 Ohm -2.28 pF, 260.7 Ohm -2.15 pF | 308.3 Ohm -1.63 pF, 308.2 Ohm -1.70 pF | 2.757, 2.717 ns | 0.126, 0.007 ns | 10.76, 10.54 ns |
+
+At all five corners the model's static trip and release lie within 0.003 uA of the transistors', and the row's error is 0.031 to 0.049 ns. The input follows within 1.2% in resistance and 6% in capacitance. The pulsed trip, which is not fitted, is 0.05 to 0.42 uA off.
+
 ### Pair limits against the transistors
 
 Command: `make pulse-pair-model` at commit f51334b (the model bench's fit at that commit, with the pair record's code of commit 911174d onwards) on 2026-12-25, 20 min of wall time on two cores. Each corner fits the model to its own block runs, then bisects the least start-to-start spacing at which a pair counts 2, on the transistor channel (extracted core and shaper, counter RTL) and on the model, in the same run, from 2 to 16 ns down to 0.01 ns. The two pulses come from two sources whose currents add, and the transistor and model pair runs take a step of 10 ps at most. The near-trip pulse is 0.5 uA above the transistors' pulsed trip at the corner. No pair read other than 1 or 2.
