@@ -160,6 +160,10 @@ The aim of 0.2 ns is met for equal pairs only. The near-trip pulse that follows 
 
 The delay with a 3 pF detector is within 0.03 ns and with 4 ns edges within 0.11 ns, the model early in both.
 
+### Count loss with the refitted model, failed
+
+Command: `make count-loss` at commit 5918b55 on 2026-12-25. Both corners stopped with an error and wrote no table. At tt_27C_1v80 a window of 8 pulses read 9, and at ss_0C_1v70 a count bit stood at 0.76 V when it was read. The record reads and resets the counter 12 ns after a window's last pulse has ended, but the model now carries the drawn shaper's T_low and T_high (10.5 to 13.8 ns each), so a fall held pending is served up to about 27 ns after its pulse and lands in the next window or at the read. The read must wait at least T_low + T_high after the last pulse before the record can be rerun. The count-loss law of the earlier entry below is therefore not confirmed with the corrected model.
+
 ### Delay against the transistors
 
 Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 -j 2` at commit c6e162e, and `signoff sim signoff/channel.toml model --corner ss_0C_1v70` and `--corner ff_85C_1v70` at commit b29468a, all on 2026-12-24. The model and its fit are the same at both commits. One corner took about 65 s of CPU (64 s for tt_27C_1v80 run by hand).
