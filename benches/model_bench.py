@@ -27,13 +27,18 @@ SIDE_AMPLITUDES_UA = (20.0, 64.0)
 RESET_RELEASE_NS = 10
 PULSE_START_NS = 30
 EDGE_NS = 2.0
+DETECTOR_PF = 2.0
 TOP_NS = 3.0  # 5 ns at half maximum with 2 ns edges
 PIN_EDGE_NS = 0.2
 
-# The delay terms come from a held step, so that no compared pulse is fitted.
+# The delay terms come from held steps, so that no compared pulse is fitted.
+# The slow step sets how the gate delay follows the slew of x, and the large
+# pulse sets the current that the common gate passes.
 STEP_UA = 48.0
+SLOW_STEP_UA = 24.0
 STEP_TOP_NS = 40.0
 STEP_RUN_NS = 90.0
+LARGE_UA = 400.0
 PULSE_RUN_NS = 60.0
 PULSE_STEP_NS = 0.02
 
@@ -45,16 +50,51 @@ RAMP_TOP_UA = 20.0
 RAMP_END_UA = 8.0
 RAMP_STEP_NS = 1.0
 
-# The loop holds in inductive up to about 1 GHz, so the node's own capacitance
-# is read at 3 GHz, where only the common-gate device's gm is left.
-AC_FREQUENCY_HZ = 10e6
-CAPACITANCE_FREQUENCY_HZ = 3e9
+# The regulated input is inductive up to about 1 GHz. The amplifier's gain
+# and pole are fitted at 10 and 100 MHz, and the common gate's own gm and the
+# node's capacitance at 3 GHz, where little of the amplifier is left.
+LOOP_FREQUENCIES_HZ = (10e6, 100e6)
+NODE_FREQUENCY_HZ = 3e9
+
+# The pulsed trip, the least lone pulse that fires, is printed for both.
+PULSED_TRIP_LOW_UA = 10.0
+PULSED_TRIP_HIGH_UA = 32.0
+PULSED_TRIP_RESOLUTION_UA = 0.02
+
+# The overshoot of x after it returns, from the load unit that comes back
+OVERSHOOT_WINDOW_NS = 5.0
+OVERSHOOT_LATE_NS = 3.0
+
+# The shaper's block run, in which the second fall of raw_n comes just after
+# hit_n rises, so it is served when the high time ends
+SHAPER_FIRST_NS = 30.0
+SHAPER_AFTER_RISE_NS = 0.3
+SHAPER_WIDTH_NS = 1.0
+SHAPER_EDGE_NS = 0.08
+SHAPER_RUN_NS = 120.0
+SHAPER_STEP_NS = 0.01
+
+# Nodes that carry the gain stage's output and the shaper's timing
+RAW_NODE = "xchannel.raw_n"
+MODEL_RAW_NODE = "ncomparator#y3"
+MODEL_X_NODE = "ncomparator#x"
+I_CG_MAX_LOW = 40e-6
+I_CG_MAX_HIGH = 4e-3
+LIMIT_TOLERANCE_NS = 0.1
+TRIP_ITERATIONS = 4
+DELAY_FIT_PASSES = 3  # the gate moves the trip on the ramp, so the fits are repeated
+TRIP_TOLERANCE_UA = 0.01
+T_LOW_DEFAULT = 2.6e-9
+T_HIGH_DEFAULT = 2.6e-9
 
 
 @dataclass
 class Parameters:
-    r_in: float
+    gm_cg: float
+    a_amp: float
+    tau_amp: float
     c_in: float
+    i_cg_max: float
     i_trip: float
     i_hyst: float
     c_x: float
@@ -62,7 +102,18 @@ class Parameters:
     v_high: float
     v_slope_high: float
     v_slope_low: float
+    v_gain: float
     tau_gate: float
+    q_kick: float = 0.0
+    tau_store: float = 4e-9
+    tau_kick: float = 0.5e-9
+    tau_shaper: float = 0.2e-9
+    t_low: float = T_LOW_DEFAULT
+    t_high: float = T_HIGH_DEFAULT
+
+    @property
+    def r_in(self):
+        return 1 / (self.gm_cg * (1 + self.a_amp))
 
     def card(self):
         values = " ".join(f"{name}={value:.6g}" for name, value in asdict(self).items())
@@ -87,17 +138,16 @@ def pins_and_sources(setting, reset_points=None, inhibit_points=None):
         "",
         "* DETECTOR",
         "* Each source is a voltage in uA, turned into the current that the detector sinks.",
-        ".param a1=0 t1=30n top1=3n a2=0 t2=60n ramp=0",
-        f"vpulse1 pulse1 0 pwl(0 0 {{t1}} 0 {{t1+{EDGE_NS}n}} {{a1}} {{t1+{EDGE_NS}n+top1}} {{a1}} "
-        f"{{t1+{2 * EDGE_NS}n+top1}} 0)",
-        f"vpulse2 pulse2 0 pwl(0 0 {{t2}} 0 {{t2+{EDGE_NS}n}} {{a2}} {{t2+{EDGE_NS + TOP_NS}n}} {{a2}} "
-        f"{{t2+{2 * EDGE_NS + TOP_NS}n}} 0)",
+        f".param a1=0 t1=30n top1=3n a2=0 t2=60n ramp=0 edge={EDGE_NS}n cdet={DETECTOR_PF}p",
+        "vpulse1 pulse1 0 pwl(0 0 {t1} 0 {t1+edge} {a1} {t1+edge+top1} {a1} {t1+2*edge+top1} 0)",
+        f"vpulse2 pulse2 0 pwl(0 0 {{t2}} 0 {{t2+edge}} {{a2}} {{t2+edge+{TOP_NS}n}} {{a2}} "
+        f"{{t2+2*edge+{TOP_NS}n}} 0)",
         f"vramp ramp 0 pwl(0 0 {RAMP_START_NS}n 0 {RAMP_TOP_NS}n {{{RAMP_TOP_UA}*ramp}} "
         f"{RAMP_END_NS}n {{{RAMP_END_UA}*ramp}})",
         "gpulse1 in 0 pulse1 0 1u",
         "gpulse2 in 0 pulse2 0 1u",
         "gramp in 0 ramp 0 1u",
-        "cdetector in 0 2p",
+        "cdetector in 0 {cdet}",
     ]
     return lines
 
@@ -156,9 +206,9 @@ def ac_deck(setting):
         lines.append(f"rtrim{bit} low_drive trim{bit} 1k")
     lines += [
         "cbump in 0 100f   $ bump and route, as in the channel",
-        "chit hit_n 0 12f   $ route and counter clock pins",
+        "craw raw_n 0 5f   $ route to the shaper",
         "iprobe 0 in dc 0 ac 1",
-        "xcore in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend",
+        "xcore in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend",
         "xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac",
         "xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac",
         ".end",
@@ -220,16 +270,22 @@ class Runner:
 
 
 # TRANSISTOR BLOCK RUNS
-CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.xfrontend.x",
+CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.raw_n", "xchannel.xfrontend.x",
                  "xchannel.xfrontend.xbias_vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
+MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
 
 
-def pulse_settings(amplitude_ua, top_ns=TOP_NS, second_ua=0.0, second_start_ns=None):
+def pulse_settings(amplitude_ua, top_ns=TOP_NS, second_ua=0.0, second_start_ns=None, edge_ns=EDGE_NS,
+                   detector_pf=DETECTOR_PF):
     return {
         "a1": amplitude_ua, "t1": PULSE_START_NS * 1e-9, "top1": top_ns * 1e-9,
         "a2": second_ua, "t2": (second_start_ns or PULSE_START_NS + 40) * 1e-9, "ramp": 0.0,
+        "edge": edge_ns * 1e-9, "cdet": detector_pf * 1e-12,
     }
+
+
+RAMP_SETTINGS = {**pulse_settings(0.0), "ramp": 1.0}
 
 
 def response_delay(time, traces, hit_node):
@@ -241,60 +297,93 @@ def response_delay(time, traces, hit_node):
     return (hit - start) * 1e9, start
 
 
-def admittance_run(runner, setting):
-    runner.load(ac_deck(setting), "model_ac.sp")
-    runner.command("op")
-    figures = []
-    for frequency in (AC_FREQUENCY_HZ, CAPACITANCE_FREQUENCY_HZ):
+def impedance_points(runner, frequencies):
+    points = {}
+    for frequency in frequencies:
         runner.command(f"ac lin 1 {frequency:g} {frequency:g}")
         runner.command("let z_real = real(v(in))")
         runner.command("let z_imag = imag(v(in))")
         z_real = float(runner.simulator.vector("z_real")[0])
         z_imag = float(runner.simulator.vector("z_imag")[0])
-        figures.append(measure.admittance(z_real, z_imag, frequency))
-    r_in = figures[0][0]
-    c_in = figures[1][1]
-    if c_in <= 0:
-        raise MeasureError(f"no input capacitance at {CAPACITANCE_FREQUENCY_HZ:g} Hz ({c_in:g} F)")
-    return r_in, c_in
+        points[frequency] = measure.admittance_point(z_real, z_imag, frequency)
+    return points
+
+
+def admittance_run(runner, setting):
+    runner.load(ac_deck(setting), "model_ac.sp")
+    runner.command("op")
+    return impedance_points(runner, (*LOOP_FREQUENCIES_HZ, NODE_FREQUENCY_HZ))
+
+
+def ramp_figures(time, raw, level):
+    """Static trip and release in A from the raw output's fall and rise on the slow ramp."""
+    rising_end = RAMP_TOP_NS * 1e-9
+    t_trip = measure.crossing(time, raw, level, "fall", after=RAMP_START_NS * 1e-9, name="raw output")
+    if t_trip > rising_end:
+        raise MeasureError("the raw output did not fall on the rising ramp")
+    t_release = measure.crossing(time, raw, level, "rise", after=rising_end, name="raw output")
+    i_trip = measure.ramp_current(t_trip, RAMP_START_NS * 1e-9, rising_end, 0.0, RAMP_TOP_UA) * 1e-6
+    i_release = measure.ramp_current(t_release, rising_end, RAMP_END_NS * 1e-9, RAMP_TOP_UA, RAMP_END_UA) * 1e-6
+    return i_trip, i_release
 
 
 def ramp_run(runner):
-    time, traces = runner.transient(RAMP_END_NS, RAMP_STEP_NS, CHANNEL_NODES, {
-        "a1": 0.0, "a2": 0.0, "ramp": 1.0})
-    hit = traces["xchannel.hit_n"]
-    supply = traces["vdd"]
+    time, traces = runner.transient(RAMP_END_NS, RAMP_STEP_NS, CHANNEL_NODES, RAMP_SETTINGS)
     x = traces["xchannel.xfrontend.x"]
+    i_trip, i_release = ramp_figures(time, traces[RAW_NODE], traces["vdd"] / 2)
     rising_end = RAMP_TOP_NS * 1e-9
-    t_trip = measure.crossing(time, hit, supply / 2, "fall", after=RAMP_START_NS * 1e-9, name="hit_n")
-    if t_trip > rising_end:
-        raise MeasureError("hit_n did not fall on the rising ramp")
-    t_release = measure.crossing(time, hit, supply / 2, "rise", after=rising_end, name="hit_n")
-    i_trip = measure.ramp_current(t_trip, RAMP_START_NS * 1e-9, rising_end, 0.0, RAMP_TOP_UA) * 1e-6
-    i_release = measure.ramp_current(t_release, rising_end, RAMP_END_NS * 1e-9, RAMP_TOP_UA,
-                                     RAMP_END_UA) * 1e-6
     t_half = RAMP_START_NS * 1e-9 + (i_trip * 1e6 / 2) / RAMP_TOP_UA * (rising_end - RAMP_START_NS * 1e-9)
-    figures = {
+    return {
         "i_trip": i_trip,
-        "i_hyst": i_trip - i_release,
+        "i_release": i_release,
         "v_high": measure.value_at(time, x, 0.5 * RAMP_START_NS * 1e-9, "x"),
         "v_half": measure.value_at(time, x, t_half, "x"),
         "v_m": measure.value_at(time, traces["xchannel.xfrontend.xbias_vm"], t_half, "xbias_vm"),
     }
-    return figures
 
 
-def step_run(runner, nodes, hit_node, x_node=None, vm=None):
-    time, traces = runner.transient(STEP_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(STEP_UA, STEP_TOP_NS))
+def x_figures(time, traces, x, level, hit_node, top_ns, x_idle, raw, raw_level):
+    """Delays to hit_n and to raw_n, x crossing level, gate delay and the return of x in ns from the threshold
+    crossing, with the lowest x while firing and the overshoot of x above idle after its return."""
     delay, start = response_delay(time, traces, hit_node)
-    figures = {"delay_ns": delay}
-    if x_node:
-        x = traces[x_node]
-        level = vm if vm is not None else traces["xchannel.xfrontend.xbias_vm"]
-        figures["x_cross_ns"] = (measure.crossing(time, x, level, "fall", after=start, name="x") - start) * 1e9
-        settled = (PULSE_START_NS + EDGE_NS + STEP_TOP_NS - 2) * 1e-9
-        figures["v_low"] = measure.value_at(time, x, settled, "x")
-    return figures
+    raw_fall = measure.crossing(time, raw, raw_level, "fall", after=start, name="raw_n")
+    x_fall = measure.crossing(time, x, level, "fall", after=start, name="x")
+    x_rise = measure.crossing(time, x, level, "rise", after=x_fall, name="x")
+    settled = (PULSE_START_NS + EDGE_NS + top_ns - 2) * 1e-9
+    after = (time > x_rise) & (time < x_rise + OVERSHOOT_WINDOW_NS * 1e-9)
+    if not np.any(after):
+        raise MeasureError("the run ends before the overshoot of x")
+    return {
+        "delay_ns": delay,
+        "raw_ns": (raw_fall - start) * 1e9,
+        "x_cross_ns": (x_fall - start) * 1e9,
+        "gate_ns": (raw_fall - x_fall) * 1e9,
+        "x_return_ns": (x_rise - start) * 1e9,
+        "v_low": measure.value_at(time, x, settled, "x"),
+        "overshoot_v": float(np.max(x[after])) - x_idle,
+        "overshoot_late_v": measure.value_at(time, x, x_rise + OVERSHOOT_LATE_NS * 1e-9, "x") - x_idle,
+    }
+
+
+def transistor_pulse(runner, amplitude_ua, top_ns):
+    run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
+    time, traces = runner.transient(run_ns, PULSE_STEP_NS, CHANNEL_NODES, pulse_settings(amplitude_ua, top_ns))
+    x = traces["xchannel.xfrontend.x"]
+    return x_figures(time, traces, x, traces["xchannel.xfrontend.xbias_vm"], "xchannel.hit_n", top_ns,
+                     measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "x"), traces[RAW_NODE],
+                     traces["vdd"] / 2)
+
+
+def fires(runner, nodes, hit_node, amplitude_ua):
+    time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
+    return int(np.min(traces[hit_node] - traces["vdd"] / 2) < 0)
+
+
+def pulsed_trip(runner, nodes, hit_node):
+    """Least amplitude of a lone detector pulse that makes hit_n fall, in A."""
+    return measure.least_reaching(lambda amplitude: fires(runner, nodes, hit_node, amplitude), PULSED_TRIP_LOW_UA,
+                                  PULSED_TRIP_HIGH_UA, PULSED_TRIP_RESOLUTION_UA, before=0, after=1,
+                                  name="a lone pulse") * 1e-6
 
 
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
@@ -302,49 +391,312 @@ def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     return response_delay(time, traces, hit_node)[0]
 
 
+def shaper_deck(setting):
+    """The shaper alone, biased by an idle core and driven by a copy of the gain stage's output inverter."""
+    fire = "0 0 {f1} 0 {f1+edge} {vdd} {f1+width} {vdd} {f1+width+edge} 0 {f2} 0 {f2+edge} {vdd} " \
+           "{f2+width} {vdd} {f2+width+edge} 0"
+    return [
+        "* Spacor model bench, hit shaper alone",
+        f".include {setting.header}",
+        f".include {setting.netlist}",
+        "vsupply vdd 0 {vdd}",
+        f"vvref vref_drive 0 {setting.vref_v}",
+        "rvref vref_drive vref 1k",
+        f"iibias 0 ibias {setting.ibias_a}",
+        "cdetector in 0 2.1p",
+        "xcore in vref ibias core_raw nbias ncas pbias pcas vdd 0 frontend",
+        "",
+        "* DRIVER",
+        f".param f1={SHAPER_FIRST_NS}n f2={SHAPER_RUN_NS * 2}n edge={SHAPER_EDGE_NS}n width={SHAPER_WIDTH_NS}n",
+        f"vfire fire 0 pwl({fire})",
+        "xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "craw raw_n 0 5f",
+        "xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper",
+        "chit hit_n 0 12f   $ route and counter clock pins",
+        ".option method=gear",
+        ".end",
+    ]
+
+
+def shaper_run(runner, setting):
+    """T_low, T_high and the delay from raw_n to hit_n of the drawn shaper.
+
+    A lone fall of raw_n gives T_low and the delay. A second run repeats it with another fall
+    just after hit_n has risen, which the shaper holds until T_high ends.
+    """
+    runner.load(shaper_deck(setting), "model_shaper.sp")
+    nodes = ["vdd", "raw_n", "hit_n"]
+    first = SHAPER_FIRST_NS * 1e-9
+    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes,
+                                    {"f1": first, "f2": 2 * SHAPER_RUN_NS * 1e-9})
+    level = float(np.median(traces["vdd"])) / 2
+    lows = served_lows(time, traces["hit_n"], level, first, 1)
+    t_low = lows[0][1] - lows[0][0]
+    delay = lows[0][0] - measure.crossing(time, traces["raw_n"], level, "fall", after=first - 1e-9, name="raw_n")
+    second = lows[0][1] + SHAPER_AFTER_RISE_NS * 1e-9
+    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes, {"f1": first, "f2": second})
+    lows = served_lows(time, traces["hit_n"], level, first, 2)
+    return t_low, lows[1][0] - lows[0][1], delay
+
+
+def served_lows(time, hit, level, first_fall, expected):
+    """The low times of hit_n from the first fall of raw_n on, which must number `expected`."""
+    intervals = measure.low_intervals(time, hit, level, "shaper hit_n")
+    served = [interval for interval in intervals if interval[0] > first_fall - 1e-9]
+    if len(served) != expected or len(served) != len(intervals):
+        raise MeasureError(f"the shaper gave {len(served)} low times from the first fall and {len(intervals)} "
+                           f"in all, where {expected} were due")
+    return served
+
+
+# MODEL RUNS
+def model_ac_deck(setting, parameters):
+    return [
+        "* Spacor model bench, input admittance of the model",
+        f".param vdd={setting.vdd_v}",
+        "vsupply vdd 0 {vdd}",
+        f"vvref vref_drive 0 {setting.vref_v}",
+        "rvref vref_drive vref 1k",
+        "iprobe 0 in dc 0 ac 1",
+        "ncomparator in vref hit_n vdd 0 comparator_model",
+        parameters.card(),
+        "chit hit_n 0 5f",
+        ".end",
+    ]
+
+
+def model_admittance(runner, setting, parameters, frequencies):
+    runner.load(model_ac_deck(setting, parameters), "model_own_ac.sp")
+    runner.command("op")
+    return impedance_points(runner, frequencies)
+
+
+class ModelRuns:
+    """The model at this corner, loaded once for every run with the same parameters."""
+
+    def __init__(self, runner, setting, counter_model):
+        self.runner = runner
+        self.setting = setting
+        self.counter_model = counter_model
+        self.card = None
+
+    def load(self, parameters):
+        card = parameters.card()
+        if card != self.card:
+            self.runner.load(model_deck(self.setting, parameters, self.counter_model), "model_channel.sp")
+            self.card = card
+
+    def pulse(self, parameters, amplitude_ua, top_ns):
+        self.load(parameters)
+        run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
+        time, traces = self.runner.transient(run_ns, PULSE_STEP_NS, MODEL_BLOCK_NODES,
+                                             pulse_settings(amplitude_ua, top_ns))
+        x = traces[MODEL_X_NODE]
+        return x_figures(time, traces, x, parameters.v_m, "hit_n", top_ns,
+                         measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "model x"), traces[MODEL_RAW_NODE],
+                         0.5)
+
+    def pulsed_trip(self, parameters):
+        self.load(parameters)
+        return pulsed_trip(self.runner, MODEL_NODES, "hit_n")
+
+    def ramp(self, parameters):
+        self.load(parameters)
+        time, traces = self.runner.transient(RAMP_END_NS, RAMP_STEP_NS, MODEL_BLOCK_NODES, RAMP_SETTINGS)
+        return ramp_figures(time, traces[MODEL_RAW_NODE], 0.5)
+
+
 # MODEL FIT
-def model_step(runner, setting, parameters, counter_model):
-    runner.load(model_deck(setting, parameters, counter_model), "model_channel.sp")
-    nodes = MODEL_NODES + ["ncomparator#x"]
-    time, traces = runner.transient(STEP_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(STEP_UA, STEP_TOP_NS))
-    delay, start = response_delay(time, traces, "hit_n")
-    x_cross = measure.crossing(time, traces["ncomparator#x"], parameters.v_m, "fall", after=start, name="model x")
-    return delay, (x_cross - start) * 1e9
+def fit_trip(model, parameters, ramp):
+    """Trip and hysteresis moved until the model's own ramp trips and releases where the transistors' does."""
+    for _ in range(TRIP_ITERATIONS):
+        trip, release = model.ramp(parameters)
+        trip_error = trip - ramp["i_trip"]
+        release_error = release - ramp["i_release"]
+        if max(abs(trip_error), abs(release_error)) < TRIP_TOLERANCE_UA * 1e-6:
+            break
+        parameters.i_trip -= trip_error
+        parameters.i_hyst += release_error - trip_error
+    return parameters
 
 
-def fit_delay_terms(runner, setting, parameters, step, counter_model):
-    """C_x from the time x takes to reach V_M on the step, then the ladder from the rest of the delay."""
+def fit_gate(model, parameters, step, slow):
+    """tau_gate holds the gate delay (x at V_M to raw_n) on the step, and v_gain sets how much longer it is on
+    the slow step.
+
+    A gate so slow that the model does not fire on the step counts as the
+    latest delay, which keeps each search inside its bounds. Where the slow
+    step's gate delay lies beyond the gate's reach, v_gain stops at its bound
+    and the bench prints both delays.
+    """
+    def delay(tau, amplitude):
+        parameters.tau_gate = tau
+        try:
+            return model.pulse(parameters, amplitude, STEP_TOP_NS)["gate_ns"]
+        except MeasureError:
+            return STEP_RUN_NS
+
+    def slow_delay(v_gain):
+        parameters.v_gain = v_gain
+        try:
+            parameters.tau_gate = measure.bisect(lambda tau: delay(tau, STEP_UA), 1e-12, 2e-9, step["gate_ns"],
+                                                 steps=16)
+        except MeasureError:
+            return STEP_RUN_NS
+        return delay(parameters.tau_gate, SLOW_STEP_UA)
+
+    parameters.v_gain = measure.bisect_bounded(slow_delay, 1e-3, 3.0, slow["gate_ns"], steps=12)
+    slow_delay(parameters.v_gain)
+    return parameters
+
+
+def fit_kick(model, parameters, step, large):
+    """q_kick and tau_kick from the overshoot of x after the held step, tau_store from that after the large pulse.
+
+    The transistors' overshoot also has a slow tail that one time constant does
+    not follow, so tau_kick and tau_store stop at their bounds where the
+    target lies beyond them, and the bench prints both overshoots.
+    """
+    def peak(q_kick):
+        parameters.q_kick = q_kick
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_v"]
+
+    def late(tau_kick):
+        parameters.tau_kick = tau_kick
+        parameters.q_kick = measure.bisect(peak, 0.0, 2e-12, step["overshoot_v"], steps=24)
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_late_v"]
+
+    def short_peak(tau_store):
+        parameters.tau_store = tau_store
+        return -model.pulse(parameters, LARGE_UA, TOP_NS)["overshoot_v"]
+
+    parameters.tau_kick = measure.bisect_bounded(late, 0.05e-9, 50e-9, step["overshoot_late_v"], steps=12)
+    late(parameters.tau_kick)
+    parameters.tau_store = measure.bisect_bounded(short_peak, 0.1e-9, 50e-9, -large["overshoot_v"], steps=12)
+    return parameters
+
+
+def fit_shaper(model, parameters, shaper_delay_ns):
+    """tau_shaper so that hit_n falls after raw_n on the step as the drawn shaper's block run has it."""
+    def delay(tau):
+        parameters.tau_shaper = tau
+        figures = model.pulse(parameters, STEP_UA, STEP_TOP_NS)
+        return figures["delay_ns"] - figures["raw_ns"]
+
+    parameters.tau_shaper = measure.bisect_log(delay, 1e-12, 2e-9, shaper_delay_ns, steps=16)
+    return parameters
+
+
+def limit_fit(x_return, target):
+    """The common gate's limit, or no limit where the model without one returns no earlier than the transistors.
+
+    At some corners the transistors' common gate does not limit the large pulse
+    at all, and the model without a limit is then within a few picoseconds of
+    them, on either side.
+    """
+    if x_return(I_CG_MAX_HIGH) < target:
+        if target - x_return(I_CG_MAX_HIGH) > LIMIT_TOLERANCE_NS:
+            raise MeasureError(f"the model returns {target - x_return(I_CG_MAX_HIGH):.3f} ns late "
+                               "after the large pulse even with no limit")
+        return I_CG_MAX_HIGH
+    return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
+
+
+def fit_delay_terms(model, parameters, ramp, step, slow, large, shaper_delay_ns):
+    """C_x from the time x takes to reach V_M on the step, the gate from the two steps, the common gate's limit
+    and the shaper's delay, then the kick.
+
+    The gate's lag moves the trip on the ramp, so each pass fits the trip again.
+    """
     def x_cross(c_x):
         parameters.c_x = c_x
-        return model_step(runner, setting, parameters, counter_model)[1]
+        return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["x_cross_ns"]
 
-    def gate_delay(tau):
-        parameters.tau_gate = tau
-        delay, cross = model_step(runner, setting, parameters, counter_model)
-        return delay - cross
+    # A limit so low that x stays down to the end of the run counts as the
+    # latest return, which keeps the search inside its bounds.
+    def x_return(i_cg_max):
+        parameters.i_cg_max = i_cg_max
+        try:
+            return -model.pulse(parameters, LARGE_UA, TOP_NS)["x_return_ns"]
+        except MeasureError:
+            return -PULSE_RUN_NS
 
-    for _ in range(2):
-        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=24)
-        parameters.tau_gate = measure.bisect(gate_delay, 1e-12, 2e-9, step["delay_ns"] - step["x_cross_ns"], steps=24)
+    for _ in range(DELAY_FIT_PASSES):
+        fit_trip(model, parameters, ramp)
+        parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
+        fit_gate(model, parameters, step, slow)
+        parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
+        fit_shaper(model, parameters, shaper_delay_ns)
+    fit_kick(model, parameters, step, large)
+    fit_kick(model, parameters, step, large)
+    fit_trip(model, parameters, ramp)
     return parameters
 
 
 # RUN
 def characterise(setting, runner, counter_model=COUNTER_MODEL):
-    """Model parameters from block runs of the transistors at this corner."""
-    r_in, c_in = admittance_run(runner, setting)
+    """Model parameters and the figures they are fitted to, from block runs of the transistors at this corner."""
+    admittance = admittance_run(runner, setting)
+    gm_cg, a_amp, tau_amp, c_in = measure.input_fit(admittance, LOOP_FREQUENCIES_HZ, NODE_FREQUENCY_HZ)
     runner.load(transistor_deck(setting, counter_model), "model_transistors.sp")
     ramp = ramp_run(runner)
-    step = step_run(runner, CHANNEL_NODES, "xchannel.hit_n", "xchannel.xfrontend.x")
-    i_firing = STEP_UA * 1e-6 - (ramp["i_trip"] - ramp["i_hyst"])
+    step = transistor_pulse(runner, STEP_UA, STEP_TOP_NS)
+    slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
+    large = transistor_pulse(runner, LARGE_UA, TOP_NS)
+    trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
+    t_low, t_high, shaper_delay = shaper_run(runner, setting)
+    i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
-        r_in=r_in, c_in=c_in, i_trip=ramp["i_trip"], i_hyst=ramp["i_hyst"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, tau_gate=0.3e-9)
-    block = {"transistor_step_delay_ns": step["delay_ns"], "transistor_step_x_cross_ns": step["x_cross_ns"],
-             "v_low": step["v_low"], "v_half": ramp["v_half"], "i_knee_ua": knee * 1e6}
-    return parameters, block, step
+        gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
+        i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9,
+        t_low=t_low, t_high=t_high)
+    targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
+               "large": large, "shaper_delay_ns": shaper_delay * 1e9, "i_knee_ua": knee * 1e6}
+    return parameters, targets
+
+
+def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
+    parameters, targets = characterise(setting, runner, counter_model)
+    model = ModelRuns(runner, setting, counter_model)
+    fit_delay_terms(model, parameters, targets["ramp"], targets["step"], targets["slow"], targets["large"],
+                    targets["shaper_delay_ns"])
+    return parameters, targets
+
+
+def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL):
+    """The fitted model's own figures beside the transistors' block figures."""
+    model = ModelRuns(runner, setting, counter_model)
+    trip, release = model.ramp(parameters)
+    ramp = targets["ramp"]
+    figures = {
+        "transistor_trip_ua": ramp["i_trip"] * 1e6, "model_trip_ua": trip * 1e6,
+        "trip_difference_ua": (trip - ramp["i_trip"]) * 1e6,
+        "transistor_release_ua": ramp["i_release"] * 1e6, "model_release_ua": release * 1e6,
+        "release_difference_ua": (release - ramp["i_release"]) * 1e6,
+        "transistor_pulsed_trip_ua": targets["pulsed_trip"] * 1e6,
+        "model_pulsed_trip_ua": model.pulsed_trip(parameters) * 1e6,
+    }
+    for name, amplitude, top in (("step", STEP_UA, STEP_TOP_NS), ("slow", SLOW_STEP_UA, STEP_TOP_NS),
+                                 ("large", LARGE_UA, TOP_NS)):
+        own = model.pulse(parameters, amplitude, top)
+        for key in ("delay_ns", "raw_ns", "x_cross_ns", "gate_ns", "x_return_ns", "overshoot_v", "overshoot_late_v"):
+            figures[f"transistor_{name}_{key}"] = targets[name][key]
+            figures[f"model_{name}_{key}"] = own[key]
+    admittance = targets["admittance"]
+    own = model_admittance(runner, setting, parameters, LOOP_FREQUENCIES_HZ)
+    for frequency in LOOP_FREQUENCIES_HZ:
+        tag = f"{frequency / 1e6:g}mhz"
+        for source, point in (("transistor", admittance[frequency]), ("model", own[frequency])):
+            resistance, capacitance = measure.parallel_rc(point, frequency)
+            figures[f"{source}_r_{tag}_ohm"] = resistance
+            figures[f"{source}_c_{tag}_pf"] = capacitance * 1e12
+    figures["i_knee_ua"] = targets["i_knee_ua"]
+    figures["transistor_shaper_delay_ns"] = targets["shaper_delay_ns"]
+    return figures
 
 
 def compare(setting, runner, parameters, amplitudes, counter_model=COUNTER_MODEL):
@@ -355,30 +707,24 @@ def compare(setting, runner, parameters, amplitudes, counter_model=COUNTER_MODEL
     return transistor, model
 
 
-def open_runner(osdi=OSDI):
+def open_runner(osdi=OSDI, log_path="ngspice.log"):
     if not Path(osdi).is_file():
         raise BenchError(f"missing file {osdi}")
-    simulator = NgSpice(log_path="ngspice.log")
+    simulator = NgSpice(log_path=log_path)
     simulator.command("set num_threads=1")
     simulator.command(f"osdi {Path(osdi).resolve()}")
     return Runner(simulator)
 
 
-def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
-    parameters, block, step = characterise(setting, runner, counter_model)
-    parameters = fit_delay_terms(runner, setting, parameters, step, counter_model)
-    return parameters, block
-
-
 def bench(setting, report=print):
     runner = open_runner()
     try:
-        parameters, block = fitted_parameters(setting, runner)
+        parameters, targets = fitted_parameters(setting, runner)
 
         # parameters go out first, so a channel that stops firing still shows them
         for line in parameter_lines(parameters):
             report(line)
-        for name, value in block.items():
+        for name, value in fit_report(setting, runner, parameters, targets).items():
             report(f"{name} = {value:.4f}")
         sys.stdout.flush()
 
@@ -398,10 +744,14 @@ def bench(setting, report=print):
         runner.simulator.close()
 
 
-PRINT_UNITS = {"r_in": ("r_in_ohm", 1), "c_in": ("c_in_ff", 1e15), "i_trip": ("i_trip_ua", 1e6),
+PRINT_UNITS = {"gm_cg": ("gm_cg_ms", 1e3), "a_amp": ("a_amp", 1), "tau_amp": ("tau_amp_ns", 1e9),
+               "c_in": ("c_in_ff", 1e15), "i_cg_max": ("i_cg_max_ua", 1e6), "i_trip": ("i_trip_ua", 1e6),
                "i_hyst": ("i_hyst_ua", 1e6), "c_x": ("c_x_ff", 1e15), "v_m": ("v_m_v", 1),
                "v_high": ("v_high_v", 1), "v_slope_high": ("v_slope_high_v", 1),
-               "v_slope_low": ("v_slope_low_v", 1), "tau_gate": ("tau_gate_ns", 1e9)}
+               "v_slope_low": ("v_slope_low_v", 1), "v_gain": ("v_gain_v", 1), "tau_gate": ("tau_gate_ns", 1e9),
+               "q_kick": ("q_kick_fc", 1e15), "tau_store": ("tau_store_ns", 1e9), "tau_kick": ("tau_kick_ns", 1e9),
+               "tau_shaper": ("tau_shaper_ns", 1e9),
+               "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9)}
 
 
 def parameter_lines(parameters):
@@ -409,6 +759,7 @@ def parameter_lines(parameters):
     for name, value in asdict(parameters).items():
         label, scale = PRINT_UNITS[name]
         lines.append(f"{label} = {value * scale:.4f}")
+    lines.append(f"r_in_ohm = {parameters.r_in:.4f}")
     return lines
 
 

@@ -90,7 +90,79 @@ A scratch ngspice run on the synthesised counter's cell netlist at tt swept an `
 
 ## Model
 
-The comparator model (`model/comparator.va`) takes its parameters from block runs of the extracted core with the DACs at threshold code 8 and trim code 0, at each corner: R_in from the conductance at 10 MHz and the input capacitance at 3 GHz, the static trip and its release from a 5 uA/us ramp up and down, and the charge term and the gain stage's ladder from a 48 uA step held for 40 ns. The model's `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors, and `tau_gate` so that the rest of the delay matches. Then the transistor channel and the model run the 32 uA pulse of the `response` bench, and the bench prints the difference.
+The comparator model (`model/comparator.va`) takes its parameters from block runs of the extracted core with the DACs at threshold code 8 and trim code 0, at each corner. The fit has changed since the first entries below, which are kept as they were recorded.
+
+- The input is the regulated common gate, gm_cg (1 + A / (1 + s tau_amp)) beside the node's capacitance c_in. gm_cg and c_in come from the core's admittance at 3 GHz, and the amplifier's gain and pole from 10 and 100 MHz, so the input is inductive below the loop's crossover as on the transistors.
+- The common gate passes at most `i_cg_max` above its idle current, and the amplifier's output cannot wind up past the same current. It is fitted so that `x` comes back through V_M after a lone 400 uA pulse when the transistors' does. Where the model without a limit already returns within 0.1 ns of the transistors, no limit is taken (4 mA).
+- The static trip and release are fitted on the model's own 5 uA/us ramp, read on `raw_n`, until they equal the transistors' within 0.01 uA. The dropped load unit switches within 0.2 mV of `x` around V_M, so the fit moves `i_trip` and `i_hyst` by less than 0.3 uA, most of it for the first inverter's lag on the slow ramp.
+- `c_x` is fitted so that `x` reaches V_M as late after the threshold crossing as on the transistors on a 48 uA step held for 40 ns. The first gate section integrates the overdrive of `x` past V_M, so the gate delay follows the slew of `x`. `tau_gate` holds the gate delay (`x` at V_M to `raw_n` at half supply) on the 48 uA step and `v_gain` that on a 24 uA step.
+- On release the dropped unit gives back the charge its drain stored while it was off (`q_kick`, `tau_kick`, `tau_store`), fitted on the overshoot of `x` above idle after the 48 uA step and the 400 uA pulse. The transistors' `x` overshoots by 45 to 150 mV and comes back over several ns, which raises the charge that a pulse soon after must remove.
+- The hit shaper serves each fall of the gain stage's output with one low time `t_low` and one high time `t_high` on `hit_n`, and holds one fall pending. Both come from a block run of the drawn shaper alone at the corner, biased by an idle core and driven by a copy of the gain stage's output inverter: a lone fall gives T_low and the shaper's own delay (`tau_shaper` is fitted to it), and a second fall 0.3 ns after `hit_n` rises gives T_high.
+
+Then the transistor channel and the model run the 32 uA pulse of the `response` bench, and the bench prints the difference. It also prints the model's own trip, release, step figures and input impedance beside the transistors'.
+
+### Refitted model against the transistors
+
+Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/model_tt` and the same with `--corner ss_0C_1v70`, at commit f51334b on 2026-12-25, with the drawn shaper in the channel. Each corner took about 5 min of CPU.
+
+| Figure | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| Static trip on the ramp | 14.812 uA | 14.810 uA | 14.778 uA | 14.778 uA |
+| Release on the ramp | 12.605 uA | 12.608 uA | 12.905 uA | 12.907 uA |
+| Pulsed trip (not fitted) | 16.40 uA | 16.06 uA | 17.84 uA | 18.24 uA |
+| Input, parallel R and C at 10 MHz | 227.8 Ohm, -2.32 pF | 229.8 Ohm, -2.26 pF | 227.4 Ohm, -2.07 pF | 229.0 Ohm, -2.08 pF |
+| Input, parallel R and C at 100 MHz | 266.7 Ohm, -1.82 pF | 265.4 Ohm, -1.86 pF | 262.5 Ohm, -1.74 pF | 260.0 Ohm, -1.74 pF |
+| Gate delay, 48 uA step (fitted) | 0.694 ns | 0.694 ns | 1.012 ns | 1.010 ns |
+| Gate delay, 24 uA step (fitted) | 0.839 ns | 0.839 ns | 1.380 ns | 1.373 ns |
+| Return of `x` after a 400 uA pulse (fitted) | 7.879 ns | 7.882 ns | 8.841 ns | 8.842 ns |
+| Delay at 32 uA (row, error at most 0.7 ns) | 2.924 ns | 2.876 ns | 3.693 ns | 3.662 ns |
+| Delay at 20 uA | 3.495 ns | 3.304 ns | 4.827 ns | 4.719 ns |
+| Delay at 64 uA | 2.667 ns | 2.655 ns | 3.276 ns | 3.234 ns |
+
+The model's own trip and release lie within 0.003 uA of the transistors' at both corners. The fit moved `i_trip` by -0.07 and -0.21 uA and `i_hyst` by -0.15 and -0.28 uA from the transistors' figures, for the first inverter's lag on the ramp. The input follows the transistors within 1% in resistance and 3% in capacitance at both frequencies. The delay errors are 0.048 and 0.031 ns at 32 uA, 0.19 and 0.11 ns at 20 uA and 0.01 and 0.04 ns at 64 uA. The pulsed trip, which is not fitted, is 0.34 uA low at tt_27C_1v80 and 0.40 uA high at ss_0C_1v70, and on the 24 uA step the model's `x` reaches V_M 0.10 and 0.15 ns early.
+
+| Corner | gm_cg | a_amp | tau_amp | c_in | i_cg_max | i_trip | i_hyst | c_x | v_gain | tau_gate | q_kick | tau_kick | tau_shaper | t_low | t_high |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 0.687 mS | 5.35 | 0.697 ns | 292 fF | none (4 mA) | 14.737 uA | 2.058 uA | 69.3 fF | 0.124 V | 0.178 ns | 34.7 fC | 2.24 ns | 0.218 ns | 11.83 ns | 11.91 ns |
+| ss_0C_1v70 | 0.729 mS | 5.00 | 0.654 ns | 300 fF | 348 uA | 14.573 uA | 1.592 uA | 72.0 fF | 0.731 V | 0.139 ns | 31.9 fC | 2.03 ns | 0.265 ns | 13.80 ns | 13.07 ns |
+
+The drawn shaper, extracted, holds `hit_n` low for 11.8 ns (tt_27C_1v80) and 13.8 ns (ss_0C_1v70) and adds 0.69 and 0.95 ns from `raw_n` to `hit_n`, where its schematic gives 2.72 ns low and 3.37 ns high at tt_27C_1v80 (a plain ngspice run of the schematic shaper on the schematic bias, driven as in the model bench). A fall of `raw_n` 1.5 ns after the first, while `hit_n` is low, was not served by the extracted shaper at tt_27C_1v80. The model takes the extracted shaper's T_low and T_high as measured, so the pair limits below carry them.
+
+The other three corners ran the same bench at the same commit (`--corner ss_85C_1v70`, `ff_0C_1v90`, `ff_85C_1v70`, each with its own `--out`).
+
+| Corner | Trip, transistors and model | Release, transistors and model | Pulsed trip, transistors and model | R and C at 10 MHz, transistors and model | R and C at 100 MHz, transistors and model | Delay at 32 uA, transistors and model | Error at 20 and 64 uA | T_low, T_high |
+|---|---|---|---|---|---|---|---|---|
+| ss_85C_1v70 | 14.585, 14.585 uA | 12.672, 12.671 uA | 17.43, 17.01 uA | 258.9 Ohm -2.32 pF, 261.2 Ohm -2.25 pF | 314.6 Ohm -1.70 pF, 313.7 Ohm -1.74 pF | 3.598, 3.549 ns | 0.252, 0.024 ns | 12.80, 11.97 ns |
+| ff_0C_1v90 | 14.647, 14.647 uA | 12.515, 12.517 uA | 15.01, 14.95 uA | 215.6 Ohm -2.20 pF, 217.5 Ohm -2.13 pF | 246.1 Ohm -1.77 pF, 244.8 Ohm -1.81 pF | 2.354, 2.317 ns | 0.112, 0.003 ns | 11.31, 11.75 ns |
+| ff_85C_1v70 | 14.014, 14.014 uA | 11.932, 11.932 uA | 15.02, 14.62 uA | 257.7 Ohm -2.28 pF, 260.7 Ohm -2.15 pF | 308.3 Ohm -1.63 pF, 308.2 Ohm -1.70 pF | 2.757, 2.717 ns | 0.126, 0.007 ns | 10.76, 10.54 ns |
+
+At all five corners the model's static trip and release lie within 0.003 uA of the transistors', and the row's error is 0.031 to 0.049 ns. The input follows within 1.2% in resistance and 6% in capacitance. The pulsed trip, which is not fitted, is 0.05 to 0.42 uA off.
+
+### Pair limits against the transistors
+
+Command: `make pulse-pair-model` at commit f51334b (the model bench's fit at that commit, with the pair record's code of commit 911174d onwards) on 2026-12-25, 20 min of wall time on two cores. Each corner fits the model to its own block runs, then bisects the least start-to-start spacing at which a pair counts 2, on the transistor channel (extracted core and shaper, counter RTL) and on the model, in the same run, from 2 to 16 ns down to 0.01 ns. The two pulses come from two sources whose currents add, and the transistor and model pair runs take a step of 10 ps at most. The near-trip pulse is 0.5 uA above the transistors' pulsed trip at the corner. No pair read other than 1 or 2.
+
+| Pair | tt_27C_1v80, transistors | tt_27C_1v80, model | Difference | ss_0C_1v70, transistors | ss_0C_1v70, model | Difference |
+|---|---|---|---|---|---|---|
+| 32 then 32 uA | 6.635 ns | 6.635 ns | 0.000 ns | 6.888 ns | 6.997 ns | +0.109 ns |
+| Near-trip then 64 uA | 6.300 ns | 6.532 ns | +0.232 ns | 6.703 ns | 6.908 ns | +0.205 ns |
+| 64 uA then near-trip | 8.125 ns | 11.023 ns | +2.898 ns | 8.474 ns | 15.412 ns | +6.939 ns |
+| 320 then 32 uA | 3.347 ns | 5.787 ns | +2.440 ns | 6.245 ns | 5.999 ns | -0.246 ns |
+
+| Delay at 32 uA | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| 3 pF detector | 3.173 ns | 3.144 ns | 3.956 ns | 3.949 ns |
+| 4 ns edges | 3.121 ns | 3.014 ns | 3.988 ns | 3.906 ns |
+
+The near-trip pulses were 16.90 uA (tt_27C_1v80) and 18.34 uA (ss_0C_1v70). The model's pulsed trips were 16.06 and 18.24 uA against the transistors' 16.40 and 17.84 uA.
+
+The aim of 0.2 ns is met for equal pairs only. The near-trip pulse that follows a 64 uA one is where the model is furthest off. We have not found which term holds it back so long. The likely ones are the charge that the dropped unit gives back to `x` (about 35 fC over about 2 ns, stored within 0.1 ns, fitted on a held step and a 400 uA pulse but not on a 5 ns pulse of 64 uA), and at ss_0C_1v70 the near-trip pulse, which is only 0.10 uA above the model's own pulsed trip. Before the kick was added (commit a15c9bf, `signoff sim sweeps/model.toml model_pairs --corner tt_27C_1v80`, channel without the shaper) the same pair was 2.15 ns early in the model (6.09 against 8.24 ns), so the truth lies between the two laws of the kick, and the kick's store and release need a fit on a short pulse. At tt_27C_1v80 the transistors count a 32 uA pulse that starts 3.35 ns after a 320 uA one, because `x` comes back above V_M once the large pulse ends and the second pulse then fires again; from 3.5 to 8 ns every spacing counted 2 in a sweep of 0.5 ns steps on the channel without the shaper (an exploratory run, not recorded otherwise). The model does not do this and counts the pair from 5.79 ns. At ss_0C_1v70 the overload pair is within 0.25 ns, inside the 1 ns aim for recovery after an overload.
+
+The delay with a 3 pF detector is within 0.03 ns and with 4 ns edges within 0.11 ns, the model early in both.
+
+### Count loss with the refitted model, failed
+
+Command: `make count-loss` at commit 5918b55 on 2026-12-25. Both corners stopped with an error and wrote no table. At tt_27C_1v80 a window of 8 pulses read 9, and at ss_0C_1v70 a count bit stood at 0.76 V when it was read. The record reads and resets the counter 12 ns after a window's last pulse has ended, but the model now carries the drawn shaper's T_low and T_high (10.5 to 13.8 ns each), so a fall held pending is served up to about 27 ns after its pulse and lands in the next window or at the read. The read must wait at least T_low + T_high after the last pulse before the record can be rerun. The count-loss law of the earlier entry below is therefore not confirmed with the corrected model.
 
 ### Delay against the transistors
 
