@@ -65,17 +65,9 @@ PULSED_TRIP_RESOLUTION_UA = 0.02
 OVERSHOOT_WINDOW_NS = 5.0
 OVERSHOOT_LATE_NS = 3.0
 
-# The shaper's block run, in which the second fall of raw_n comes just after
-# hit_n rises, so it is served when the high time ends
-SHAPER_FIRST_NS = 30.0
-SHAPER_AFTER_RISE_NS = 0.3
-SHAPER_WIDTH_NS = 1.0
-SHAPER_EDGE_NS = 0.08
-SHAPER_RUN_NS = 120.0
-SHAPER_STEP_NS = 0.01
-
-# Nodes that carry the gain stage's output and the shaper's timing
-RAW_NODE = "xchannel.raw_n"
+# The channel clocks the counter from the gain stage, so its hit_n is the
+# gain stage's output, and the model runs without its shaper.
+RAW_NODE = "xchannel.hit_n"
 MODEL_RAW_NODE = "ncomparator#y3"
 MODEL_X_NODE = "ncomparator#x"
 I_CG_MAX_LOW = 40e-6
@@ -110,6 +102,7 @@ class Parameters:
     tau_shaper: float = 0.2e-9
     t_low: float = T_LOW_DEFAULT
     t_high: float = T_HIGH_DEFAULT
+    shaper: int = 0
 
     @property
     def r_in(self):
@@ -206,9 +199,9 @@ def ac_deck(setting):
         lines.append(f"rtrim{bit} low_drive trim{bit} 1k")
     lines += [
         "cbump in 0 100f   $ bump and route, as in the channel",
-        "craw raw_n 0 5f   $ route to the shaper",
+        "chit hit_n 0 5f   $ route to the counter, as in the channel",
         "iprobe 0 in dc 0 ac 1",
-        "xcore in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend",
+        "xcore in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend",
         "xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac",
         "xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac",
         ".end",
@@ -270,7 +263,7 @@ class Runner:
 
 
 # TRANSISTOR BLOCK RUNS
-CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.raw_n", "xchannel.xfrontend.x",
+CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.xfrontend.x",
                  "xchannel.xfrontend.xbias_vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
 MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
@@ -389,65 +382,6 @@ def pulsed_trip(runner, nodes, hit_node):
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
     return response_delay(time, traces, hit_node)[0]
-
-
-def shaper_deck(setting):
-    """The shaper alone, biased by an idle core and driven by a copy of the gain stage's output inverter."""
-    fire = "0 0 {f1} 0 {f1+edge} {vdd} {f1+width} {vdd} {f1+width+edge} 0 {f2} 0 {f2+edge} {vdd} " \
-           "{f2+width} {vdd} {f2+width+edge} 0"
-    return [
-        "* Spacor model bench, hit shaper alone",
-        f".include {setting.header}",
-        f".include {setting.netlist}",
-        "vsupply vdd 0 {vdd}",
-        f"vvref vref_drive 0 {setting.vref_v}",
-        "rvref vref_drive vref 1k",
-        f"iibias 0 ibias {setting.ibias_a}",
-        "cdetector in 0 2.1p",
-        "xcore in vref ibias core_raw nbias ncas pbias pcas vdd 0 frontend",
-        "",
-        "* DRIVER",
-        f".param f1={SHAPER_FIRST_NS}n f2={SHAPER_RUN_NS * 2}n edge={SHAPER_EDGE_NS}n width={SHAPER_WIDTH_NS}n",
-        f"vfire fire 0 pwl({fire})",
-        "xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "craw raw_n 0 5f",
-        "xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper",
-        "chit hit_n 0 12f   $ route and counter clock pins",
-        ".option method=gear",
-        ".end",
-    ]
-
-
-def shaper_run(runner, setting):
-    """T_low, T_high and the delay from raw_n to hit_n of the drawn shaper.
-
-    A lone fall of raw_n gives T_low and the delay. A second run repeats it with another fall
-    just after hit_n has risen, which the shaper holds until T_high ends.
-    """
-    runner.load(shaper_deck(setting), "model_shaper.sp")
-    nodes = ["vdd", "raw_n", "hit_n"]
-    first = SHAPER_FIRST_NS * 1e-9
-    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes,
-                                    {"f1": first, "f2": 2 * SHAPER_RUN_NS * 1e-9})
-    level = float(np.median(traces["vdd"])) / 2
-    lows = served_lows(time, traces["hit_n"], level, first, 1)
-    t_low = lows[0][1] - lows[0][0]
-    delay = lows[0][0] - measure.crossing(time, traces["raw_n"], level, "fall", after=first - 1e-9, name="raw_n")
-    second = lows[0][1] + SHAPER_AFTER_RISE_NS * 1e-9
-    time, traces = runner.transient(SHAPER_RUN_NS, SHAPER_STEP_NS, nodes, {"f1": first, "f2": second})
-    lows = served_lows(time, traces["hit_n"], level, first, 2)
-    return t_low, lows[1][0] - lows[0][1], delay
-
-
-def served_lows(time, hit, level, first_fall, expected):
-    """The low times of hit_n from the first fall of raw_n on, which must number `expected`."""
-    intervals = measure.low_intervals(time, hit, level, "shaper hit_n")
-    served = [interval for interval in intervals if interval[0] > first_fall - 1e-9]
-    if len(served) != expected or len(served) != len(intervals):
-        raise MeasureError(f"the shaper gave {len(served)} low times from the first fall and {len(intervals)} "
-                           f"in all, where {expected} were due")
-    return served
 
 
 # MODEL RUNS
@@ -577,17 +511,6 @@ def fit_kick(model, parameters, step, large):
     return parameters
 
 
-def fit_shaper(model, parameters, shaper_delay_ns):
-    """tau_shaper so that hit_n falls after raw_n on the step as the drawn shaper's block run has it."""
-    def delay(tau):
-        parameters.tau_shaper = tau
-        figures = model.pulse(parameters, STEP_UA, STEP_TOP_NS)
-        return figures["delay_ns"] - figures["raw_ns"]
-
-    parameters.tau_shaper = measure.bisect_log(delay, 1e-12, 2e-9, shaper_delay_ns, steps=16)
-    return parameters
-
-
 def limit_fit(x_return, target):
     """The common gate's limit, or no limit where the model without one returns no earlier than the transistors.
 
@@ -603,9 +526,9 @@ def limit_fit(x_return, target):
     return measure.bisect_log(x_return, I_CG_MAX_LOW, I_CG_MAX_HIGH, target, steps=14)
 
 
-def fit_delay_terms(model, parameters, ramp, step, slow, large, shaper_delay_ns):
-    """C_x from the time x takes to reach V_M on the step, the gate from the two steps, the common gate's limit
-    and the shaper's delay, then the kick.
+def fit_delay_terms(model, parameters, ramp, step, slow, large):
+    """C_x from the time x takes to reach V_M on the step, the gate from the two steps and the common gate's
+    limit, then the kick.
 
     The gate's lag moves the trip on the ramp, so each pass fits the trip again.
     """
@@ -627,7 +550,6 @@ def fit_delay_terms(model, parameters, ramp, step, slow, large, shaper_delay_ns)
         parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
         fit_gate(model, parameters, step, slow)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
-        fit_shaper(model, parameters, shaper_delay_ns)
     fit_kick(model, parameters, step, large)
     fit_kick(model, parameters, step, large)
     fit_trip(model, parameters, ramp)
@@ -645,25 +567,22 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
     slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
     large = transistor_pulse(runner, LARGE_UA, TOP_NS)
     trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
-    t_low, t_high, shaper_delay = shaper_run(runner, setting)
     i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
         gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
         i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9,
-        t_low=t_low, t_high=t_high)
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9)
     targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
-               "large": large, "shaper_delay_ns": shaper_delay * 1e9, "i_knee_ua": knee * 1e6}
+               "large": large, "i_knee_ua": knee * 1e6}
     return parameters, targets
 
 
 def fitted_parameters(setting, runner, counter_model=COUNTER_MODEL):
     parameters, targets = characterise(setting, runner, counter_model)
     model = ModelRuns(runner, setting, counter_model)
-    fit_delay_terms(model, parameters, targets["ramp"], targets["step"], targets["slow"], targets["large"],
-                    targets["shaper_delay_ns"])
+    fit_delay_terms(model, parameters, targets["ramp"], targets["step"], targets["slow"], targets["large"])
     return parameters, targets
 
 
@@ -695,7 +614,6 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
             figures[f"{source}_r_{tag}_ohm"] = resistance
             figures[f"{source}_c_{tag}_pf"] = capacitance * 1e12
     figures["i_knee_ua"] = targets["i_knee_ua"]
-    figures["transistor_shaper_delay_ns"] = targets["shaper_delay_ns"]
     return figures
 
 
@@ -751,12 +669,18 @@ PRINT_UNITS = {"gm_cg": ("gm_cg_ms", 1e3), "a_amp": ("a_amp", 1), "tau_amp": ("t
                "v_slope_low": ("v_slope_low_v", 1), "v_gain": ("v_gain_v", 1), "tau_gate": ("tau_gate_ns", 1e9),
                "q_kick": ("q_kick_fc", 1e15), "tau_store": ("tau_store_ns", 1e9), "tau_kick": ("tau_kick_ns", 1e9),
                "tau_shaper": ("tau_shaper_ns", 1e9),
-               "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9)}
+               "t_low": ("t_low_ns", 1e9), "t_high": ("t_high_ns", 1e9), "shaper": ("shaper", 1)}
+
+
+# The shaper's times act only with the shaper on.
+SHAPER_PARAMETERS = ("tau_shaper", "t_low", "t_high")
 
 
 def parameter_lines(parameters):
     lines = []
     for name, value in asdict(parameters).items():
+        if name in SHAPER_PARAMETERS and not parameters.shaper:
+            continue
         label, scale = PRINT_UNITS[name]
         lines.append(f"{label} = {value * scale:.4f}")
     lines.append(f"r_in_ohm = {parameters.r_in:.4f}")

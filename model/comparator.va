@@ -37,6 +37,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   parameter real t_high = 2.6e-9 from (0:inf);      // least high time of hit_n, s
   parameter real tau_latch = 10e-12 from (0:inf);   // regeneration time of the shaper's latches, s
   parameter real tau_shaper = 0.2e-9 from (0:inf);  // time constant of each of the two sections before the shaper, s
+  parameter integer shaper = 1 from [0:1];          // 1 if hit_n comes through the hit shaper, 0 if straight from the gain stage
 
   // Widths of the smooth steps, as a fraction of a level from 0 to 1. The
   // dropped load unit switches within 0.2 mV of x around v_m, so that its
@@ -152,6 +153,9 @@ module comparator(in, vref, hit_n, vdd, vss);
     I(high_time, vss) <+ -(running - (1.0 - running) * V(high_time, vss) * t_high / tau_latch);
     I(high_time, vss) <+ ddt(t_high * V(high_time, vss));
 
-    I(hit_n, vss) <+ (V(hit_n, vss) - supply * (1.0 - V(low, vss))) / r_out;
+    if (shaper)
+      I(hit_n, vss) <+ (V(hit_n, vss) - supply * (1.0 - V(low, vss))) / r_out;
+    else
+      I(hit_n, vss) <+ (V(hit_n, vss) - supply * V(y3, vss)) / r_out;
   end
 endmodule

@@ -238,9 +238,12 @@ def test_model_card_names_every_parameter():
                  "t_low", "t_high"):
         assert f" {name}=" in card
         assert f"parameter real {name} " in source
+    assert " shaper=0" in card and "parameter integer shaper " in source
     lines = model_bench.parameter_lines(parameters)
     assert "c_x_ff = 98.0000" in lines
-    assert "t_low_ns = 2.6000" in lines
+    assert "shaper = 0.0000" in lines
+    assert not any(line.startswith("t_low_ns") for line in lines)
+    assert "t_low_ns = 2.6000" in model_bench.parameter_lines(typical_parameters(shaper=1))
     assert f"r_in_ohm = {1 / (0.73e-3 * 5.96):.4f}" in lines
 
 
@@ -401,7 +404,7 @@ def model_runner(tmp_path_factory):
 
 def shaper_run(runner, starts_ns, t_low_ns, t_high_ns, amplitude_ua=64.0, stop_ns=80.0):
     """hit_n of the model alone for 64 uA pulses at the given starts."""
-    parameters = typical_parameters(t_low=t_low_ns * 1e-9, t_high=t_high_ns * 1e-9)
+    parameters = typical_parameters(t_low=t_low_ns * 1e-9, t_high=t_high_ns * 1e-9, shaper=1)
     lines = ["* model shaper test", ".param vdd=1.8", "vsupply vdd 0 1.8", "vvref vref 0 0.5",
              "cdetector in 0 2p", "ncomparator in vref hit_n vdd 0 comparator_model", parameters.card(),
              "chit hit_n 0 12f"]
@@ -543,31 +546,3 @@ def test_bisect_bounded_stops_at_the_nearer_bound():
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 2.0) == pytest.approx(2.0, rel=1e-6)
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 9.0) == 4.0
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 0.5) == 1.0
-
-
-# SHAPER BLOCK RUN
-def shaper_trace(lows):
-    time = np.linspace(0, 45e-9, 4501)
-    hit = np.full(time.shape, 1.8)
-    for fall, rise in lows:
-        hit[(time > fall) & (time < rise)] = 0.0
-    return time, hit
-
-
-def test_served_lows_read_the_low_and_high_times():
-    time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 38.0e-9)])
-    lows = model_bench.served_lows(time, hit, 0.9, 30e-9, 2)
-    assert lows[0][1] - lows[0][0] == pytest.approx(2.7e-9, abs=0.02e-9)
-    assert lows[1][0] - lows[0][1] == pytest.approx(2.4e-9, abs=0.02e-9)
-
-
-def test_served_lows_refuse_a_lost_fall_a_start_up_pulse_or_a_low_that_never_ends():
-    time, hit = shaper_trace([(30.2e-9, 32.9e-9)])
-    with pytest.raises(MeasureError):
-        model_bench.served_lows(time, hit, 0.9, 30e-9, 2)
-    time, hit = shaper_trace([(2e-9, 4e-9), (30.2e-9, 32.9e-9)])
-    with pytest.raises(MeasureError):
-        model_bench.served_lows(time, hit, 0.9, 30e-9, 1)
-    time, hit = shaper_trace([(30.2e-9, 32.9e-9), (35.3e-9, 50e-9)])
-    with pytest.raises(MeasureError):
-        model_bench.served_lows(time, hit, 0.9, 30e-9, 2)

@@ -9,9 +9,9 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
              |                                 |
   thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
-                              |                x --+--[inv]--[inv]-- raw_n --[hit shaper]-- hit_n --> [counter] --> count[3:0]
-  detector ----- in ----------+-------- M1     |   |                                                  ^    ^
-  (2 pF, sinks)   |                     | g   [upper and lower clamps of x,                        inhibit rst_n
+                              |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
+  detector ----- in ----------+-------- M1     |   |                              ^    ^
+  (2 pF, sinks)   |                     | g   [upper and lower clamps of x,    inhibit rst_n
                   |          +---[feedback amp]   levels from an inverter replica]
              [50 uA sink]    in (inverting), vref (non-inverting)
 ```
@@ -23,13 +23,13 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 | Gain stage | `circuits/gain_stage.sp` | x raw_n fire vdd vss |
 | Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vdd vss |
 | Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias raw_n nbias ncas pbias pcas vdd vss |
-| Hit shaper (drawn) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
+| Hit shaper (drawn, not yet placed in the channel) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
 | Threshold DAC | `circuits/threshold_dac.sp` | out b3 b2 b1 b0 pbias pcas vdd vss |
 | Trim DAC | `circuits/trim_dac.sp` | out t4 t3 t2 t1 t0 nbias ncas pbias pcas vdd vss |
 | Counter | `rtl/counter.sv` | hit_n inhibit rst_n count[3:0] |
 | Channel | `circuits/channel.sp` | in vref ibias thr3..thr0 trim4..trim0 inhibit rst_n count3..count0 vdd vss |
 
-The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The hit shaper serves each fall of the gain stage's output `raw_n` with one clock pulse on `hit_n` of a guaranteed least low and high time, and holds one further fall pending while it is busy. The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
+The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The core's output is the gain stage's `raw_n`, which the channel wires to the counter's clock `hit_n`. The hit shaper is meant to sit between them: it serves each fall of `raw_n` with one clock pulse of a guaranteed least low and high time and holds one further fall pending while it is busy. It is drawn and signed off on its own rows, but it is not placed yet, because drawn it draws more current than the channel's power row leaves (see Results). The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
 
 ## Results
 

@@ -124,7 +124,8 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 ## Counter clock
 
-- **No floor under the counter's clock.** The gain stage's output could fall twice 3.08 ns apart (a small pulse that barely trips, then a large one, at ss_0C_1v70) and, at the pair limit, stay high between the falls for a time that closes smoothly to zero. The flip-flops need 3.50 ns and 0.53 ns at the slow Liberty corner. A hit shaper now sits between the gain stage and the counter, and the counter's constraints are written at the shaper's guaranteed period and high time, which the shaper's own rows hold.
+- **No floor under the counter's clock.** The gain stage's output could fall twice 3.08 ns apart (a small pulse that barely trips, then a large one, at ss_0C_1v70) and, at the pair limit, stay high between the falls for a time that closes smoothly to zero. The flip-flops need 3.50 ns and 0.53 ns at the slow Liberty corner. A hit shaper was designed and drawn to sit between the gain stage and the counter, with the counter's constraints written at its guaranteed period and high time. Drawn, it draws 52 to 62 uA at 100 MHz, which would put the channel over its power row, so it is not yet placed, and the counter is still clocked by the gain stage (section Hit shaper below, and the pending list).
+- **Clock tree on the shaper's clock.** With the counter clocked at the shaper's 4.5 ns period, a clock tree of clkbuf_2 in place of clkbuf_8 saved 0.011 mW of the channel's power at typical, room that the shaper needed. Clocked by the gain stage, the same tree narrowed the clock pulse at the flip-flops by a further 0.06 ns, so the tree stays clkbuf_8 until the shaper is placed.
 - **Pair limits read from a clipped pulse.** The pair deck made its two pulses with one periodic source whose period was shorter than the pulse, so ngspice cut the first pulse's fall when the second began and the two currents never added. The limits it recorded were about 0.1 ns short. The deck now sums two sources, and the limits and everything taken from them were rerun.
 - **Counter simulated without its wiring.** The transistor benches ran the routed counter's cells with no routed capacitance. `scripts/counter_spice.py` now adds each net's total capacitance from the flow's SPEF (1 to 9 fF a net).
 

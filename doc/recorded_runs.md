@@ -331,6 +331,23 @@ The flip-flop `sky130_fd_sc_hd__dfrtn_1` has a minimum high pulse width on `CLK_
 
 The same target on the routed counter (clock tree and port buffers included), at commit 7d34031 on 2026-12-25, gave the same limits, 6.54 ns at tt_27C_1v80 and 6.84 ns at ss_0C_1v70, with every spacing reading 1 or 2 and 0 before the first pulse. At the limit `hit_n` was high for 0.39 ns (tt) and 0.44 ns (ss_0C_1v70) at half supply, and for 0.48 and 0.65 ns one 10 ps step wider. The counter's constraints now carry the 0.39 ns high time, and the `flow` bench reports the clock pulse width at the flip-flops 0.095 ns short of dfrtn_1's 0.530 ns minimum at the slow Liberty corner (`signoff sim signoff/channel.toml flow`, commit dfd133b). The Gray state moves one bit a count, so a flip-flop that a narrow clock leaves undecided can only give n or n+1, but no run shows what the real cell does there.
 
+### Two summed sources, unequal and overload pairs
+
+The runs above made each pair with one periodic source, which cut the first pulse's fall when the second began, so the two currents never added and the limits read about 0.1 ns short. The pair deck now sums two sources. It bisects a single pulse's trip first (9 steps), then each pair's limit between 3 and 12 ns to under 2 ps (15 runs a pair), with a 10 ps maximum step, on the extracted core and the routed counter clocked by the gain stage. The near-trip pulse is 0.5 uA above the least amplitude that counted. Command: `make pulse-pair`, at commit 7423379 on 2026-12-25, 60 runs a corner, about 25 min of CPU a corner.
+
+| Pair | tt_27C_1v80 | ss_0C_1v70 |
+|---|---|---|
+| Pulsed trip of a single pulse | 16.42 uA | 17.80 uA |
+| 32 then 32 uA | 6.624 ns | 6.851 ns |
+| Near-trip then 64 uA | 6.280 ns | 6.662 ns |
+| 64 uA then near-trip | 8.184 ns | 8.387 ns |
+| 320 then 32 uA | 3.338 ns | 6.031 ns |
+| Least high time of `hit_n` between two falls, over all runs | 0.055 ns | 0.183 ns |
+| Least time between two falls of `hit_n`, over all runs | 2.34 ns | 2.63 ns |
+| Runs whose count differs from the falls of `hit_n` at half supply | 11 of 60 | 7 of 60 |
+
+The equal-pair limits agree with the 6.636 and 6.848 ns that two summed sources gave in the review of the complete channel. After a 320 uA pulse at tt_27C_1v80 the second pulse counts from 3.34 ns, because `x` comes back above V_M after the large pulse and fires again. Every count was 1 or 2. In 18 runs, all within 40 ps of a limit, `hit_n` crossed half supply twice but the counter counted once, because the narrow second pulse did not pass the clock tree. The falls 2.34 ns apart and the high times down to 0.055 ns are below the 3.50 ns and 0.53 ns that the routed counter needs at the slow Liberty corner, which is what the hit shaper is for (findings C1 and C2 in Design review of the channel, still open).
+
 ## Low threshold codes with a pedestal
 
 Threshold codes 3 and 4 with a +3 uA pedestal that ramps with the supply, trim code 0, reset released 1.5 us after the ramp, then six 12 uA pulses 50 ns apart. Command: `make low-codes`, at commit c2191fd on 2026-12-24, 16.8 min of CPU. The counter is the synthesised netlist.
