@@ -204,3 +204,108 @@ The channel with its core drawn and extracted was run outside CI: pulse pairs, P
      - minor
      - The datasheet gives the readout protocol: ``inhibit`` asserted and ``hit_n`` settled before ``count`` is read. The eight-channel serial readout is to capture the Gray state and decode it after capture.
      - The counter's Verilator bench (``counter``, in CI) reads ``count`` only with ``inhibit`` asserted and ``hit_n`` settled; its model-driven part reads 30 ns after the last pulse, with ``hit_n`` settled. The datasheet's readout protocol.
+
+Review of the complete channel
+------------------------------
+
+The channel with every row met (commit c271629) was run outside CI on the extracted core and the routed counter: pulse pairs down to 2 ps steps at four corners and over five mismatch samples, unequal pairs, Poisson trains, ``rst_n`` and ``inhibit`` edges swept across a pulse, overload pairs, the model away from its fit and on its own ramp, count loss through the model, and dead or stuck trim bits. Every count read n+1 or n+2. The findings concern the counter's clock, which the analog chain could drive faster and narrower than the counter is timed for, and the model, whose trip did not act as its parameters say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A 17.8 uA pulse followed 6.9 ns later by a 64 uA one, at ss_0C_1v70, made the gain stage's output fall twice 3.08 ns apart, against the 3.50 ns that the routed counter needs at the slow Liberty corner. The constraints assumed 5 ns.
+     - serious
+     - A hit shaper between the gain stage (output ``raw_n``) and the counter serves every fall with one clock pulse of a guaranteed least low and high time, with one fall held pending. The constraints clock the counter at the shaper's guaranteed 4.5 ns period and 1.2 ns high time.
+     - Open. The shaper is drawn and meets its own rows (configuration ``hit_shaper`` in CI), but drawn it draws 52.6 to 62.4 uA at 100 MHz, over what the channel's power row leaves, so it is not placed, and the constraints still assume 5 ns. ``make pulse-pair`` on two summed sources (recorded runs) finds falls of ``hit_n`` 2.34 ns apart at tt_27C_1v80 and 2.63 ns at ss_0C_1v70. Listed as ``counter-clock-period`` and ``hit-shaper-channel``.
+   * - C2
+     - At the pair limit the high time between two falls closed smoothly to zero, and the flip-flops' clock pins saw 0.19 ns (tt) and 0.25 ns (ss_0C_1v70) against a 0.53 ns minimum width.
+     - serious
+     - The shaper of C1. The flow bench's pulse-width slack is the locked row ``counter_pulse_width_slack``. Narrow widths are read with a step of 10 ps or less.
+     - Open for the same reason. ``counter_pulse_width_slack`` is a locked row in CI and stands in the pending list. ``make pulse-pair`` with a 10 ps step found high times down to 0.055 ns, and in 18 of 120 runs near a limit the counter counted one of two crossings of half supply (listed as ``pair-min-pulse-width``).
+   * - C3
+     - The pair deck made its two pulses with one periodic source shorter than the pulse, so the first pulse's fall was cut and the currents never added. The recorded limits were about 0.1 ns short.
+     - moderate
+     - The pair deck sums two sources, and the limits and the figures taken from them were rerun.
+     - ``make pulse-pair`` (recorded runs): equal-pair limits 6.624 ns (tt_27C_1v80) and 6.851 ns (ss_0C_1v70), with unequal pairs in both orders and 320 then 32 uA. The count-loss record was rerun with the corrected model (recorded runs).
+   * - C4
+     - The model's ``i_trip`` and ``i_hyst`` did not act as named: on its own ramp it tripped 0.43 to 0.59 uA below ``i_trip`` with about half the transistors' hysteresis, because the dropped load unit followed a tanh with a fixed 10 mV width.
+     - moderate
+     - The trip and release are fitted on the model's own ramp, as the charge and gate terms are on the step, and the model bench prints both beside the transistors'. A test checks a fitted trip against its target.
+     - The ``model`` bench in CI prints the model's own trip and release beside the transistors'; they agree within 0.003 uA at every corner (commit f51334b and CI). ``tests/test_model.py`` checks a fitted trip and release against a known answer.
+   * - C5
+     - After a 320 uA pulse the transistors counted a 32 uA pulse 7.0 ns later and the model only from 8.5 ns, because the model sent the whole input current into ``x``.
+     - moderate
+     - The current that reaches ``x`` is limited as the common gate limits it, and the overload pair is part of the model's pair target.
+     - ``make pulse-pair-model`` (recorded runs, commit f51334b): 320 then 32 uA within 0.25 ns at ss_0C_1v70 but 2.44 ns late at tt_27C_1v80, where the transistors fire again from 3.34 ns after the large pulse. Listed as ``model-pair-limits``.
+   * - C6
+     - The model's input was a resistor with 274 fF in parallel, read at 3 GHz, while the transistors' input is inductive below the loop's crossover. With a 3 pF detector two errors of 0.22 and 0.36 ns cancelled to 0.14 ns.
+     - moderate
+     - The input follows the transistors' impedance at 10 and 100 MHz through the regulation loop's gain and time constant, and the gate delay follows the slew of ``x``.
+     - The ``model`` bench prints R and C at 10 and 100 MHz for both (within 1.2% in R and 6% in C). With a 3 pF detector the delay error is 0.03 ns or less, and with 4 ns edges the model is 0.08 to 0.11 ns early (recorded runs).
+   * - C7
+     - With t1 dead or stuck and a DAC span of 7.75 uA or more, 40 to 53 of 136 untrimmed offsets were written without a flag at up to 0.40 uA, beyond the procedure's own 0.35 uA bound, and a dead bit was refused as ``ReadingBudgetExceeded`` like a noisy part.
+     - moderate
+     - A second staircase at the written code when it reads more than 0.30 uA off, a flag when no reading is left for it, and a refusal of its own (``DacStepOutOfRange``) for a trip jump outside what a healthy DAC gives.
+     - Known-answer tests with t0 and t1 dead and stuck at spans of 7.6, 7.75 and 8.0 uA (``tests/test_trim.py``, in CI): no part is written without a flag beyond 0.30 uA. Parts written inside the bound with a broken bit, and 2 to 5 refused for the budget, stay listed misses (pending rows ``trim-dead-t0`` and ``trim-reading-budget``).
+   * - C8
+     - The datasheet gave 0.72 ns for the narrowest high time, said the procedure talks to the tester through one call, gave no staircase timing, did not name the extra reading at a window edge, and called 2.7 ns at ss_85C_1v70 the slowest response.
+     - minor
+     - Each is corrected.
+     - The datasheet.
+   * - C9
+     - ``make`` outside ``.ci/run`` stopped in the flow script because the Makefile gave ``FLOW_HOME`` no default, and the flow bench's ``sta`` was named neither in the tool table nor in ``.ci/run``.
+     - minor
+     - The Makefile gives ``FLOW_HOME`` the default of ``.ci/run``, and ``sta`` is named and checked.
+     - ``.ci/run`` on a clean clone with an empty HOME (README, Results).
+   * - C10
+     - The transistor benches simulated the routed counter's cells without the routed wiring (1 to 9 fF a net).
+     - minor
+     - ``scripts/counter_spice.py`` adds each net's capacitance from the flow's SPEF.
+     - ``make counter`` in CI, and the known-answer and refusal tests of the SPEF reader (``tests/test_counter_spice.py``).
+
+Review of the hit shaper plan
+-----------------------------
+
+The shaper changes the architecture, so its plan was reviewed by reading before design. Every budget held when recomputed, and the plan carries the fixes below. The shaper as drawn has not met the plan's supply budget, so it is not yet placed in the channel, and the rows below say which tests exist and which wait for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - A latch at its balance point still gives a runt, and at the pair limit the gain stage's output can leave the latch balanced, so a latch that drives ``hit_n`` while it resolves passes a pulse narrower than 0.53 ns. No sweep finds that spacing.
+     - serious
+     - ``hit_n`` leaves the output latch through a Seitz filter, which moves only once the latch has resolved, and the low and high times are timed from ``hit_n``.
+     - The shaper's schematic and its drawn layout contain the filter. The ``shaper`` bench's runts of swept width and height give no ``hit_n`` pulse narrower than its least high time (2.54 ns or more on the schematic over 40 samples, 3.24 ns or more drawn).
+   * - H2
+     - Inside the extracted core the shaper can be reached only through the gain stage, and bisecting the worst input over 100 samples would add an hour to CI.
+     - serious
+     - The shaper is its own drawn leaf with its own configuration and a bench that drives it alone from a copy of the gain stage's output inverter. The search through the whole channel is a recorded make target.
+     - ``signoff/hit_shaper.toml`` (kind analog, DRC and LVS in CI) with the ``shaper`` bench at five corners and 20 samples. The whole-channel search is not built, because the shaper is not placed (listed as ``shaper-search``).
+   * - H3
+     - Constraints that hold figures copied from one shaper run are not tied to the circuit, so a layout edit could cut the high time and the slack rows would still pass.
+     - serious
+     - A locked row on the shaper's least period (4.5 ns, every corner, 20 samples) and a project row on its least high time (1.2 ns), and constraints written at exactly those limits.
+     - ``shaper_least_period`` (locked) and ``shaper_least_high`` rows in CI. The constraints are not yet written at them, because the counter is still clocked by the gain stage.
+   * - H4
+     - With a 1.2 ns high time the low time is at least 3.3 ns, so the falls of C1, 3.08 ns apart, would count 1, and a long high time would lose a near-trip pulse after a large one.
+     - moderate
+     - A pending flag, set by a fall that arrives while ``hit_n`` is held and served when the high time ends. The period is capped at 6.0 ns.
+     - The ``shaper`` bench's pairs and three-fall cases. Drawn, a pair of falls 0.7 ns apart counts 1 at tt_27C_1v80 and both slow corners, and the greatest period is 6.24 to 8.67 ns (listed as ``shaper-budgets``).
+   * - H5
+     - An error in the model's dead time moves the counted fraction by about n times that error, so 0.36 ns is 3.6% at 100 MHz.
+     - moderate
+     - The model's pair limits must agree with the transistors' within 0.2 ns.
+     - ``make pulse-pair-model`` (recorded runs): equal pairs within 0.11 ns, near-trip then 64 uA 0.21 to 0.23 ns late, 64 uA then near-trip 2.9 to 6.9 ns late. Listed as ``model-pair-limits``.

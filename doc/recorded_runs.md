@@ -164,6 +164,17 @@ The delay with a 3 pF detector is within 0.03 ns and with 4 ns edges within 0.11
 
 Command: `make count-loss` at commit 5918b55 on 2026-12-25. Both corners stopped with an error and wrote no table. At tt_27C_1v80 a window of 8 pulses read 9, and at ss_0C_1v70 a count bit stood at 0.76 V when it was read. The record reads and resets the counter 12 ns after a window's last pulse has ended, but the model now carries the drawn shaper's T_low and T_high (10.5 to 13.8 ns each), so a fall held pending is served up to about 27 ns after its pulse and lands in the next window or at the read. The read must wait at least T_low + T_high after the last pulse before the record can be rerun. The count-loss law of the earlier entry below is therefore not confirmed with the corrected model.
 
+### Count loss with the refitted model, without the shaper
+
+Command: `make count-loss` at commit 66aa734 on 2026-12-25, with the shaper out of the channel and the model run with `shaper` = 0, about 13 min of CPU a corner. Each corner fits the model to its own block runs first, then bisects the equal-pair limit of the transistors and of the model, and runs Poisson trains of 2,000 pulses a point (20 to 40 uA) with pedestals of -3, 0 and +3 uA through the model and the RTL counter. tau is the transistors' limit.
+
+| Corner | Transistors' pair limit (tau) | Model's pair limit | Largest gap to the paralysable law, 1 to 20 MHz | Largest gap, 50 and 100 MHz | Loss at 1 MHz, worst pedestal |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.628 ns | 6.628 ns | 0.7% | 3.9% | 0.95% (+3 uA) |
+| ss_0C_1v70 | 6.874 ns | 6.922 ns | 0.8% (0 and +3 uA), 2.1% (-3 uA) | 3.9% | 2.25% (-3 uA) |
+
+The channel follows the paralysable law m = n exp(-n tau), within 1% up to 20 MHz at both corners except at ss_0C_1v70 with a -3 uA pedestal, where 1.6 to 2.1% more are lost because the smallest pulses peak under the pulsed trip. The non-paralysable law lies up to 13% away at 100 MHz. At 50 and 100 MHz the counted fraction lies up to 3.9% from the paralysable law, where the earlier model gave 5.4%. 24 to 28 windows over each corner's runs read 15 and are left out of the counted fraction, with their pulses. The table is `build/model/count_loss.csv`, and `doc/count_loss.png` was redrawn from it (`scripts/plots.py build doc --only count_loss`).
+
 ### Delay against the transistors
 
 Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80,ss_85C_1v70,ff_0C_1v90 -j 2` at commit c6e162e, and `signoff sim signoff/channel.toml model --corner ss_0C_1v70` and `--corner ff_85C_1v70` at commit b29468a, all on 2026-12-24. The model and its fit are the same at both commits. One corner took about 65 s of CPU (64 s for tt_27C_1v80 run by hand).
