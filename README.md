@@ -79,7 +79,7 @@ The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read fro
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 
-{HOLD_GRID}
+Held at the other supply and temperature extremes, 20 trimmed samples of each process stayed inside the row, the worst at -0.95 uA for fast parts at 85 C and 1.9 V, a combination that is not a locked corner (`make trim-hold-grid`, commit 0e8bb79, recorded runs). The fast samples were run again at commit c1ddd72 and read the same figures.
 
 ### Start-up and low thresholds
 

@@ -323,8 +323,9 @@ Every row of the specification is met at every corner. The items below are still
 | Counter clock | Without the shaper, unequal pairs make `hit_n` fall 2.34 ns apart against the 3.50 ns the counter needs, high times near a pair limit fall to 0.055 ns against 0.53 ns, and the clock pulse width slack row is -0.095 ns at the slow Liberty corner. |
 | Whole-channel shaper search | Not built, because it needs the shaper in the channel. |
 | Model and its shaper | The model carries the shaper, but runs without it while the channel has none. Its pair limits agree with the transistors' within 0.2 ns for equal pairs only (unequal pairs up to 6.9 ns late, and 320 then 32 uA 2.44 ns late at tt_27C_1v80). |
+| Load cascodes at ff_85C_1v70 | 0.034 V inside triode at idle. A wider `pcas` diode gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 uA, so it was taken back. |
 | Count loss against the dead-time law | The channel follows the paralysable law, within 1% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.6 to 2.1% under, 2.25% lost at 1 MHz, because the smallest pulses peak under the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
-| Pulsed minus static trip | 0.16 to 2.81 uA over the corners (`make extra-benches`, commit 15711d2), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
+| Pulsed minus static trip | 0.17 to 2.53 uA over the corners (`make extra-benches`, commit 0896947), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
 | Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground. |
 | Broken trim bits | A dead or stuck t0 (and t1 at spans of 7.75 uA and more) is written without a flag at 39 to 121 of 136 offsets, within 0.30 uA of the threshold, because its steps read as healthy. |
 | Reading budget | One synthetic good part and 2 to 5 with t1 broken are refused for the budget rather than as a DAC. |

@@ -120,7 +120,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 ## Load cascodes
 
-- **Load cascodes in triode at ff, 85 C, 1.7 V.** The `pcas` diode (one finger, W=3 L=4 at 2 uA) held the PMOS unit drains 0.33 to 0.5 V below vdd, and with `x` idling 0.2 V above V_M the load cascodes sat 0.034 V inside triode there, which put the 92 fF of `loadmid` onto `x` as a pulse began. The diode is now three fingers of 3 um, which lifts `pcas` and every unit drain by about 0.08 V. The cascodes keep 0.046 V at that corner and the load units 0.063 V at ss_0C_1v70, the two margins that trade against each other. This was the first of at most three attempts, and it met the aim.
+- **Load cascodes in triode at ff, 85 C, 1.7 V, attempt 1.** The `pcas` diode (one finger, W=3 L=4 at 2 uA) holds the PMOS unit drains 0.33 to 0.5 V below vdd, and with `x` idling 0.2 V above V_M the load cascodes sit 0.034 V inside triode there, which puts the 92 fF of `loadmid` onto `x` as a pulse begins. Widening the diode to three fingers of 3 um lifted `pcas` and every unit drain by about 0.08 V, and the cascodes kept 0.046 V at that corner and the load units 0.063 V at ss_0C_1v70. It also lowered the fast hot corner's pulsed trip by 0.5 uA and raised the slow cold one's by 0.25 uA, and trimmed fast parts held at 85 C and 1.9 V then read -1.15 to -0.75 uA, outside the +-1 uA row (20 samples, recorded runs). The diode is back at one finger, and the margin stays listed.
 
 ## Counter clock
 

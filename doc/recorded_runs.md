@@ -4,7 +4,7 @@ These runs are too long for CI or are one-off checks of a design point. Each ent
 
 ## Benches without a row
 
-`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 15711d2 on 2026-12-25, with the wider `pcas` diode and the hit shaper's first cut in the channel.
+`trip`, `overload` and `trim_dac` carry no locked row, so `signoff run` leaves them out. Command: `make extra-benches`, at commit 15711d2 on 2026-12-25, with the wider `pcas` diode of the load-cascode attempt (taken back since) and the hit shaper's first cut in the channel.
 
 | Corner | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static | Static trip, code 0 | Pulsed trip, code 0 |
 |---|---|---|---|---|---|
@@ -22,7 +22,7 @@ How the pulsed trip moves from 27 C and 1.8 V to the corners was measured by scr
 
 The trim DAC without mismatch gave a step of 0.242 to 0.245 uA, ends of -3.90 to -3.96 uA and +3.60 to +3.65 uA over the five corners, and was monotonic (commit 15711d2). The positive end falls short of +3.75 uA because the 0.25 uA bits are series stacks of the 2 uA unit.
 
-## Load cascode margin
+## Load cascode margin, attempt 1
 
 Command: `signoff sim signoff/channel.toml loop --corner NAME` at each of the five corners, at commit 5d5c886 on 2026-12-25, and `trip` at the two extreme corners (`signoff sim signoff/channel.toml trip --corner ss_0C_1v70,ff_85C_1v70`). The loop bench runs the block schematics with the extracted wiring lumped, as in CI. Margins are V_DS minus V_DSAT at idle, at threshold code 8.
 
@@ -35,6 +35,8 @@ Command: `signoff sim signoff/channel.toml loop --corner NAME` at each of the fi
 | ff_85C_1v70 | 0.164 V | 0.046 V | 62.2 deg | 13.98 uA |
 
 Before the change (commit c271629) the ff_85C_1v70 cascode margin was -0.034 V and the ss_0C_1v70 load unit margin 0.130 V. The pulsed trip at code 8 moved from 17.38 to 17.63 uA at ss_0C_1v70 and from 15.38 to 14.88 uA at ff_85C_1v70 (0.25 uA steps), because `loadmid` no longer loads `x` at the fast hot corner. The extracted input resistance at ff_85C_1v70 went from 275.9 to 276.8 Ohm (`signoff sim signoff/channel.toml rin --corner ff_85C_1v70`, same commit).
+
+The attempt was taken back at commit c1ddd72. Held at every combination of 0 or 85 C and 1.7 or 1.9 V (`signoff sim sweeps/trim_hold_grid.toml trim --corner ff_85C_1v70 --samples 20`, commit 66aa734), 19 fast samples with the wider diode read +0.55 to +0.75 uA at 0 C and 1.7 V, -0.35 to +0.25 uA at 0 C and 1.9 V, -0.25 to +0.05 uA at 85 C and 1.7 V and -1.15 to -0.75 uA at 85 C and 1.9 V, outside the +-1 uA row, against -0.95 to -0.55 uA with the narrow diode (commit 0e8bb79). Sample 4 was refused as RecordError in that run: its span staircase at code -16 read 1, 0, 1 and then 4, a count that fell and then jumped by three, where the same sample in the CI run of the same commit read 1, 2, 3, 4. Its trip at that code sits on the staircase's tenth step, and the gain stage's output drives the counter without the shaper. The cause was not found. With the diode taken back (commit c1ddd72, same command), all 20 fast samples were written and held at +0.55 to +0.75, -0.35 to +0.15, -0.05 to +0.65 and -0.95 to -0.55 uA at the four combinations in the same order, as at commit 0e8bb79.
 
 ## Half step
 
@@ -166,7 +168,7 @@ Command: `make count-loss` at commit 5918b55 on 2026-12-25. Both corners stopped
 
 ### Count loss with the refitted model, without the shaper
 
-Command: `make count-loss` at commit 66aa734 on 2026-12-25, with the shaper out of the channel and the model run with `shaper` = 0, about 13 min of CPU a corner. Each corner fits the model to its own block runs first, then bisects the equal-pair limit of the transistors and of the model, and runs Poisson trains of 2,000 pulses a point (20 to 40 uA) with pedestals of -3, 0 and +3 uA through the model and the RTL counter. tau is the transistors' limit.
+Command: `make count-loss` at commit 66aa734 on 2026-12-25, with the shaper out of the channel and the model run with `shaper` = 0, about 13 min of CPU a corner. That commit still had the wider `pcas` diode of the load-cascode attempt, taken back afterwards; the record was not rerun. Each corner fits the model to its own block runs first, then bisects the equal-pair limit of the transistors and of the model, and runs Poisson trains of 2,000 pulses a point (20 to 40 uA) with pedestals of -3, 0 and +3 uA through the model and the RTL counter. tau is the transistors' limit.
 
 | Corner | Transistors' pair limit (tau) | Model's pair limit | Largest gap to the paralysable law, 1 to 20 MHz | Largest gap, 50 and 100 MHz | Loss at 1 MHz, worst pedestal |
 |---|---|---|---|---|---|
@@ -344,7 +346,7 @@ The same target on the routed counter (clock tree and port buffers included), at
 
 ### Two summed sources, unequal and overload pairs
 
-The runs above made each pair with one periodic source, which cut the first pulse's fall when the second began, so the two currents never added and the limits read about 0.1 ns short. The pair deck now sums two sources. It bisects a single pulse's trip first (9 steps), then each pair's limit between 3 and 12 ns to under 2 ps (15 runs a pair), with a 10 ps maximum step, on the extracted core and the routed counter clocked by the gain stage. The near-trip pulse is 0.5 uA above the least amplitude that counted. Command: `make pulse-pair`, at commit 7423379 on 2026-12-25, 60 runs a corner, about 25 min of CPU a corner.
+The runs above made each pair with one periodic source, which cut the first pulse's fall when the second began, so the two currents never added and the limits read about 0.1 ns short. The pair deck now sums two sources. It bisects a single pulse's trip first (9 steps), then each pair's limit between 3 and 12 ns to under 2 ps (15 runs a pair), with a 10 ps maximum step, on the extracted core and the routed counter clocked by the gain stage. The near-trip pulse is 0.5 uA above the least amplitude that counted. Command: `make pulse-pair`, at commit 7423379 on 2026-12-25, 60 runs a corner, about 25 min of CPU a corner, with the wider `pcas` diode of the load-cascode attempt, which was taken back afterwards and not rerun here.
 
 | Pair | tt_27C_1v80 | ss_0C_1v70 |
 |---|---|---|
