@@ -496,9 +496,11 @@ def fit_kick(model, parameters, step, large):
         parameters.q_kick = q_kick
         return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_v"]
 
+    # Some tau_kick cannot give the step's overshoot at any charge, so the
+    # charge stops at its bound there and the search over tau_kick goes on.
     def late(tau_kick):
         parameters.tau_kick = tau_kick
-        parameters.q_kick = measure.bisect(peak, 0.0, 2e-12, step["overshoot_v"], steps=24)
+        parameters.q_kick = measure.bisect_bounded(peak, 1e-17, 2e-12, step["overshoot_v"], steps=24)
         return model.pulse(parameters, STEP_UA, STEP_TOP_NS)["overshoot_late_v"]
 
     def short_peak(tau_store):
