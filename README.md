@@ -35,47 +35,47 @@ The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.
 
 The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py`, and every channel bench simulates its extracted netlist, with the DACs as schematics and the counter as the routed netlist of the OpenROAD flow with its routed wiring. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn with the core. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
 
-The hit shaper is drawn by `layout/hit_shaper.py` and signed off on its own configuration, but it is not placed in the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz (commit befa6ed, notes Recorded runs), which would take the channel's power at typical from 0.764 mW to about 0.87 mW, over the 0.8 mW row. The counter is therefore clocked by the gain stage, and the clock pulse width row of the counter is open (pending list).
+The hit shaper is drawn by `layout/hit_shaper.py` and signed off on its own configuration, but it is not placed in the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz (commit befa6ed, notes Recorded runs), which would take the channel's power at typical from 0.761 mW to about 0.86 mW, over the 0.8 mW row. The counter is therefore clocked by the gain stage, and the clock pulse width row of the counter is open (pending list).
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 66aa734 on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's and the shaper's configurations and SIGNOFF OPEN for the channel's, whose one failing row, `counter_pulse_width_slack`, stands in the pending list. It caught all four planted faults, ran 514 unit tests (17 listed misses) and took 1,394 s on 8 cores, while a two-core recorded run shared the machine. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 49b7bed on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's and the shaper's configurations and SIGNOFF OPEN for the channel's, whose one failing row, `counter_pulse_width_slack`, stands in the pending list. It caught all four planted faults, ran 514 unit tests (17 listed misses) and took 1,178 s on 8 cores. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core, routed counter | 2.26 ns | 2.64 ns | 2.66 ns | 1.84 ns | 2.10 ns | met |
-| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 227.8 Ohm | 245.7 Ohm | 215.5 Ohm | 232.2 Ohm | 276.8 Ohm | met |
-| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 227.8 Ohm | 245.7 Ohm | 215.5 Ohm | 232.2 Ohm | 276.8 Ohm | met, signed off |
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core, routed counter | 2.17 ns | 2.66 ns | 2.63 ns | 1.84 ns | 2.16 ns | met |
+| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met |
+| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met, signed off |
 | 100 MHz train (`train.count`) | exactly 12 | extracted core, routed counter | 12 | 12 | 12 | 12 | 12 | met |
 | Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core, RTL counter | -0.05 to +0.15 uA | +0.05 to +0.35 uA | +0.45 to +0.85 uA | -0.35 to +0.25 uA | -0.25 to +0.05 uA | met |
-| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core, routed counter | 0.764 mW | | | | | met |
-| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.26 ns | | | | | met |
-| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.079 LSB | | | | | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | met |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core, routed counter | 0.761 mW | | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.17 ns | | | | | met |
+| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | | met |
 | Function at typical (`channel.count`) | exactly 6 | extracted core, routed counter | 6 | | | | | met |
-| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core | 0.035 ns | 0.040 ns | 0.050 ns | 0.022 ns | 0.026 ns | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core | 0.034 ns | 0.038 ns | 0.045 ns | 0.022 ns | 0.031 ns | met |
 | Counter bench (`counter.failures`) | 0 failures | RTL, and RTL around the model | 0 | | | | | met |
 | Counter reset test (`counter.unknown_bits`) | 0 bits | RTL and routed netlist in Icarus | 0 | | | | | met |
 | Counter setup slack (`flow.setup_slack_ns`), slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | | met |
 | Counter hold slack (`flow.hold_slack_ns`) | at least 0 ns | routed | 0.18 ns | | | | | met |
 | Counter clock pulse width slack (`flow.pulse_width_slack_ns`) | at least 0 ns | routed | -0.095 ns | | | | | open, listed |
 | Counter route violations (`flow.route_violations`) | 0 | routed | 0 | | | | | met |
-| Shaper's least period (`shaper.least_period_ns`, shaper configuration), 20 samples at tt | at least 4.5 ns | extracted shaper | 6.57 ns | | | | | met, signed off |
+| Shaper's least period (`shaper.least_period_ns`, shaper configuration), 20 samples at tt | at least 4.5 ns | extracted shaper | 6.58 ns | | | | | met, signed off |
 | Shaper's least high time (`shaper.least_high_ns`), 20 samples at tt | at least 1.2 ns | extracted shaper | 3.73 ns | | | | | met, signed off |
 
 Planted faults, each caught in that run: `amp_output_diode_wide` (input resistance), `clamp_length_copied` (response, and a move of the model's charge term), `counter_saturation_gray` (counter bench) and `clamp_well_on_vdd` (LVS of the core).
 
-The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples. Its recorded runs with 20 samples at ss_0C_1v70 and ff_85C_1v70 gave least periods of 8.05 and 5.78 ns and least high times of 4.39 and 3.24 ns (commit befa6ed). The response bench also prints the delay to the flip-flops' clock pins, after the clock tree: 2.51, 2.98, 3.00, 2.03 and 2.31 ns at the five corners in the order of the table, and the 20 to 80 % edges of `hit_n` at the counter, 0.13 to 0.22 ns falling and 0.15 to 0.22 ns rising (same run). The held trim error at ss_0C_1v70 rose from +0.35..+0.65 uA (commit 9c376e0) to +0.45..+0.85 uA, because the wider `pcas` diode raised that corner's pulsed trip by 0.25 uA.
+The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples. Its recorded runs with 20 samples at ss_0C_1v70 and ff_85C_1v70 gave least periods of 8.05 and 5.78 ns and least high times of 4.39 and 3.24 ns (commit befa6ed). The response bench also prints the delay to the flip-flops' clock pins, after the clock tree: 2.41, 2.99, 3.00, 2.03 and 2.38 ns at the five corners in the order of the table, and the 20 to 80 % edges of `hit_n` at the counter, 0.13 to 0.22 ns falling and 0.15 to 0.23 ns rising (same run).
 
 ### Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 66aa734. Every sample was written within five or six readings, with a DAC span of 7.6 to 8.0 uA and no flag.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 49b7bed. Every sample was written within five or six readings, with a DAC span of 7.5 to 8.0 uA and no flag.
 
 | Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
 |---|---|---|---|---|
-| tt_27C_1v80 | -0.4 to +1.0 uA | -0.05 to +0.15 uA | -0.05 to +0.15 uA | -4 to +2 |
-| ss_85C_1v70 | +0.3 to +1.7 uA | -0.05 to +0.15 uA | +0.05 to +0.35 uA | -8 to -1 |
-| ss_0C_1v70 | +0.3 to +1.7 uA | -0.05 to +0.15 uA | +0.45 to +0.85 uA | -8 to -1 |
-| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.05 uA | -0.35 to +0.25 uA | +1 to +7 |
-| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.05 uA | -0.25 to +0.05 uA | +1 to +7 |
+| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 |
+| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 |
+| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 |
+| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 |
+| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 |
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 

@@ -55,21 +55,21 @@ Every figure below was taken with the detector as a current source in parallel w
 
 ## Electrical characteristics
 
-Every figure in this table comes from `.ci/run` on a clean clone of commit 66aa734 (2026-12-25), in which the core's and the shaper's configurations ended SIGNOFF PASS and the channel's SIGNOFF OPEN, its one failing row standing in the pending list. "Extracted" means the drawn core as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring.
+Every figure in this table comes from `.ci/run` on a clean clone of commit 49b7bed (2026-12-25), in which the core's and the shaper's configurations ended SIGNOFF PASS and the channel's SIGNOFF OPEN, its one failing row standing in the pending list. "Extracted" means the drawn core as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring.
 
 | Parameter | Limit | Source | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
 |---|---|---|---|---|---|---|---|
-| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.26 ns | 2.64 ns | 2.66 ns | 1.84 ns | 2.10 ns |
-| Response at typical (stretch) | at most 3 ns | extracted | 2.26 ns | | | | |
-| Delay to the flip-flops' clock pins (no limit) | | extracted | 2.51 ns | 2.98 ns | 3.00 ns | 2.03 ns | 2.31 ns |
+| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.17 ns | 2.66 ns | 2.63 ns | 1.84 ns | 2.16 ns |
+| Response at typical (stretch) | at most 3 ns | extracted | 2.17 ns | | | | |
+| Delay to the flip-flops' clock pins (no limit) | | extracted | 2.41 ns | 2.99 ns | 3.00 ns | 2.03 ns | 2.38 ns |
 | 100 MHz train of 12 pulses | exactly 12 | extracted, whole channel | 12 | 12 | 12 | 12 | 12 |
-| Input resistance at 10 MHz | at most 300 Ohm | extracted | 227.8 Ohm | 245.7 Ohm | 215.5 Ohm | 232.2 Ohm | 276.8 Ohm |
+| Input resistance at 10 MHz | at most 300 Ohm | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm |
 | Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg |
-| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.05 to +0.15 uA | +0.05 to +0.35 uA | +0.45 to +0.85 uA | -0.35 to +0.25 uA | -0.25 to +0.05 uA |
-| Channel power over the 100 MHz train | at most 0.8 mW at typical | extracted, whole channel | 0.764 mW | 0.672 mW | 0.591 mW | 0.971 mW | 0.808 mW |
-| Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.019 to 0.079 LSB | | | | |
+| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA |
+| Channel power over the 100 MHz train | at most 0.8 mW at typical | extracted, whole channel | 0.761 mW | 0.669 mW | 0.590 mW | 0.968 mW | 0.807 mW |
+| Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | |
 | Function at typical (4 of 32 uA and 4 of 8 uA, 3 under `inhibit`, 2 more) | exactly 6 | extracted, whole channel | 6 | | | | |
-| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.035 ns | 0.040 ns | 0.050 ns | 0.022 ns | 0.026 ns |
+| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.034 ns | 0.038 ns | 0.045 ns | 0.022 ns | 0.031 ns |
 | Counter bench failures | 0 | RTL, and RTL around the model | 0 | | | | |
 | Counter outputs unknown after reset | 0 | RTL and routed netlist | 0 | | | | |
 | Counter setup slack, slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | |
@@ -77,21 +77,21 @@ Every figure in this table comes from `.ci/run` on a clean clone of commit 66aa7
 | Counter clock pulse width slack | at least 0 ns | routed | -0.095 ns (open) | | | | |
 | Counter route violations | 0 | routed | 0 | | | | |
 
-Power is specified at the typical corner only. At the other corners it is given for information. The held trim error at ss_0C_1v70 is 0.2 uA higher than before the wider `pcas` diode (commit 9c376e0), because that diode raised the corner's pulsed trip by 0.25 uA.
+Power is specified at the typical corner only. At the other corners it is given for information.
 
 ## Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 66aa734). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 49b7bed). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
 
 | Corner | Untrimmed | Trimmed | Held at the corner | Trim codes written | DAC span read |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -0.4 to +1.0 uA | -0.05 to +0.15 uA | -0.05 to +0.15 uA | -4 to +2 | 7.7 to 8.0 uA |
-| ss_85C_1v70 | +0.3 to +1.7 uA | -0.05 to +0.15 uA | +0.05 to +0.35 uA | -8 to -1 | 7.8 to 8.0 uA |
-| ss_0C_1v70 | +0.3 to +1.7 uA | -0.05 to +0.15 uA | +0.45 to +0.85 uA | -8 to -1 | 7.8 to 8.0 uA |
-| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.05 uA | -0.35 to +0.25 uA | +1 to +7 | 7.6 to 7.9 uA |
-| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.05 uA | -0.25 to +0.05 uA | +1 to +7 | 7.6 to 7.9 uA |
+| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 | 7.6 to 8.0 uA |
+| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 | 7.6 to 8.0 uA |
+| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 | 7.6 to 8.0 uA |
+| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 | 7.5 to 8.0 uA |
+| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 | 7.5 to 8.0 uA |
 
-Trimmed at 27 C and 1.8 V and held at every combination of 0 or 85 C and 1.7 or 1.9 V, 20 samples of each process stayed inside the +-1 uA row (`make trim-hold-grid`, commit 0e8bb79):
+Trimmed at 27 C and 1.8 V and held at every combination of 0 or 85 C and 1.7 or 1.9 V, 20 samples of each process stayed inside the +-1 uA row (`make trim-hold-grid`, commit 0e8bb79; the fast samples read the same at commit c1ddd72):
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ A dark-current pedestal present at power-up does no harm once the bias has settl
 `count` is the binary value of the Gray-coded state, decoded by gates. While a count advances, the pins pass through wrong codes for a few hundred picoseconds (7, 15, 11, 8 within 350 ps in one step seen at ss_0C_1v70), so a reading taken while the channel counts can be off by up to 7. Read the counter as follows:
 
 1. Assert `inhibit`. The state then holds, and a pulse already on its way can only add one count.
-2. Wait until `hit_n` has settled, at least 10 ns after `inhibit` rises. This covers the slowest delay from a threshold crossing to the flip-flops' clock pins (3.00 ns at ss_0C_1v70 in CI, commit 66aa734) and the decode.
+2. Wait until `hit_n` has settled, at least 10 ns after `inhibit` rises. This covers the slowest delay from a threshold crossing to the flip-flops' clock pins (3.00 ns at ss_0C_1v70 in CI, commit 49b7bed) and the decode.
 3. Read `count3` to `count0`.
 4. Assert `rst_n` to clear the count if the next window starts from zero, then release `inhibit`.
 
@@ -231,23 +231,23 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`, with T_low and T_high), and runs without it while the channel clocks the counter from the gain stage. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.003 uA at every corner.
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`, with T_low and T_high), and runs without it while the channel clocks the counter from the gain stage. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 2.204 ns | 2.169 ns | 0.035 ns | 0.228 ns | 0.015 ns |
-| ss_85C_1v70 | 2.675 ns | 2.635 ns | 0.040 ns | 0.341 ns | 0.013 ns |
-| ss_0C_1v70 | 2.705 ns | 2.655 ns | 0.050 ns | 0.359 ns | 0.012 ns |
-| ff_0C_1v90 | 1.780 ns | 1.757 ns | 0.022 ns | 0.107 ns | 0.014 ns |
-| ff_85C_1v70 | 2.083 ns | 2.057 ns | 0.026 ns | 0.129 ns | 0.012 ns |
+| tt_27C_1v80 | 2.197 ns | 2.163 ns | 0.034 ns | 0.211 ns | 0.015 ns |
+| ss_85C_1v70 | 2.676 ns | 2.638 ns | 0.038 ns | 0.316 ns | 0.013 ns |
+| ss_0C_1v70 | 2.676 ns | 2.631 ns | 0.045 ns | 0.299 ns | 0.011 ns |
+| ff_0C_1v90 | 1.777 ns | 1.755 ns | 0.022 ns | 0.104 ns | 0.014 ns |
+| ff_85C_1v70 | 2.152 ns | 2.121 ns | 0.031 ns | 0.171 ns | 0.015 ns |
 
-These figures are from the `model` bench in CI (commit 66aa734). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. At 10 and 100 MHz the model's input lies within 1.2% of the transistors' in resistance and 6% in capacitance, and with a 3 pF detector its delay error stays at 0.03 ns or less (notes Recorded runs, commit f51334b). The model is least accurate near the threshold, 0.11 to 0.36 ns off at 20 uA.
+These figures are from the `model` bench in CI (commit 49b7bed). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. At 10 and 100 MHz the model's input lies within 1.2% of the transistors' in resistance and 6% in capacitance, and with a 3 pF detector its delay error stays at 0.03 ns or less (notes Recorded runs, commit f51334b). The model is least accurate near the threshold, 0.10 to 0.32 ns off at 20 uA.
 
 The counter runs beside the model as its RTL through d_cosim with Verilator. Without the shaper, two 32 uA pulses count apart when their starts are at least 6.628 ns (tt_27C_1v80) and 6.922 ns (ss_0C_1v70) apart in the model, against 6.628 and 6.874 ns on the transistors (`make count-loss`, commit 66aa734). That equal-pair limit is the dead time tau of the count-loss record. Unequal and overload pairs were compared with the shaper in the chain (`make pulse-pair-model`, commit f51334b) and are further off, up to 6.9 ns for a near-trip pulse after a 64 uA one (notes Recorded runs, and the pending list).
 
 ![Counted fraction against rate](count_loss.png)
 
-Long Poisson trains through the model and the counter (2,000 pulses a point, amplitudes spread from 20 to 40 uA, `make count-loss`, commit 66aa734) follow the paralysable law m = n exp(-n tau). Up to 20 MHz the counted fraction lies within 1% of the law, except at ss_0C_1v70 with a -3 uA pedestal, where the smallest pulses peak below the pulsed trip and 2.25% are lost at 1 MHz. At 50 and 100 MHz it lies up to 3.9% off, where the model before the refit gave 5.4%. The aim of 1% at every rate is therefore not met and stays listed.
+Long Poisson trains through the model and the counter (2,000 pulses a point, amplitudes spread from 20 to 40 uA, `make count-loss`, commit 66aa734, made with the wider `pcas` diode of a load-cascode attempt that was taken back afterwards) follow the paralysable law m = n exp(-n tau). Up to 20 MHz the counted fraction lies within 1% of the law, except at ss_0C_1v70 with a -3 uA pedestal, where the smallest pulses peak below the pulsed trip and 2.25% are lost at 1 MHz. At 50 and 100 MHz it lies up to 3.9% off, where the model before the refit gave 5.4%. The aim of 1% at every rate is therefore not met and stays listed.
 
 ## Counter
 
@@ -257,12 +257,12 @@ The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate ke
 
 | Figure | Value | Run |
 |---|---|---|
-| Self-checking bench (directed cases and 20,000 seeded random events) and model-driven sequence | 0 failures | CI, commit 66aa734 |
-| Outputs unknown after reset, RTL and routed netlist | 0 | CI, commit 66aa734 |
-| Setup slack, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 1.50 and 3.86 ns | CI, commit 66aa734 |
-| Hold slack, slow and fast | 0.77 and 0.18 ns | CI, commit 66aa734 |
-| Clock pulse width slack at a 0.39 ns high time, slow and fast | -0.095 and +0.34 ns | CI, commit 66aa734 |
-| Route and antenna violations | 0 and 0 | CI, commit 66aa734 |
+| Self-checking bench (directed cases and 20,000 seeded random events) and model-driven sequence | 0 failures | CI, commit 49b7bed |
+| Outputs unknown after reset, RTL and routed netlist | 0 | CI, commit 49b7bed |
+| Setup slack, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 1.50 and 3.86 ns | CI, commit 49b7bed |
+| Hold slack, slow and fast | 0.77 and 0.18 ns | CI, commit 49b7bed |
+| Clock pulse width slack at a 0.39 ns high time, slow and fast | -0.095 and +0.34 ns | CI, commit 49b7bed |
+| Route and antenna violations | 0 and 0 | CI, commit 49b7bed |
 | `inhibit` edge swept across a `hit_n` fall in 10 ps steps at counts 7 and 15 | only n or n+1 | `make inhibit-sweep`, commit 18d3156 |
 
 The constraints clock the counter on the fall of `hit_n` every 5 ns with a high time of 0.39 ns, the high time that two equal pulses at the pair limit leave. Neither figure is a bound. Pairs of unequal pulses make `hit_n` fall 2.34 ns apart at tt_27C_1v80 and 2.63 ns at ss_0C_1v70, against the 3.50 ns that the routed counter needs at the slow Liberty corner, and close to a pair limit `hit_n` can stay high for as little as 0.055 ns (`make pulse-pair`, commit 7423379). Every such pair counted 1 or 2, and the Gray state lets an undecided flip-flop give only n or n+1, but the cell is not characterised there. The hit shaper is the fix, and its constraints would be a 4.5 ns period and a 1.2 ns high time. `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
@@ -278,7 +278,7 @@ The hit shaper is a drawn leaf meant to sit between the gain stage's output `raw
 | `nbias`, `pbias` | input | gate lines of the core's 2 uA NMOS and PMOS units |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V, ground |
 
-The shaper is not placed in this version of the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz, which would take the channel's power at typical from 0.764 mW (CI, commit 66aa734) to about 0.87 mW, over the 0.8 mW row, so the counter is still clocked by the gain stage (section Counter). The shaper's own configuration is signed off in CI: its bench drives it from a copy of the gain stage's output inverter with runts of swept width and height, pairs and three falls at swept spacing, a long low and a 100 MHz train.
+The shaper is not placed in this version of the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz, which would take the channel's power at typical from 0.761 mW (CI, commit 49b7bed) to about 0.86 mW, over the 0.8 mW row, so the counter is still clocked by the gain stage (section Counter). The shaper's own configuration is signed off in CI: its bench drives it from a copy of the gain stage's output inverter with runts of swept width and height, pairs and three falls at swept spacing, a long low and a 100 MHz train.
 
 | Figure | Row or budget | Drawn, tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
 |---|---|---|---|---|---|---|
@@ -289,7 +289,7 @@ The shaper is not placed in this version of the channel. Drawn and extracted it 
 | Supply at 100 MHz | at most 10 uA | 57.4 uA | 54.4 uA | 52.6 uA | 62.4 uA | 57.8 uA |
 | Cases off the pending rule | 0 | 1 | 1 | 1 | 0 | 0 |
 
-These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch, with 40 ns after the last event of each case (commit befa6ed). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 8.05 to 10.21 ns at ss_0C_1v70 and 5.78 to 6.43 ns at ff_85C_1v70 (same commit). In CI (commit 66aa734) the least period over 20 samples at tt_27C_1v80 was 6.57 to 7.31 ns and the least high time 3.73 to 4.22 ns. The drawn cell is 62.5 by 14.9 um and carries about 160 fF of signal wiring, against 2 to 4 fF of devices a net, which is what makes it slower and hungrier than its schematic. A layout with local routing, or logic with fewer nets, is the next step.
+These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch, with 40 ns after the last event of each case (commit befa6ed). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 8.05 to 10.21 ns at ss_0C_1v70 and 5.78 to 6.43 ns at ff_85C_1v70 (same commit). In CI (commit 49b7bed) the least period over 20 samples at tt_27C_1v80 was 6.58 to 7.32 ns and the least high time 3.73 to 4.22 ns. The drawn cell is 62.5 by 14.9 um and carries about 160 fF of signal wiring, against 2 to 4 fF of devices a net, which is what makes it slower and hungrier than its schematic. A layout with local routing, or logic with fewer nets, is the next step.
 
 ![Drawn hit shaper](hit_shaper_layout.png)
 
