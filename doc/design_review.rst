@@ -238,7 +238,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - The model's ``i_trip`` and ``i_hyst`` did not act as named: on its own ramp it tripped 0.43 to 0.59 uA below ``i_trip`` with about half the transistors' hysteresis, because the dropped load unit followed a tanh with a fixed 10 mV width.
      - moderate
      - The trip and release are fitted on the model's own ramp, as the charge and gate terms are on the step, and the model bench prints both beside the transistors'. A test checks a fitted trip against its target.
-     - The ``model`` bench in CI prints the model's own trip and release beside the transistors'; they agree within 0.003 uA at every corner (commit f51334b and CI). ``tests/test_model.py`` checks a fitted trip and release against a known answer.
+     - The ``model`` bench in CI prints the model's own trip and release beside the transistors'; they agree within 0.003 uA at every corner at commit f51334b and within 0.005 uA in CI at commit 49b7bed. ``tests/test_model.py`` checks a fitted trip and release against a known answer.
    * - C5
      - After a 320 uA pulse the transistors counted a 32 uA pulse 7.0 ns later and the model only from 8.5 ns, because the model sent the whole input current into ``x``.
      - moderate
