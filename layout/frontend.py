@@ -584,7 +584,7 @@ def draw_row(drawing, row, base):
 
 
 
-def picture(gds, png):
+def picture(gds, png, size=(460, 800)):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds)
@@ -592,7 +592,7 @@ def picture(gds, png):
                                        "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 460, 800)
+    view.save_image(png, *size)
 
 
 if __name__ == "__main__":

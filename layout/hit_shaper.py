@@ -394,20 +394,9 @@ def build(path):
           f"{sum(1 for item in plan if item[5])} straps")
 
 
-# The core's picture is portrait; this cell is a long strip.
-def picture(gds, png):
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    view.load_layer_props(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                                       "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 220)
-
-
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/hit_shaper.gds"
     build(target)
+    # The core's picture is portrait; this cell is a long strip.
     if len(sys.argv) > 2:
-        picture(target, sys.argv[2])
+        frontend.picture(target, sys.argv[2], size=(900, 220))
