@@ -358,18 +358,23 @@ SILENT_FAULTY_PARTS = {
 }
 
 
-def silent_parts_miss(span, kind, bit):
-    count = SILENT_FAULTY_PARTS.get((span, kind, bit))
+def listed_miss(counts, reason, span, kind, bit):
+    """The listed-miss mark of a faulty-bit case whose count of offsets is listed, with that count in its reason."""
+    count = counts.get((span, kind, bit))
     if count is None:
         return []
-    reason = (f"{count} of 136 offsets are written with no flag and within the bound: the bracket and the span "
-              f"read like a healthy DAC's")
-    return [pytest.mark.xfail(reason=reason, strict=True)]
+    return [pytest.mark.xfail(reason=f"{count} of 136 offsets {reason}", strict=True)]
 
 
-@pytest.mark.parametrize("span, kind, bit", [
-    pytest.param(span, kind, bit, marks=silent_parts_miss(span, kind, bit), id=f"{span}-{kind}-t{bit}")
-    for span in SPANS_UA for kind, bit in DAC_FAULTS])
+def faulty_bit_cases(counts, reason):
+    return [pytest.param(span, kind, bit, marks=listed_miss(counts, reason, span, kind, bit),
+                         id=f"{span}-{kind}-t{bit}")
+            for span in SPANS_UA for kind, bit in DAC_FAULTS]
+
+
+@pytest.mark.parametrize("span, kind, bit", faulty_bit_cases(
+    SILENT_FAULTY_PARTS, "are written with no flag and within the bound: the bracket and the span read like a "
+    "healthy DAC's"))
 def test_faulty_bit_refused_or_flagged(span, kind, bit):
     assert silent(survey(span, (kind, bit))) == []
 
@@ -379,18 +384,9 @@ BUDGET_REFUSED_FAULTY_PARTS = {(7.75, "dead", 1): 2, (7.75, "stuck", 1): 2, (8.0
                                (8.0, "stuck", 1): 5}
 
 
-def budget_refusals_miss(span, kind, bit):
-    count = BUDGET_REFUSED_FAULTY_PARTS.get((span, kind, bit))
-    if count is None:
-        return []
-    reason = (f"{count} of 136 offsets are refused as ReadingBudgetExceeded: every trip read before the budget "
-              f"ran out, the span included, is one a healthy DAC can give")
-    return [pytest.mark.xfail(reason=reason, strict=True)]
-
-
-@pytest.mark.parametrize("span, kind, bit", [
-    pytest.param(span, kind, bit, marks=budget_refusals_miss(span, kind, bit), id=f"{span}-{kind}-t{bit}")
-    for span in SPANS_UA for kind, bit in DAC_FAULTS])
+@pytest.mark.parametrize("span, kind, bit", faulty_bit_cases(
+    BUDGET_REFUSED_FAULTY_PARTS, "are refused as ReadingBudgetExceeded: every trip read before the budget ran "
+    "out, the span included, is one a healthy DAC can give"))
 def test_faulty_bit_refusal_names_the_dac(span, kind, bit):
     assert refused_apart_from_the_dac(survey(span, (kind, bit))) == []
 
