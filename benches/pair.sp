@@ -29,8 +29,7 @@ rrst rst_n rst_drive 1k
 * DETECTOR
 * Two sources, so the second photon's current adds to the tail of the first.
 * Amplitudes are in nA and the spacing in ps, because alterparam takes plain numbers.
-.param amp1=32000 amp2=32000 spacing=6500 sweep=0
-.csparam sweep={sweep}
+.param amp1=32000 amp2=32000 spacing=6500
 idet1 in 0 pulse(0 {amp1*1e-9} 20n 2n 2n 3n 100n)
 idet2 in 0 pulse(0 {amp2*1e-9} {20n + spacing*1e-12} 2n 2n 3n 100n)
 cdet in 0 2p
@@ -84,13 +83,8 @@ set near = "$&near"
 * PAIRS
 * 1: two 32 uA pulses, 2: near-trip then 64 uA, 3: 64 uA then near-trip,
 * 4: 320 uA then 32 uA. Each limit is bisected to under 2 ps between a
-* spacing that must count 1 and one that must count 2. With sweep = N the
-* 2N + 1 spacings 2 ps apart centred on the limit are run after it.
+* spacing that must count 1 and one that must count 2.
 let bisect_steps = 15
-let total_steps = bisect_steps + 2*sweep + 1
-if sweep eq 0
-  let total_steps = bisect_steps
-end
 foreach kind 1 2 3 4
   if $kind eq 1
     set first = 32000
@@ -117,20 +111,16 @@ foreach kind 1 2 3 4
   set lo = 3000
   set hi = 12000
   set bracket = 1
-  set limit = 0
   set step = 0
-  while $step lt total_steps
+  while $step lt bisect_steps
     if $step eq 0
       let spacing = $lo
     end
     if $step eq 1
       let spacing = $hi
     end
-    if ($step gt 1) * ($step lt bisect_steps)
+    if $step gt 1
       let spacing = floor(($lo + $hi)/2)
-    end
-    if $step ge bisect_steps
-      let spacing = $limit + 2*($step - bisect_steps - sweep)
     end
     alterparam spacing = $&spacing
     reset
@@ -184,15 +174,12 @@ foreach kind 1 2 3 4
     if ($step eq 1) * (count ne 2)
       set bracket = 0
     end
-    if ($step gt 1) * ($step lt bisect_steps)
+    if $step gt 1
       if count eq 2
         set hi = "$&spacing"
       else
         set lo = "$&spacing"
       end
-    end
-    if $step eq bisect_steps - 1
-      set limit = $hi
     end
     destroy all
     let next = $step + 1
