@@ -74,7 +74,7 @@ xop hit_n f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * A pbias unit charges a from vss while f is high and is steered to vss
 * otherwise. It runs all the time, so its drain stays near the node it feeds,
 * no channel charge of the unit reaches a and pbias is not kicked.
-xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ pbias unit at 1.75 uA, the core unit narrowed so that a needs little charge
+xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=4 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ pbias unit at 2.2 uA; the low time takes the larger share of the period, where a unit's current saves most
 xsa a f da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes a up to the detector at the unit's current
 xda da hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xra a hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, clears a while hit_n is high
@@ -93,7 +93,7 @@ xka2 a rst_n ka vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * switch will hold it, one threshold below vdd, so the ramp starts at once.
 * Parked at vdd, db first had to fall by that threshold, about 1 ns that
 * moved with the process.
-xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=2.75 l=4 ad=0.7975 as=0.7975 pd=6.08 ps=6.08   $ nbias unit at 2.75 uA, so that the high time stays near 2 ns
+xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.609 as=0.609 pd=4.78 ps=4.78   $ nbias unit at 2.1 uA, for a high time above 2 ns on fast parts
 xsbn b steer db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes b down to the detector's threshold
 xdf db f vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the switch, so db waits where the switch will hold it
 xdr db ready vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the switch
