@@ -3,8 +3,6 @@ import os
 import random
 import sys
 
-import klayout.db as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import frontend  # noqa: E402
 
@@ -13,27 +11,35 @@ KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__nfet_01v8_lvt": "nlvt", 
 
 PORTS = ["raw_n", "hit_n", "nbias", "pbias", "vdd", "vss"]
 PROBES = ["p", "l"]   # the bench starts both latches cleared through .ic
-TIMING = ("a", "b", "da", "db")
-
-# The timers' times scale with their nodes' wiring, the response runs through
-# p, l_n, l, f and hit_n, and a close pair needs a quick hand-over through f,
-# clr_n, p_n and arm_n, so these nets are kept shortest. f carries both, so it
-# weighs most.
-WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 3, "l": 3, "f": 10, "hit_n": 3,
-          "hit": 3, "clr_n": 3, "p_n": 3, "arm_n": 3, "ready": 2, "rst_n": 2, "t_n": 2}
-
-# GEOMETRY
-S = 0.29              # source or drain strip
-GAP = 0.6             # between slots
-TAP_EVERY = 6         # slots between taps, well inside the latch-up distance
-TAP_HEIGHT = 0.5
-SHIFT = 0.2           # gate contact moved off the gate, away from the drain strap
-CONTACT_LOW = 0.16    # poly pad above the NMOS diffusion edge
-CONTACT_HIGH = 0.49
 SUPPLIES = ("vdd", "vss")
-PAIR_REACH = 8        # netlist positions searched for a partner
 
-snap = frontend.snap
+# The timer nodes set the low and high times, and the response runs through
+# p, l_n, l, f and hit_n, so these spans weigh most in the placement.
+WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 4, "l": 4, "f": 4, "hit_n": 3,
+          "hit": 2, "clr_n": 2, "p_n": 2, "arm_n": 2, "ready": 2, "rst_n": 2, "t_n": 2}
+
+# RULES USED
+STRIP = 0.29          # contacted source or drain, 0.06 + licon + 0.06
+HALF = STRIP / 2
+CUT = 0.17
+LICON_PITCH = 0.34
+LI_SPACE = 0.17
+CONTACTED = 0.36      # strip centre to gate centre, mcons 0.19 apart on one track
+BARE = 0.39           # gate edge to gate edge over an uncontacted node, two poly pads 0.21 apart
+BREAK = 0.56          # strip centre to strip centre across a diffusion gap of 0.27
+PAD = 0.33            # poly pad around a poly licon
+PITCH = 0.37          # met1 tracks 0.23 wide, 0.14 apart
+TRACK = 0.23
+FIRST = 0.35          # diffusion edge to the nearest track, poly licon 0.19 from diffusion
+TAP = 0.29
+TAP_GAP = 0.30
+RAIL = 0.48
+OVERHANG = 0.13       # poly past diffusion
+SEGMENT = 0.5         # least met1 track length, for the area rule
+
+
+def snap(value):
+    return frontend.snap(value)
 
 
 # DEVICES FROM THE SCHEMATIC
@@ -41,110 +47,22 @@ def read_devices(path):
     devices = {}
     for line in open(path):
         words = line.split()
-        if not words or not words[0].startswith("x") or len(words) < 6 or words[5] not in KINDS:
+        if not words or not words[0].lower().startswith("x") or len(words) < 6 or words[5] not in KINDS:
             continue
-        name, drain, gate, source = words[0], words[1], words[2], words[3]
         sizes = dict(word.split("=") for word in words[6:] if "=" in word)
-        devices[name] = (1, KINDS[words[5]], drain, gate, source, float(sizes["w"]), float(sizes["l"]), 1)
+        devices[words[0].lower()] = {"kind": KINDS[words[5]], "drain": words[1].lower(), "gate": words[2].lower(),
+                                     "source": words[3].lower(), "w": float(sizes["w"]), "l": float(sizes["l"])}
+    assert devices, path
     return devices
 
 
-# TRACKS
-# The core's router gives every net a track of its own in each channel. The
-# shaper has some forty short nets, so nets whose spans do not overlap share a
-# track here, which keeps the stubs and so the timing nodes' wiring short.
-SPAN_MARGIN = 0.3     # met2 past the outermost via, as the core draws it
-SPAN_SPACE = 0.5
-
-
-def place_columns(channels):
-    seen = {}
-    for channel in channels:
-        for net, stubs in channel.items():
-            seen.setdefault(net, []).append(sum(x for x, y in stubs) / len(stubs))
-    desired = {net: sum(xs) / len(xs) for net, xs in seen.items() if len(xs) > 1}
-    columns = {}
-    last = None
-    for net in sorted(desired, key=lambda net: desired[net]):
-        x = desired[net]
-        if last is not None:
-            x = max(x, columns[last][0] + frontend.COLUMN + 0.5)
-        columns[net] = (frontend.snap(x), frontend.COLUMN)
-        last = net
-    return columns
-
-
-def pack_tracks(channel, columns):
-    """Track index for each net, by the left-edge rule; index 0 is nearest the row."""
-    spans = {}
-    for net, stubs in channel.items():
-        xs = [x for x, y in stubs] + ([columns[net][0]] if net in columns else [])
-        spans[net] = (min(xs) - SPAN_MARGIN, max(xs) + SPAN_MARGIN)
-    ends = []
-    index = {}
-    for net in sorted(spans, key=lambda net: spans[net][0]):
-        left, right = spans[net]
-        for track, end in enumerate(ends):
-            if end + SPAN_SPACE <= left:
-                ends[track] = right
-                index[net] = track
-                break
-        else:
-            ends.append(right)
-            index[net] = len(ends) - 1
-
-    # tracks with the most stubs go nearest the row, so most stubs stay short,
-    # and a track holding a timing node goes nearer still
-    counts = {}
-    for net, track in index.items():
-        counts[track] = counts.get(track, 0) + len(channel[net]) + (100 if net in TIMING else 0)
-    order = sorted(counts, key=lambda track: -counts[track])
-    rank = {track: position for position, track in enumerate(order)}
-    return {net: rank[track] for net, track in index.items()}
-
-
-def track_heights(index):
-    heights = {}
-    for net, track in index.items():
-        heights[track] = max(heights.get(track, 0), frontend.track_height(net))
-    return [heights[track] for track in range(len(heights))]
-
-
-def channel_height(index):
-    heights = track_heights(index)
-    return sum(heights) + frontend.TRACK_SPACE * max(0, len(heights) - 1)
-
-
-def track_positions(index, start, downward):
-    positions = []
-    y = start
-    for height in track_heights(index):
-        y = y - height / 2 if downward else y + height / 2
-        positions.append(frontend.snap(y))
-        y = y - height / 2 - frontend.TRACK_SPACE if downward else y + height / 2 + frontend.TRACK_SPACE
-    return {net: positions[track] for net, track in index.items()}
-
-
-def draw_tracks(drawing, spans, columns):
-    for net, rows in spans.items():
-        column = columns.get(net)
-        height = frontend.track_height(net)
-        for y, xs in rows:
-            points = xs + ([column[0]] if column else [])
-            drawing.box("met2", min(points) - SPAN_MARGIN, y - height / 2, max(points) + SPAN_MARGIN, y + height / 2)
-            if column:
-                drawing.cut("via2", column[0], y, 0.2)
-        if column:
-            ys = [y for y, xs in rows]
-            x, width = column
-            drawing.box("met3", x - width / 2, min(ys) - 0.3, x + width / 2, max(ys) + 0.3)
+def side(device):
+    return "p" if device["kind"] == "p" else "n"
 
 
 # SLOTS
-# A slot holds an NMOS device under a PMOS device on the same gate net, one
-# poly line through both, the drain on the right. Where the two drains are one
-# net, a met1 strap joins them across the middle, so most nets stay in the
-# middle channel and need no column.
+# A slot is one gate column: an NMOS below and a PMOS above on the same gate
+# net and length, or either alone.
 def slots(devices):
     names = list(devices)
     used = set()
@@ -153,250 +71,397 @@ def slots(devices):
         if name in used:
             continue
         used.add(name)
-        kind = devices[name][1]
         partner = None
         for other in sorted(names, key=lambda other: abs(names.index(other) - index)):
-            if abs(names.index(other) - index) > PAIR_REACH:
-                break
-            if other in used or (devices[other][1] == "p") == (kind == "p"):
+            if other in used or side(devices[other]) == side(devices[name]):
                 continue
-            if devices[other][3] == devices[name][3] and devices[other][6] == devices[name][6]:
+            if devices[other]["gate"] == devices[name]["gate"] and devices[other]["l"] == devices[name]["l"]:
                 partner = other
                 break
         if partner:
             used.add(partner)
-        result.append((name, partner) if kind != "p" else (partner, name))
+        pair = {side(devices[name]): name}
+        if partner:
+            pair[side(devices[partner])] = partner
+        result.append((pair.get("n"), pair.get("p")))
     return result
 
 
-def ordered(pairs, devices, steps=60000, seed=7):
-    """Slots reordered by annealing so that the weighted span of the signal nets, in um, is least."""
-    width = [max(2 * S + devices[name][6] for name in pair if name) + GAP for pair in pairs]
-    members = {}
-    for slot, pair in enumerate(pairs):
-        for net in {net for name in pair if name for net in devices[name][2:5] if net not in SUPPLIES}:
-            members.setdefault(net, []).append(slot)
-    nets = [(WEIGHT.get(net, 1), group) for net, group in sorted(members.items()) if len(group) > 1]
+class Netlist:
+    def __init__(self, devices):
+        self.devices = devices
+        self.gates = {}
+        self.diffusions = {}
+        for device in devices.values():
+            self.gates[device["gate"]] = self.gates.get(device["gate"], 0) + 1
+            for net in (device["drain"], device["source"]):
+                self.diffusions[net] = self.diffusions.get(net, 0) + 1
 
-    def cost(order):
-        place = [0.0] * len(order)
-        x = 0.0
-        for slot in order:
-            place[slot] = x + width[slot] / 2
-            x += width[slot]
-        total = 0.0
-        for weight, group in nets:
-            where = [place[slot] for slot in group]
-            total += weight * (max(where) - min(where))
-        return total
+    def internal(self, net):
+        """A node between two devices and nothing else, which needs no contact once shared."""
+        return (net not in PORTS + PROBES and not self.gates.get(net)
+                and self.diffusions.get(net) == 2)
 
-    # swaps and reversed runs, cooled over a fixed number of steps
+
+def contacted(length):
+    return max(CONTACTED, 0.14 + length / 2)
+
+
+def ends(device, flipped):
+    """Nets on the left and right of a device; unflipped, the drain is on the right."""
+    return (device["drain"], device["source"]) if flipped else (device["source"], device["drain"])
+
+
+# ARRANGEMENT
+def arrange(netlist, sequence, flips):
+    """Gate and strip columns of a slot order and device flips."""
+    devices = netlist.devices
+    gates = []
+    strips = []        # (x, side, net, stub, owner), owner the device whose diffusion it ends
+    shares = []        # per boundary: side -> kind
+    previous = None
+    x = 0.0
+    for slot in sequence:
+        present = [name for name in slot if name]
+        length = devices[present[0]]["l"]
+        if previous is None:
+            x = contacted(length)
+        else:
+            needs, kinds = [], {}
+            for index in (0, 1):
+                left, right = previous[index], slot[index]
+                if left and right:
+                    net = ends(devices[left], flips[left])[1]
+                    same = (net == ends(devices[right], flips[right])[0]
+                            and devices[left]["kind"] == devices[right]["kind"])
+                    if same and netlist.internal(net) and devices[left]["w"] == devices[right]["w"]:
+                        kinds[index] = "bare"
+                        needs.append(devices[left]["l"] / 2 + BARE + devices[right]["l"] / 2)
+                    elif same:
+                        kinds[index] = "shared"
+                        needs.append(contacted(devices[left]["l"]) + contacted(devices[right]["l"]))
+                    else:
+                        kinds[index] = "break"
+                        needs.append(contacted(devices[left]["l"]) + BREAK + contacted(devices[right]["l"]))
+                elif left or right:
+                    kinds[index] = "open"
+                    needs.append(contacted(previous_length) + contacted(length))
+            x = x + max(needs)
+            shares.append(kinds)
+        gates.append(x)
+        previous, previous_length = slot, length
+
+    # strips at each end of every device
+    placed = {}
+    for position, slot in enumerate(sequence):
+        for index, name in enumerate(slot):
+            if not name:
+                continue
+            device = devices[name]
+            left_net, right_net = ends(device, flips[name])
+            g = gates[position]
+            reach = contacted(device["l"])
+            left_kind = shares[position - 1].get(index) if position else None
+            right_kind = shares[position].get(index) if position < len(shares) else None
+
+            if left_kind == "bare":
+                left_edge = (gates[position - 1] + g) / 2
+            elif left_kind == "shared" and gates[position] - gates[position - 1] > reach + contacted(
+                    devices[sequence[position - 1][index]]["l"]) + 1e-6:
+                left_edge = (gates[position - 1] + contacted(devices[sequence[position - 1][index]]["l"])
+                             + g - reach) / 2
+                strips.append((snap(g - reach), index, left_net, False, name))
+            elif left_kind == "shared":
+                left_edge = g - reach - HALF
+            else:
+                left_edge = g - reach - HALF
+                strips.append((snap(g - reach), index, left_net, True, name))
+
+            if right_kind == "bare":
+                right_edge = (gates[position + 1] + g) / 2
+            elif right_kind == "shared" and gates[position + 1] - g > reach + contacted(
+                    devices[sequence[position + 1][index]]["l"]) + 1e-6:
+                right_edge = (g + reach + gates[position + 1] - contacted(devices[sequence[position + 1][index]]["l"])) / 2
+                strips.append((snap(g + reach), index, right_net, True, name))
+            else:
+                right_edge = g + reach + HALF
+                strips.append((snap(g + reach), index, right_net, True, name))
+            placed[name] = (snap(g), snap(left_edge), snap(right_edge))
+    return gates, strips, shares, placed
+
+
+def terminals(netlist, sequence, gates, strips):
+    """Columns each signal net reaches: x -> set of sides (0 NMOS, 1 PMOS)."""
+    nets = {}
+    for position, slot in enumerate(sequence):
+        for index, name in enumerate(slot):
+            if name:
+                net = netlist.devices[name]["gate"]
+                nets.setdefault(net, {}).setdefault(snap(gates[position]), set()).add(index)
+    for x, index, net, stub, owner in strips:
+        if stub and net not in SUPPLIES:
+            nets.setdefault(net, {}).setdefault(x, set()).add(index)
+    return nets
+
+
+def cost(netlist, sequence, flips):
+    gates, strips, shares, placed = arrange(netlist, sequence, flips)
+    total = 0.0
+    for net, columns in terminals(netlist, sequence, gates, strips).items():
+        if net in SUPPLIES:
+            continue
+        xs = list(columns)
+        total += WEIGHT.get(net, 1) * (max(xs) - min(xs) + 1.5 * len(xs))
+    return total + 0.2 * gates[-1]
+
+
+def place(netlist, pairs, steps=30000, seed=7):
+    """Slot order and device flips by annealing, least weighted span of the signal nets."""
     generator = random.Random(seed)
-    order = list(range(len(pairs)))
-    current = cost(order)
-    best, best_order = current, list(order)
+    sequence = list(pairs)
+    flips = {name: False for pair in pairs for name in pair if name}
+    current = cost(netlist, sequence, flips)
+    best = (current, list(sequence), dict(flips))
     for step in range(steps):
-        temperature = 20.0 * (1 - step / steps) + 0.01
-        i, j = sorted(generator.sample(range(len(order)), 2))
-        trial = list(order)
-        if generator.random() < 0.5:
+        temperature = 10.0 * (1 - step / steps) + 0.01
+        trial, trial_flips = list(sequence), dict(flips)
+        move = generator.random()
+        i, j = sorted(generator.sample(range(len(trial)), 2))
+        if move < 0.3:
             trial[i], trial[j] = trial[j], trial[i]
-        else:
+        elif move < 0.55:
             trial[i:j + 1] = reversed(trial[i:j + 1])
-        value = cost(trial)
-        if value < current or generator.random() < math.exp((current - value) / temperature):
-            order, current = trial, value
-            if value < best:
-                best, best_order = value, list(trial)
-    return [pairs[slot] for slot in best_order]
-
-
-def split_units(devices):
-    """The tall units as two parallel halves, which LVS merges, so the rows stay low."""
-    split = {}
-    for name, spec in devices.items():
-        count, kind, drain, gate, source, w, l, fingers = spec
-        if w >= 4:
-            for half in ("a", "b"):
-                split[f"{name}_{half}"] = (count, kind, drain, gate, source, w / 2, l, 1)
+            for pair in trial[i:j + 1]:
+                for name in pair:
+                    if name:
+                        trial_flips[name] = not trial_flips[name]
+        elif move < 0.75:
+            trial.insert(j, trial.pop(i))
         else:
-            split[name] = spec
-    return split
+            name = generator.choice([name for name in trial[i] if name])
+            trial_flips[name] = not trial_flips[name]
+        value = cost(netlist, trial, trial_flips)
+        if value < current or generator.random() < math.exp((current - value) / temperature):
+            sequence, flips, current = trial, trial_flips, value
+            if value < best[0]:
+                best = (value, list(trial), dict(trial_flips))
+    return best[1], best[2]
 
 
-def contact_column(drawing, xc, y0, height):
-    count = max(1, int((height - 0.2 - frontend.CUT) / frontend.LICON_PITCH + 1e-6) + 1)
-    start = y0 + snap((height - (count - 1) * frontend.LICON_PITCH - frontend.CUT) / 2)
+# CHANNEL
+def route(nets):
+    """Track of each net by the constrained left-edge rule, or None on a cyclic constraint."""
+    spans, below = {}, {}
+    wanted = {net for net, columns in nets.items() if len(columns) > 1 or net in PORTS + PROBES}
+    for net in wanted:
+        xs = list(nets[net])
+        left, right = min(xs) - 0.145, max(xs) + 0.145
+        if right - left < SEGMENT:
+            middle = (left + right) / 2
+            left, right = middle - SEGMENT / 2, middle + SEGMENT / 2
+        spans[net] = (snap(left), snap(right))
+        below[net] = []
+    return spans, below, wanted
+
+
+def assign(spans, below):
+    tracks = {}
+    track = 0
+    for attempt in range(200):
+        if len(tracks) == len(spans):
+            return tracks
+        ready = [net for net in spans if net not in tracks
+                 and all(other in tracks and tracks[other] <= track - gap for other, gap in below[net])]
+        if not ready and all(any(other not in tracks for other, gap in below[net])
+                             for net in spans if net not in tracks):
+            return None
+        end = -1e9
+        for net in sorted(ready, key=lambda net: spans[net][0]):
+            if spans[net][0] >= end + 0.14:
+                tracks[net] = track
+                end = spans[net][1]
+        track += 1
+    return None
+
+
+def columns_of(netlist, sequence, gates, strips):
+    """Every column: x -> (kind, NMOS-side net, PMOS-side net)."""
+    columns = {}
+    for position, slot in enumerate(sequence):
+        nets = [netlist.devices[name]["gate"] if name else None for name in slot]
+        columns[snap(gates[position])] = ("gate", nets[0], nets[1])
+    for x, index, net, stub, owner in strips:
+        if not stub or net in SUPPLIES:
+            continue
+        kind, low, high = columns.get(x, ("strip", None, None))
+        if index == 0:
+            low = net
+        else:
+            high = net
+        columns[x] = (kind, low, high)
+    return columns
+
+
+def constraints(columns, wanted, below):
+    for x, (kind, low, high) in columns.items():
+        if low in wanted and high in wanted and low != high:
+            below[high].append((low, 2 if kind == "gate" else 1))
+
+
+# DRAWING
+def licons(drawing, x, y0, y1):
+    """Licons over a strip between y0 and y1, li1 over them; returns the li1 extent."""
+    height = y1 - y0
+    count = max(1, int((height - 0.12 - CUT) / LICON_PITCH + 1e-6) + 1)
+    start = y0 + snap((height - (count - 1) * LICON_PITCH - CUT) / 2)
     for k in range(count):
-        drawing.cut("licon", xc, start + k * frontend.LICON_PITCH + frontend.CUT / 2, frontend.CUT)
-    li_low = start - 0.08
-    li_high = start + (count - 1) * frontend.LICON_PITCH + frontend.CUT + 0.08
-    count = max(1, int((height - 0.24 - frontend.CUT) / frontend.MCON_PITCH + 1e-6) + 1)
-    start = y0 + snap((height - (count - 1) * frontend.MCON_PITCH - frontend.CUT) / 2)
-    li_low = min(li_low, start)
-    li_high = max(li_high, start + (count - 1) * frontend.MCON_PITCH + frontend.CUT)
-    drawing.box("li1", xc - frontend.CUT / 2, li_low, xc + frontend.CUT / 2, li_high)
-    for k in range(count):
-        drawing.cut("mcon", xc, start + k * frontend.MCON_PITCH + frontend.CUT / 2, frontend.CUT)
-    return start, start + (count - 1) * frontend.MCON_PITCH + frontend.CUT
+        drawing.cut("licon", x, start + k * LICON_PITCH + CUT / 2, CUT)
+    low, high = start - 0.08, start + (count - 1) * LICON_PITCH + CUT + 0.08
+    drawing.box("li1", x - CUT / 2, low, x + CUT / 2, high)
+    return low, high
 
 
-def draw_device(drawing, spec, x0, lower):
-    """One finger, drain on the right; the NMOS hangs below y = 0, the PMOS sits on lower."""
-    count, kind, drain, gate, source, w, l, fingers = spec
-    y0, y1 = (-w, 0) if kind != "p" else (lower, lower + w)
-    x1 = x0 + 2 * S + l
-    drawing.box("diff", x0, y0, x1, y1)
-    drawing.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if kind == "nlvt":
-        drawing.box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-    strips = []
-    for net, xc in ((source, x0 + S / 2), (drain, x0 + S + l + S / 2)):
-        low, high = contact_column(drawing, xc, y0, w)
-        strips.append((net, snap(xc), low, high))
-    return strips, (y0, y1)
+def gate_contact(drawing, x, y, length):
+    width = max(PAD, length)
+    drawing.box("poly", x - width / 2, y - PAD / 2, x + width / 2, y + PAD / 2)
+    drawing.cut("licon", x, y, CUT)
+    drawing.box("li1", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
+    drawing.cut("mcon", x, y, CUT)
 
 
-def build(path):
-    devices = split_units(read_devices(SCHEMATIC))
+def build(path, steps=30000):
+    devices = read_devices(SCHEMATIC)
+    netlist = Netlist(devices)
     frontend.PORTS = PORTS
     frontend.PROBES = PROBES
-    frontend.TRACK_WIDTH = {"vdd": 0.5, "vss": 0.5}
-    pairs = ordered(slots(devices), devices)
 
-    # PLACEMENT
-    x = 0
-    placed = []          # (kind, x, lower name, upper name)
-    for index, (lower, upper) in enumerate(pairs):
-        if index % TAP_EVERY == 0:
-            placed.append(("tap", x, None, None))
-            x += S + 0.5
-        width = max(2 * S + devices[name][6] for name in (lower, upper) if name)
-        placed.append(("slot", x, lower, upper))
-        x += width + GAP
-    placed.append(("tap", x, None, None))
-    right = x + S
+    # PLACEMENT AND ROUTING
+    # A constraint cycle in the channel is rare; another seed is tried then.
+    for seed in range(7, 17):
+        sequence, flips = place(netlist, slots(devices), steps=steps, seed=seed)
+        gates, strips, shares, placed = arrange(netlist, sequence, flips)
+        nets = terminals(netlist, sequence, gates, strips)
+        columns = columns_of(netlist, sequence, gates, strips)
+        spans, below, wanted = route(nets)
+        constraints(columns, wanted, below)
+        tracks = assign(spans, below)
+        if tracks is not None:
+            break
+    else:
+        raise RuntimeError("no channel routing without a cycle")
 
-    # MIDDLE CHANNEL PLAN
-    # Gate contacts sit just above the NMOS edge; every middle stub comes from
-    # below, so the middle channel is packed like an outer one.
-    gate_anchor = CONTACT_LOW + 0.08 - 0.06
-    middle, straps, bottom, top = {}, [], {}, {}
-    plan = []
-    for kind, x0, lower, upper in placed:
-        if kind == "tap":
-            continue
-        spec = devices[lower or upper]
-        l = spec[6]
-        gate_x = x0 + S + l / 2
-        contact_x = snap(gate_x - SHIFT) if l < 0.5 else snap(gate_x)
-        middle.setdefault(spec[3], []).append((contact_x, gate_anchor))
-        drains = [devices[name][2] for name in (lower, upper) if name]
-        strap = lower and upper and devices[lower][2] == devices[upper][2] and drains[0] not in SUPPLIES
-        if strap:
-            middle.setdefault(drains[0], []).append((snap(x0 + S + l + S / 2), gate_anchor))
-        plan.append((x0, lower, upper, gate_x, contact_x, strap))
+    used = max(tracks.values()) + 1
+    level = {net: snap(FIRST + tracks[net] * PITCH) for net in tracks}
+    upper = snap(FIRST + (used - 1) * PITCH + FIRST)       # PMOS diffusion edge
+    widest_n = max(device["w"] for device in devices.values() if side(device) == "n")
+    widest_p = max(device["w"] for device in devices.values() if side(device) == "p")
 
-    # ROW AND CHANNEL HEIGHTS
-    lowest = min(-devices[lower][5] for x0, lower, upper, *rest in plan if lower)
-    lowest = min(lowest, -TAP_HEIGHT)
-    scratch = frontend.Drawing.__new__(frontend.Drawing)
-    scratch.regions = {name: db.Region() for name in frontend.LAYERS}
-    outer = {"bottom": {}, "top": {}}
-    for x0, lower, upper, gate_x, contact_x, strap in plan:
-        for name in (lower, upper):
-            if not name:
-                continue
-            strips, extent = draw_device(scratch, devices[name], x0, 0)
-            for index, (net, xc, low, high) in enumerate(strips):
-                if strap and index == 1:
-                    continue
-                if devices[name][1] == "p":
-                    outer["top"].setdefault(net, []).append((xc, low - 0.06))
-                else:
-                    outer["bottom"].setdefault(net, []).append((xc, high + 0.06))
-    for kind, x0, lower, upper in placed:
-        if kind == "tap":
-            outer["bottom"].setdefault("vss", []).append((snap(x0 + S / 2), 0))
-            outer["top"].setdefault("vdd", []).append((snap(x0 + S / 2), 0))
-    columns = place_columns([outer["bottom"], middle, outer["top"]])
-    below = pack_tracks(outer["bottom"], columns)
-    inside = pack_tracks(middle, columns)
-    above = pack_tracks(outer["top"], columns)
-    middle_start = CONTACT_HIGH + 0.02 + 0.45
-    gap_top = snap(middle_start + channel_height(inside) + 0.45)
-
-    # DRAWING
     drawing = frontend.Drawing()
     drawing.top.name = "hit_shaper"
-    spans = {}
-    bottom, top = {}, {}
-    highest = gap_top + TAP_HEIGHT
-    for x0, lower, upper, gate_x, contact_x, strap in plan:
-        l = devices[lower or upper][6]
-        extents = {}
-        anchors = {}
-        for name in (lower, upper):
-            if not name:
-                continue
-            strips, extent = draw_device(drawing, devices[name], x0, gap_top)
-            extents[devices[name][1] == "p"] = extent
-            for index, (net, xc, low, high) in enumerate(strips):
-                if strap and index == 1:
-                    anchors[devices[name][1] == "p"] = (xc, low, high)
-                    continue
-                if devices[name][1] == "p":
-                    top.setdefault(net, []).append((xc, low - 0.06))
-                else:
-                    bottom.setdefault(net, []).append((xc, high + 0.06))
-            if devices[name][1] == "p":
-                highest = max(highest, extent[1])
 
-        # gate: one poly line through both devices and the pad beside it
-        poly_low = extents[False][0] - 0.13 if False in extents else CONTACT_LOW
-        poly_high = extents[True][1] + 0.13 if True in extents else CONTACT_HIGH
-        drawing.box("poly", gate_x - l / 2, poly_low, gate_x + l / 2, poly_high)
-        drawing.box("poly", contact_x - 0.165, CONTACT_LOW, contact_x + 0.165, CONTACT_HIGH)
-        drawing.cut("licon", contact_x, 0.24 + frontend.CUT / 2, frontend.CUT)
-        drawing.box("npc", contact_x - 0.185, 0.14, contact_x + 0.185, 0.51)
-        drawing.box("li1", contact_x - 0.165, 0.24, contact_x + 0.165, 0.24 + frontend.CUT)
-        drawing.cut("mcon", contact_x, 0.24 + frontend.CUT / 2, frontend.CUT)
-        if strap:
-            xc = anchors[False][0]
-            drawing.box("met1", xc - frontend.M1_WIDE / 2, anchors[False][1] - 0.06,
-                        xc + frontend.M1_WIDE / 2, anchors[True][2] + 0.06)
+    # DEVICES
+    # Both rows are aligned on the channel, so the narrow devices' stubs stay short.
+    lowest, highest = 0.0, upper
+    for name, (g, left, right) in placed.items():
+        device = devices[name]
+        w, length = device["w"], device["l"]
+        if side(device) == "n":
+            y0, y1 = -w, 0.0
+        else:
+            y0, y1 = upper, upper + w
+        drawing.box("diff", left, y0, right, y1)
+        drawing.box("psdm" if device["kind"] == "p" else "nsdm", left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
+        if device["kind"] == "nlvt":
+            drawing.box("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y1 + 0.18)
+        net = device["gate"]
+        contact = level.get(net)
+        reach = contact if contact else snap(upper / 2)
+        if side(device) == "n":
+            drawing.box("poly", g - length / 2, y0 - OVERHANG, g + length / 2, reach)
+        else:
+            drawing.box("poly", g - length / 2, reach, g + length / 2, y1 + OVERHANG)
+        if contact:
+            gate_contact(drawing, g, contact, length)
 
-    for kind, x0, lower, upper in placed:
-        if kind != "tap":
+    # STRIPS
+    left_end = min(item[1] for item in placed.values()) - 0.1
+    right_end = max(item[2] for item in placed.values()) + 0.1
+    rail_n = snap(-widest_n - TAP_GAP - TAP / 2)
+    rail_p = snap(upper + widest_p + TAP_GAP + TAP / 2)
+    reached = {}
+    for x, index, net, stub, owner in strips:
+        device = devices[owner]
+        y0, y1 = (-device["w"], 0.0) if index == 0 else (upper, upper + device["w"])
+        low, high = licons(drawing, x, y0, y1)
+        reached.setdefault((x, index), []).append((low, high))
+    for (x, index), extents in reached.items():
+        low = min(extent[0] for extent in extents)
+        high = max(extent[1] for extent in extents)
+        net = next(net for sx, sindex, net, stub, owner in strips if sx == x and sindex == index)
+        stubbed = any(stub for sx, sindex, n, stub, owner in strips if sx == x and sindex == index)
+        if net in SUPPLIES:
+            assert (net == "vss") == (index == 0), (net, x)
+            if index == 0:
+                drawing.box("li1", x - CUT / 2, rail_n, x + CUT / 2, high)
+            else:
+                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, rail_p)
+        elif stubbed and net in level:
+            y = level[net]
+            if index == 0:
+                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, y + CUT / 2)
+            else:
+                drawing.box("li1", x - CUT / 2, y - CUT / 2, x + CUT / 2, high)
+            drawing.cut("mcon", x, y, CUT)
+        elif stubbed and net in nets and len(nets[net]) == 1 and nets[net][x] == {0, 1}:
+            # both rows' ends of one node in one column, joined straight across
+            if index == 0:
+                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, upper + 0.2)
+
+    # bridged strips of one node across a diffusion gap in the other row
+    for x, index, net, stub, owner in strips:
+        if stub:
             continue
-        drawing.box("tap", x0, -TAP_HEIGHT, x0 + S, 0)
-        drawing.box("psdm", x0 - 0.125, -TAP_HEIGHT - 0.125, x0 + S + 0.125, 0.125)
-        low, high = contact_column(drawing, x0 + S / 2, -TAP_HEIGHT, TAP_HEIGHT)
-        bottom.setdefault("vss", []).append((snap(x0 + S / 2), high + 0.06))
-        drawing.box("tap", x0, gap_top, x0 + S, gap_top + TAP_HEIGHT)
-        drawing.box("nsdm", x0 - 0.125, gap_top - 0.125, x0 + S + 0.125, gap_top + TAP_HEIGHT + 0.125)
-        low, high = contact_column(drawing, x0 + S / 2, gap_top, TAP_HEIGHT)
-        top.setdefault("vdd", []).append((snap(x0 + S / 2), low - 0.06))
-    drawing.box("nwell", -0.4, gap_top - 0.4, right + 0.4, highest + 0.4)
+        partner = max(sx for sx, sindex, n, s, o in strips if sindex == index and n == net and s and sx < x)
+        low = -0.21 - CUT / 2 if index == 0 else upper + 0.21 - CUT / 2
+        drawing.box("li1", partner - CUT / 2, low, x + CUT / 2, low + CUT)
 
-    frontend.draw_channel(drawing, bottom, track_positions(below, lowest - 0.13 - 0.45, True), True, spans)
-    frontend.draw_channel(drawing, middle, track_positions(inside, middle_start, False), False, spans)
-    frontend.draw_channel(drawing, top, track_positions(above, highest + 0.13 + 0.45, False), False, spans)
-    columns = {net: column for net, column in columns.items() if len({y for y, xs in spans.get(net, [])}) > 1}
-    draw_tracks(drawing, spans, columns)
-    frontend.label_nets(drawing, spans, columns)
+    # one npc over the channel, because pads on neighbouring tracks leave corner gaps under its spacing
+    drawing.box("npc", left_end, FIRST - 0.185, right_end, upper - FIRST + 0.185)
+
+    # TRACKS
+    for net, track in tracks.items():
+        left, right = spans[net]
+        y = level[net]
+        drawing.box("met1", left, y - TRACK / 2, right, y + TRACK / 2)
+        if net in PORTS + PROBES:
+            drawing.text("met1", net, (left + right) / 2, y)
+
+    # TAPS AND RAILS
+    for net, y, kind in (("vss", rail_n, "psdm"), ("vdd", rail_p, "nsdm")):
+        drawing.box("tap", left_end, y - TAP / 2, right_end, y + TAP / 2)
+        drawing.box(kind, left_end - 0.125, y - TAP / 2 - 0.125, right_end + 0.125, y + TAP / 2 + 0.125)
+        drawing.box("li1", left_end + 0.04, y - CUT / 2, right_end - 0.04, y + CUT / 2)
+        count = int((right_end - left_end - 0.24 - CUT) / LICON_PITCH) + 1
+        for k in range(count):
+            drawing.cut("licon", left_end + 0.12 + CUT / 2 + k * LICON_PITCH, y, CUT)
+        count = int((right_end - left_end - 0.24 - CUT) / 0.72) + 1
+        for k in range(count):
+            drawing.cut("mcon", left_end + 0.12 + CUT / 2 + k * 0.72, y, CUT)
+        drawing.box("met1", left_end, y - RAIL / 2, right_end, y + RAIL / 2)
+        drawing.text("met1", net, (left_end + right_end) / 2, y)
+    drawing.box("nwell", left_end - 0.18, upper - 0.18, right_end + 0.18, rail_p + TAP / 2 + 0.18)
+
     drawing.finish()
     bbox = drawing.top.bbox()
     drawing.top.shapes(drawing.index["boundary"]).insert(bbox.enlarged(500, 500))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     drawing.layout.write(path)
-    print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(pairs)} slots, "
-          f"{sum(1 for item in plan if item[5])} straps")
+    print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(sequence)} gate columns, "
+          f"{used} tracks, seed {seed}")
 
 
 if __name__ == "__main__":
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/hit_shaper.gds"
     build(target)
-    # The core's picture is portrait; this cell is a long strip.
     if len(sys.argv) > 2:
-        frontend.picture(target, sys.argv[2], size=(900, 220))
+        frontend.picture(target, sys.argv[2], size=(900, 320))
