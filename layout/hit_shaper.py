@@ -18,6 +18,10 @@ SUPPLIES = ("vdd", "vss")
 WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 4, "l": 4, "f": 4, "hit_n": 3,
           "hit": 2, "clr_n": 2, "p_n": 2, "arm_n": 2, "ready": 2, "rst_n": 2, "t_n": 2}
 
+INTERNAL = 3          # a node between two devices in series, free once they share a diffusion
+SEEDS = (7, 8, 9, 10)
+DENSITY = 50.0        # um of weighted span that one more track is worth
+
 # RULES USED
 STRIP = 0.29          # contacted source or drain, 0.06 + licon + 0.06
 HALF = STRIP / 2
@@ -28,14 +32,18 @@ CONTACTED = 0.36      # strip centre to gate centre, mcons 0.19 apart on one tra
 BARE = 0.39           # gate edge to gate edge over an uncontacted node, two poly pads 0.21 apart
 BREAK = 0.56          # strip centre to strip centre across a diffusion gap of 0.27
 PAD = 0.33            # poly pad around a poly licon
-PITCH = 0.37          # met1 tracks 0.23 wide, 0.14 apart
-TRACK = 0.23
-FIRST = 0.35          # diffusion edge to the nearest track, poly licon 0.19 from diffusion
+PITCH = 0.37          # met1 landings 0.23 wide, 0.14 apart
+LANDING = 0.23        # met1 around an mcon, 0.03 and 0.06 around it
+REACH = 0.145         # half the landing's length along the track
+WIRE = 0.14           # met1 between landings, for less coupling between tracks
+FIRST = 0.28          # NMOS diffusion edge to the lowest track, poly licon 0.19 from n-diffusion
+LAST = 0.32           # highest track to the PMOS diffusion edge, poly licon 0.235 from p-diffusion
 TAP = 0.29
 TAP_GAP = 0.30
 RAIL = 0.48
 OVERHANG = 0.13       # poly past diffusion
-SEGMENT = 0.5         # least met1 track length, for the area rule
+SEGMENT = 0.7         # least met1 track length, for the area rule
+HEAT = 3.0            # starting temperature of the placement, in um of weighted span
 
 
 def snap(value):
@@ -205,6 +213,86 @@ def terminals(netlist, sequence, gates, strips):
 
 
 def cost(netlist, sequence, flips):
+    """Weighted span and column count of the signal nets, as arrange would place them, in um."""
+    devices = netlist.devices
+    low, high, count = {}, {}, {}
+
+    def add(column):
+        for net in column:
+            if net in SUPPLIES:
+                continue
+            if net in low:
+                low[net] = min(low[net], x)
+                high[net] = max(high[net], x)
+                count[net] += 1
+            else:
+                low[net] = high[net] = x
+                count[net] = 1
+
+    previous = None
+    position = 0.0
+    for slot in sequence:
+        present = [devices[name] if name else None for name in slot]
+        length = next(device for device in present if device)["l"]
+        ends_now = [ends(device, flips[name]) if name else None for name, device in zip(slot, present)]
+        if previous is None:
+            position = contacted(length)
+            x = 0.0
+            add({end[0] for end in ends_now if end})
+        else:
+            needs, left_column, right_column = [], set(), set()
+            for index in (0, 1):
+                left, right = previous_devices[index], present[index]
+                if left and right:
+                    net = previous_ends[index][1]
+                    same = net == ends_now[index][0] and left["kind"] == right["kind"]
+                    if same and netlist.internal(net) and left["w"] == right["w"]:
+                        needs.append(left["l"] / 2 + BARE + right["l"] / 2)
+                    elif same:
+                        needs.append(contacted(left["l"]) + contacted(right["l"]))
+                        left_column.add(net)
+                    else:
+                        needs.append(contacted(left["l"]) + BREAK + contacted(right["l"]))
+                        left_column.add(net)
+                        right_column.add(ends_now[index][0])
+                elif left or right:
+                    needs.append(contacted(previous_length) + contacted(length))
+                    if left:
+                        left_column.add(previous_ends[index][1])
+                    else:
+                        right_column.add(ends_now[index][0])
+            gap = max(needs)
+            x = previous_position + contacted(previous_length)
+            if gap > contacted(previous_length) + contacted(length) + 1e-6:
+                add(left_column)
+                x = previous_position + gap - contacted(length)
+                add(right_column)
+            else:
+                add(left_column | right_column)
+            position = previous_position + gap
+        x = position
+        add({device["gate"] for device in present if device})
+        previous, previous_devices, previous_ends = slot, present, ends_now
+        previous_position, previous_length = position, length
+    x = position + contacted(previous_length)
+    add({end[1] for end in previous_ends if end})
+
+    total = 0.0
+    events = []
+    for net in low:
+        weight = WEIGHT.get(net, INTERNAL if netlist.internal(net) else 1)
+        total += weight * (high[net] - low[net] + 1.5 * count[net])
+        if high[net] > low[net]:
+            events += [(low[net] - 0.3, 1), (high[net] + 0.3, -1)]
+    events.sort()
+    density = level = 0
+    for where, change in events:
+        level += change
+        density = max(density, level)
+    return total + 0.2 * position + DENSITY * density
+
+
+def slow_cost(netlist, sequence, flips):
     gates, strips, shares, placed = arrange(netlist, sequence, flips)
     total = 0.0
     for net, columns in terminals(netlist, sequence, gates, strips).items():
@@ -215,6 +303,13 @@ def cost(netlist, sequence, flips):
     return total + 0.2 * gates[-1]
 
 
+def fits(netlist, slot):
+    if not all(slot):
+        return True
+    low, high = (netlist.devices[name] for name in slot)
+    return low["gate"] == high["gate"] and low["l"] == high["l"]
+
+
 def place(netlist, pairs, steps=30000, seed=7):
     """Slot order and device flips by annealing, least weighted span of the signal nets."""
     generator = random.Random(seed)
@@ -223,7 +318,7 @@ def place(netlist, pairs, steps=30000, seed=7):
     current = cost(netlist, sequence, flips)
     best = (current, list(sequence), dict(flips))
     for step in range(steps):
-        temperature = 10.0 * (1 - step / steps) + 0.01
+        temperature = HEAT * (1 - step / steps) + 0.01
         trial, trial_flips = list(sequence), dict(flips)
         move = generator.random()
         i, j = sorted(generator.sample(range(len(trial)), 2))
@@ -235,8 +330,17 @@ def place(netlist, pairs, steps=30000, seed=7):
                 for name in pair:
                     if name:
                         trial_flips[name] = not trial_flips[name]
-        elif move < 0.75:
+        elif move < 0.7:
             trial.insert(j, trial.pop(i))
+        elif move < 0.8:
+            # partners exchanged between two columns, which also joins two lone devices
+            row = generator.randrange(2)
+            first, second = list(trial[i]), list(trial[j])
+            first[row], second[row] = second[row], first[row]
+            if not (fits(netlist, first) and fits(netlist, second)):
+                continue
+            trial[i], trial[j] = tuple(first), tuple(second)
+            trial = [slot for slot in trial if any(slot)]
         else:
             name = generator.choice([name for name in trial[i] if name])
             trial_flips[name] = not trial_flips[name]
@@ -255,13 +359,23 @@ def route(nets):
     wanted = {net for net, columns in nets.items() if len(columns) > 1 or net in PORTS + PROBES}
     for net in wanted:
         xs = list(nets[net])
-        left, right = min(xs) - 0.145, max(xs) + 0.145
+        left, right = min(xs) - REACH, max(xs) + REACH
         if right - left < SEGMENT:
             middle = (left + right) / 2
             left, right = middle - SEGMENT / 2, middle + SEGMENT / 2
         spans[net] = (snap(left), snap(right))
         below[net] = []
     return spans, below, wanted
+
+
+def crowding(spans):
+    """Most track segments over one point, the least number of tracks."""
+    events = sorted([(left, 1) for left, right in spans.values()] + [(right + 0.14, -1) for left, right in spans.values()])
+    level = most = 0
+    for where, change in events:
+        level += change
+        most = max(most, level)
+    return most
 
 
 def assign(spans, below):
@@ -282,6 +396,66 @@ def assign(spans, below):
                 end = spans[net][1]
         track += 1
     return None
+
+
+def channel_cost(spans, nets, tracks, crossings):
+    """Estimated channel wiring in fF: neighbouring tracks, li1 and poly stubs, poly through the channel."""
+    count = max(tracks.values()) + 1
+    total = crossings * count * PITCH * 0.06
+    by_track = {}
+    for net, track in tracks.items():
+        by_track.setdefault(track, []).append(net)
+        for x, sides in nets[net].items():
+            if sides == {0}:
+                total += track * PITCH * 0.08
+            elif sides == {1}:
+                total += (count - 1 - track) * PITCH * 0.08
+    for track, members in by_track.items():
+        for net in members:
+            left, right = spans[net]
+            for step, factor in ((1, 0.13), (2, 0.04)):
+                for other in by_track.get(track + step, []):
+                    total += factor * max(0.0, min(right, spans[other][1]) - max(left, spans[other][0]))
+    return total
+
+
+def refine(spans, below, nets, tracks, crossings, steps=20000, seed=3):
+    """Nets moved between the tracks in use, so long neighbours and long stubs are fewer."""
+    generator = random.Random(seed)
+    count = max(tracks.values()) + 1
+    above = {net: [] for net in spans}
+    for net, lower in below.items():
+        for other, gap in lower:
+            above[other].append((net, gap))
+    names = sorted(spans)
+
+    def allowed(net, track, placing):
+        left, right = spans[net]
+        for other, where in placing.items():
+            if other != net and where == track and left < spans[other][1] + 0.14 and spans[other][0] < right + 0.14:
+                return False
+        return (all(placing[other] <= track - gap for other, gap in below[net])
+                and all(placing[other] >= track + gap for other, gap in above[net]))
+
+    current = channel_cost(spans, nets, tracks, crossings)
+    best = (current, dict(tracks))
+    for step in range(steps):
+        temperature = 0.3 * (1 - step / steps) + 0.002
+        net = generator.choice(names)
+        track = generator.randrange(count)
+        if track == tracks[net] or not allowed(net, track, tracks):
+            continue
+        trial = dict(tracks)
+        trial[net] = track
+        value = channel_cost(spans, nets, trial, crossings)
+        if value < current or generator.random() < math.exp((current - value) / temperature):
+            tracks, current = trial, value
+            if value < best[0]:
+                best = (value, dict(trial))
+
+    # empty tracks below the lowest used one are dropped
+    lowest = min(best[1].values())
+    return {net: track - lowest for net, track in best[1].items()}
 
 
 def columns_of(netlist, sequence, gates, strips):
@@ -326,10 +500,9 @@ def gate_contact(drawing, x, y, length):
     drawing.box("poly", x - width / 2, y - PAD / 2, x + width / 2, y + PAD / 2)
     drawing.cut("licon", x, y, CUT)
     drawing.box("li1", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
-    drawing.cut("mcon", x, y, CUT)
 
 
-def build(path, steps=30000):
+def build(path, steps=60000):
     devices = read_devices(SCHEMATIC)
     netlist = Netlist(devices)
     frontend.PORTS = PORTS
@@ -337,8 +510,11 @@ def build(path, steps=30000):
 
     # PLACEMENT AND ROUTING
     # A constraint cycle in the channel is rare; another seed is tried then.
-    for seed in range(7, 17):
+    candidates = []
+    for seed in SEEDS:
         sequence, flips = place(netlist, slots(devices), steps=steps, seed=seed)
+        candidates.append((cost(netlist, sequence, flips), seed, sequence, flips))
+    for value, seed, sequence, flips in sorted(candidates, key=lambda item: item[:2]):
         gates, strips, shares, placed = arrange(netlist, sequence, flips)
         nets = terminals(netlist, sequence, gates, strips)
         columns = columns_of(netlist, sequence, gates, strips)
@@ -346,13 +522,15 @@ def build(path, steps=30000):
         constraints(columns, wanted, below)
         tracks = assign(spans, below)
         if tracks is not None:
+            crossings = sum(1 for kind, low, high in columns.values() if kind == "gate" and low and low == high)
+            tracks = refine(spans, below, nets, tracks, crossings)
             break
     else:
         raise RuntimeError("no channel routing without a cycle")
 
     used = max(tracks.values()) + 1
     level = {net: snap(FIRST + tracks[net] * PITCH) for net in tracks}
-    upper = snap(FIRST + (used - 1) * PITCH + FIRST)       # PMOS diffusion edge
+    upper = snap(FIRST + (used - 1) * PITCH + LAST)       # PMOS diffusion edge
     widest_n = max(device["w"] for device in devices.values() if side(device) == "n")
     widest_p = max(device["w"] for device in devices.values() if side(device) == "p")
 
@@ -411,7 +589,6 @@ def build(path, steps=30000):
                 drawing.box("li1", x - CUT / 2, low, x + CUT / 2, y + CUT / 2)
             else:
                 drawing.box("li1", x - CUT / 2, y - CUT / 2, x + CUT / 2, high)
-            drawing.cut("mcon", x, y, CUT)
         elif stubbed and net in nets and len(nets[net]) == 1 and nets[net][x] == {0, 1}:
             # both rows' ends of one node in one column, joined straight across
             if index == 0:
@@ -426,13 +603,23 @@ def build(path, steps=30000):
         drawing.box("li1", partner - CUT / 2, low, x + CUT / 2, low + CUT)
 
     # one npc over the channel, because pads on neighbouring tracks leave corner gaps under its spacing
-    drawing.box("npc", left_end, FIRST - 0.185, right_end, upper - FIRST + 0.185)
+    drawing.box("npc", left_end, FIRST - 0.185, right_end, upper - LAST + 0.185)
 
     # TRACKS
     for net, track in tracks.items():
         left, right = spans[net]
         y = level[net]
-        drawing.box("met1", left, y - TRACK / 2, right, y + TRACK / 2)
+        drawing.box("met1", left, y - WIRE / 2, right, y + WIRE / 2)
+        # landings closer than the metal spacing are drawn as one, so no notch is left between them
+        pads = []
+        for x in sorted(nets[net]):
+            drawing.cut("mcon", x, y, CUT)
+            if pads and x - REACH - pads[-1][1] < 0.14:
+                pads[-1][1] = x + REACH
+            else:
+                pads.append([x - REACH, x + REACH])
+        for low, high in pads:
+            drawing.box("met1", max(left, low), y - LANDING / 2, min(right, high), y + LANDING / 2)
         if net in PORTS + PROBES:
             drawing.text("met1", net, (left + right) / 2, y)
 
@@ -457,7 +644,7 @@ def build(path, steps=30000):
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     drawing.layout.write(path)
     print(f"{path}: {bbox.width() / 1000:.1f} x {bbox.height() / 1000:.1f} um, {len(sequence)} gate columns, "
-          f"{used} tracks, seed {seed}")
+          f"{used} tracks, density {crowding(spans)}, seed {seed}")
 
 
 if __name__ == "__main__":
