@@ -413,7 +413,7 @@ def channel_cost(spans, nets, tracks, crossings):
     for track, members in by_track.items():
         for net in members:
             left, right = spans[net]
-            for step, factor in ((1, 0.13), (2, 0.04)):
+            for step, factor in ((1, 0.03), (2, 0.01)):
                 for other in by_track.get(track + step, []):
                     total += factor * max(0.0, min(right, spans[other][1]) - max(left, spans[other][0]))
     return total
