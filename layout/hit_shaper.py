@@ -42,6 +42,7 @@ TAP = 0.29
 TAP_GAP = 0.30
 RAIL = 0.48
 OVERHANG = 0.13       # poly past diffusion
+WINDOW = 0.7          # reach of a pad's licon spacing to p-diffusion, with margin
 SEGMENT = 0.7         # least met1 track length, for the area rule
 HEAT = 3.0            # starting temperature of the placement, in um of weighted span
 
@@ -398,28 +399,50 @@ def assign(spans, below):
     return None
 
 
-def channel_cost(spans, nets, tracks, crossings):
-    """Estimated channel wiring in fF: neighbouring tracks, li1 and poly stubs, poly through the channel."""
-    count = max(tracks.values()) + 1
-    total = crossings * count * PITCH * 0.06
+def channel_cost(spans, tracks, verticals):
+    """Estimated channel wiring in fF: poly and li1 up to each track, and tracks side by side."""
+    items, windows = verticals
+    tops = [max([tracks[net] for net in members if net in tracks], default=0) for members in windows]
+    total = 0.0
+    for net, row, factor, island in items:
+        if net not in tracks:
+            continue
+        if row == 0:
+            total += factor * (tracks[net] * PITCH + FIRST)
+        else:
+            total += factor * ((tops[island] - tracks[net]) * PITCH + LAST)
     by_track = {}
     for net, track in tracks.items():
         by_track.setdefault(track, []).append(net)
-        for x, sides in nets[net].items():
-            if sides == {0}:
-                total += track * PITCH * 0.08
-            elif sides == {1}:
-                total += (count - 1 - track) * PITCH * 0.08
     for track, members in by_track.items():
         for net in members:
             left, right = spans[net]
-            for step, factor in ((1, 0.03), (2, 0.01)):
-                for other in by_track.get(track + step, []):
-                    total += factor * max(0.0, min(right, spans[other][1]) - max(left, spans[other][0]))
+            for other in by_track.get(track + 1, []):
+                total += 0.03 * max(0.0, min(right, spans[other][1]) - max(left, spans[other][0]))
     return total
 
 
-def refine(spans, below, nets, tracks, crossings, steps=20000, seed=3):
+def verticals(netlist, sequence, gates, strips, placed, shares, nets):
+    """Poly and li1 runs between the rows and the tracks, and the nets near each PMOS island."""
+    groups = islands(sequence, shares)
+    island = {name: index for index, group in enumerate(groups) for name in group}
+    windows = []
+    for group in groups:
+        left = min(placed[name][1] for name in group) - WINDOW
+        right = max(placed[name][2] for name in group) + WINDOW
+        windows.append({net for net, columns in nets.items() if any(left <= x <= right for x in columns)})
+    items = []
+    for slot in sequence:
+        for row, name in enumerate(slot):
+            if name:
+                items.append((netlist.devices[name]["gate"], row, 0.126, island.get(name)))
+    for x, row, net, stub, owner in strips:
+        if stub and net not in SUPPLIES:
+            items.append((net, row, 0.088, island.get(owner)))
+    return items, windows
+
+
+def refine(spans, below, tracks, vertical, steps=20000, seed=3):
     """Nets moved between the tracks in use, so long neighbours and long stubs are fewer."""
     generator = random.Random(seed)
     count = max(tracks.values()) + 1
@@ -437,7 +460,7 @@ def refine(spans, below, nets, tracks, crossings, steps=20000, seed=3):
         return (all(placing[other] <= track - gap for other, gap in below[net])
                 and all(placing[other] >= track + gap for other, gap in above[net]))
 
-    current = channel_cost(spans, nets, tracks, crossings)
+    current = channel_cost(spans, tracks, vertical)
     best = (current, dict(tracks))
     for step in range(steps):
         temperature = 0.3 * (1 - step / steps) + 0.002
@@ -447,7 +470,7 @@ def refine(spans, below, nets, tracks, crossings, steps=20000, seed=3):
             continue
         trial = dict(tracks)
         trial[net] = track
-        value = channel_cost(spans, nets, trial, crossings)
+        value = channel_cost(spans, trial, vertical)
         if value < current or generator.random() < math.exp((current - value) / temperature):
             tracks, current = trial, value
             if value < best[0]:
@@ -502,6 +525,35 @@ def gate_contact(drawing, x, y, length):
     drawing.box("li1", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
 
 
+def islands(sequence, shares):
+    """PMOS devices grouped by the diffusion they share."""
+    groups = []
+    for position, slot in enumerate(sequence):
+        if not slot[1]:
+            continue
+        if position and sequence[position - 1][1] and shares[position - 1].get(1) in ("bare", "shared"):
+            groups[-1].append(slot[1])
+        else:
+            groups.append([slot[1]])
+    return groups
+
+
+def floors(sequence, shares, placed, nets, tracks):
+    """Lower edge of each PMOS diffusion, just above the highest track reached near it."""
+    highest = {}
+    for net, track in tracks.items():
+        for x in nets[net]:
+            highest[x] = max(highest.get(x, 0), track)
+    floor = {}
+    for island in islands(sequence, shares):
+        left = min(placed[name][1] for name in island) - WINDOW
+        right = max(placed[name][2] for name in island) + WINDOW
+        top = max([track for x, track in highest.items() if left <= x <= right], default=0)
+        for name in island:
+            floor[name] = snap(FIRST + top * PITCH + LAST)
+    return floor
+
+
 def build(path, steps=60000):
     devices = read_devices(SCHEMATIC)
     netlist = Netlist(devices)
@@ -522,38 +574,45 @@ def build(path, steps=60000):
         constraints(columns, wanted, below)
         tracks = assign(spans, below)
         if tracks is not None:
-            crossings = sum(1 for kind, low, high in columns.values() if kind == "gate" and low and low == high)
-            tracks = refine(spans, below, nets, tracks, crossings)
+            vertical = verticals(netlist, sequence, gates, strips, placed, shares, nets)
+            tracks = refine(spans, below, tracks, vertical)
             break
     else:
         raise RuntimeError("no channel routing without a cycle")
 
     used = max(tracks.values()) + 1
     level = {net: snap(FIRST + tracks[net] * PITCH) for net in tracks}
-    upper = snap(FIRST + (used - 1) * PITCH + LAST)       # PMOS diffusion edge
+    floor = floors(sequence, shares, placed, nets, tracks)
     widest_n = max(device["w"] for device in devices.values() if side(device) == "n")
-    widest_p = max(device["w"] for device in devices.values() if side(device) == "p")
+    highest = max(floor[name] + devices[name]["w"] for name in floor)
 
     drawing = frontend.Drawing()
     drawing.top.name = "hit_shaper"
 
+    left_end = min(item[1] for item in placed.values()) - 0.1
+    right_end = max(item[2] for item in placed.values()) + 0.1
+
     # DEVICES
     # Both rows are aligned on the channel, so the narrow devices' stubs stay short.
-    lowest, highest = 0.0, upper
     for name, (g, left, right) in placed.items():
         device = devices[name]
         w, length = device["w"], device["l"]
         if side(device) == "n":
             y0, y1 = -w, 0.0
         else:
-            y0, y1 = upper, upper + w
+            y0, y1 = floor[name], floor[name] + w
         drawing.box("diff", left, y0, right, y1)
-        drawing.box("psdm" if device["kind"] == "p" else "nsdm", left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
+        if device["kind"] != "p":
+            drawing.box("nsdm", left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
+        else:
+            # one implant block over the PMOS row, because islands at different floors leave
+            # steps and slivers under the implant's width and spacing
+            drawing.box("psdm", left_end - 0.125, min(floor.values()) - 0.125, right_end + 0.125, highest + 0.125)
         if device["kind"] == "nlvt":
             drawing.box("lvtn", left - 0.18, y0 - 0.18, right + 0.18, y1 + 0.18)
         net = device["gate"]
         contact = level.get(net)
-        reach = contact if contact else snap(upper / 2)
+        reach = contact if contact else FIRST
         if side(device) == "n":
             drawing.box("poly", g - length / 2, y0 - OVERHANG, g + length / 2, reach)
         else:
@@ -562,14 +621,12 @@ def build(path, steps=60000):
             gate_contact(drawing, g, contact, length)
 
     # STRIPS
-    left_end = min(item[1] for item in placed.values()) - 0.1
-    right_end = max(item[2] for item in placed.values()) + 0.1
     rail_n = snap(-widest_n - TAP_GAP - TAP / 2)
-    rail_p = snap(upper + widest_p + TAP_GAP + TAP / 2)
+    rail_p = snap(highest + TAP_GAP + TAP / 2)
     reached = {}
     for x, index, net, stub, owner in strips:
         device = devices[owner]
-        y0, y1 = (-device["w"], 0.0) if index == 0 else (upper, upper + device["w"])
+        y0, y1 = (-device["w"], 0.0) if index == 0 else (floor[owner], floor[owner] + device["w"])
         low, high = licons(drawing, x, y0, y1)
         reached.setdefault((x, index), []).append((low, high))
     for (x, index), extents in reached.items():
@@ -592,18 +649,26 @@ def build(path, steps=60000):
         elif stubbed and net in nets and len(nets[net]) == 1 and nets[net][x] == {0, 1}:
             # both rows' ends of one node in one column, joined straight across
             if index == 0:
-                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, upper + 0.2)
+                owner = next(owner for sx, sindex, n, s, owner in strips if sx == x and sindex == 1)
+                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, floor[owner] + 0.2)
 
     # bridged strips of one node across a diffusion gap in the other row
     for x, index, net, stub, owner in strips:
         if stub:
             continue
         partner = max(sx for sx, sindex, n, s, o in strips if sindex == index and n == net and s and sx < x)
-        low = -0.21 - CUT / 2 if index == 0 else upper + 0.21 - CUT / 2
+        low = -0.21 - CUT / 2 if index == 0 else floor[owner] + 0.21 - CUT / 2
         drawing.box("li1", partner - CUT / 2, low, x + CUT / 2, low + CUT)
 
-    # one npc over the channel, because pads on neighbouring tracks leave corner gaps under its spacing
-    drawing.box("npc", left_end, FIRST - 0.185, right_end, upper - LAST + 0.185)
+    # npc around each poly pad, and over the gap between two pads closer than its spacing
+    pads = sorted({(snap(gates[position]), level[devices[name]["gate"]]) for position, slot in enumerate(sequence)
+                   for name in slot if name and devices[name]["gate"] in level})
+    for x, y in pads:
+        drawing.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    for first, (x, y) in enumerate(pads):
+        for other, z in pads[first + 1:]:
+            if other - x - 0.37 < 0.27 and abs(z - y) - 0.37 < 0.27:
+                drawing.box("npc", x - 0.185, min(y, z) - 0.185, other + 0.185, max(y, z) + 0.185)
 
     # TRACKS
     for net, track in tracks.items():
@@ -636,9 +701,10 @@ def build(path, steps=60000):
             drawing.cut("mcon", left_end + 0.12 + CUT / 2 + k * 0.72, y, CUT)
         drawing.box("met1", left_end, y - RAIL / 2, right_end, y + RAIL / 2)
         drawing.text("met1", net, (left_end + right_end) / 2, y)
-    drawing.box("nwell", left_end - 0.18, upper - 0.18, right_end + 0.18, rail_p + TAP / 2 + 0.18)
+    drawing.box("nwell", left_end - 0.18, min(floor.values()) - 0.18, right_end + 0.18, rail_p + TAP / 2 + 0.18)
 
     drawing.finish()
+
     bbox = drawing.top.bbox()
     drawing.top.shapes(drawing.index["boundary"]).insert(bbox.enlarged(500, 500))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
