@@ -27,7 +27,6 @@ STRIP = 0.29          # contacted source or drain, 0.06 + licon + 0.06
 HALF = STRIP / 2
 CUT = 0.17
 LICON_PITCH = 0.34
-LI_SPACE = 0.17
 CONTACTED = 0.36      # strip centre to gate centre, mcons 0.19 apart on one track
 BARE = 0.39           # gate edge to gate edge over an uncontacted node, two poly pads 0.21 apart
 BREAK = 0.56          # strip centre to strip centre across a diffusion gap of 0.27
@@ -293,17 +292,6 @@ def cost(netlist, sequence, flips):
     return total + 0.2 * position + DENSITY * density
 
 
-def slow_cost(netlist, sequence, flips):
-    gates, strips, shares, placed = arrange(netlist, sequence, flips)
-    total = 0.0
-    for net, columns in terminals(netlist, sequence, gates, strips).items():
-        if net in SUPPLIES:
-            continue
-        xs = list(columns)
-        total += WEIGHT.get(net, 1) * (max(xs) - min(xs) + 1.5 * len(xs))
-    return total + 0.2 * gates[-1]
-
-
 def fits(netlist, slot):
     if not all(slot):
         return True
@@ -355,7 +343,7 @@ def place(netlist, pairs, steps=30000, seed=7):
 
 # CHANNEL
 def route(nets):
-    """Track of each net by the constrained left-edge rule, or None on a cyclic constraint."""
+    """Track extent of each net that needs one; the nets each must lie above are added later."""
     spans, below = {}, {}
     wanted = {net for net, columns in nets.items() if len(columns) > 1 or net in PORTS + PROBES}
     for net in wanted:
@@ -380,6 +368,7 @@ def crowding(spans):
 
 
 def assign(spans, below):
+    """Track of each net by the constrained left-edge rule, or None on a cyclic constraint."""
     tracks = {}
     track = 0
     for attempt in range(200):
