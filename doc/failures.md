@@ -149,3 +149,9 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Low time on slow cold parts with mismatch.** At the units' higher current the minimum switch into `a` needed more overdrive, so the ramp bent over below the detector's threshold on some mismatch samples at ss_0C_1v70, and the low time reached 8.8 ns. The switch is now 1.5 um wide.
 - **Supply current of the drawn shaper.** Nearly every signal net switches once per served fall, so at 100 MHz the drawn shaper draws 51 to 60 uA, of which about 12 uA is the two timer units. The 20 uA left for the shaper allows about 90 fF of switched capacitance, devices and wiring together, and the schematic's devices alone come close to that. The row cannot be met by the layout alone. It needs logic with fewer nets or a shaper drawn with its nets in li1 and met1 inside the rows.
 - **A slow shaper voided the bench's run.** On the drawn shaper `hit_n` was still low at the end of the 12 ns window, the measure of its rise found nothing, and signoff dropped the whole run. The rise is now preset to the end of the run and listed as allowed to fail, so such a fall adds no low time and counts as an error, and the run still prints every figure.
+- **Poly pads on neighbouring tracks.** In the row-pair layout an npc square around each poly pad left corner gaps under npc's 0.27 um spacing (npc.2) between pads on neighbouring tracks, and the sizing that merges the implants does not close a corner gap. Pads that close now get an npc filler between them.
+- **Outer tracks too close to the rows.** Moving both outer tracks to 0.28 um from the diffusion broke licon.9 with psdm.5a, a poly licon 0.235 um from p-diffusion, on the PMOS side. The NMOS side keeps 0.28 um and the PMOS side 0.32 um.
+- **PMOS implant at several heights.** Once each PMOS island was lowered onto the tracks below it, psdm around islands at different heights left steps and slivers under its 0.38 um width and spacing (psdm.1, psdm.2). One psdm block now covers the PMOS row.
+- **Tracks in met2 or spread apart.** Tracks in met2 over met1 landings raised the wiring from 43.8 to 46.0 fF, because the via stacks and the 0.40 um pitch cost more than met2 saves. Spreading long neighbouring tracks over two spare tracks took 1.7 fF of coupling off but added 3.2 fF, and a wider pitch also added more than it took off, because every gate line crosses the whole channel in poly. The tracks stay in met1 at the least pitch, 0.14 um wide between landings, and the placement weighs the channel's density.
+- **Series pairs placed apart.** With the partners of each gate column fixed in netlist order, the annealing left `xrb1` and `xrb2` 23 um apart, and their middle node alone carried 6 fF. The placement now exchanges partners between columns and weighs such a node three times, so every node between just two devices in series now lies in a shared diffusion.
+- **Row-pair shaper.** Drawn as one NMOS and PMOS row pair with its nets in li1 and a met1 channel, the shaper's signal nets carry 39 fF instead of 124 fF, and it draws 42.6 uA at tt_27C_1v80 instead of 57.4 uA. That is still above the row, so the schematic's own current has to come down as well.

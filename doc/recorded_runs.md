@@ -498,3 +498,20 @@ Every sample counts the pair 0.7 ns apart as 1, and sample 11 also serves only o
 The same with 20 mismatch samples at ff_85C_1v70, the corner of the least period. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 --at window=40000 -j 3 --out build/signoff/shaper4_mc_ff`. The least period was 5.78 to 6.43 ns (sigma 0.16 ns), so the locked row holds with 1.28 ns to spare, and the least high time 3.24 to 3.67 ns. The greatest period was 5.95 to 6.59 ns, the delay 0.422 to 0.439 ns and the supply current 57.1 to 58.6 uA. Ten of the 20 samples count the pair 0.7 ns apart as 1, the only error at this corner.
 
 With its 12 ns window a sample of the bench took 41 s of CPU on the drawn shaper at tt_27C_1v80 (`signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/shaper4_cpu`), so the 15 s aimed at for CI is not reached. With the inputs held, the drawn shaper takes 11.8 uA at tt_27C_1v80, nearly all of it in the two timer units.
+
+Drawn as one NMOS and PMOS row pair around a single met1 channel (layout of commit 6a6ab92, unchanged since), on the schematic of commit befa6ed, with the bench's own 12 ns window. Commands: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/lay_tt`, and the same with `--corner ss_0C_1v70 --out build/signoff/lay_ss` and `--corner ff_85C_1v70 --out build/signoff/lay_ff`, on 2026-12-25. The cell is 36.9 x 10.9 um, with DRC clean and LVS matched (`signoff run signoff/hit_shaper.toml --only drc,lvs,pex`).
+
+| Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 4.65 ns | 4.78 ns | 2.47 ns | 2.18 ns | 0.329 ns | 42.6 uA | 39 / 43 | 0 |
+| ss_0C_1v70 | 5.77 ns | 5.96 ns | 2.90 ns | 2.87 ns | 0.444 ns | 39.2 uA | 32 / 42 | 1 |
+| ff_85C_1v70 | 4.10 ns | 4.20 ns | 2.17 ns | 1.93 ns | 0.314 ns | 42.9 uA | 38 / 43 | 0 |
+
+We count the wiring as every capacitor of build/extracted/hit_shaper.spice (`signoff extract signoff/hit_shaper.toml hit_shaper`) that has a terminal off vdd, vss, nbias and pbias, each capacitor once. The signal nets carry 39.1 fF by this count, against 124 fF on the slot layout of commit befa6ed. Counting every capacitor on a net, the timing nodes `a`, `b`, `da` and `db` carry 1.5, 1.6, 2.1 and 0.6 fF, and the response path `p`, `l_n`, `l`, `f` and `hit_n` 3.6, 2.8, 1.6, 2.9 and 4.6 fF.
+
+- The only error is the pair 0.7 ns apart at ss_0C_1v70 (case 14), which counts 1.
+- The timers now run on far less wiring with the units still 1.5 um long, so the least period at ff_85C_1v70 (4.10 ns) falls below its 4.5 ns. The units must be lengthened again for this layout.
+- The supply current fell by 15 uA at tt_27C_1v80 but is still four times its 10 uA.
+- The layout script anneals the placement from four seeds and takes about 50 s.
+
+The same script was run on two edited copies of the schematic, which were not kept. With every 1 um wide device at 0.42 um and the units at W = 4, L = 4 (`xua`) and W = 2, L = 4 (`xub`), the cell was 43.7 x 10.2 um with 41.5 fF of wiring, DRC clean and LVS matched. Without `xka1` and `xka2` it was DRC clean and LVS matched.
