@@ -20,6 +20,7 @@ WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 4, "l": 4, "f": 4, "h
 
 INTERNAL = 3          # a node between two devices in series, free once they share a diffusion
 SEEDS = (7, 8, 9, 10)
+SPARE_SEEDS = (11, 12, 13, 14)   # placed only if none of the first routes
 DENSITY = 50.0        # um of weighted span that one more track is worth
 
 # RULES USED
@@ -551,11 +552,16 @@ def build(path, steps=60000):
 
     # PLACEMENT AND ROUTING
     # A constraint cycle in the channel is rare; another seed is tried then.
-    candidates = []
-    for seed in SEEDS:
-        sequence, flips = place(netlist, slots(devices), steps=steps, seed=seed)
-        candidates.append((cost(netlist, sequence, flips), seed, sequence, flips))
-    for value, seed, sequence, flips in sorted(candidates, key=lambda item: item[:2]):
+    def candidates():
+        first = []
+        for seed in SEEDS:
+            sequence, flips = place(netlist, slots(devices), steps=steps, seed=seed)
+            first.append((cost(netlist, sequence, flips), seed, sequence, flips))
+        yield from sorted(first, key=lambda item: item[:2])
+        for seed in SPARE_SEEDS:
+            yield (None, seed) + place(netlist, slots(devices), steps=steps, seed=seed)
+
+    for value, seed, sequence, flips in candidates():
         gates, strips, shares, placed = arrange(netlist, sequence, flips)
         nets = terminals(netlist, sequence, gates, strips)
         columns = columns_of(netlist, sequence, gates, strips)
