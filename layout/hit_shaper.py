@@ -29,9 +29,10 @@ HALF = STRIP / 2
 CUT = 0.17
 LICON_PITCH = 0.34
 CONTACTED = 0.36      # strip centre to gate centre, mcons 0.19 apart on one track
-BARE = 0.39           # gate edge to gate edge over an uncontacted node, two poly pads 0.21 apart
+BARE = 0.33           # gate edge to gate edge over an uncontacted node, two poly pads 0.21 apart
 BREAK = 0.56          # strip centre to strip centre across a diffusion gap of 0.27
-PAD = 0.33            # poly pad around a poly licon
+PAD = 0.33            # poly pad around a poly licon, 0.08 past it along the gate
+PAD_WIDTH = 0.27      # and 0.05 across it
 PITCH = 0.37          # met1 landings 0.23 wide, 0.14 apart
 LANDING = 0.23        # met1 around an mcon, 0.03 and 0.06 around it
 REACH = 0.145         # half the landing's length along the track
@@ -509,7 +510,7 @@ def licons(drawing, x, y0, y1):
 
 
 def gate_contact(drawing, x, y, length):
-    width = max(PAD, length)
+    width = max(PAD_WIDTH, length)
     drawing.box("poly", x - width / 2, y - PAD / 2, x + width / 2, y + PAD / 2)
     drawing.cut("licon", x, y, CUT)
     drawing.box("li1", x - CUT / 2, y - 0.165, x + CUT / 2, y + 0.165)
