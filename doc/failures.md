@@ -154,4 +154,4 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **PMOS implant at several heights.** Once each PMOS island was lowered onto the tracks below it, psdm around islands at different heights left steps and slivers under its 0.38 um width and spacing (psdm.1, psdm.2). One psdm block now covers the PMOS row.
 - **Tracks in met2 or spread apart.** Tracks in met2 over met1 landings raised the wiring from 43.8 to 46.0 fF, because the via stacks and the 0.40 um pitch cost more than met2 saves. Spreading long neighbouring tracks over two spare tracks took 1.7 fF of coupling off but added 3.2 fF, and a wider pitch also added more than it took off, because every gate line crosses the whole channel in poly. The tracks stay in met1 at the least pitch, 0.14 um wide between landings, and the placement weighs the channel's density.
 - **Series pairs placed apart.** With the partners of each gate column fixed in netlist order, the annealing left `xrb1` and `xrb2` 23 um apart, and their middle node alone carried 6 fF. The placement now exchanges partners between columns and weighs such a node three times, so every node between just two devices in series now lies in a shared diffusion.
-- **Row-pair shaper.** Drawn as one NMOS and PMOS row pair with its nets in li1 and a met1 channel, the shaper's signal nets carry 39 fF instead of 124 fF, and it draws 42.6 uA at tt_27C_1v80 instead of 57.4 uA. That is still above the row, so the schematic's own current has to come down as well.
+- **Row-pair shaper.** Drawn as one NMOS and PMOS row pair with its nets in li1 and a met1 channel, the shaper's signal nets carry 39 fF instead of 124 fF, and it draws 42.6 uA at tt_27C_1v80 instead of 57.4 uA (recorded runs, layout of commit 5628a2b). That is still above the row, so the schematic's own current has to come down as well.

@@ -499,19 +499,19 @@ The same with 20 mismatch samples at ff_85C_1v70, the corner of the least period
 
 With its 12 ns window a sample of the bench took 41 s of CPU on the drawn shaper at tt_27C_1v80 (`signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/shaper4_cpu`), so the 15 s aimed at for CI is not reached. With the inputs held, the drawn shaper takes 11.8 uA at tt_27C_1v80, nearly all of it in the two timer units.
 
-Drawn as one NMOS and PMOS row pair around a single met1 channel (layout of commit 6a6ab92, unchanged since), on the schematic of commit befa6ed, with the bench's own 12 ns window. Commands: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/lay_tt`, and the same with `--corner ss_0C_1v70 --out build/signoff/lay_ss` and `--corner ff_85C_1v70 --out build/signoff/lay_ff`, on 2026-12-25. The cell is 36.9 x 10.9 um, with DRC clean and LVS matched (`signoff run signoff/hit_shaper.toml --only drc,lvs,pex`).
+Drawn as one NMOS and PMOS row pair around a single met1 channel (layout of commit 5628a2b), on the schematic of commit befa6ed, with the bench's own 12 ns window. Commands: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/lay_tt`, and the same with `--corner ss_0C_1v70 --out build/signoff/lay_ss` and `--corner ff_85C_1v70 --out build/signoff/lay_ff`, on 2026-12-25. The cell is 37.4 x 10.9 um, with DRC clean and LVS matched (`signoff run signoff/hit_shaper.toml --only drc,lvs,pex`).
 
 | Corner | Least period | Greatest period | Least high | Least low | Delay | Supply, 100 MHz | Falls, `hit_n` / `raw_n` | Errors |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 4.65 ns | 4.78 ns | 2.47 ns | 2.18 ns | 0.329 ns | 42.6 uA | 39 / 43 | 0 |
-| ss_0C_1v70 | 5.77 ns | 5.96 ns | 2.90 ns | 2.87 ns | 0.444 ns | 39.2 uA | 32 / 42 | 1 |
-| ff_85C_1v70 | 4.10 ns | 4.20 ns | 2.17 ns | 1.93 ns | 0.314 ns | 42.9 uA | 38 / 43 | 0 |
+| tt_27C_1v80 | 4.56 ns | 4.69 ns | 2.52 ns | 2.04 ns | 0.331 ns | 42.6 uA | 39 / 43 | 0 |
+| ss_0C_1v70 | 5.70 ns | 5.89 ns | 2.95 ns | 2.74 ns | 0.447 ns | 39.3 uA | 32 / 42 | 1 |
+| ff_85C_1v70 | 4.01 ns | 4.10 ns | 2.20 ns | 1.80 ns | 0.315 ns | 43.0 uA | 38 / 43 | 0 |
 
-We count the wiring as every capacitor of build/extracted/hit_shaper.spice (`signoff extract signoff/hit_shaper.toml hit_shaper`) that has a terminal off vdd, vss, nbias and pbias, each capacitor once. The signal nets carry 39.1 fF by this count, against 124 fF on the slot layout of commit befa6ed. Counting every capacitor on a net, the timing nodes `a`, `b`, `da` and `db` carry 1.5, 1.6, 2.1 and 0.6 fF, and the response path `p`, `l_n`, `l`, `f` and `hit_n` 3.6, 2.8, 1.6, 2.9 and 4.6 fF.
+We count the wiring as every capacitor of build/extracted/hit_shaper.spice (`signoff extract signoff/hit_shaper.toml hit_shaper`) that has a terminal off vdd, vss, nbias and pbias, each capacitor once. The signal nets carry 38.9 fF by this count, against 124 fF on the slot layout of commit befa6ed. Counting every capacitor on a net, the timing nodes `a`, `b`, `da` and `db` carry 1.4, 1.7, 2.1 and 0.6 fF, and the response path `p`, `l_n`, `l`, `f` and `hit_n` 3.8, 2.7, 1.6, 2.9 and 4.5 fF.
 
 - The only error is the pair 0.7 ns apart at ss_0C_1v70 (case 14), which counts 1.
-- The timers now run on far less wiring with the units still 1.5 um long, so the least period at ff_85C_1v70 (4.10 ns) falls below its 4.5 ns. The units must be lengthened again for this layout.
+- The timers now run on far less wiring with the units still 1.5 um long, so the least period at ff_85C_1v70 (4.01 ns) falls below its 4.5 ns, and at tt_27C_1v80 it keeps only 0.06 ns. The units must be lengthened again for this layout.
 - The supply current fell by 15 uA at tt_27C_1v80 but is still four times its 10 uA.
 - The layout script anneals the placement from four seeds and takes about 50 s.
 
-The same script was run on two edited copies of the schematic, which were not kept. With every 1 um wide device at 0.42 um and the units at W = 4, L = 4 (`xua`) and W = 2, L = 4 (`xub`), the cell was 43.7 x 10.2 um with 41.5 fF of wiring, DRC clean and LVS matched. Without `xka1` and `xka2` it was DRC clean and LVS matched.
+The same script was run on two edited copies of the schematic, which were not kept. With every 1 um wide device at 0.42 um and the units at W = 4, L = 4 (`xua`) and W = 2, L = 4 (`xub`), the cell was 43.7 x 10.2 um with 41.2 fF of wiring, DRC clean and LVS matched. Without `xka1` and `xka2` it was 36.6 x 11.3 um with 38.1 fF, DRC clean and LVS matched.
