@@ -14,9 +14,10 @@ PROBES = ["p", "l"]   # the bench starts both latches cleared through .ic
 SUPPLIES = ("vdd", "vss")
 
 # The timer nodes set the low and high times, and the response runs through
-# p, l_n, l, f and hit_n, so these spans weigh most in the placement.
-WEIGHT = {"a": 4, "b": 4, "da": 4, "db": 4, "p": 4, "l_n": 4, "l": 4, "f": 4, "hit_n": 3,
-          "hit": 2, "clr_n": 2, "p_n": 2, "arm_n": 2, "ready": 2, "rst_n": 2, "t_n": 2}
+# p, l_n, l, f and hit_n, so these spans weigh most in the placement. f and
+# ready also fan out to the timers and the hand-over.
+WEIGHT = {"a": 8, "b": 8, "da": 6, "db": 6, "p": 4, "l_n": 4, "l": 4, "f": 6, "hit_n": 3,
+          "clr_n": 2, "p_n": 2, "arm_n": 2, "ready": 4, "rst_n": 2, "t_n": 3}
 
 INTERNAL = 3          # a node between two devices in series, free once they share a diffusion
 SEEDS = (7, 8, 9, 10)
@@ -200,6 +201,17 @@ def arrange(netlist, sequence, flips):
     return gates, strips, shares, placed
 
 
+def supply_joins(strips):
+    """Supply strips on the far row from their rail, each with the nearest strip of that supply on its own row."""
+    joins = set()
+    for x, index, net, stub, owner in strips:
+        if stub and net in SUPPLIES and (net == "vss") != (index == 0):
+            joins.add((x, index))
+            own = [sx for sx, sindex, n, s, o in strips if s and n == net and sindex != index]
+            joins.add((min(own, key=lambda sx: abs(sx - x)), 1 - index))
+    return joins
+
+
 def terminals(netlist, sequence, gates, strips):
     """Columns each signal net reaches: x -> set of sides (0 NMOS, 1 PMOS)."""
     nets = {}
@@ -208,8 +220,9 @@ def terminals(netlist, sequence, gates, strips):
             if name:
                 net = netlist.devices[name]["gate"]
                 nets.setdefault(net, {}).setdefault(snap(gates[position]), set()).add(index)
+    joins = supply_joins(strips)
     for x, index, net, stub, owner in strips:
-        if stub and net not in SUPPLIES:
+        if stub and (net not in SUPPLIES or (x, index) in joins):
             nets.setdefault(net, {}).setdefault(x, set()).add(index)
     return nets
 
@@ -478,8 +491,9 @@ def columns_of(netlist, sequence, gates, strips):
     for position, slot in enumerate(sequence):
         nets = [netlist.devices[name]["gate"] if name else None for name in slot]
         columns[snap(gates[position])] = ("gate", nets[0], nets[1])
+    joins = supply_joins(strips)
     for x, index, net, stub, owner in strips:
-        if not stub or net in SUPPLIES:
+        if not stub or (net in SUPPLIES and (x, index) not in joins):
             continue
         kind, low, high = columns.get(x, ("strip", None, None))
         if index == 0:
@@ -620,6 +634,7 @@ def build(path, steps=60000):
     rail_n = snap(-widest_n - TAP_GAP - TAP / 2)
     rail_p = snap(highest + TAP_GAP + TAP / 2)
     reached = {}
+    joins = supply_joins(strips)
     for x, index, net, stub, owner in strips:
         device = devices[owner]
         y0, y1 = (-device["w"], 0.0) if index == 0 else (floor[owner], floor[owner] + device["w"])
@@ -630,12 +645,15 @@ def build(path, steps=60000):
         high = max(extent[1] for extent in extents)
         net = next(net for sx, sindex, net, stub, owner in strips if sx == x and sindex == index)
         stubbed = any(stub for sx, sindex, n, stub, owner in strips if sx == x and sindex == index)
-        if net in SUPPLIES:
-            assert (net == "vss") == (index == 0), (net, x)
-            if index == 0:
-                drawing.box("li1", x - CUT / 2, rail_n, x + CUT / 2, high)
-            else:
-                drawing.box("li1", x - CUT / 2, low, x + CUT / 2, rail_p)
+        # A supply strip on the far row from its rail (an NMOS follower's drain on vdd) reaches
+        # a track, which also lands on the nearest strip of that supply on its own row.
+        own_rail = net in SUPPLIES and (net == "vss") == (index == 0)
+        if own_rail and index == 0:
+            drawing.box("li1", x - CUT / 2, rail_n, x + CUT / 2, high)
+        elif own_rail:
+            drawing.box("li1", x - CUT / 2, low, x + CUT / 2, rail_p)
+        if net in SUPPLIES and (x, index) not in joins:
+            pass
         elif stubbed and net in level:
             y = level[net]
             if index == 0:
