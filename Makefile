@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
 .PHONY: all setup counter flow layout model main test signoff pending trim-hold-grid loop-trim extra-benches half-step pedestal-start \
-  crossings inhibit-sweep pulse-pair-model count-loss model-amplitude plots trim-dead-bit pulse-pair low-codes train-flat-top \
+  crossings inhibit-sweep shaper-search pulse-pair-model count-loss model-amplitude plots trim-dead-bit pulse-pair low-codes train-flat-top \
   core-centroids x-capacitance clean
 
 all: main
@@ -136,6 +136,14 @@ trim-dead-bit: setup counter layout
 pulse-pair: setup counter layout
 	signoff sim sweeps/recorded.toml pair --corner tt_27C_1v80,ss_0C_1v70 -j 2 \
 	  --out build/signoff/pulse_pair | tee build/pulse_pair.log
+
+# The same limits, then 11 spacings 2 ps apart across each, through the whole
+# extracted channel with the shaper placed; every count must be the one that the
+# pending flag predicts. Results go in doc/recorded_runs.md.
+SEARCH_CORNERS ?= tt_27C_1v80,ss_0C_1v70,ff_0C_1v90
+shaper-search: setup counter layout
+	signoff sim sweeps/recorded.toml pair --corner $(SEARCH_CORNERS) --at sweep=5 -j 2 \
+	  --out build/signoff/shaper_search | tee build/shaper_search.log
 
 # Threshold codes 3 and 4 with a +3 uA pedestal from power-up; results go in doc/recorded_runs.md.
 low-codes: setup counter layout

@@ -11,7 +11,7 @@ rvref vref_drive vref 1k
 * INPUT NODE
 * The DAC drives the input node as the common-gate input holds it, through a
 * zero-volt ammeter.
-xfrontend in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend
+xfrontend in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend
 cdetector in 0 2p
 vout out in 0
 

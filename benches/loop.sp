@@ -3,6 +3,7 @@ Spacor regulation loop gain broken at the amplifier output
 .include circuits/cg_input.sp
 .include circuits/fb_amp.sp
 .include circuits/gain_stage.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 
 * SUPPLY AND BIAS
@@ -50,7 +51,8 @@ cdetector in 0 2p
 xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
 xinput in g x fire nbias ncas pbias pcas vclh vcll vdd 0 cg_input
 xamp vref in gamp pbias vdd 0 fb_amp
-xgain x hit_n fire vdd 0 gain_stage
+xgain x raw_n fire vdd 0 gain_stage
+xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper
 xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac
 xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac
 xcounter hit_n inhibit rst_n count3 count2 count1 count0 vdd 0 counter
@@ -61,7 +63,7 @@ ibreak 0 gamp dc 0 ac 0
 * The loop is opened inside the drawn core, so the blocks are simulated as
 * schematics with each net's wiring from the core's extraction lumped to ground
 * (coupling counted as if to ground). The input adds 100 fF for the bump and
-* route, and hit_n 5 fF for the route to the counter.
+* route, and raw_n and hit_n 5 fF each for the routes to the shaper and the counter.
 cx x 0 30f
 cg g 0 39f
 cnbias nbias 0 94f
@@ -71,7 +73,8 @@ cpcas pcas 0 38f
 cvclh vclh 0 35f
 cvcll vcll 0 37f
 cin in 0 146f
-chit hit_n 0 15f
+craw raw_n 0 15f
+chit hit_n 0 5f
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 Spacor channel at threshold codes 3 and 4 with a +3 uA pedestal, from power-up
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 
@@ -38,7 +39,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save vdd xdut.hit_n count3 count2 count1 count0
+save vdd xdut.raw_n count3 count2 count1 count0
 option method=gear
 foreach code 3 4
   if $code eq 3
@@ -69,10 +70,12 @@ foreach code 3 4
   meas tran c0 find v(count0) at=1940n
   let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
   echo "count_code$code = $&count"
-  meas tran hit_idle_v find v(xdut.hit_n) at=1590n
-  meas tran hit_end_v find v(xdut.hit_n) at=1940n
-  echo "hit_idle_v_code$code = $&hit_idle_v"
-  echo "hit_end_v_code$code = $&hit_end_v"
+  * The shaper returns hit_n high after its low time, so a channel that stays
+  * fired shows only on the gain stage's output.
+  meas tran raw_idle_v find v(xdut.raw_n) at=1590n
+  meas tran raw_end_v find v(xdut.raw_n) at=1940n
+  echo "raw_idle_v_code$code = $&raw_idle_v"
+  echo "raw_end_v_code$code = $&raw_end_v"
   destroy all
 end
 .endc

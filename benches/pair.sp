@@ -1,5 +1,6 @@
 Spacor channel, pulse pairs across the dead time
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 
@@ -29,7 +30,8 @@ rrst rst_n rst_drive 1k
 * DETECTOR
 * Two sources, so the second photon's current adds to the tail of the first.
 * Amplitudes are in nA and the spacing in ps, because alterparam takes plain numbers.
-.param amp1=32000 amp2=32000 spacing=6500
+.param amp1=32000 amp2=32000 spacing=6500 sweep=0
+.csparam sweep={sweep}
 idet1 in 0 pulse(0 {amp1*1e-9} 20n 2n 2n 3n 100n)
 idet2 in 0 pulse(0 {amp2*1e-9} {20n + spacing*1e-12} 2n 2n 3n 100n)
 cdet in 0 2p
@@ -38,7 +40,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-save vdd xdut.hit_n count3 count2 count1 count0
+save vdd xdut.raw_n xdut.hit_n count3 count2 count1 count0
 option method=gear
 
 * Loop state lives in string variables, because destroy clears vectors.
@@ -83,8 +85,13 @@ set near = "$&near"
 * PAIRS
 * 1: two 32 uA pulses, 2: near-trip then 64 uA, 3: 64 uA then near-trip,
 * 4: 320 uA then 32 uA. Each limit is bisected to under 2 ps between a
-* spacing that must count 1 and one that must count 2.
+* spacing that must count 1 and one that must count 2. With sweep = N the
+* 2N + 1 spacings 2 ps apart centred on the limit are run after it.
 let bisect_steps = 15
+let total_steps = bisect_steps + 2*sweep + 1
+if sweep eq 0
+  let total_steps = bisect_steps
+end
 foreach kind 1 2 3 4
   if $kind eq 1
     set first = 32000
@@ -111,16 +118,20 @@ foreach kind 1 2 3 4
   set lo = 3000
   set hi = 12000
   set bracket = 1
+  set limit = 0
   set step = 0
-  while $step lt bisect_steps
+  while $step lt total_steps
     if $step eq 0
       let spacing = $lo
     end
     if $step eq 1
       let spacing = $hi
     end
-    if $step gt 1
+    if ($step gt 1) * ($step lt bisect_steps)
       let spacing = floor(($lo + $hi)/2)
+    end
+    if $step ge bisect_steps
+      let spacing = $limit + 2*($step - bisect_steps - sweep)
     end
     alterparam spacing = $&spacing
     reset
@@ -132,9 +143,13 @@ foreach kind 1 2 3 4
     meas tran c0 find v(count0) at=44n
     let count = 8*(c3 gt half) + 4*(c2 gt half) + 2*(c1 gt half) + (c0 gt half)
 
-    * FALLS OF hit_n
+    * FALLS OF raw_n AND hit_n
+    * Falls are counted on booleans and rounded, because the mean carries the
+    * sum with rounding error.
+    let raw = v(xdut.raw_n) gt half
     let hit = v(xdut.hit_n) gt half
-    let points = length(hit)
+    let points = length(raw)
+    let raw_falls = floor(mean((raw[0,points-2] - raw[1,points-1]) gt 0.5)*(points - 1) + 0.5)
     let hit_falls = floor(mean((hit[0,points-2] - hit[1,points-1]) gt 0.5)*(points - 1) + 0.5)
     let high_ns = 1000
     let period_ns = 1000
@@ -152,12 +167,29 @@ foreach kind 1 2 3 4
       end
     end
 
-    * COUNT AGAINST THE FALLS
-    * Every fall of hit_n through half supply must be counted.
-    if count ne hit_falls
+    * PREDICTED COUNT
+    * The pending flag serves every fall of raw_n, so a pair counts its falls.
+    * As in the shaper's own bench, a gap that stays under a quarter of the
+    * supply is no fall, a gap above three quarters for 0.2 ns must be served,
+    * and a gap between the two may count either way.
+    let quarter = 0.25*v(vdd)[0]
+    let threequarter = 0.75*v(vdd)[0]
+    let rawq = v(xdut.raw_n) gt quarter
+    let high_count = floor(mean((rawq[0,points-2] - rawq[1,points-1]) gt 0.5)*(points - 1) + 0.5)
+    let low_count = 0
+    if raw_falls ge 1
+      let raw_first = 0
+      let raw_last = 45n
+      meas tran raw_first when v(xdut.raw_n)=$&half fall=1
+      meas tran raw_last when v(xdut.raw_n)=$&half rise=last
+      let gap = (v(xdut.raw_n) gt threequarter) and (time gt raw_first) and (time lt raw_last)
+      let above = mean(gap[1,points-1]*(time[1,points-1] - time[0,points-2]))*(points - 1)
+      let low_count = 1 + (above ge 0.2e-9)
+    end
+    if (count lt low_count) + (count gt high_count) + (count ne hit_falls)
       let errors = $count_errors + 1
       set count_errors = "$&errors"
-      echo "count error, $name at $&spacing ps: count $&count, hit_n falls $&hit_falls"
+      echo "count error, $name at $&spacing ps: count $&count, allowed $&low_count to $&high_count, raw_n falls $&raw_falls, hit_n falls $&hit_falls"
     end
     if (count lt 1) + (count gt 2)
       let others = $other_counts + 1
@@ -165,7 +197,7 @@ foreach kind 1 2 3 4
     end
     let done = $runs + 1
     set runs = "$&done"
-    echo "run $name at $&spacing ps: count $&count, hit_n falls $&hit_falls, high $&high_ns ns, period $&period_ns ns"
+    echo "run $name at $&spacing ps: count $&count, allowed $&low_count to $&high_count, raw_n falls $&raw_falls, hit_n falls $&hit_falls, high $&high_ns ns, period $&period_ns ns"
 
     * BISECTION
     if ($step eq 0) * (count ne 1)
@@ -174,12 +206,15 @@ foreach kind 1 2 3 4
     if ($step eq 1) * (count ne 2)
       set bracket = 0
     end
-    if $step gt 1
+    if ($step gt 1) * ($step lt bisect_steps)
       if count eq 2
         set hi = "$&spacing"
       else
         set lo = "$&spacing"
       end
+    end
+    if $step eq bisect_steps - 1
+      set limit = $hi
     end
     destroy all
     let next = $step + 1

@@ -1,5 +1,6 @@
 Spacor channel start-up with a sourcing pedestal and no pulses
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 

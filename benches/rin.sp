@@ -1,5 +1,6 @@
 Spacor channel input impedance at idle
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 

@@ -1,5 +1,6 @@
 Spacor channel, 12 pulses at 100 MHz with a 5 ns flat top on a +3 uA pedestal
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 

@@ -1,5 +1,6 @@
 Spacor channel static and pulsed trip at threshold codes 8 and 0
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include build/counter/counter.spice
 .include circuits/channel.sp
 

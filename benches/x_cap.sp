@@ -1,5 +1,6 @@
 Spacor core, capacitance of x at idle
 .include circuits/frontend.sp
+.include circuits/hit_shaper.sp
 .include circuits/threshold_dac.sp
 .include circuits/trim_dac.sp
 
@@ -29,10 +30,12 @@ rtrim0 low_drive trim0 1k
 * The AC current goes into x itself, so its admittance is read there.
 cdetector in 0 2p
 cbump in 0 100f   $ bump and route to the input, as in the channel
+craw raw_n 0 5f   $ route to the shaper, as in the channel
 chit hit_n 0 5f   $ route to the counter, as in the channel
+xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper
 iprobe 0 xdut.x dc 0 ac 1
 
-xdut in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend
+xdut in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend
 xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac
 xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac
 

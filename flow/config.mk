@@ -22,3 +22,8 @@ export SETUP_SLACK_MARGIN = 0.1
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.35
+
+# CLOCK TREE
+# Four flip-flops need no large clock buffers, and every buffer on hit_n
+# switches at the hit rate, so the tree is built of clkbuf_2.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2

@@ -1,19 +1,22 @@
 current_design counter
 
 # CLOCK
-# Two 32 uA pulses count apart only from about 6.6 ns (tt) or 6.9 ns (ss, 0 C)
-# between starts, so 5 ns leaves margin for equal pulses. At that limit hit_n
-# is high for only 0.39 ns at half supply (make pulse-pair on the routed
-# counter), which the waveform carries into the flip-flops' minimum pulse
-# width check. Unequal pairs can fall closer than 5 ns, and no circuit yet
-# bounds either figure.
-set period 5.0
-set high_time 0.39
+# hit_n comes from the hit shaper, whose rows hold every fall at least 4.5 ns
+# after the last and every high time at least 1.2 ns, at every corner and over
+# mismatch. The clock is exactly that waveform.
+set period 4.5
+set high_time 1.2
 create_clock -name hit -period $period -waveform [list [expr {$period - $high_time}] $period] [get_ports hit_n]
 set_clock_uncertainty 0.1 [get_clocks hit]
 
 # PORTS
 set_input_transition 0.2 [all_inputs]
+
+# hit_n edges from the shaper at the counter's pin, 20 to 80 %, worst over the
+# five corners of the extracted channel (response bench, no mismatch): rise
+# 0.242 ns at ss_0C_1v70, fall 0.089 ns at ss_85C_1v70.
+set_input_transition -rise 0.25 [get_ports hit_n]
+set_input_transition -fall 0.09 [get_ports hit_n]
 set_load 0.01 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
