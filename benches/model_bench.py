@@ -1,6 +1,8 @@
 import argparse
 import math
 import os
+import re
+import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -14,11 +16,12 @@ from model import measure  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from simulation.bench import (  # noqa: E402
     REQUIRED, BenchError, Setting, counter_lines, setting_from_environment)
-from simulation.ngspice import NgSpice, SimulationError  # noqa: E402
+from simulation.ngspice import ERROR_PATTERN, NgSpice, SimulationError  # noqa: E402
 
 CHANNEL = ROOT / "circuits" / "channel.sp"
 COUNTER_MODEL = ROOT / "build" / "counter" / "counter_cosim.so"
 OSDI = ROOT / "build" / "model" / "comparator.osdi"
+SHAPER_BENCH = ROOT / "benches" / "shaper.sp"
 
 THRESHOLD_CODE = 8
 THRESHOLD_UA = 16.0
@@ -65,9 +68,8 @@ PULSED_TRIP_RESOLUTION_UA = 0.02
 OVERSHOOT_WINDOW_NS = 5.0
 OVERSHOOT_LATE_NS = 3.0
 
-# The channel clocks the counter from the gain stage, so its hit_n is the
-# gain stage's output, and the model runs without its shaper.
-RAW_NODE = "xchannel.hit_n"
+# Nodes that carry the gain stage's output and the shaper's timing
+RAW_NODE = "xchannel.raw_n"
 MODEL_RAW_NODE = "ncomparator#y3"
 MODEL_X_NODE = "ncomparator#x"
 I_CG_MAX_LOW = 40e-6
@@ -102,7 +104,7 @@ class Parameters:
     tau_shaper: float = 0.2e-9
     t_low: float = T_LOW_DEFAULT
     t_high: float = T_HIGH_DEFAULT
-    shaper: int = 0
+    shaper: int = 1
 
     @property
     def r_in(self):
@@ -199,9 +201,9 @@ def ac_deck(setting):
         lines.append(f"rtrim{bit} low_drive trim{bit} 1k")
     lines += [
         "cbump in 0 100f   $ bump and route, as in the channel",
-        "chit hit_n 0 5f   $ route to the counter, as in the channel",
+        "craw raw_n 0 5f   $ route to the shaper, as in the channel",
         "iprobe 0 in dc 0 ac 1",
-        "xcore in vref ibias hit_n nbias ncas pbias pcas vdd 0 frontend",
+        "xcore in vref ibias raw_n nbias ncas pbias pcas vdd 0 frontend",
         "xthreshold in thr3 thr2 thr1 thr0 pbias pcas vdd 0 threshold_dac",
         "xtrim in trim4 trim3 trim2 trim1 trim0 nbias ncas pbias pcas vdd 0 trim_dac",
         ".end",
@@ -263,7 +265,7 @@ class Runner:
 
 
 # TRANSISTOR BLOCK RUNS
-CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", "xchannel.xfrontend.x",
+CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", RAW_NODE, "xchannel.xfrontend.x",
                  "xchannel.xfrontend.xbias_vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
 MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
@@ -382,6 +384,54 @@ def pulsed_trip(runner, nodes, hit_node):
 def pulse_delay(runner, nodes, hit_node, amplitude_ua):
     time, traces = runner.transient(PULSE_RUN_NS, PULSE_STEP_NS, nodes, pulse_settings(amplitude_ua))
     return response_delay(time, traces, hit_node)[0]
+
+
+# SHAPER BENCH
+def shaper_bench_deck(setting, source=SHAPER_BENCH):
+    """The shaper's own bench at this corner, on the netlist of this bench's cells."""
+    if not Path(source).is_file():
+        raise BenchError(f"missing file {source}")
+    title, *body = Path(source).read_text().splitlines() or [""]
+    if not title.strip() or title.lstrip().startswith("."):
+        raise BenchError(f"{source} has no title line")
+    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
+    for line in body:
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {ROOT / match.group(1)}"
+        lines.append(line)
+    return lines
+
+
+# ngspice reports each failed measure as an error; the shaper's bench lets
+# these two fail, as its own configuration does.
+SHAPER_MAY_FAIL = ("tr", "hit_fall")
+
+
+def shaper_bench_errors(text):
+    errors = []
+    for line in text.splitlines():
+        line = line.strip()
+        failed = re.match(r"error:\s*measure\s+(\w+)", line, re.IGNORECASE)
+        if failed and failed.group(1).lower() in SHAPER_MAY_FAIL:
+            continue
+        if ERROR_PATTERN.match(line):
+            errors.append(line)
+    return errors
+
+
+def shaper_bench(setting, deck_name="model_shaper.sp"):
+    """Least low and high time of hit_n from the shaper's own bench at this corner, in s."""
+    Path(deck_name).write_text("\n".join(shaper_bench_deck(setting)) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck_name], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    Path("model_shaper.log").write_text(text)
+    if result.returncode != 0:
+        raise SimulationError(f"the shaper's bench exited with status {result.returncode}")
+    errors = shaper_bench_errors(text)
+    if errors:
+        raise SimulationError("the shaper's bench: " + "; ".join(errors[:5]))
+    return measure.shaper_times(text)
 
 
 # MODEL RUNS
@@ -513,6 +563,17 @@ def fit_kick(model, parameters, step, large):
     return parameters
 
 
+def fit_shaper(model, parameters, shaper_delay_ns):
+    """tau_shaper so that hit_n falls after raw_n on the step as late as in the transistor channel."""
+    def delay(tau):
+        parameters.tau_shaper = tau
+        figures = model.pulse(parameters, STEP_UA, STEP_TOP_NS)
+        return figures["delay_ns"] - figures["raw_ns"]
+
+    parameters.tau_shaper = measure.bisect_log(delay, 1e-12, 2e-9, shaper_delay_ns, steps=16)
+    return parameters
+
+
 def limit_fit(x_return, target):
     """The common gate's limit, or no limit where the model without one returns no earlier than the transistors.
 
@@ -530,7 +591,7 @@ def limit_fit(x_return, target):
 
 def fit_delay_terms(model, parameters, ramp, step, slow, large):
     """C_x from the time x takes to reach V_M on the step, the gate from the two steps and the common gate's
-    limit, then the kick.
+    limit, then the shaper's delay and the kick.
 
     The gate's lag moves the trip on the ramp, so each pass fits the trip again.
     """
@@ -552,6 +613,8 @@ def fit_delay_terms(model, parameters, ramp, step, slow, large):
         parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
         fit_gate(model, parameters, step, slow)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
+    if parameters.shaper:
+        fit_shaper(model, parameters, step["delay_ns"] - step["raw_ns"])
     fit_kick(model, parameters, step, large)
     fit_kick(model, parameters, step, large)
     fit_trip(model, parameters, ramp)
@@ -569,13 +632,15 @@ def characterise(setting, runner, counter_model=COUNTER_MODEL):
     slow = transistor_pulse(runner, SLOW_STEP_UA, STEP_TOP_NS)
     large = transistor_pulse(runner, LARGE_UA, TOP_NS)
     trip = pulsed_trip(runner, CHANNEL_NODES, "xchannel.hit_n")
+    t_low, t_high = shaper_bench(setting)
     i_firing = STEP_UA * 1e-6 - ramp["i_release"]
     slope_high, slope_low, knee = measure.clamp_slopes(
         ramp["v_high"], ramp["v_half"], step["v_low"], ramp["v_m"], ramp["i_trip"], i_firing)
     parameters = Parameters(
         gm_cg=gm_cg, a_amp=a_amp, tau_amp=tau_amp, c_in=c_in, i_cg_max=1e-3,
         i_trip=ramp["i_trip"], i_hyst=ramp["i_trip"] - ramp["i_release"], c_x=70e-15, v_m=ramp["v_m"],
-        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9)
+        v_high=ramp["v_high"], v_slope_high=slope_high, v_slope_low=slope_low, v_gain=0.05, tau_gate=0.3e-9,
+        t_low=t_low, t_high=t_high, shaper=1)
     targets = {"admittance": admittance, "ramp": ramp, "pulsed_trip": trip, "step": step, "slow": slow,
                "large": large, "i_knee_ua": knee * 1e6}
     return parameters, targets
@@ -616,6 +681,8 @@ def fit_report(setting, runner, parameters, targets, counter_model=COUNTER_MODEL
             figures[f"{source}_r_{tag}_ohm"] = resistance
             figures[f"{source}_c_{tag}_pf"] = capacitance * 1e12
     figures["i_knee_ua"] = targets["i_knee_ua"]
+    figures["transistor_shaper_delay_ns"] = targets["step"]["delay_ns"] - targets["step"]["raw_ns"]
+    figures["model_shaper_delay_ns"] = figures["model_step_delay_ns"] - figures["model_step_raw_ns"]
     return figures
 
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -292,3 +293,40 @@ def reset_gaps(starts, length, count_target, settle, reset):
             after.append(k)
             in_window = 0
     return after
+
+
+# SHAPER BENCH
+# The shaper's bench starts each least time at 1 s, so a figure from 1 us up
+# was never measured.
+SHAPER_UNMEASURED_NS = 1000.0
+
+
+def printed_figures(text, names):
+    """Each named figure, printed exactly once as 'name = number' in a bench's output."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} reads {value!r}") from None
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{name} reads {value!r}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError("the output lacks " + ", ".join(missing))
+    return found
+
+
+def shaper_times(text):
+    """Least low and least high time of hit_n in s, from the output of the shaper's own bench."""
+    figures = printed_figures(text, ("least_low_ns", "least_high_ns"))
+    for name, value in figures.items():
+        if not 0 < value < SHAPER_UNMEASURED_NS:
+            raise MeasureError(f"{name} = {value:g} was never measured")
+    return figures["least_low_ns"] * 1e-9, figures["least_high_ns"] * 1e-9

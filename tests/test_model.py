@@ -230,7 +230,7 @@ def typical_parameters(**changes):
 
 
 def test_model_card_names_every_parameter():
-    parameters = typical_parameters(c_x=98e-15)
+    parameters = typical_parameters(c_x=98e-15, shaper=0)
     card = parameters.card()
     source = (ROOT / "model" / "comparator.va").read_text()
     for name in ("gm_cg", "a_amp", "tau_amp", "c_in", "i_cg_max", "i_trip", "i_hyst", "c_x", "v_m", "v_high",
@@ -546,3 +546,82 @@ def test_bisect_bounded_stops_at_the_nearer_bound():
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 2.0) == pytest.approx(2.0, rel=1e-6)
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 9.0) == 4.0
     assert measure.bisect_bounded(lambda x: x, 1.0, 4.0, 0.5) == 1.0
+
+
+# SHAPER BENCH
+CASES = ROOT / "tests" / "cases"
+
+
+def shaper_output(**changes):
+    figures = {"least_period_ns": "5.2817", "least_high_ns": "1.6402", "least_low_ns": "3.4718"}
+    figures.update(changes)
+    return "\n".join(f"{name} = {value}" for name, value in figures.items() if value is not None) + "\n"
+
+
+def test_shaper_times_read_the_low_and_high_times():
+    t_low, t_high = measure.shaper_times((CASES / "shaper_bench_output.log").read_text())
+    assert t_low == pytest.approx(3.4718e-9, abs=1e-13)
+    assert t_high == pytest.approx(1.6402e-9, abs=1e-13)
+
+
+def test_shaper_times_keep_low_and_high_apart_in_either_order():
+    assert measure.shaper_times(shaper_output(least_low_ns="1.3", least_high_ns="2.9")) == \
+        pytest.approx((1.3e-9, 2.9e-9), abs=1e-13)
+    assert measure.shaper_times(shaper_output(least_low_ns="2.9", least_high_ns="1.3")) == \
+        pytest.approx((2.9e-9, 1.3e-9), abs=1e-13)
+
+
+@pytest.mark.parametrize("changes", [
+    {"least_high_ns": None},
+    {"least_low_ns": None},
+    {"least_high_ns": "1.64x"},
+    {"least_low_ns": "nan"},
+    {"least_low_ns": "0"},
+    {"least_high_ns": "-1.2"},
+    {"least_high_ns": "1e+09"},
+])
+def test_shaper_times_refuse_a_missing_garbled_or_unmeasured_figure(changes):
+    with pytest.raises(MeasureError):
+        measure.shaper_times(shaper_output(**changes))
+
+
+def test_shaper_times_refuse_a_figure_printed_twice():
+    with pytest.raises(MeasureError):
+        measure.shaper_times(shaper_output() + "least_high_ns = 1.5\n")
+    with pytest.raises(MeasureError):
+        measure.shaper_times("")
+
+
+def shaper_setting(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return model_bench.Setting(corner="tt_27C_1v80", temp_c=27.0, vdd_v=1.8, vref_v=0.5, ibias_a=10e-6,
+                               header=header, netlist=netlist, directory=tmp_path)
+
+
+def test_shaper_bench_deck_takes_the_corner_and_the_cells_after_its_title(tmp_path):
+    setting = shaper_setting(tmp_path)
+    lines = model_bench.shaper_bench_deck(setting, CASES / "shaper_bench_deck.sp")
+    assert lines[0] == "Shaper bench case, one fall of raw_n"
+    assert lines[1] == f".include {setting.header}"
+    assert lines[2] == f".include {setting.netlist}"
+    assert lines[3] == f".include {ROOT / 'circuits' / 'bias.sp'}"
+    assert ".include /opt/pdk/absolute.spice" in lines
+    assert "xdut raw_n hit_n nbias pbias vdd 0 hit_shaper" in lines
+
+
+def test_shaper_bench_deck_refuses_a_deck_without_a_title_or_a_missing_one(tmp_path):
+    setting = shaper_setting(tmp_path)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.shaper_bench_deck(setting, CASES / "shaper_bench_no_title.sp")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.shaper_bench_deck(setting, CASES / "no_such_deck.sp")
+
+
+def test_shaper_bench_errors_pass_only_the_measures_that_may_fail():
+    assert model_bench.shaper_bench_errors((CASES / "shaper_bench_output.log").read_text()) == []
+    errors = model_bench.shaper_bench_errors("Error: measure  least  when(WHEN) : out of interval\n"
+                                             "Error: unknown subckt: xdut raw_n hit_n hit_shaper\n")
+    assert len(errors) == 2

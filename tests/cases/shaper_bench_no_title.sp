@@ -1,0 +1,3 @@
+.include circuits/bias.sp
+vdd vdd 0 {vdd}
+.end
