@@ -15,14 +15,16 @@ from model.measure import MeasureError  # noqa: E402
 from simulation.ngspice import SimulationError  # noqa: E402
 
 # Typical parameters, as printed by the model bench at tt_27C_1v80 on the
-# extracted core (signoff sim signoff/channel.toml model, commit f51334b,
-# 2026-12-25). The sequence below stays clear of the trip and of the pair
-# limit, so no reading depends on the corner. The channel clocks the counter
-# from the gain stage, so the model runs without its shaper.
+# extracted core and shaper (signoff sim signoff/channel.toml model, commit
+# f51334b, 2026-12-25). The sequence below stays clear of the trip and of the
+# pair limit, so no reading depends on the corner. The shaper keeps its design
+# times of 2.6 ns, so that no reading depends on the drawn shaper's times
+# either.
 TYPICAL = bench.Parameters(
     gm_cg=0.6870e-3, a_amp=5.345, tau_amp=0.6974e-9, c_in=292.37e-15, i_cg_max=4e-3, i_trip=14.7372e-6,
     i_hyst=2.0582e-6, c_x=69.323e-15, v_m=0.9235, v_high=1.1043, v_slope_high=0.0762, v_slope_low=0.0524,
-    v_gain=0.1244, tau_gate=0.1784e-9, q_kick=34.70e-15, tau_store=0.1e-9, tau_kick=2.2436e-9)
+    v_gain=0.1244, tau_gate=0.1784e-9, q_kick=34.70e-15, tau_store=0.1e-9, tau_kick=2.2436e-9,
+    tau_shaper=0.2175e-9, shaper=1)
 SUPPLY_V = 1.8
 VREF_V = 0.5
 

@@ -560,8 +560,8 @@ def shaper_output(**changes):
 
 def test_shaper_times_read_the_low_and_high_times():
     t_low, t_high = measure.shaper_times((CASES / "shaper_bench_output.log").read_text())
-    assert t_low == pytest.approx(3.4718e-9, abs=1e-13)
-    assert t_high == pytest.approx(1.6402e-9, abs=1e-13)
+    assert t_low == pytest.approx(2.91725e-9, abs=1e-14)
+    assert t_high == pytest.approx(3.93604e-9, abs=1e-14)
 
 
 def test_shaper_times_keep_low_and_high_apart_in_either_order():
