@@ -149,3 +149,8 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Low time on slow cold parts with mismatch.** At the units' higher current the minimum switch into `a` needed more overdrive, so the ramp bent over below the detector's threshold on some mismatch samples at ss_0C_1v70, and the low time reached 8.8 ns. The switch is now 1.5 um wide.
 - **Supply current of the drawn shaper.** Nearly every signal net switches once per served fall, so at 100 MHz the drawn shaper draws 51 to 60 uA, of which about 12 uA is the two timer units. The 20 uA left for the shaper allows about 90 fF of switched capacitance, devices and wiring together, and the schematic's devices alone come close to that. The row cannot be met by the layout alone. It needs logic with fewer nets or a shaper drawn with its nets in li1 and met1 inside the rows.
 - **A slow shaper voided the bench's run.** On the drawn shaper `hit_n` was still low at the end of the 12 ns window, the measure of its rise found nothing, and signoff dropped the whole run. The rise is now preset to the end of the run and listed as allowed to fail, so such a fall adds no low time and counts as an error, and the run still prints every figure.
+
+## Shaper in the channel
+
+- **Channel power with the drawn shaper.** With the shaper placed between the gain stage and the counter, the 100 MHz train took 0.850 mW at tt_27C_1v80 against the 0.8 mW row (`signoff sim signoff/channel.toml channel train --corner tt_27C_1v80`, commit f5b0cf1), because the drawn shaper draws about 57 uA at that rate. The clkbuf_2 clock tree is in, and the rest has to come from a shaper with fewer switched nets. The row stays failed until then.
+- **Fall counts lost their rounding.** Taking back the removal of the shaper from the pair deck brought back the unrounded fall counts of `raw_n` and `hit_n`, which a later fix had rounded because the mean of booleans carries rounding error. Both counts are rounded with `floor(x + 0.5)` again.

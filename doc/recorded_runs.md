@@ -498,3 +498,66 @@ Every sample counts the pair 0.7 ns apart as 1, and sample 11 also serves only o
 The same with 20 mismatch samples at ff_85C_1v70, the corner of the least period. Command: `signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 --at window=40000 -j 3 --out build/signoff/shaper4_mc_ff`. The least period was 5.78 to 6.43 ns (sigma 0.16 ns), so the locked row holds with 1.28 ns to spare, and the least high time 3.24 to 3.67 ns. The greatest period was 5.95 to 6.59 ns, the delay 0.422 to 0.439 ns and the supply current 57.1 to 58.6 uA. Ten of the 20 samples count the pair 0.7 ns apart as 1, the only error at this corner.
 
 With its 12 ns window a sample of the bench took 41 s of CPU on the drawn shaper at tt_27C_1v80 (`signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80 --samples 0 --out build/signoff/shaper4_cpu`), so the 15 s aimed at for CI is not reached. With the inputs held, the drawn shaper takes 11.8 uA at tt_27C_1v80, nearly all of it in the two timer units.
+
+## Hit shaper in the channel
+
+The drawn shaper is placed between the core's `raw_n` and the counter's `hit_n`, with 5 fF of estimated route on each side. The counter is routed with its clock at the waveform that the shaper's rows guarantee (4.5 ns period, 1.2 ns high time) and a clock tree of clkbuf_2. The runs below are on the extracted core and shaper and the routed counter, without mismatch, on 2026-12-25.
+
+### Counter flow
+
+Command: `make counter`, then `signoff sim signoff/channel.toml flow --out build/signoff/place_flow`, with the files of commit f5b0cf1. The routed counter has the 20 cells of synthesis, three clkbuf_2 in the clock tree and a clkdlybuf4s15_1 on each of the six other ports. The flow took 47 s on two cores.
+
+| Figure | Slow Liberty corner (ss_100C_1v60) | Fast Liberty corner (ff_n40C_1v95) |
+|---|---|---|
+| Setup slack, 5% derate | 0.986 ns | 3.358 ns |
+| Hold slack | 0.739 ns | 0.171 ns |
+| Clock pulse width slack | 0.566 ns (0.559 ns required) | 1.075 ns (0.113 ns required) |
+| Detailed-route and antenna violations | 0 and 0 | |
+
+The constraints take the input transition of `hit_n` from the response runs below (0.25 ns rising, 0.09 ns falling). With the 0.2 ns of the other inputs on `hit_n` as well, the pulse width slack was 0.642 ns at the slow corner, and setup and hold were the same.
+
+### Edges of hit_n at the counter
+
+Command: `signoff sim signoff/channel.toml response --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 -j 1 --out build/signoff/place_response2`, at commit 05a5cf5. Edges are 20 to 80% of the supply at the counter's `hit_n` pin.
+
+| Corner | Response delay | Delay to the flip-flops' clock pins | Fall of `hit_n` | Rise of `hit_n` |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.670 ns | 2.859 ns | 0.066 ns | 0.191 ns |
+| ss_85C_1v70 | 3.315 ns | 3.571 ns | 0.089 ns | 0.237 ns |
+| ss_0C_1v70 | 3.302 ns | 3.569 ns | 0.082 ns | 0.242 ns |
+| ff_0C_1v90 | 2.234 ns | 2.384 ns | 0.057 ns | 0.164 ns |
+| ff_85C_1v70 | 2.629 ns | 2.807 ns | 0.074 ns | 0.195 ns |
+
+The response row holds at every corner with the shaper's delay in the path (3.315 ns at most, against 5 ns). The stretch of 3 ns at typical holds at 2.670 ns.
+
+### Channel benches at the typical corner
+
+Commands: `signoff sim signoff/channel.toml channel train --corner tt_27C_1v80 -j 2 --out build/signoff/place_channel_train` at commit f5b0cf1, `signoff sim signoff/channel.toml rin loop dac trim_dac trip overload pedestal --corner tt_27C_1v80 -j 1 --out build/signoff/place_others` at commit ab27af4, and `signoff sim signoff/channel.toml trim --corner tt_27C_1v80 --samples 0 --out build/signoff/place_trim` at commit 05a5cf5. The circuits are the same in all three commits.
+
+| Bench | Figure | Value |
+|---|---|---|
+| `train` | count of 12 pulses at 100 MHz | 12 |
+| `train` | channel power | 0.850 mW, over the 0.8 mW row |
+| `channel` | counts (interleaved, inhibited, final) | 4, 4, 6 |
+| `rin` | input resistance at 10 MHz | 228.7 Ohm |
+| `loop` | least phase margin | 53.05 deg |
+| `dac` | DNL, 20 samples | 0.019 to 0.093 LSB |
+| `trim_dac` | step, ends | 0.245 uA, -3.949 and +3.633 uA |
+| `trip` | static and pulsed trip, code 8 | 14.74 and 16.13 uA |
+| `overload` | 320 then 32 uA, pulses on a +3 uA pedestal at code 15 | 2 and 2 |
+| `pedestal` | count after start-up | 0 |
+| `trim` | error after trim | -0.05 uA (code -1) |
+
+Every row holds at typical except power. The drawn shaper draws about 57 uA at 100 MHz, which is the 0.05 mW over the row.
+
+### Model with its shaper
+
+Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/place_model`, at commit ab27af4, 6.7 min on one core. The bench runs the shaper's own bench at the corner on the extracted shaper and takes the model's `t_low` and `t_high` from its least low and least high time, 2.917 and 3.936 ns, as the shaper's own configuration gave. `tau_shaper` (0.127 ns) is fitted to the 0.483 ns from `raw_n` to `hit_n` of the transistor channel on the 48 uA step.
+
+| Figure | Transistors | Model | Difference |
+|---|---|---|---|
+| Delay at 32 uA (the row) | 2.682 ns | 2.657 ns | 0.025 ns |
+| Delay at 20 uA | 3.232 ns | 3.078 ns | 0.154 ns |
+| Delay at 64 uA | 2.429 ns | 2.439 ns | 0.010 ns |
+| Static trip and release on the ramp | 14.833 and 12.637 uA | 14.831 and 12.642 uA | -0.002 and +0.005 uA |
+| Pulsed trip | 16.316 uA | 16.016 uA | -0.30 uA |
