@@ -168,23 +168,35 @@ foreach kind 1 2 3 4
     end
 
     * PREDICTED COUNT
-    * The pending flag serves every fall of raw_n, so a pair counts its falls.
-    * As in the shaper's own bench, a gap that stays under a quarter of the
-    * supply is no fall, a gap above three quarters for 0.2 ns must be served,
-    * and a gap between the two may count either way.
+    * The pending flag serves every fall of raw_n, so a pair counts its falls,
+    * judged as in the shaper's own bench. A fall must be served when raw_n then
+    * stays under a quarter of the supply for 0.2 ns, the second one only after
+    * a gap above three quarters for 0.2 ns. A fall may be served when raw_n
+    * crosses a quarter both ways, or three quarters both ways.
     let quarter = 0.25*v(vdd)[0]
     let threequarter = 0.75*v(vdd)[0]
-    let rawq = v(xdut.raw_n) gt quarter
-    let high_count = floor(mean((rawq[0,points-2] - rawq[1,points-1]) gt 0.5)*(points - 1) + 0.5)
+    let interval = time[1,points-1] - time[0,points-2]
+    let later = time[1,points-1]
+    let raw_level = v(xdut.raw_n)
+    let rawq1 = raw_level gt quarter
+    let rawq3 = raw_level gt threequarter
+    let q1_falls = floor(mean((rawq1[0,points-2] - rawq1[1,points-1]) gt 0.5)*(points - 1) + 0.5)
+    let q3_falls = floor(mean((rawq3[0,points-2] - rawq3[1,points-1]) gt 0.5)*(points - 1) + 0.5)
+    let high_count = q1_falls*(q1_falls ge q3_falls) + q3_falls*(q3_falls gt q1_falls)
     let low_count = 0
-    if raw_falls ge 1
-      let raw_first = 0
-      let raw_last = 45n
-      meas tran raw_first when v(xdut.raw_n)=$&half fall=1
-      meas tran raw_last when v(xdut.raw_n)=$&half rise=last
-      let gap = (v(xdut.raw_n) gt threequarter) and (time gt raw_first) and (time lt raw_last)
-      let above = mean(gap[1,points-1]*(time[1,points-1] - time[0,points-2]))*(points - 1)
-      let low_count = 1 + (above ge 0.2e-9)
+    if q3_falls ge 1
+      let first_fall = 0
+      let second_fall = 1
+      meas tran first_fall when v(xdut.raw_n)=$&threequarter fall=1
+      if q3_falls ge 2
+        meas tran second_fall when v(xdut.raw_n)=$&threequarter fall=2
+      end
+      let lowb = (raw_level lt quarter)[1,points-1]
+      let highb = (raw_level gt threequarter)[1,points-1]
+      let below_first = mean(lowb*interval*(later gt first_fall)*(later lt second_fall))*(points - 1)
+      let gap = mean(highb*interval*(later gt first_fall)*(later lt second_fall))*(points - 1)
+      let below_second = mean(lowb*interval*(later gt second_fall))*(points - 1)
+      let low_count = (below_first ge 0.2e-9) + (q3_falls ge 2)*(gap ge 0.2e-9)*(below_second ge 0.2e-9)
     end
     if (count lt low_count) + (count gt high_count) + (count ne hit_falls)
       let errors = $count_errors + 1
