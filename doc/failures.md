@@ -155,3 +155,8 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Tracks in met2 or spread apart.** Tracks in met2 over met1 landings raised the wiring from 43.8 to 46.0 fF, because the via stacks and the 0.40 um pitch cost more than met2 saves. Spreading long neighbouring tracks over two spare tracks took 1.7 fF of coupling off but added 3.2 fF, and a wider pitch also added more than it took off, because every gate line crosses the whole channel in poly. The tracks stay in met1 at the least pitch, 0.14 um wide between landings, and the placement weighs the channel's density.
 - **Series pairs placed apart.** With the partners of each gate column fixed in netlist order, the annealing left `xrb1` and `xrb2` 23 um apart, and their middle node alone carried 6 fF. The placement now exchanges partners between columns and weighs such a node three times, so every node between just two devices in series now lies in a shared diffusion.
 - **Row-pair shaper.** Drawn as one NMOS and PMOS row pair with its nets in li1 and a met1 channel, the shaper's signal nets carry 39 fF instead of 124 fF, and it draws 42.6 uA at tt_27C_1v80 instead of 57.4 uA (recorded runs, layout of commit 5628a2b). That is still above the row, so the schematic's own current has to come down as well.
+
+## Shaper in the channel
+
+- **Channel power with the drawn shaper.** With the shaper placed between the gain stage and the counter, the 100 MHz train took 0.850 mW at tt_27C_1v80 against the 0.8 mW row (`signoff sim signoff/channel.toml channel train --corner tt_27C_1v80`, commit f5b0cf1), because the drawn shaper draws about 57 uA at that rate. The clkbuf_2 clock tree is in, and the rest has to come from a shaper with fewer switched nets. The row stays failed until then.
+- **Fall counts lost their rounding.** Taking back the removal of the shaper from the pair deck brought back the unrounded fall counts of `raw_n` and `hit_n`, which a later fix had rounded because the mean of booleans carries rounding error. Both counts are rounded with `floor(x + 0.5)` again.
