@@ -41,7 +41,7 @@ build/counter/counter_synth.v: rtl/counter.sv synth/counter.ys
 	sed "s|\$$PDK_ROOT|$(PDK_ROOT)|g" synth/counter.ys > build/counter/counter.ys
 	yosys -q -s build/counter/counter.ys
 
-$(ROUTED): build/counter/counter_synth.v flow/config.mk flow/counter.sdc flow/flow.py
+$(ROUTED): build/counter/counter_synth.v flow/config.mk flow/counter.sdc flow/no_clock_tree.tcl flow/flow.py
 	rm -rf build/counter/flow
 	python3 flow/flow.py route build/counter/flow --netlist $< --cores $(NUM_CORES)
 

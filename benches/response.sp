@@ -40,8 +40,6 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 set num_threads=1
 * The core is simulated as extracted, which flattens the bias block's vm to xbias_vm.
 save vdd pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
-* The routed counter's clock tree ends in two leaf nets, two flip-flops on each.
-save xdut.xcounter.clknet_1_0__leaf_hit_n xdut.xcounter.clknet_1_1__leaf_hit_n
 option method=gear
 tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
@@ -49,8 +47,6 @@ meas tran t_thr when v(pulse)=16 rise=1
 * row instead of voiding the run.
 let t_hit = 1.63u
 let t_x = 1.63u
-let t_leaf0 = 1.63u
-let t_leaf1 = 1.63u
 meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
 meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias_vm) fall=1
 let delay_ns = (t_hit - t_thr)*1e9
@@ -58,14 +54,9 @@ let x_cross_ns = (t_x - t_thr)*1e9
 echo "delay_ns = $&delay_ns"
 echo "x_cross_ns = $&x_cross_ns"
 
-* DELAY TO THE FLIP-FLOPS' CLOCK PINS
-meas tran t_leaf0 when v(xdut.xcounter.clknet_1_0__leaf_hit_n)=v(half) fall=1
-meas tran t_leaf1 when v(xdut.xcounter.clknet_1_1__leaf_hit_n)=v(half) fall=1
-let clock_pin_delay_ns = (max(t_leaf0, t_leaf1) - t_thr)*1e9
-echo "clock_pin_delay_ns = $&clock_pin_delay_ns"
-
 * EDGES OF hit_n AT THE COUNTER
 * 20 to 80 %, the Liberty slew thresholds, for the counter's input transition.
+* The flip-flops' clock pins sit on hit_n itself, with no clock tree.
 let low20 = 0.2*v(vdd)[0]
 let high80 = 0.8*v(vdd)[0]
 let fall_s = 1u

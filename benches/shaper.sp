@@ -27,9 +27,10 @@ xn4 raw_n fire 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 xp4 raw_n fire vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOAD
-* The routed counter's clock input is one clkbuf_2, at most 2.32 fF over the
-* kit's Liberty corners, and 5 fF of route is added.
-chit hit_n 0 7.3f
+* The routed counter has no clock tree. Its four clock pins take at most
+* 7.74 fF over the kit's Liberty corners and its own route 6.5 fF, and 5 fF
+* of route to the counter is added.
+chit hit_n 0 19.2f
 
 xdut raw_n hit_n nbias pbias vdd_shaper 0 hit_shaper
 

@@ -20,10 +20,10 @@ xpn1 p p_n ps vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xpn2 ps raw_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, so that a set by a short runt wins over it
 xpn3 ps arm_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, so that a set by a short runt wins over it
 xpp1 p p_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, holds only
-xpp2 pt arm_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ set stack, first stage of the response
-xpp3 p raw_n pt vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ set stack, first stage of the response
-xqn1 p_n p qs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ p_n must fall before a 0.2 ns runt of raw_n ends
-xqn2 qs clr_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ p_n must fall before a 0.2 ns runt of raw_n ends
+xpp2 pt arm_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ set stack, first stage of the response
+xpp3 p raw_n pt vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ set stack, first stage of the response
+xqn1 p_n p qs vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ p_n must fall before a 0.2 ns runt of raw_n ends
+xqn2 qs clr_n vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ p_n must fall before a 0.2 ns runt of raw_n ends
 xqp1 p_n p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xqp2 p_n clr_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ ends the clear of p quickly
 
@@ -67,14 +67,14 @@ xfp f l_n l vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xfn f l_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, so that l_n carries little gate
 
 * OUTPUT
-xon hit_n f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ last stage of the response, about 12 fF with the clock input and route
-xop hit_n f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ rise in about the time of the fall
+xon hit_n f vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ last stage of the response, about 24 fF with the four clock pins and route
+xop hit_n f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ rise near 0.3 ns into that load
 
 * LOW TIMER
 * A pbias unit charges a from vss while f is high and is steered to vss
 * otherwise. It runs all the time, so its drain stays near the node it feeds,
 * no channel charge of the unit reaches a and pbias is not kicked.
-xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=4 ad=1.276 as=1.276 pd=9.38 ps=9.38   $ pbias unit at 2.2 uA; the low time takes the larger share of the period, where a unit's current saves most
+xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=5 ps=5   $ pbias unit at 2.7 uA, half the core unit's length so a carries half its drain
 xsa a f da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes a up to the detector at the unit's current
 xda da hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xra a hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, clears a while hit_n is high
@@ -93,7 +93,7 @@ xka2 a rst_n ka vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * switch will hold it, one threshold below vdd, so the ramp starts at once.
 * Parked at vdd, db first had to fall by that threshold, about 1 ns that
 * moved with the process.
-xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=4 ad=0.609 as=0.609 pd=4.78 ps=4.78   $ nbias unit at 2.1 uA, for a high time above 2 ns on fast parts
+xub db nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ nbias unit at 3 uA; at half length a narrow unit lost a fifth of its current
 xsbn b steer db vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes b down to the detector's threshold
 xdf db f vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the switch, so db waits where the switch will hold it
 xdr db ready vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the switch
@@ -101,8 +101,8 @@ xgn1 steer f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xgn2 steer ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xgp1 gt f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xgp2 steer ready gt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
-xrb1 bt t_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, waits for the pending latch to clear
-xrb2 b hit_n bt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, sets b while hit_n is low
+xrb1 bt hit_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, sets b while hit_n is low; on the vdd side, so the rise of hit_n does not lift b
+xrb2 b t_n bt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, waits for the pending latch to clear
 xbdn ready b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, little gate on b
 xbdp ready b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, as the low timer's detector
 * The unit is steered off at ready, so ready pulls b on down itself and

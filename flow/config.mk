@@ -24,6 +24,11 @@ export CORE_AREA = 5 5 55 55
 export PLACE_DENSITY = 0.35
 
 # CLOCK TREE
-# Four flip-flops need no large clock buffers, and every buffer on hit_n
-# switches at the hit rate, so the tree is built of clkbuf_2.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+# Four flip-flops need no clock buffer, and every buffer on hit_n switches at
+# the hit rate, so the hit shaper drives their clock pins itself.
+export PRE_CTS_TCL = $(FLOW_CONFIG_DIR)no_clock_tree.tcl
+
+# PORTS
+# inhibit and rst_n are false paths and the count is read only under inhibit,
+# so buffers on the ports would only switch with the count.
+export DONT_BUFFER_PORTS = 1
