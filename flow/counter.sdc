@@ -12,11 +12,12 @@ set_clock_uncertainty 0.1 [get_clocks hit]
 # PORTS
 set_input_transition 0.2 [all_inputs]
 
-# hit_n edges from the shaper at the counter's pin, 20 to 80 %, worst over the
-# five corners of the extracted channel (response bench, no mismatch): rise
-# 0.242 ns at ss_0C_1v70, fall 0.089 ns at ss_85C_1v70.
-set_input_transition -rise 0.25 [get_ports hit_n]
-set_input_transition -fall 0.09 [get_ports hit_n]
+# hit_n edges from the shaper at the counter's pin, which carries the four
+# clock pins with no tree, 20 to 80 %, worst over the five corners of the
+# extracted channel (response bench, no mismatch): rise 0.278 ns and fall
+# 0.167 ns, both at ss_85C_1v70.
+set_input_transition -rise 0.28 [get_ports hit_n]
+set_input_transition -fall 0.17 [get_ports hit_n]
 set_load 0.01 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
