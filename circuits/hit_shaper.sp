@@ -74,8 +74,8 @@ xop hit_n f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 * A pbias unit charges a from vss while f is high and is steered to vss
 * otherwise. It runs all the time, so its drain stays near the node it feeds,
 * no channel charge of the unit reaches a and pbias is not kicked.
-xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=5 ps=5   $ pbias unit at 2.7 uA, half the core unit's length so a carries half its drain
-xsa a f da vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, low threshold, so it passes a up to the detector at the unit's current
+xua da pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=2 ad=0.783 as=0.783 pd=5.98 ps=5.98   $ pbias unit at 3.3 uA, half the core unit's length so a carries less drain
+xsa a f da vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ low threshold and wide, so it still passes a near 0.9 V at the unit's current on slow cold parts
 xda da hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum
 xra a hit_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, clears a while hit_n is high
 xadn rst_n a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, as the ready detector, so the two thresholds track
