@@ -154,3 +154,6 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **Channel power with the drawn shaper.** With the shaper placed between the gain stage and the counter, the 100 MHz train took 0.850 mW at tt_27C_1v80 against the 0.8 mW row (`signoff sim signoff/channel.toml channel train --corner tt_27C_1v80`, commit f5b0cf1), because the drawn shaper draws about 57 uA at that rate. The clkbuf_2 clock tree is in, and the rest has to come from a shaper with fewer switched nets. The row stays failed until then.
 - **Fall counts lost their rounding.** Taking back the removal of the shaper from the pair deck brought back the unrounded fall counts of `raw_n` and `hit_n`, which a later fix had rounded because the mean of booleans carries rounding error. Both counts are rounded with `floor(x + 0.5)` again.
+- **Search stopped by signoff's time-out.** The first `make shaper-search` ran 87 of its 113 transients at tt_27C_1v80 in 30 min, and signoff stopped ngspice at its default time-out. The pair bench in the sweep configuration now has 60 minutes.
+- **Runts of raw_n read as lost falls.** That first run judged each count by the falls of `raw_n` through half supply and a quarter, with no rule for runts, and read 9 pairs within 30 ps of a limit as errors where a shallow or narrow second fall of `raw_n` was not served. The deck now judges the count as the shaper's own bench does, and the rule is tested on drawn `raw_n` shapes.
+- **A clean second fall not served.** At ss_0C_1v70, 64 uA then the near-trip pulse 9.336 to 9.341 ns apart counted 1 where `raw_n` fell twice with a clean gap and a clean low, and `hit_n` fell once (`make shaper-search`, commit 7c22da3). A run of the same spacings alone did not trip on the second pulse, so the case sits at the trip's edge and was not reproduced. It is open.

@@ -561,3 +561,28 @@ Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out buil
 | Delay at 64 uA | 2.429 ns | 2.439 ns | 0.010 ns |
 | Static trip and release on the ramp | 14.833 and 12.637 uA | 14.831 and 12.642 uA | -0.002 and +0.005 uA |
 | Pulsed trip | 16.316 uA | 16.016 uA | -0.30 uA |
+
+### Shaper search
+
+`make shaper-search` runs the pair deck through the whole channel with the shaper placed. It bisects a single pulse's trip (9 runs), then each pair's limit between 3 and 12 ns to 2 ps or less (15 runs a pair), then 11 spacings 2 ps apart centred on each limit, with two summed sources and a 10 ps maximum step. The pairs are 32 then 32 uA, a near-trip pulse (0.5 uA above the bisected trip) then 64 uA, 64 uA then the near-trip pulse, and 320 then 32 uA, 113 transients a corner. Each count is held to the falls of `raw_n` as the shaper's own bench judges them: a fall must be served when `raw_n` then stays under a quarter of the supply for 0.2 ns (the second one only after a gap above three quarters for 0.2 ns), and may be served when `raw_n` crosses a quarter or three quarters both ways. Every fall of `hit_n` must also be counted.
+
+Command: `make shaper-search SEARCH_CORNERS=tt_27C_1v80,ss_0C_1v70`, at commit 7c22da3 on 2026-12-25, 41 min on two cores (80 min of CPU). ff_0C_1v90 was not run.
+
+| Figure | tt_27C_1v80 | ss_0C_1v70 |
+|---|---|---|
+| Pulsed trip of a single pulse | 16.335 uA | 17.539 uA |
+| 32 then 32 uA | 6.640 ns | 6.840 ns |
+| Near-trip then 64 uA | 6.493 ns | 6.855 ns |
+| 64 uA then near-trip | 8.546 ns | 9.342 ns |
+| 320 then 32 uA | 3.565 ns | 5.829 ns |
+| Least high time of `hit_n` between two falls, over all runs | 3.907 ns | 4.516 ns |
+| Least time between two falls of `hit_n`, over all runs | 6.878 ns | 8.364 ns |
+| Runs whose count may be 1 or 2 | 43 of 104 | 34 of 104 |
+| Runs with two falls of `raw_n` at half supply and one count | 18 | 24 |
+| Count errors | 0 | 5 |
+
+Every count was 1 or 2, and every fall of `hit_n` was counted. Below each limit a pair counts 1, because the gain stage merges it into one fall of `raw_n`, and from the limit up it counts 2, so the count is 2 only for the pairs at or above their limit. The least high time and period of `hit_n` are the shaper's own (3.94 and 6.89 ns at tt_27C_1v80 on its bench), far above the 1.2 and 4.5 ns of the counter's constraints. The runs with two falls of `raw_n` and one count lie within 30 ps of a limit, where the second fall of `raw_n` is a runt in depth or in width.
+
+The five errors at ss_0C_1v70 are 64 uA then the near-trip pulse, 9.336 to 9.341 ns apart. There `raw_n` fell a second time at 36.4 ns, stayed under a quarter of the supply for 0.2 ns after a clean gap, and `hit_n` fell only once, although the shaper's period had ended about 5 ns before. A scratch run of the same deck alone at 9.339 and 9.342 ns (not committed) did not trip on the second pulse at all, so the second pulse sits at the trip's edge at this spacing, and the case was not reproduced or explained.
+
+The first run of the target at tt_27C_1v80 (commit ab27af4, before the pair bench had its own time-out) was stopped by signoff after 87 of the 113 transients. It held each count to the falls of `raw_n` through half supply and a quarter only, and read 9 errors (64 uA then the near-trip pulse 8.519 to 8.545 ns apart, and 320 then 32 uA at 3.562 ns), all of which the rerun with the shaper bench's rule allows as runts.
