@@ -41,7 +41,7 @@ xpncas pq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 xpncasc ncas pcas pq vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode of that unit
 xncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ narrow diode, puts the unit drains near 0.25 V
 xnpcas pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ unit on the input diode so that start-up cannot hang
-xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=4 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ two fingers of 3 sharing a drain; wide so the load cascodes keep room at ff, 85 C, 1.7 V, narrow so the PMOS units keep theirs at ss, 0 C
+xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ puts the PMOS unit drains 0.33 to 0.5 V below vdd
 
 * CLAMP LEVELS
 * A replica of the first inverter of the gain stage sits at its own switching
