@@ -38,6 +38,47 @@ Before the change (commit c271629) the ff_85C_1v70 cascode margin was -0.034 V a
 
 The attempt was taken back at commit c1ddd72. Held at every combination of 0 or 85 C and 1.7 or 1.9 V (`signoff sim sweeps/trim_hold_grid.toml trim --corner ff_85C_1v70 --samples 20`, commit 66aa734), 19 fast samples with the wider diode read +0.55 to +0.75 uA at 0 C and 1.7 V, -0.35 to +0.25 uA at 0 C and 1.9 V, -0.25 to +0.05 uA at 85 C and 1.7 V and -1.15 to -0.75 uA at 85 C and 1.9 V, outside the +-1 uA row, against -0.95 to -0.55 uA with the narrow diode (commit 0e8bb79). Sample 4 was refused as RecordError in that run: its span staircase at code -16 read 1, 0, 1 and then 4, a count that fell and then jumped by three, where the same sample in the CI run of the same commit read 1, 2, 3, 4. Its trip at that code sits on the staircase's tenth step, and the gain stage's output drives the counter without the shaper. The cause was not found. With the diode taken back (commit c1ddd72, same command), all 20 fast samples were written and held at +0.55 to +0.75, -0.35 to +0.15, -0.05 to +0.65 and -0.95 to -0.55 uA at the four combinations in the same order, as at commit 0e8bb79.
 
+## Load cascode margin, attempt 2
+
+Before the attempt we looked for what moved the held error of attempt 1 at 85 C and 1.9 V. The held error there is the pulsed trip at 85 C and 1.9 V minus the pulsed trip at the trim point (27 C, 1.8 V). The table gives a fast part without mismatch at commit 8bd20f1 on 2026-12-25. Margins and static trips are from `signoff sim signoff/channel.toml loop --corner ff_85C_1v70 --at temp=T --at vdd=V`, which runs the block schematics. The upper clamp's current was read on the same ramp at the static trip, in a scratch copy of that loop deck.
+
+| Fast part | 27 C, 1.8 V | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
+|---|---|---|---|---|---|
+| Load cascode margin | 0.124 V | 0.135 V | 0.222 V | -0.034 V | 0.049 V |
+| Static trip | 14.43 uA | 14.75 uA | 14.63 uA | 14.00 uA | 13.67 uA |
+| Upper clamp current with `x` at V_M | 1.54 uA | 1.07 uA | 1.55 uA | 1.80 uA | 2.37 uA |
+
+Two terms make up the held error at 85 C and 1.9 V:
+
+- The static trip falls 0.76 uA from the trim point, and the upper clamp takes 0.83 uA more at V_M there. Its replica units pass 0.47 to 0.52 uA with only vm minus vclh (0.38 to 0.59 V) across them, while the clamp itself has V_M (0.87 to 1.07 V) across it. At L = 0.15 um the drain-induced barrier lowering raises the clamp's current 2.3 to 4.6 times, more when hot and at high supply. In a scratch copy with the clamp's drain held at a copy of vclh (an ideal source, for diagnosis only), the clamp passed the replica unit's current at every point, and the static trip moved -0.18 to +0.21 uA from the trim point instead of -0.76 to +0.32 uA. `x` then idled 0.19 to 0.24 V above V_M instead of 0.13 to 0.16 V.
+- The load cascodes keep only 0.05 V at 85 C and 1.9 V, so `loadmid` still loads `x` a little as a pulse begins, and this holds the pulsed trip up there. At the trim point they have 0.12 V and the pulsed trip does not depend on the diode.
+
+Pulsed trips in 0.05 uA steps show the second term. They come from scratch copies of the `trip` deck in the run folders of `signoff sim signoff/channel.toml trip --corner ff_85C_1v70 --at temp=27 --at vdd=1.8` (and `--at temp=85 --at vdd=1.9`), with the staircase refined and the extracted core of each diode width.
+
+| pcas diode | Pulsed trip, 27 C, 1.8 V | Pulsed trip, 85 C, 1.9 V | Difference |
+|---|---|---|---|
+| One finger of 3 um (drawn now) | 14.825 uA | 13.975 uA | -0.85 uA |
+| Two fingers (commit ec34180) | 14.775 uA | 13.875 uA | -0.90 uA |
+| Three fingers (attempt 1, drawn as at commit 5d5c886) | 14.825 uA | 13.875 uA | -0.95 uA |
+
+On the `trip` bench the static trips at these two points moved by 0.03 uA or less between one and three fingers. `pcas` follows vdd and `x` follows V_M at about half that slope, so a wider diode raises the margin at 85 C by the same amount at 1.7 and at 1.9 V. Any diode that clears the 0.034 V missing at 1.7 V therefore removes part of the support at 1.9 V, where the narrow diode leaves the worst fast sample 0.05 uA inside the row.
+
+We tried two fingers of 3 um (commit ec34180), which gains about 0.05 V at 85 C instead of attempt 1's 0.08 V, to see whether the mismatch samples stayed inside the row. Command: `signoff sim signoff/channel.toml loop --corner NAME` at each corner, `trip` at ss_0C_1v70 and ff_85C_1v70, at commit ec34180 on 2026-12-25. Margins are V_DS minus V_DSAT at idle, at threshold code 8.
+
+| Corner | Load unit margin | Load cascode margin | Phase margin at the pulse peak | Static trip |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.138 V | 0.217 V | 57.0 deg | 14.84 uA |
+| ss_85C_1v70 | 0.097 V | 0.106 V | 56.6 deg | 14.75 uA |
+| ss_0C_1v70 | 0.086 V | 0.274 V | 57.1 deg | 14.92 uA |
+| ff_0C_1v90 | 0.189 V | 0.265 V | 60.9 deg | 14.62 uA |
+| ff_85C_1v70 | 0.191 V | 0.018 V | 62.2 deg | 13.99 uA |
+
+The lowest phase margin of the loop bench, at the code 0 peak with a +3 uA pedestal, was 53.0 deg at tt_27C_1v80. The `trip` bench put the pulsed trip at code 8 at 17.63 uA at ss_0C_1v70 and 14.88 uA at ff_85C_1v70, against 17.38 uA (attempt 1's record) and 15.38 uA (same command at commit 8bd20f1) with the drawn diode, so it moved as in attempt 1. The input resistance at ff_85C_1v70 was 276.8 Ohm on the channel's `rin` bench and on the core's own `rin_core` bench (`signoff sim signoff/frontend.toml rin_core --corner ff_85C_1v70`). The drawn core passed DRC and LVS (`signoff run signoff/frontend.toml --only drc,lvs`).
+
+Held at every combination of 0 or 85 C and 1.7 or 1.9 V (`signoff sim sweeps/trim_hold_grid.toml trim --corner ff_85C_1v70 --samples 20 -j 2`, commit ec34180, 20 min of CPU), all 20 fast samples were written within six staircases at codes 0 to +10. They read +0.55 to +0.85 uA at 0 C and 1.7 V, -0.35 to +0.15 uA at 0 C and 1.9 V, -0.25 to +0.15 uA at 85 C and 1.7 V and -1.05 to -0.65 uA at 85 C and 1.9 V. Samples 5, 9 and 11 read -1.05 uA, outside the +-1 uA row, against -0.85 to -0.95 uA for the same samples on the drawn diode (commit c1ddd72). The same grid at ss_0C_1v70 (`--corner ss_0C_1v70`, same commit, 17 min of CPU) wrote all 20 slow samples at codes -8 to 0 and held them at +0.45 to +0.65, -0.25 to -0.05, +0.05 to +0.45 and -0.45 to -0.15 uA in the same order, close to the drawn diode's grid at commit 0e8bb79.
+
+The attempt was taken back at commit c4db988.
+
 ## Half step
 
 Command: `make half-step`, at commit 0896947 on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
