@@ -122,7 +122,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 ## Load cascodes
 
 - **Load cascodes in triode at ff, 85 C, 1.7 V, attempt 1.** The `pcas` diode (one finger, W=3 L=4 at 2 uA) holds the PMOS unit drains 0.33 to 0.5 V below vdd, and with `x` idling 0.2 V above V_M the load cascodes sit 0.034 V inside triode there, which puts the 92 fF of `loadmid` onto `x` as a pulse begins. Widening the diode to three fingers of 3 um lifted `pcas` and every unit drain by about 0.08 V, and the cascodes kept 0.046 V at that corner and the load units 0.063 V at ss_0C_1v70. It also lowered the fast hot corner's pulsed trip by 0.5 uA and raised the slow cold one's by 0.25 uA, and trimmed fast parts held at 85 C and 1.9 V then read -1.15 to -0.75 uA, outside the +-1 uA row (20 samples, recorded runs). The diode is back at one finger, and the margin stays listed.
-- **Load cascodes in triode at ff, 85 C, 1.7 V, attempt 2.** Two fingers of 3 um in the `pcas` diode gave the cascodes 0.018 V there and left the load units 0.086 V at ss_0C_1v70, but trimmed fast parts held at 85 C and 1.9 V read -1.05 to -0.65 uA, three of 20 outside the +-1 uA row (recorded runs). The cause is that of attempt 1. Held at 85 C and 1.9 V, a fast part's static trip lies 0.76 uA below the trim point's, because the upper clamp has V_M across it and, through drain-induced barrier lowering at L = 0.15 um, passes 1.5 to 2.4 uA at V_M where its replica units pass 0.5 uA. The cascodes' thin margin there (0.05 V) makes up part of this through the charge of `loadmid`. `pcas` follows vdd and `x` follows V_M, so any diode wide enough for 1.7 V raises the margin at 1.9 V as much and takes that part away. The diode is back at one finger. The clamp's drift has to come down before the margin can be given. With the clamp's drain held at vclh in a scratch deck, the static trip moved only -0.18 to +0.21 uA over the hold grid, but `x` idled up to 0.08 V higher at ff, 85 C, 1.7 V, which the cascodes would then have to find as well.
+- **Load cascodes in triode at ff, 85 C, 1.7 V, attempt 2.** Two fingers of 3 um in the `pcas` diode gave the cascodes 0.018 V there and left the load units 0.086 V at ss_0C_1v70, but trimmed fast parts held at 85 C and 1.9 V read -1.05 to -0.65 uA, three of 20 outside the +-1 uA row (recorded runs). The cause is that of attempt 1. Held at 85 C and 1.9 V, a fast part's static trip lies 0.76 uA below the trim point's, because the upper clamp has V_M across it and, through drain-induced barrier lowering at L = 0.15 um, passes 1.5 to 2.4 uA at V_M where its replica units pass 0.5 uA. The cascodes' thin margin there (0.05 V) makes up part of this through the charge of `loadmid`. `pcas` follows vdd and `x` follows V_M, so any diode wide enough for 1.7 V raises the margin at 1.9 V as much and takes that part away. The diode is back at one finger. The clamp's drift has to come down before the margin can be given. With the clamp's drain held at vclh in a scratch deck, the static trip moved only -0.18 to +0.21 uA over the hold grid, but `x` idled up to 0.08 V higher at ff, 85 C, 1.7 V, which the cascodes would then have to find as well. Longer clamps cut the drift the same way but leave vclh no room at ss_0C_1v70 (9 mV at L = 0.25 um).
 
 ## Counter clock
 

@@ -79,6 +79,8 @@ Held at every combination of 0 or 85 C and 1.7 or 1.9 V (`signoff sim sweeps/tri
 
 The attempt was taken back at commit c4db988.
 
+Longer clamps would cut the drift but have no room. In scratch copies of the loop deck (commit c4db988) with the upper clamp and its four replica units at L = 0.25 um, a fast part's static trip stayed within -0.21 to +0.01 uA of the trim point's at 0 C and 1.7 V and at 85 C and either supply. But `x` idled 0.23 to 0.26 V above V_M, which put the load cascodes 0.110 V inside triode at ff, 85 C, 1.7 V, and at ss_0C_1v70 vclh fell to 9 mV, where the replica's sink is starved (0.12 uA a unit against 0.44 uA as drawn). At L = 0.5 um vclh reached 4 mV on a fast part at 0 C and 1.7 V.
+
 ## Half step
 
 Command: `make half-step`, at commit 0896947 on 2026-12-24. The train at all five corners and the typical sequence ran with the maximum step at 25 ps, half of the 50 ps in CI. The train counted 12 at every corner and the typical sequence gave 6, 4 and 4, as in CI.
