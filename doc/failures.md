@@ -128,6 +128,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **No floor under the counter's clock.** The gain stage's output could fall twice 3.08 ns apart (a small pulse that barely trips, then a large one, at ss_0C_1v70) and, at the pair limit, stay high between the falls for a time that closes smoothly to zero. The flip-flops need 3.50 ns and 0.53 ns at the slow Liberty corner. A hit shaper was designed and drawn to sit between the gain stage and the counter, with the counter's constraints written at its guaranteed period and high time. Drawn, it draws 52 to 62 uA at 100 MHz, which would put the channel over its power row, so it is not yet placed, and the counter is still clocked by the gain stage (section Hit shaper below, and the pending list).
 - **Clock tree on the shaper's clock.** With the counter clocked at the shaper's 4.5 ns period, a clock tree of clkbuf_2 in place of clkbuf_8 saved 0.011 mW of the channel's power at typical, room that the shaper needed. Clocked by the gain stage, the same tree narrowed the clock pulse at the flip-flops by a further 0.06 ns, so the tree stays clkbuf_8 until the shaper is placed.
+- **Clock tree and port buffers switching at the hit rate.** Once the shaper was placed, the routed counter still held three clkbuf_2 on `hit_n` and a clkdlybuf4s15_1 on each of its six other ports. In a scratch deck of the routed counter alone at 100 MHz (tt_27C_1v80, not committed) the counter drew 20.9 uA with them and 12.9 uA with `hit_n` on the four clock pins and no port buffers, against about 2 uA more in the shaper's output stage for the clock pins' load. The flow now leaves out the clock tree step and the port buffers. The pulse-width slack at the slow Liberty corner fell from 0.566 to 0.33 ns, because the clock pins now see the shaper's own edges.
 - **Pair limits read from a clipped pulse.** The pair deck made its two pulses with one periodic source whose period was shorter than the pulse, so ngspice cut the first pulse's fall when the second began and the two currents never added. The limits it recorded were about 0.1 ns short. The deck now sums two sources, and the limits and everything taken from them were rerun.
 - **Counter simulated without its wiring.** The transistor benches ran the routed counter's cells with no routed capacitance. `scripts/counter_spice.py` now adds each net's total capacitance from the flow's SPEF (1 to 9 fF a net).
 
@@ -156,6 +157,14 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Tracks in met2 or spread apart.** Tracks in met2 over met1 landings raised the wiring from 43.8 to 46.0 fF, because the via stacks and the 0.40 um pitch cost more than met2 saves. Spreading long neighbouring tracks over two spare tracks took 1.7 fF of coupling off but added 3.2 fF, and a wider pitch also added more than it took off, because every gate line crosses the whole channel in poly. The tracks stay in met1 at the least pitch, 0.14 um wide between landings, and the placement weighs the channel's density.
 - **Series pairs placed apart.** With the partners of each gate column fixed in netlist order, the annealing left `xrb1` and `xrb2` 23 um apart, and their middle node alone carried 6 fF. The placement now exchanges partners between columns and weighs such a node three times, so every node between just two devices in series now lies in a shared diffusion.
 - **Row-pair shaper.** Drawn as one NMOS and PMOS row pair with its nets in li1 and a met1 channel, the shaper's signal nets carry 39 fF instead of 124 fF, and it draws 42.6 uA at tt_27C_1v80 instead of 57.4 uA (recorded runs, layout of commit 5628a2b). That is still above the row, so the schematic's own current has to come down as well.
+- **Supply current of the row-pair shaper.** With 39 fF of wiring the shaper still drew 42.6 uA at 100 MHz, and placed in the channel it took the train to 0.850 mW (the shaper of commit befa6ed). Its timer units, shortened to 1.5 um, drew 12 uA all the time, the hit inverter added a net that switched with every fall, and the response and pending stages were sized for the old wiring. The units are back at L 2 and 4 um, f drives the timers and the hand-over, and the detectors and response stages are smaller. Drawn, the shaper now draws about 35 uA into the four clock pins at tt_27C_1v80, and the channel 0.79 mW (recorded runs).
+- **Ready ramp waiting for its switch.** With `db` parked at vdd, the NMOS switch into `b` passed nothing until the unit had pulled `db` down by one threshold, about 1 ns at tt_27C_1v80 that moved with the process, and the rise of `hit_n` lifted `b` 0.15 V above vdd through the precharge device's gate. A pair of PMOS switches, which need no parking, was tried first: with body effect they stopped conducting near the detector's threshold at ss_0C_1v70 and `ready` never came. A PMOS parking `db` at a level from an lvt follower at vdd turned off at ss_0C_1v70, so `db` fell to 0 V and dumped `b` at the start of the ramp. Two lvt followers from vdd, gated by `f` and by `ready`, now hold `db` where the switch holds it, and the precharge device gated by `hit_n` sits at the vdd end of the stack.
+- **Timers estimated with lumped wiring.** With 1.2 fF on every net the schematic gave a period of 5.8 ns at tt_27C_1v80, and drawn the same sizes gave 7.4 to 8.1 ns, because `rst_n`, `ready` and `f` carry 4 to 7 fF of drawn wiring and the minimum detectors switch slowly into it. The units were raised to 3.3 and 3 uA instead.
+- **Narrow units at half length.** A pbias unit of W 2.2 and L 2 gave 2.7 uA instead of 2.2 uA, and an nbias unit of W 1.05 and L 2 gave 1.6 to 1.8 uA instead of 2.1 uA, which stretched the high time to 5.5 ns at ss_0C_1v70. The nbias unit is back at L 4 um. The pbias unit keeps L 2 um, which halves its drain on `a`, at 3.3 uA.
+- **Two unit fingers placed apart.** A unit drawn as two fingers about one drain was meant to halve the drain on `da`, but the placement put the fingers apart and `da` carried 3.6 fF of wiring. The units are single fingers.
+- **Runts lost with a narrower pending set.** With the set stack of `p` and the NAND driving `p_n` at 1 um, a full-height runt of 0.24 ns and a 0.3 ns runt to 0.6 of the supply were not served at ss_0C_1v70 on the drawn shaper. Both are 1.5 um again, as the earlier note on this runt found.
+- **Low time on slow cold parts with mismatch, again.** With the low timer's switch at minimum, the ramp on `a` bent over below the detector's threshold on 7 of 20 mismatch samples at ss_0C_1v70, the least low time spread from 3.65 to 6.89 ns, and those samples lost falls behind the long period. The switch is 1.5 um wide again.
+- **NMOS followers on vdd in the row layout.** The row-pair drawing took every supply strip to the rail on its own row, and the drain of an NMOS follower on vdd broke that. Such a strip now reaches a channel track, which also lands on the nearest vdd strip of the PMOS row.
 
 ## Shaper in the channel
 
