@@ -552,15 +552,18 @@ Every row holds at typical except power. The drawn shaper draws about 57 uA at 1
 
 ### Model with its shaper
 
-Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/place_model`, at commit ab27af4, 6.7 min on one core. The bench runs the shaper's own bench at the corner on the extracted shaper and takes the model's `t_low` and `t_high` from its least low and least high time, 2.917 and 3.936 ns, as the shaper's own configuration gave. `tau_shaper` (0.127 ns) is fitted to the 0.483 ns from `raw_n` to `hit_n` of the transistor channel on the 48 uA step.
+Commands: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/place_model` at commit ab27af4, and the same at ss_0C_1v70 (`--out build/signoff/place_model_ss`) at commit 9f28b2d, about 7 min each on one core. The bench runs the shaper's own bench at the corner on the extracted shaper and takes the model's `t_low` and `t_high` from its least low and least high time, which equal what the shaper's own configuration gave. `tau_shaper` is fitted to the time from `raw_n` to `hit_n` of the transistor channel on the 48 uA step.
 
-| Figure | Transistors | Model | Difference |
-|---|---|---|---|
-| Delay at 32 uA (the row) | 2.682 ns | 2.657 ns | 0.025 ns |
-| Delay at 20 uA | 3.232 ns | 3.078 ns | 0.154 ns |
-| Delay at 64 uA | 2.429 ns | 2.439 ns | 0.010 ns |
-| Static trip and release on the ramp | 14.833 and 12.637 uA | 14.831 and 12.642 uA | -0.002 and +0.005 uA |
-| Pulsed trip | 16.316 uA | 16.016 uA | -0.30 uA |
+| Figure | tt_27C_1v80, transistors | tt_27C_1v80, model | ss_0C_1v70, transistors | ss_0C_1v70, model |
+|---|---|---|---|---|
+| `t_low` and `t_high` from the shaper's bench | 2.917 and 3.936 ns | | 3.785 and 4.565 ns | |
+| `raw_n` to `hit_n` on the step | 0.483 ns | 0.483 ns (`tau_shaper` 0.127 ns) | 0.656 ns | 0.656 ns (`tau_shaper` 0.146 ns) |
+| Delay at 32 uA (the row) | 2.682 ns | 2.657 ns | 3.334 ns | 3.336 ns |
+| Delay at 20 uA | 3.232 ns | 3.078 ns | 4.371 ns | 4.344 ns |
+| Delay at 64 uA | 2.429 ns | 2.439 ns | 2.935 ns | 2.926 ns |
+| Pulsed trip | 16.316 uA | 16.016 uA | 17.573 uA | 17.981 uA |
+
+The delay error of the row is 0.025 ns at tt_27C_1v80 and 0.002 ns at ss_0C_1v70, against 0.7 ns. The model's own static trip and release on the ramp are within 0.005 uA of the transistors' at both corners.
 
 ### Shaper search
 
