@@ -14,10 +14,10 @@ set_input_transition 0.2 [all_inputs]
 
 # hit_n edges from the shaper at the counter's pin, which carries the four
 # clock pins with no tree, 20 to 80 %, worst over the five corners of the
-# extracted channel (response bench, no mismatch): rise 0.278 ns and fall
-# 0.167 ns, both at ss_85C_1v70.
-set_input_transition -rise 0.28 [get_ports hit_n]
-set_input_transition -fall 0.17 [get_ports hit_n]
+# extracted channel (response bench, no mismatch): rise 0.283 ns at
+# ss_0C_1v70 and fall 0.171 ns at ss_85C_1v70.
+set_input_transition -rise 0.29 [get_ports hit_n]
+set_input_transition -fall 0.18 [get_ports hit_n]
 set_load 0.01 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
