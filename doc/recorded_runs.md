@@ -559,6 +559,53 @@ We count the wiring as every capacitor of build/extracted/hit_shaper.spice (`sig
 
 The same script was run on two edited copies of the schematic, which were not kept. With every 1 um wide device at 0.42 um and the units at W = 4, L = 4 (`xua`) and W = 2, L = 4 (`xub`), the cell was 43.7 x 10.2 um with 41.2 fF of wiring, DRC clean and LVS matched. Without `xka1` and `xka2` it was 36.6 x 11.3 um with 38.1 fF, DRC clean and LVS matched.
 
+## Hit shaper for the channel's power row
+
+The runs in the section after this one were made with the shaper of commit befa6ed, which took the channel to 0.850 mW. The shaper was then resized for its row-pair drawing (timer units at 3.3 and 3 uA with L 2 and 4 um, `f` driving the timers and the hand-over, the ready timer's drain parked by two lvt followers, smaller detectors and response stages), and the counter lost its clock tree and port buffers, so that the shaper drives the four clock pins itself. The runs below are on that shaper, drawn (41.3 x 8.1 um, 384 um2, 38.6 fF of wiring on its signal nets summed from `build/extracted/hit_shaper.spice` by a scratch script) and extracted, at commit 488dc97 on 2026-12-25. DRC, LVS and pex were clean (`signoff run signoff/hit_shaper.toml --only drc,lvs,pex`).
+
+### Shaper bench
+
+Command: `signoff sim signoff/hit_shaper.toml shaper --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 -j 1 --out build/signoff/fin_sh`. The bench loads `hit_n` with 19.2 fF, the four clock pins (at most 7.74 fF over the kit's Liberty corners), the counter's own 6.5 fF of routed wire and 5 fF of route.
+
+| Corner | Least period | Greatest period | Least high time | Least low time | Delay | Supply at 100 MHz | Count errors |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 6.30 ns | 6.40 ns | 2.58 ns | 3.72 ns | 0.60 ns | 34.9 uA | 1 |
+| ss_85C_1v70 | 6.93 ns | 7.04 ns | 2.60 ns | 4.31 ns | 0.78 ns | 33.1 uA | 1 |
+| ss_0C_1v70 | 7.41 ns | 7.56 ns | 2.89 ns | 4.52 ns | 0.83 ns | 32.2 uA | 1 |
+| ff_0C_1v90 | 5.78 ns | 5.85 ns | 2.54 ns | 3.25 ns | 0.48 ns | 37.9 uA | 0 |
+| ff_85C_1v70 | 5.63 ns | 5.71 ns | 2.33 ns | 3.30 ns | 0.56 ns | 35.0 uA | 1 |
+
+Each count error is the pair of falls 0.7 ns apart (case 14), which counts 1.
+
+With 20 mismatch samples (`signoff sim signoff/hit_shaper.toml shaper --corner ff_85C_1v70 --samples 20 -j 2 --out build/signoff/sh_mc2_ff85`, and the same at ss_0C_1v70):
+
+| Figure | ff_85C_1v70 | ss_0C_1v70 |
+|---|---|---|
+| Least period | 5.26 to 5.91 ns (sigma 0.15 ns) | 6.80 to 8.10 ns (sigma 0.31 ns) |
+| Greatest period | 5.34 to 5.98 ns | 6.94 to 8.23 ns |
+| Least high time | 2.09 to 2.48 ns | 2.72 to 3.05 ns |
+| Delay | 0.546 to 0.570 ns | 0.807 to 0.846 ns |
+| Supply at 100 MHz | 34.6 to 35.4 uA | 32.0 to 32.6 uA |
+| Count errors | 1 in every sample | 1 or 2 |
+
+The locked 4.5 ns holds with 0.76 ns to spare at the fast corner, and the slowest period stays under the 10 ns of the 100 MHz train.
+
+Before the low timer's switch was widened again (commit 928be37, switch at minimum and unit at 2.7 uA), the same runs gave 4.92 to 5.62 ns at ff_85C_1v70, but 6.50 to 9.74 ns at ss_0C_1v70 with up to 7 count errors, because the ramp on `a` bent over below the detector's threshold on some samples (design failures).
+
+### Channel with the shaper and no clock tree
+
+Commands: `signoff sim signoff/channel.toml train response --corner tt_27C_1v80 -j 1 --out build/signoff/fin_tt` and `signoff sim signoff/channel.toml response --corner ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 0 -j 1 --out build/signoff/fin_resp`, at commit 488dc97, with the routed counter of that commit (no clock tree, no port buffers).
+
+| Corner | Response delay | Fall of `hit_n`, 20 to 80 % | Rise of `hit_n`, 20 to 80 % |
+|---|---|---|---|
+| tt_27C_1v80 | 2.791 ns | 0.133 ns | 0.233 ns |
+| ss_85C_1v70 | 3.460 ns | 0.171 ns | 0.255 ns |
+| ss_0C_1v70 | 3.515 ns | 0.165 ns | 0.283 ns |
+| ff_0C_1v90 | 2.340 ns | 0.109 ns | 0.212 ns |
+| ff_85C_1v70 | 2.785 ns | 0.126 ns | 0.219 ns |
+
+The 100 MHz train counted 12 and the channel drew 0.793 mW at tt_27C_1v80, against the 0.8 mW row. The constraints take `hit_n`'s input transition from the worst edges above (0.29 ns rising, 0.18 ns falling).
+
 ## Hit shaper in the channel
 
 The drawn shaper is placed between the core's `raw_n` and the counter's `hit_n`, with 5 fF of estimated route on each side. The counter is routed with its clock at the waveform that the shaper's rows guarantee (4.5 ns period, 1.2 ns high time) and a clock tree of clkbuf_2. The runs below are on the extracted core and shaper and the routed counter, without mismatch, on 2026-12-25.
