@@ -9,7 +9,7 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
              |                                 |
   thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
-                              |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
+                              |                x --+--[inv]--[inv]-- raw_n --[hit shaper]-- hit_n --> [counter] --> count[3:0]
   detector ----- in ----------+-------- M1     |   |                              ^    ^
   (2 pF, sinks)   |                     | g   [upper and lower clamps of x,    inhibit rst_n
                   |          +---[feedback amp]   levels from an inverter replica]
@@ -23,19 +23,19 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 | Gain stage | `circuits/gain_stage.sp` | x raw_n fire vdd vss |
 | Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vdd vss |
 | Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias raw_n nbias ncas pbias pcas vdd vss |
-| Hit shaper (drawn, not yet placed in the channel) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
+| Hit shaper (drawn) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
 | Threshold DAC | `circuits/threshold_dac.sp` | out b3 b2 b1 b0 pbias pcas vdd vss |
 | Trim DAC | `circuits/trim_dac.sp` | out t4 t3 t2 t1 t0 nbias ncas pbias pcas vdd vss |
 | Counter | `rtl/counter.sv` | hit_n inhibit rst_n count[3:0] |
 | Channel | `circuits/channel.sp` | in vref ibias thr3..thr0 trim4..trim0 inhibit rst_n count3..count0 vdd vss |
 
-The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The core's output is the gain stage's `raw_n`, which the channel wires to the counter's clock `hit_n`. The hit shaper is meant to sit between them: it serves each fall of `raw_n` with one clock pulse of a guaranteed least low and high time and holds one further fall pending while it is busy. It is drawn and signed off on its own rows, but it is not placed yet, because drawn it draws more current than the channel's power row leaves (see Results). The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
+The trim code is two's complement, so the trim current is -4 t4 + 2 t3 + t2 + 0.5 t1 + 0.25 t0 uA, and a positive code raises the trip. The core's output is the gain stage's `raw_n`, and the hit shaper between it and the counter's clock `hit_n` serves each fall of `raw_n` with one clock pulse of a guaranteed least low and high time, and holds one further fall pending while it is busy. The shaper drives the counter's four clock pins directly, with no clock tree. The counter counts on the falling edge of `hit_n`, holds while `inhibit` is high, clears while `rst_n` is low and saturates at 15.
 
 ## Results
 
 The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py`, and every channel bench simulates its extracted netlist, with the DACs as schematics and the counter as the routed netlist of the OpenROAD flow with its routed wiring. The log of each run shows this: its `cells.spice` begins the core with "frontend, extracted by Magic". signoff still labels the channel's rows "met on the schematic", because the DACs and the counter are not drawn with the core. The loop bench is the exception: it opens the loop inside the core, so it runs on the block schematics with the extracted wiring of each net lumped to ground.
 
-The hit shaper is drawn by `layout/hit_shaper.py` and signed off on its own configuration, but it is not placed in the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz (commit befa6ed, notes Recorded runs), which would take the channel's power at typical from 0.761 mW to about 0.86 mW, over the 0.8 mW row. The counter is therefore clocked by the gain stage, and the clock pulse width row of the counter is open (pending list).
+The hit shaper is drawn by `layout/hit_shaper.py`, signed off on its own configuration, and placed in the channel as a second drawn leaf, so every channel bench also simulates its extracted netlist. The counter's constraints clock it at the 4.5 ns period and 1.2 ns high time that the shaper's rows guarantee.
 
 The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 49b7bed on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's and the shaper's configurations and SIGNOFF OPEN for the channel's, whose one failing row, `counter_pulse_width_slack`, stands in the pending list. It caught all four planted faults, ran 514 unit tests (17 listed misses) and took 1,178 s on 8 cores. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
@@ -92,7 +92,7 @@ Each bench simulates one of three counter netlists:
 
 | Counter netlist | Benches |
 |---|---|
-| Routed netlist of the OpenROAD flow (`build/counter/counter.spice`, typed out by `scripts/counter_spice.py` from the flow's `6_final.v`; 20 cells of synthesis, three clkbuf_8 in the clock tree, a clkdlybuf4s15_1 on each other port) | `channel`, `train`, `response`, `rin`, `loop`, `trip`, `overload`, `pedestal`, and the recorded `pair`, `low_codes`, `train_flat_top`, `inhibit_sweep` |
+| Routed netlist of the OpenROAD flow (`build/counter/counter.spice`, typed out by `scripts/counter_spice.py` from the flow's `6_final.v`; the 20 cells of synthesis, with no clock tree and no port buffers) | `channel`, `train`, `response`, `rin`, `loop`, `trip`, `overload`, `pedestal`, and the recorded `pair`, `low_codes`, `train_flat_top`, `inhibit_sweep` |
 | RTL through d_cosim (`build/counter/counter_cosim.so`, built by Verilator) | `trim`, `model` and the model's recorded runs, and the model-driven part of `counter` |
 | RTL and routed netlist in Verilator and Icarus | `counter` (self-checking bench and reset test) |
 
@@ -117,16 +117,16 @@ The project's sign-off is the `signoff` command installed on the machine. Only a
 | Icarus Verilog | reset test of the RTL and the routed netlist | Debian package, installed when missing |
 | OpenVAF | Verilog-A model (`make model`) | comes with the machine; checked |
 | Magic, netgen and KLayout | DRC, LVS and extraction inside `signoff` | come with the machine; checked |
-| klayout Python module in `$PYTHON_EXE` | `layout/frontend.py` and the routed counter's picture | comes with the machine; checked |
+| klayout Python module in `$PYTHON_EXE` | `layout/frontend.py`, `layout/hit_shaper.py` and the routed counter's picture | comes with the machine; checked |
 | Python 3 with venv, make, patch | the project's scripts; packages pinned in `requirements.txt` go into `build/venv` | make and patch are Debian packages, installed when missing |
 
 ```
 make          # builds the venv, the routed counter, the model and the layout, then runs the channel and response benches at typical
-make layout   # draws the core into build/layout/frontend.gds
+make layout   # draws the core and the hit shaper into build/layout/
 make test     # unit tests, then signoff run on signoff/frontend.toml, signoff/hit_shaper.toml and signoff/channel.toml, then prints signoff/pending
 make plots    # reruns the datasheet's curves and redraws the PNG plots in doc/
 ```
 
-`make test` is the command that CI runs, after `make setup counter`. The recorded sweeps (`trim-hold-grid`, `pulse-pair`, `pulse-pair-model`, `low-codes`, `train-flat-top`, `trim-dead-bit`, `count-loss`, `model-amplitude`, `inhibit-sweep`, `extra-benches`, `half-step`, `pedestal-start`, `crossings`, `loop-trim`) are make targets whose results are in the notes Recorded runs rather than in CI. `make plots` installs matplotlib (pinned in `requirements-plots.txt`) into the same venv.
+`make test` is the command that CI runs, after `make setup counter`. The recorded sweeps (`trim-hold-grid`, `pulse-pair`, `shaper-search`, `pulse-pair-model`, `low-codes`, `train-flat-top`, `trim-dead-bit`, `count-loss`, `model-amplitude`, `inhibit-sweep`, `extra-benches`, `half-step`, `pedestal-start`, `crossings`, `loop-trim`) are make targets whose results are in the notes Recorded runs rather than in CI. `make plots` installs matplotlib (pinned in `requirements-plots.txt`) into the same venv.
 
 The machine's own `python3` shares site-packages with the interpreter that `signoff` uses, so nothing is installed into it.

@@ -251,7 +251,7 @@ Long Poisson trains through the model and the counter (2,000 pulses a point, amp
 
 ## Counter
 
-The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate kept as its own module and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`). The routed netlist has the 20 cells of synthesis, three clkbuf_8 in the clock tree on `hit_n` and a clkdlybuf4s15_1 on each of the six other ports. `make counter` adds each routed net's capacitance from the flow's SPEF (1 to 9 fF a net) to the netlist that the transistor benches simulate. Every transistor bench simulates this routed netlist, except the trim and model benches, which read the RTL through d_cosim.
+The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate kept as its own module and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`). The routed netlist has the 20 cells of synthesis and nothing else. The flow leaves out its clock tree step and the port buffers, because a tree and buffers on four flip-flops only switch at the hit rate, so `hit_n` from the shaper reaches the four clock pins on one net. `make counter` adds each routed net's capacitance from the flow's SPEF (1 to 9 fF a net) to the netlist that the transistor benches simulate. Every transistor bench simulates this routed netlist, except the trim and model benches, which read the RTL through d_cosim.
 
 ![Routed counter](counter_layout.png)
 
@@ -265,11 +265,11 @@ The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate ke
 | Route and antenna violations | 0 and 0 | CI, commit 49b7bed |
 | `inhibit` edge swept across a `hit_n` fall in 10 ps steps at counts 7 and 15 | only n or n+1 | `make inhibit-sweep`, commit 18d3156 |
 
-The constraints clock the counter on the fall of `hit_n` every 5 ns with a high time of 0.39 ns, the high time that two equal pulses at the pair limit leave. Neither figure is a bound. Pairs of unequal pulses make `hit_n` fall 2.34 ns apart at tt_27C_1v80 and 2.63 ns at ss_0C_1v70, against the 3.50 ns that the routed counter needs at the slow Liberty corner, and close to a pair limit `hit_n` can stay high for as little as 0.055 ns (`make pulse-pair`, commit 7423379). Every such pair counted 1 or 2, and the Gray state lets an undecided flip-flop give only n or n+1, but the cell is not characterised there. The hit shaper is the fix, and its constraints would be a 4.5 ns period and a 1.2 ns high time. `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
+The constraints clock the counter on the fall of `hit_n` every 4.5 ns with a high time of 1.2 ns, exactly the least period and least high time that the shaper's rows guarantee at every corner over mismatch, and take `hit_n`'s input transition from the shaper's worst edges into the clock pins (0.29 ns rising, 0.18 ns falling). `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
 
 ## Hit shaper
 
-The hit shaper is a drawn leaf meant to sit between the gain stage's output `raw_n` and the counter's clock `hit_n`. It serves each fall of `raw_n` with one clock pulse: `hit_n` falls, stays low for at least T_low, rises and stays high for at least T_high. A fall that arrives while `hit_n` is held is kept pending and served when T_high ends, so only a third fall inside one served period is lost, and a `raw_n` that stays low counts once. The output latch reaches `hit_n` only through a metastability filter, so a latch left near its balance point by a runt holds `hit_n` where it is until it has resolved. T_low and T_high come from a bias unit into each timing node, and the low timer ramps up to its detector while the ready timer ramps down to a like one, so their sum follows the supply rather than the threshold.
+The hit shaper is a drawn leaf between the gain stage's output `raw_n` and the counter's clock `hit_n`. It serves each fall of `raw_n` with one clock pulse: `hit_n` falls, stays low for at least T_low, rises and stays high for at least T_high. A fall that arrives while `hit_n` is held is kept pending and served when T_high ends, so only a third fall inside one served period is lost, and a `raw_n` that stays low counts once. The output latch reaches `hit_n` only through a metastability filter, so a latch left near its balance point by a runt holds `hit_n` where it is until it has resolved. T_low and T_high come from a bias unit into each timing node, and the low timer ramps up to its detector while the ready timer ramps down to a like one, so their sum follows the supply rather than the threshold. The shaper drives the counter's four clock pins directly, with no clock tree.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -278,18 +278,18 @@ The hit shaper is a drawn leaf meant to sit between the gain stage's output `raw
 | `nbias`, `pbias` | input | gate lines of the core's 2 uA NMOS and PMOS units |
 | `vdd`, `vss` | supply | 1.7 to 1.9 V, ground |
 
-The shaper is not placed in this version of the channel. Drawn and extracted it draws 52.6 to 62.4 uA at 100 MHz, which would take the channel's power at typical from 0.761 mW (CI, commit 49b7bed) to about 0.86 mW, over the 0.8 mW row, so the counter is still clocked by the gain stage (section Counter). The shaper's own configuration is signed off in CI: its bench drives it from a copy of the gain stage's output inverter with runts of swept width and height, pairs and three falls at swept spacing, a long low and a 100 MHz train.
+Its bench drives it from a copy of the gain stage's output inverter with runts of swept width and height, pairs and three falls at swept spacing, a long low and a 100 MHz train, and loads `hit_n` with the four clock pins and their route (19.2 fF).
 
-| Figure | Row or budget | Drawn, tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
+| Figure | Row or budget | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
 |---|---|---|---|---|---|---|
-| Least period between falls of `hit_n` | at least 4.5 ns (row) | 6.89 ns | 7.62 ns | 8.40 ns | 6.36 ns | 6.08 ns |
-| Greatest period | at most 6.0 ns | 7.08 ns | 7.87 ns | 8.67 ns | 6.52 ns | 6.24 ns |
-| Least high time | at least 1.2 ns (row) | 3.94 ns | 4.06 ns | 4.56 ns | 3.80 ns | 3.44 ns |
-| Delay from `raw_n` to `hit_n` | at most 0.3 ns | 0.451 ns | 0.578 ns | 0.610 ns | 0.360 ns | 0.430 ns |
-| Supply at 100 MHz | at most 10 uA | 57.4 uA | 54.4 uA | 52.6 uA | 62.4 uA | 57.8 uA |
-| Cases off the pending rule | 0 | 1 | 1 | 1 | 0 | 0 |
+| Least period between falls of `hit_n` | at least 4.5 ns (row) | 6.30 ns | 6.93 ns | 7.41 ns | 5.78 ns | 5.63 ns |
+| Greatest period | at most 6.0 ns | 6.40 ns | 7.04 ns | 7.56 ns | 5.85 ns | 5.71 ns |
+| Least high time | at least 1.2 ns (row) | 2.58 ns | 2.60 ns | 2.89 ns | 2.54 ns | 2.33 ns |
+| Delay from `raw_n` to `hit_n` | at most 0.3 ns | 0.60 ns | 0.78 ns | 0.83 ns | 0.48 ns | 0.56 ns |
+| Supply at 100 MHz | at most 10 uA | 34.9 uA | 33.1 uA | 32.2 uA | 37.9 uA | 35.0 uA |
+| Cases off the pending rule | 0 | 1 | 1 | 1 | 0 | 1 |
 
-These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch, with 40 ns after the last event of each case (commit befa6ed). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 8.05 to 10.21 ns at ss_0C_1v70 and 5.78 to 6.43 ns at ff_85C_1v70 (same commit). In CI (commit 49b7bed) the least period over 20 samples at tt_27C_1v80 was 6.58 to 7.32 ns and the least high time 3.73 to 4.22 ns. The drawn cell is 62.5 by 14.9 um and carries about 160 fF of signal wiring, against 2 to 4 fF of devices a net, which is what makes it slower and hungrier than its schematic. A layout with local routing, or logic with fewer nets, is the next step.
+These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch (commit 488dc97). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 5.26 to 5.91 ns at ff_85C_1v70 and 6.80 to 8.10 ns at ss_0C_1v70, and the least high time 2.09 to 2.48 ns and 2.72 to 3.05 ns (same commit). The greatest period, the delay and the supply miss the plan's budgets. The channel's power row holds with the shaper at 0.793 mW at typical (recorded runs), and the response row with its delay. The drawn cell is 41.3 by 8.1 um, one NMOS and one PMOS row about a met1 channel, with 38.6 fF of wiring on its signal nets.
 
 ![Drawn hit shaper](hit_shaper_layout.png)
 
