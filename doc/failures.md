@@ -95,6 +95,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Charge at x fitted on the pulsed trip.** Taking `c_x` from the pulsed trip put the model's pulsed trip on the transistors', but with the drawn shaper's 0.7 to 1 ns in the delay the gate fit pushed `c_x` down to 8 fF at ss_0C_1v70 and left 0.85 ns of error at 20 uA. Fitting the gate on `raw_n` instead could not reach the 24 uA step's delay, and then `c_x` could not reach the pulsed trip at all. `c_x` is fitted on the step's crossing of V_M again, the shaper's delay is a term of its own, and the pulsed trip is printed as a check (0.34 uA low at tt_27C_1v80, 0.40 uA high at ss_0C_1v70).
 - **Overshoot of x not followed.** On the transistors `x` overshoots its idle level by 45 to 150 mV after a pulse and comes back over several ns, because the dropped load unit's drain charges up while it is off. A near-trip pulse after a 64 uA one then needed 8.2 ns (tt_27C_1v80) where the model counted it from 6.1 ns. The model now gives that charge back to `x` on release. One time constant does not follow the slow tail, so `tau_store` ends at its lower bound of 0.1 ns.
 - **Count-loss windows shorter than the shaper's period.** The count-loss record reads and resets the counter 12 ns after a window's last pulse, which held while `hit_n` followed the gain stage. With the drawn shaper's T_low and T_high of 10.5 to 13.8 ns in the model, a pending fall is served after the read, so a window of 8 read 9 at tt_27C_1v80. The wait after the last pulse must cover T_low + T_high; this is not done yet.
+- **A near-trip pulse counted twice by the model.** With the shaper's final times in the model (3.72 and 2.58 ns), the count-loss record no longer had a window problem, but at 1 MHz with a -3 uA pedestal two pulses of 20.9 and 17.1 uA over the pedestal gave two falls of the model's `hit_n` each, and a window read 9 for 8 pulses. The model's gain stage falls a second time after such a pulse, and the model's shaper, which arms as soon as its input is high, serves that as a pending hit. It is not fixed, and the record is listed (recorded runs).
 - **Kick fit stopped at one corner.** With the `pcas` diode back at one finger, the step's overshoot of `x` at ff_0C_1v90 (0.076 V) lay beyond what the model's kick charge could give at one trial `tau_kick`, and the bisection of the charge stopped the whole model bench in CI. The charge now stops at its bound there, as `tau_kick` and `tau_store` already did, and the search over `tau_kick` goes on.
 
 ## Counter flow and benches

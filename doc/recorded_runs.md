@@ -606,6 +606,10 @@ Commands: `signoff sim signoff/channel.toml train response --corner tt_27C_1v80 
 
 The 100 MHz train counted 12 and the channel drew 0.793 mW at tt_27C_1v80, against the 0.8 mW row. The constraints take `hit_n`'s input transition from the worst edges above (0.29 ns rising, 0.18 ns falling).
 
+### Count loss with the model's shaper, failed
+
+Command: `make count-loss` at commit 8e8cbeb on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it.
+
 ## Hit shaper in the channel
 
 The drawn shaper is placed between the core's `raw_n` and the counter's `hit_n`, with 5 fF of estimated route on each side. The counter is routed with its clock at the waveform that the shaper's rows guarantee (4.5 ns period, 1.2 ns high time) and a clock tree of clkbuf_2. The runs below are on the extracted core and shaper and the routed counter, without mismatch, on 2026-12-25.
