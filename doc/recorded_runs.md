@@ -610,6 +610,19 @@ The 100 MHz train counted 12 and the channel drew 0.793 mW at tt_27C_1v80, again
 
 Command: `make count-loss` at commit 8e8cbeb on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it.
 
+### Pair limits of the model with its shaper
+
+Command: `make pulse-pair-model` at commit 8e8cbeb on 2026-12-25, with the shaper placed in the transistor channel and the model's shaper on (T_low and T_high from the shaper's bench at the corner). Each limit is the least spacing at which the pair counts 2, bisected on the transistors and on the model.
+
+| Pair at tt_27C_1v80 | Transistors | Model | Difference |
+|---|---|---|---|
+| 32 then 32 uA | 6.628 ns | 6.614 ns | -0.014 ns |
+| Near-trip then 64 uA | 6.491 ns | 6.478 ns | -0.014 ns |
+| 64 uA then near-trip | 8.535 ns | 10.627 ns | +2.09 ns |
+| 320 then 32 uA | 3.552 ns | 5.705 ns | +2.15 ns |
+
+The near-trip pulse is 0.5 uA above the transistors' pulsed trip, 16.31 uA. With a 3 pF detector the model's delay was 0.006 ns early, and with 4 ns edges 0.080 ns early. At ss_0C_1v70 the run stopped with an error: the model counted 64 uA followed by the near-trip pulse (18.07 uA) as 1 at every spacing from 2 to 16 ns, so its limit lies outside the bisection's range, where the transistors' lies at 9.34 ns (shaper search). The model follows the transistors within 0.2 ns for equal pairs and for a near-trip pulse before a large one, but not after a large pulse, where its recovery is too slow.
+
 ## Hit shaper in the channel
 
 The drawn shaper is placed between the core's `raw_n` and the counter's `hit_n`, with 5 fF of estimated route on each side. The counter is routed with its clock at the waveform that the shaper's rows guarantee (4.5 ns period, 1.2 ns high time) and a clock tree of clkbuf_2. The runs below are on the extracted core and shaper and the routed counter, without mismatch, on 2026-12-25.
