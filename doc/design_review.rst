@@ -223,17 +223,17 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - A 17.8 uA pulse followed 6.9 ns later by a 64 uA one, at ss_0C_1v70, made the gain stage's output fall twice 3.08 ns apart, against the 3.50 ns that the routed counter needs at the slow Liberty corner. The constraints assumed 5 ns.
      - serious
      - A hit shaper between the gain stage (output ``raw_n``) and the counter serves every fall with one clock pulse of a guaranteed least low and high time, with one fall held pending. The constraints clock the counter at the shaper's guaranteed 4.5 ns period and 1.2 ns high time.
-     - Open. The shaper is drawn and meets its own rows (configuration ``hit_shaper`` in CI), but drawn it draws 52.6 to 62.4 uA at 100 MHz, over what the channel's power row leaves, so it is not placed, and the constraints still assume 5 ns. ``make pulse-pair`` on two summed sources (recorded runs) finds falls of ``hit_n`` 2.34 ns apart at tt_27C_1v80 and 2.63 ns at ss_0C_1v70. Listed as ``counter-clock-period`` and ``hit-shaper-channel``.
+     - Done. The shaper is placed and drives the four clock pins, and the constraints clock the counter at 4.5 ns and 1.2 ns. The channel draws 0.793 mW with it (recorded runs). ``make shaper-search`` through the whole extracted channel (recorded runs, commit a7a2071) found no two falls of ``hit_n`` closer than 5.78 ns at ff_0C_1v90, 6.27 ns at tt_27C_1v80 and 7.39 ns at ss_0C_1v70, and no count error in 312 pairs. The shaper's locked row holds in CI.
    * - C2
      - At the pair limit the high time between two falls closed smoothly to zero, and the flip-flops' clock pins saw 0.19 ns (tt) and 0.25 ns (ss_0C_1v70) against a 0.53 ns minimum width.
      - serious
      - The shaper of C1. The flow bench's pulse-width slack is the locked row ``counter_pulse_width_slack``. Narrow widths are read with a step of 10 ps or less.
-     - Open for the same reason. ``counter_pulse_width_slack`` is a locked row in CI and stands in the pending list. ``make pulse-pair`` with a 10 ps step found high times down to 0.055 ns, and in 18 of 120 runs near a limit the counter counted one of two crossings of half supply (listed as ``pair-min-pulse-width``).
+     - Done. ``counter_pulse_width_slack`` is met in CI with the clock pins on ``hit_n`` (README, Results). The search found no high time of ``hit_n`` under 2.53 ns (ff_0C_1v90), and the shaper's own row on it holds in CI.
    * - C3
      - The pair deck made its two pulses with one periodic source shorter than the pulse, so the first pulse's fall was cut and the currents never added. The recorded limits were about 0.1 ns short.
      - moderate
      - The pair deck sums two sources, and the limits and the figures taken from them were rerun.
-     - ``make pulse-pair`` (recorded runs): equal-pair limits 6.624 ns (tt_27C_1v80) and 6.851 ns (ss_0C_1v70), with unequal pairs in both orders and 320 then 32 uA. The count-loss record was rerun with the corrected model (recorded runs).
+     - ``make pulse-pair`` (recorded runs): equal-pair limits 6.624 ns (tt_27C_1v80) and 6.851 ns (ss_0C_1v70), with unequal pairs in both orders and 320 then 32 uA. With the shaper placed, the same bisections in ``make shaper-search`` gave 6.624, 6.833 and 6.440 ns at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90. The count-loss record with the model's shaper stopped at its first train (listed as ``count-loss-law`` and ``model-double-fall``).
    * - C4
      - The model's ``i_trip`` and ``i_hyst`` did not act as named: on its own ramp it tripped 0.43 to 0.59 uA below ``i_trip`` with about half the transistors' hysteresis, because the dropped load unit followed a tanh with a fixed 10 mV width.
      - moderate
@@ -243,7 +243,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - After a 320 uA pulse the transistors counted a 32 uA pulse 7.0 ns later and the model only from 8.5 ns, because the model sent the whole input current into ``x``.
      - moderate
      - The current that reaches ``x`` is limited as the common gate limits it, and the overload pair is part of the model's pair target.
-     - ``make pulse-pair-model`` (recorded runs, commit f51334b): 320 then 32 uA within 0.25 ns at ss_0C_1v70 but 2.44 ns late at tt_27C_1v80, where the transistors fire again from 3.34 ns after the large pulse. Listed as ``model-pair-limits``.
+     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit a7a2071): 320 then 32 uA 2.15 ns late at tt_27C_1v80, where the transistors count the second pulse from 3.55 ns. Listed as ``model-pair-limits``.
    * - C6
      - The model's input was a resistor with 274 fF in parallel, read at 3 GHz, while the transistors' input is inductive below the loop's crossover. With a 3 pF detector two errors of 0.22 and 0.36 ns cancelled to 0.14 ns.
      - moderate
@@ -273,7 +273,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
 Review of the hit shaper plan
 -----------------------------
 
-The shaper changes the architecture, so its plan was reviewed by reading before design. Every budget held when recomputed, and the plan carries the fixes below. The shaper as drawn has not met the plan's supply budget, so it is not yet placed in the channel, and the rows below say which tests exist and which wait for it.
+The shaper changes the architecture, so its plan was reviewed by reading before design. Every budget held when recomputed, and the plan carries the fixes below. The drawn shaper meets its two rows and the channel's power row, but not the plan's budgets on its greatest period, delay and supply (listed as ``shaper-budgets``).
 
 .. list-table::
    :header-rows: 1
@@ -288,24 +288,24 @@ The shaper changes the architecture, so its plan was reviewed by reading before 
      - A latch at its balance point still gives a runt, and at the pair limit the gain stage's output can leave the latch balanced, so a latch that drives ``hit_n`` while it resolves passes a pulse narrower than 0.53 ns. No sweep finds that spacing.
      - serious
      - ``hit_n`` leaves the output latch through a Seitz filter, which moves only once the latch has resolved, and the low and high times are timed from ``hit_n``.
-     - The shaper's schematic and its drawn layout contain the filter. The ``shaper`` bench's runts of swept width and height give no ``hit_n`` pulse narrower than its least high time (2.54 ns or more on the schematic over 40 samples, 3.24 ns or more drawn).
+     - The shaper's schematic and its drawn layout contain the filter. The ``shaper`` bench's runts of swept width and height give no ``hit_n`` pulse narrower than its least high time, 2.09 ns or more drawn over 20 samples at ff_85C_1v70 (recorded runs, commit 488dc97), and the whole-channel search none under 2.53 ns.
    * - H2
      - Inside the extracted core the shaper can be reached only through the gain stage, and bisecting the worst input over 100 samples would add an hour to CI.
      - serious
      - The shaper is its own drawn leaf with its own configuration and a bench that drives it alone from a copy of the gain stage's output inverter. The search through the whole channel is a recorded make target.
-     - ``signoff/hit_shaper.toml`` (kind analog, DRC and LVS in CI) with the ``shaper`` bench at five corners and 20 samples. The whole-channel search is not built, because the shaper is not placed (listed as ``shaper-search``).
+     - ``signoff/hit_shaper.toml`` (kind analog, DRC and LVS in CI) with the ``shaper`` bench at five corners and 20 samples. ``make shaper-search`` (recorded runs, commit a7a2071) at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90: 104 pairs a corner, spacings 2 ps apart across each limit, 0 count errors.
    * - H3
      - Constraints that hold figures copied from one shaper run are not tied to the circuit, so a layout edit could cut the high time and the slack rows would still pass.
      - serious
      - A locked row on the shaper's least period (4.5 ns, every corner, 20 samples) and a project row on its least high time (1.2 ns), and constraints written at exactly those limits.
-     - ``shaper_least_period`` (locked) and ``shaper_least_high`` rows in CI. The constraints are not yet written at them, because the counter is still clocked by the gain stage.
+     - ``shaper_least_period`` (locked) and ``shaper_least_high`` rows in CI, and ``flow/counter.sdc`` at exactly 4.5 and 1.2 ns, with ``hit_n``'s input transition from the shaper's worst edges.
    * - H4
      - With a 1.2 ns high time the low time is at least 3.3 ns, so the falls of C1, 3.08 ns apart, would count 1, and a long high time would lose a near-trip pulse after a large one.
      - moderate
      - A pending flag, set by a fall that arrives while ``hit_n`` is held and served when the high time ends. The period is capped at 6.0 ns.
-     - The ``shaper`` bench's pairs and three-fall cases. Drawn, a pair of falls 0.7 ns apart counts 1 at tt_27C_1v80 and both slow corners, and the greatest period is 6.24 to 8.67 ns (listed as ``shaper-budgets``).
+     - The ``shaper`` bench's pairs and three-fall cases, and the whole-channel search, where every pair counted as the pending rule allows. On the shaper's own bench a pair of falls 0.7 ns apart counts 1 at every corner but ff_0C_1v90, and the greatest period is 5.71 to 7.56 ns (listed as ``shaper-budgets``).
    * - H5
      - An error in the model's dead time moves the counted fraction by about n times that error, so 0.36 ns is 3.6% at 100 MHz.
      - moderate
      - The model's pair limits must agree with the transistors' within 0.2 ns.
-     - ``make pulse-pair-model`` (recorded runs): equal pairs within 0.11 ns, near-trip then 64 uA 0.21 to 0.23 ns late, 64 uA then near-trip 2.9 to 6.9 ns late. Listed as ``model-pair-limits``.
+     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit a7a2071): equal pairs and a near-trip pulse then 64 uA within 0.014 ns at tt_27C_1v80, 64 uA then the near-trip pulse 2.09 ns late, and at ss_0C_1v70 that pair never counted 2 on the model. Listed as ``model-pair-limits``.

@@ -138,11 +138,11 @@ A dark-current pedestal present at power-up does no harm once the bias has settl
 `count` is the binary value of the Gray-coded state, decoded by gates. While a count advances, the pins pass through wrong codes for a few hundred picoseconds (7, 15, 11, 8 within 350 ps in one step seen at ss_0C_1v70), so a reading taken while the channel counts can be off by up to 7. Read the counter as follows:
 
 1. Assert `inhibit`. The state then holds, and a pulse already on its way can only add one count.
-2. Wait until `hit_n` has settled, at least 10 ns after `inhibit` rises. This covers the slowest delay from a threshold crossing to the flip-flops' clock pins (3.00 ns at ss_0C_1v70 in CI, commit 49b7bed) and the decode.
+2. Wait at least 10 ns after `inhibit` rises. This covers the slowest delay from a threshold crossing to the flip-flops' clock pins, which now sit on `hit_n` (3.52 ns at ss_0C_1v70, recorded runs, commit 488dc97), and the decode. A fall that the shaper holds pending is served up to one period later (7.56 ns at ss_0C_1v70), with `inhibit` already high, so it is not counted.
 3. Read `count3` to `count0`.
 4. Assert `rst_n` to clear the count if the next window starts from zero, then release `inhibit`.
 
-An `inhibit` edge that arrives near a `hit_n` fall gives n or n+1 and never another value. To hold the count, `inhibit` must lead the fall by 150 ps at ff_0C_1v90, 250 ps at tt_27C_1v80 and 450 ps at ss_0C_1v70 (`make inhibit-sweep`, commit 18d3156, recorded runs). The counter saturates at 15 and holds there until reset, so a window must be short enough that 15 is rare at the expected rate.
+An `inhibit` edge that arrives near a `hit_n` fall gives n or n+1 and never another value. To hold the count, `inhibit` must lead the fall by 150 ps at ff_0C_1v90, 250 ps at tt_27C_1v80 and 450 ps at ss_0C_1v70 (`make inhibit-sweep`, commit 18d3156, recorded runs, on the counter with its clock tree and clocked by the gain stage; not rerun since). The counter saturates at 15 and holds there until reset, so a window must be short enough that 15 is rare at the expected rate.
 
 ## Threshold and pedestal
 
@@ -231,7 +231,7 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`, with T_low and T_high), and runs without it while the channel clocks the counter from the gain stage. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
@@ -243,7 +243,7 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 These figures are from the `model` bench in CI (commit 49b7bed). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. At 10 and 100 MHz the model's input lies within 1.2% of the transistors' in resistance and 6% in capacitance, and with a 3 pF detector its delay error stays at 0.03 ns or less (notes Recorded runs, commit f51334b). The model is least accurate near the threshold, 0.10 to 0.32 ns off at 20 uA.
 
-The counter runs beside the model as its RTL through d_cosim with Verilator. Without the shaper, two 32 uA pulses count apart when their starts are at least 6.628 ns (tt_27C_1v80) and 6.922 ns (ss_0C_1v70) apart in the model, against 6.628 and 6.874 ns on the transistors (`make count-loss`, commit 66aa734). That equal-pair limit is the dead time tau of the count-loss record. Unequal and overload pairs were compared with the shaper in the chain (`make pulse-pair-model`, commit f51334b) and are further off, up to 6.9 ns for a near-trip pulse after a 64 uA one (notes Recorded runs, and the pending list).
+The counter runs beside the model as its RTL through d_cosim with Verilator. With the shaper in both, two 32 uA pulses count apart when their starts are at least 6.614 ns apart in the model and 6.628 ns on the transistors at tt_27C_1v80, and a near-trip pulse before a 64 uA one agrees as closely, but a near-trip pulse after a 64 uA one counts 2.09 ns late in the model, and at ss_0C_1v70 never within 16 ns (`make pulse-pair-model`, commit a7a2071). The count-loss record with the model's shaper stopped, because the model gave two falls of `hit_n` for each of two near-trip pulses in its first train, so the dead-time law below is the one found without the shaper (`make count-loss`, commit 66aa734).
 
 ![Counted fraction against rate](count_loss.png)
 
@@ -318,15 +318,13 @@ Every row of the specification is met at every corner. The items below are still
 
 | Item | State |
 |---|---|
-| Hit shaper in the channel | Drawn and signed off on its own rows, but it draws 52.6 to 62.4 uA at 100 MHz drawn, so it is not placed, and the counter is clocked by the gain stage. |
-| Shaper budgets | Drawn, the greatest period is 6.24 to 8.67 ns against 6.0 ns, the delay 0.36 to 0.61 ns against 0.3 ns, and a pair of falls 0.7 ns apart counts 1 at tt_27C_1v80 and both slow corners. A bench sample takes about 33 s of CPU. |
-| Counter clock | Without the shaper, unequal pairs make `hit_n` fall 2.34 ns apart against the 3.50 ns the counter needs, high times near a pair limit fall to 0.055 ns against 0.53 ns, and the clock pulse width slack row is -0.095 ns at the slow Liberty corner. |
-| Whole-channel shaper search | Not built, because it needs the shaper in the channel. |
-| Model and its shaper | The model carries the shaper, but runs without it while the channel has none. Its pair limits agree with the transistors' within 0.2 ns for equal pairs only (unequal pairs up to 6.9 ns late, and 320 then 32 uA 2.44 ns late at tt_27C_1v80). |
-| Load cascodes at ff_85C_1v70 | 0.034 V inside triode at idle. A wider `pcas` diode gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 uA, so it was taken back. |
+| Shaper budgets | The greatest period is 5.71 to 7.56 ns against 6.0 ns, the delay 0.48 to 0.83 ns against 0.3 ns and the supply 32 to 38 uA at 100 MHz against 10 uA, and a pair of falls 0.7 ns apart counts 1 on the shaper's own bench at every corner but ff_0C_1v90. The channel's power and response rows hold with it. |
+| Model's pairs and double fall | The model's pair limits agree with the transistors' for equal pairs and a near-trip pulse before a large one, but not after a large one (2.09 ns late at tt_27C_1v80). In a 1 MHz train with a -3 uA pedestal the model gave two falls of `hit_n` for two near-trip pulses, so the count-loss record with the shaper did not run. |
+| Trim bench time | With the shaper placed, a trim sample takes about 80 s of CPU, against the 60 s planned. |
+| Load cascodes at ff_85C_1v70 | 0.034 V inside triode at idle. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA, so both were taken back. The upper clamp's drift with supply and temperature has to come down first. |
 | Count loss against the dead-time law | The channel follows the paralysable law, within 1% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.6 to 2.1% under, 2.25% lost at 1 MHz, because the smallest pulses peak under the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
 | Pulsed minus static trip | 0.17 to 2.53 uA over the corners (`make extra-benches`, commit 0896947), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
-| Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground. |
+| Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground, except the 54 fF of `loadmid`, which a top-level capacitor cannot reach. |
 | Broken trim bits | A dead or stuck t0 (and t1 at spans of 7.75 uA and more) is written without a flag at 39 to 121 of 136 offsets, within 0.30 uA of the threshold, because its steps read as healthy. |
 | Reading budget | One synthetic good part and 2 to 5 with t1 broken are refused for the budget rather than as a DAC. |
 

@@ -606,13 +606,33 @@ Commands: `signoff sim signoff/channel.toml train response --corner tt_27C_1v80 
 
 The 100 MHz train counted 12 and the channel drew 0.793 mW at tt_27C_1v80, against the 0.8 mW row. The constraints take `hit_n`'s input transition from the worst edges above (0.29 ns rising, 0.18 ns falling).
 
+### Shaper search
+
+Command: `make shaper-search` (tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90, run as `signoff sim sweeps/recorded.toml pair --corner tt_27C_1v80,ss_0C_1v70,ff_0C_1v90 --at sweep=5 -j 3 --out build/signoff/shaper_search`) at commit a7a2071 on 2026-12-25, 43 min on three cores. The deck is the one described under Shaper search in the next section: the single pulse's trip, each pair's limit bisected to 2 ps or less with two summed sources and a 10 ps maximum step, then 11 spacings 2 ps apart across each limit, each count held to the shaper bench's rule. The same bisections are those of `make pulse-pair`, so the pair limits below are also the corrected pair figures with the shaper.
+
+| Figure | tt_27C_1v80 | ss_0C_1v70 | ff_0C_1v90 |
+|---|---|---|---|
+| Pulsed trip of a single pulse | 16.335 uA | 17.539 uA | 15.089 uA |
+| 32 then 32 uA | 6.624 ns | 6.833 ns | 6.440 ns |
+| Near-trip then 64 uA | 6.486 ns | 6.848 ns | 6.121 ns |
+| 64 uA then near-trip | 8.421 ns | 8.839 ns | 7.807 ns |
+| 320 then 32 uA | 3.547 ns | 5.821 ns | 6.654 ns |
+| Least high time of `hit_n` between two falls, over all runs | 2.566 ns | 2.880 ns | 2.531 ns |
+| Least time between two falls of `hit_n`, over all runs | 6.273 ns | 7.392 ns | 5.782 ns |
+| Runs, counting 1 and 2 | 104, 50 and 54 | 104, 48 and 56 | 104, 52 and 52 |
+| Runs whose count may be 1 or 2 | 45 | 40 | 41 |
+| Runs with two falls of `raw_n` at half supply and one count | 18 | 22 | 12 |
+| Count errors | 0 | 0 | 0 |
+
+Every pair counted as the shaper bench's rule allows, and every fall of `hit_n` was counted. The least high time and period of `hit_n` are the shaper's own, well above the 1.2 and 4.5 ns of the counter's constraints. The five errors that the shaper of commit befa6ed gave at ss_0C_1v70 (next section) did not recur. The near-trip pulse after 64 uA now counts 2 from 8.84 ns at ss_0C_1v70, against 9.34 ns before, because the new shaper's period is shorter.
+
 ### Count loss with the model's shaper, failed
 
-Command: `make count-loss` at commit 8e8cbeb on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it.
+Command: `make count-loss` at commit a7a2071 on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it.
 
 ### Pair limits of the model with its shaper
 
-Command: `make pulse-pair-model` at commit 8e8cbeb on 2026-12-25, with the shaper placed in the transistor channel and the model's shaper on (T_low and T_high from the shaper's bench at the corner). Each limit is the least spacing at which the pair counts 2, bisected on the transistors and on the model.
+Command: `make pulse-pair-model` at commit a7a2071 on 2026-12-25, with the shaper placed in the transistor channel and the model's shaper on (T_low and T_high from the shaper's bench at the corner). Each limit is the least spacing at which the pair counts 2, bisected on the transistors and on the model.
 
 | Pair at tt_27C_1v80 | Transistors | Model | Difference |
 |---|---|---|---|
