@@ -29,8 +29,8 @@ build/venv/.done: requirements.txt
 	touch $@
 
 # COUNTER NETLIST AND COSIMULATION MODEL
-# The transistor benches simulate the routed counter, clock tree and port
-# buffers included, so the flow is part of this target.
+# The transistor benches simulate the routed counter (no clock tree, ports
+# unbuffered, as the flow builds it), so the flow is part of this target.
 NUM_CORES ?= 2
 ROUTED := build/counter/flow/results/sky130hd/counter/base/6_final.v
 
@@ -97,12 +97,19 @@ main: setup counter layout model
 	signoff sim $(CONFIG) response --corner $(TYPICAL)
 
 # TESTS AND SIGN-OFF
+# The channel's run leaves cores idle while its last model runs and while its
+# faults rebuild the layout, so the core's and the shaper's configurations run
+# beside it; their reports are printed after the channel's, in that order.
 test: setup counter layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
-	signoff run $(FRONTEND) || status=1; \
-	signoff run $(SHAPER) || status=1; \
+	mkdir -p build/signoff; \
+	signoff run $(FRONTEND) > build/signoff/frontend.log 2>&1 & frontend=$$!; \
+	signoff run $(SHAPER) > build/signoff/hit_shaper.log 2>&1 & shaper=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$frontend || status=1; \
+	wait $$shaper || status=1; \
+	cat build/signoff/frontend.log build/signoff/hit_shaper.log; \
 	echo "Pending items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

@@ -608,16 +608,22 @@ def fit_delay_terms(model, parameters, ramp, step, slow, large):
         except MeasureError:
             return -PULSE_RUN_NS
 
+    # Every fit but the shaper's reads x or raw_n, which the shaper does not
+    # load, so those run with the shaper off, where its latches do not hold
+    # the time step down.
+    shaper = parameters.shaper
+    parameters.shaper = 0
     for _ in range(DELAY_FIT_PASSES):
         fit_trip(model, parameters, ramp)
         parameters.c_x = measure.bisect(x_cross, 1e-15, 400e-15, step["x_cross_ns"], steps=20)
         fit_gate(model, parameters, step, slow)
         parameters.i_cg_max = limit_fit(x_return, -large["x_return_ns"])
-    if parameters.shaper:
-        fit_shaper(model, parameters, step["delay_ns"] - step["raw_ns"])
     fit_kick(model, parameters, step, large)
     fit_kick(model, parameters, step, large)
     fit_trip(model, parameters, ramp)
+    parameters.shaper = shaper
+    if parameters.shaper:
+        fit_shaper(model, parameters, step["delay_ns"] - step["raw_ns"])
     return parameters
 
 

@@ -1,4 +1,5 @@
 import math
+import multiprocessing
 import os
 import random
 import sys
@@ -567,11 +568,12 @@ def build(path, steps=60000):
 
     # PLACEMENT AND ROUTING
     # A constraint cycle in the channel is rare; another seed is tried then.
+    # Each seed's annealing is independent, so the first four run side by side.
     def candidates():
-        first = []
-        for seed in SEEDS:
-            sequence, flips = place(netlist, slots(devices), steps=steps, seed=seed)
-            first.append((cost(netlist, sequence, flips), seed, sequence, flips))
+        with multiprocessing.Pool(len(SEEDS)) as pool:
+            placements = pool.starmap(place, [(netlist, slots(devices), steps, seed) for seed in SEEDS])
+        first = [(cost(netlist, sequence, flips), seed, sequence, flips)
+                 for seed, (sequence, flips) in zip(SEEDS, placements)]
         yield from sorted(first, key=lambda item: item[:2])
         for seed in SPARE_SEEDS:
             yield (None, seed) + place(netlist, slots(devices), steps=steps, seed=seed)

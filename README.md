@@ -63,7 +63,7 @@ The figures below were made by `.ci/run` (that is, `make test`) on a clean clone
 
 Planted faults, each caught in that run: `amp_output_diode_wide` (input resistance), `clamp_length_copied` (response, and a move of the model's charge term), `counter_saturation_gray` (counter bench) and `clamp_well_on_vdd` (LVS of the core).
 
-The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples. Its recorded runs with 20 samples at ss_0C_1v70 and ff_85C_1v70 gave least periods of 8.05 and 5.78 ns and least high times of 4.39 and 3.24 ns (commit befa6ed). The response bench also prints the delay to the flip-flops' clock pins, after the clock tree: 2.41, 2.99, 3.00, 2.03 and 2.38 ns at the five corners in the order of the table, and the 20 to 80 % edges of `hit_n` at the counter, 0.13 to 0.22 ns falling and 0.15 to 0.23 ns rising (same run).
+The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples. Its recorded runs with 20 samples at ff_85C_1v70 and ss_0C_1v70 gave least periods of 5.26 to 5.91 ns and 6.80 to 8.10 ns and least high times of 2.09 to 2.48 ns and 2.72 to 3.05 ns (commit 488dc97). `make shaper-search` through the whole extracted channel at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90 counted 312 pairs across their limits as the shaper's pending rule allows, with no fall of `hit_n` closer than 5.78 ns to the last and no high time under 2.53 ns (commit a7a2071). The flip-flops' clock pins sit on `hit_n`, so the response row is also the delay to them.
 
 ### Offset before and after trim
 
@@ -123,7 +123,7 @@ The project's sign-off is the `signoff` command installed on the machine. Only a
 ```
 make          # builds the venv, the routed counter, the model and the layout, then runs the channel and response benches at typical
 make layout   # draws the core and the hit shaper into build/layout/
-make test     # unit tests, then signoff run on signoff/frontend.toml, signoff/hit_shaper.toml and signoff/channel.toml, then prints signoff/pending
+make test     # unit tests, then signoff run on signoff/channel.toml with signoff/frontend.toml and signoff/hit_shaper.toml beside it, their reports, then signoff/pending
 make plots    # reruns the datasheet's curves and redraws the PNG plots in doc/
 ```
 
