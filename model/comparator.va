@@ -6,7 +6,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   inout in, vref, hit_n, vdd, vss;
   electrical in, vref, hit_n, vdd, vss;
   electrical g, x, stored, y1, y2, y3;
-  electrical raw1, raw2, armed, request, low, low_time, high, high_time;
+  electrical raw1, raw2, armed, request, taken, low, low_time, high, high_time;
 
   // INPUT
   parameter real gm_cg = 0.75e-3 from (0:inf);      // common-gate transconductance, S
@@ -35,7 +35,7 @@ module comparator(in, vref, hit_n, vdd, vss);
   // HIT SHAPER
   parameter real t_low = 2.6e-9 from (0:inf);       // least low time of hit_n, s
   parameter real t_high = 2.6e-9 from (0:inf);      // least high time of hit_n, s
-  parameter real tau_latch = 10e-12 from (0:inf);   // regeneration time of the shaper's latches, s
+  parameter real tau_latch = 10e-12 from (0:inf);   // time constant of setting and clearing the shaper's state cells, s
   parameter real tau_shaper = 0.2e-9 from (0:inf);  // time constant of each of the two sections before the shaper, s
   parameter integer shaper = 1 from [0:1];          // 1 if hit_n comes through the hit shaper, 0 if straight from the gain stage
 
@@ -44,9 +44,10 @@ module comparator(in, vref, hit_n, vdd, vss);
   // positive feedback cannot trip the model before x reaches v_m.
   localparam real w_fire = 1e-3;
   localparam real w_logic = 0.02;
+  localparam real w_time = 1e-3;   // the end of a timer, 6 ps of a 6 ns ramp
 
   real supply, v_amp, ratio, i_m1, i_cg, firing, i_kick, i_load, i_knee, i_up, i_down, overdrive, swing;
-  real raw_low, raw_high, running, arm_set, request_set, request_clear, low_set, low_done, high_done;
+  real raw_low, raw_high, request_set, low_done, high_done;
 
   analog function real beyond;
     input level, threshold, width;
@@ -56,12 +57,43 @@ module comparator(in, vref, hit_n, vdd, vss);
     end
   endfunction
 
-  // A latch from 0 to 1 that holds its state, regenerating with tau_latch.
-  analog function real latch;
+  // A state cell from 0 to 1, as tau_latch times its rate of change: set
+  // pulls it up and clear pulls it down, and with neither it holds. It has no
+  // positive feedback, so each time step has one solution however long the
+  // step is; a regenerating latch can be carried to its other state by a long
+  // step. Each set below lasts until its cell is past 0.9, so no cell stops
+  // half way. A leak of 1e-9 of the clear, 10 ms at 10 ps, gives the operating
+  // point a solution where neither acts.
+  analog function real cell_rate;
     input state, set, clear;
     real state, set, clear;
     begin
-      latch = 0.5 * (1.0 + tanh((state - 0.5 + set - clear) / w_logic)) - state;
+      cell_rate = set * (1.0 - state) - clear * state - 1e-9 * state;
+    end
+  endfunction
+
+  // A cell's level read as on (past 0.5), done (past 0.9) or cleared (under 0.1)
+  analog function real on;
+    input level;
+    real level;
+    begin
+      on = beyond(level, 0.5, w_logic);
+    end
+  endfunction
+
+  analog function real done;
+    input level;
+    real level;
+    begin
+      done = beyond(level, 0.9, w_logic);
+    end
+  endfunction
+
+  analog function real cleared;
+    input level;
+    real level;
+    begin
+      cleared = 1.0 - beyond(level, 0.1, w_logic);
     end
   endfunction
 
@@ -125,36 +157,42 @@ module comparator(in, vref, hit_n, vdd, vss);
     I(raw2, vss) <+ ddt(tau_shaper * V(raw2, vss));
     raw_low = 1.0 - beyond(V(raw2, vss), 0.3, w_logic);
     raw_high = beyond(V(raw2, vss), 0.7, w_logic);
-    arm_set = raw_high * (1.0 - V(request, vss));
-    I(armed, vss) <+ -latch(V(armed, vss), arm_set, V(request, vss));
+
+    // armed is set while raw_n is high and nothing is pending, and cleared
+    // while a request is on; a request is set only while armed is on, so one
+    // fall makes one request, and armed cleared part way makes none.
+    I(armed, vss) <+ -cell_rate(V(armed, vss), raw_high * (1.0 - on(V(request, vss))), on(V(request, vss)));
     I(armed, vss) <+ ddt(tau_latch * V(armed, vss));
 
-    // A served request is cleared in the first tenth of the low time only,
-    // so a fall during the rest of it stays pending.
-    request_set = raw_low * V(armed, vss);
-    request_clear = V(low, vss) * (1.0 - beyond(V(low_time, vss), 0.1, w_logic)) * (1.0 - request_set);
-    I(request, vss) <+ -latch(V(request, vss), request_set, request_clear);
+    // A request is cleared once the low time that serves it is done, and
+    // taken is set once the request is cleared, which ends the clear; as in
+    // the shaper's hand-over, a fall after that stays pending until the high
+    // time ends. A fall while the request is set wins over the clear.
+    request_set = raw_low * on(V(armed, vss));
+    I(request, vss) <+ -cell_rate(V(request, vss), request_set,
+                             done(V(low, vss)) * (1.0 - on(V(taken, vss))) * (1.0 - request_set));
     I(request, vss) <+ ddt(tau_latch * V(request, vss));
+    I(taken, vss) <+ -cell_rate(V(taken, vss), done(V(low, vss)) * cleared(V(request, vss)), 1.0 - on(V(low, vss)));
+    I(taken, vss) <+ ddt(tau_latch * V(taken, vss));
 
-    // The high time starts when the low time ends, and only then is the low
-    // latch cleared, so the two latches never race.
-    low_done = beyond(V(low_time, vss), 1.0, w_logic);
-    low_set = V(request, vss) * (1.0 - V(high, vss));
-    I(low, vss) <+ -latch(V(low, vss), low_set, V(high, vss));
+    // The low time runs while low is on; the high time starts when it ends,
+    // and clears low once it is done itself, so the two never race. The high
+    // time runs until high is cleared, so that its end holds the clear.
+    low_done = beyond(V(low_time, vss), 1.0, w_time);
+    I(low, vss) <+ -cell_rate(V(low, vss), on(V(request, vss)) * (1.0 - on(V(high, vss))), done(V(high, vss)));
     I(low, vss) <+ ddt(tau_latch * V(low, vss));
-    running = beyond(V(low, vss), 0.5, w_logic);
-    I(low_time, vss) <+ -(running - (1.0 - running) * V(low_time, vss) * t_low / tau_latch);
+    I(low_time, vss) <+ -(on(V(low, vss)) - (1.0 - on(V(low, vss))) * V(low_time, vss) * t_low / tau_latch);
     I(low_time, vss) <+ ddt(t_low * V(low_time, vss));
 
-    high_done = beyond(V(high_time, vss), 1.0, w_logic);
-    I(high, vss) <+ -latch(V(high, vss), low_done, high_done);
+    high_done = beyond(V(high_time, vss), 1.0, w_time);
+    I(high, vss) <+ -cell_rate(V(high, vss), low_done, high_done);
     I(high, vss) <+ ddt(tau_latch * V(high, vss));
-    running = beyond(V(high, vss), 0.5, w_logic);
-    I(high_time, vss) <+ -(running - (1.0 - running) * V(high_time, vss) * t_high / tau_latch);
+    I(high_time, vss) <+ -((1.0 - cleared(V(high, vss)))
+                           - cleared(V(high, vss)) * V(high_time, vss) * t_high / tau_latch);
     I(high_time, vss) <+ ddt(t_high * V(high_time, vss));
 
     if (shaper)
-      I(hit_n, vss) <+ (V(hit_n, vss) - supply * (1.0 - V(low, vss))) / r_out;
+      I(hit_n, vss) <+ (V(hit_n, vss) - supply * (1.0 - on(V(low, vss)))) / r_out;
     else
       I(hit_n, vss) <+ (V(hit_n, vss) - supply * V(y3, vss)) / r_out;
   end
