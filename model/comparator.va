@@ -45,30 +45,17 @@ module comparator(in, vref, hit_n, vdd, vss);
   localparam real w_fire = 1e-3;
   localparam real w_logic = 0.02;
   localparam real w_time = 1e-3;   // the end of a timer, 6 ps of a 6 ns ramp
+  localparam real w_edge = 2e-4;   // a cell read as done or cleared
+  localparam real w_raw = 1e-3;    // raw_n read as low, at half its swing
 
   real supply, v_amp, ratio, i_m1, i_cg, firing, i_kick, i_load, i_knee, i_up, i_down, overdrive, swing;
-  real raw_low, raw_high, request_set, low_done, high_done;
+  real raw_low, raw_high, request_set, low_done, high_done, running;
 
   analog function real beyond;
     input level, threshold, width;
     real level, threshold, width;
     begin
       beyond = 0.5 * (1.0 + tanh((level - threshold) / width));
-    end
-  endfunction
-
-  // A state cell from 0 to 1, as tau_latch times its rate of change: set
-  // pulls it up and clear pulls it down, and with neither it holds. It has no
-  // positive feedback, so each time step has one solution however long the
-  // step is; a regenerating latch can be carried to its other state by a long
-  // step. Each set below lasts until its cell is past 0.9, so no cell stops
-  // half way. A leak of 1e-9 of the clear, 10 ms at 10 ps, gives the operating
-  // point a solution where neither acts.
-  analog function real cell_rate;
-    input state, set, clear;
-    real state, set, clear;
-    begin
-      cell_rate = set * (1.0 - state) - clear * state - 1e-9 * state;
     end
   endfunction
 
@@ -85,7 +72,7 @@ module comparator(in, vref, hit_n, vdd, vss);
     input level;
     real level;
     begin
-      done = beyond(level, 0.9, w_logic);
+      done = beyond(level, 0.9, w_edge);
     end
   endfunction
 
@@ -93,7 +80,25 @@ module comparator(in, vref, hit_n, vdd, vss);
     input level;
     real level;
     begin
-      cleared = 1.0 - beyond(level, 0.1, w_logic);
+      cleared = 1.0 - beyond(level, 0.1, w_edge);
+    end
+  endfunction
+
+  // A state cell from 0 to 1, as tau_latch times its rate of change: set
+  // pulls it up and clear pulls it down, and with neither it holds. It has no
+  // positive feedback, and no loop of cells below has any, so each time step
+  // has one solution however long it is. A latch that regenerated with a
+  // 10 ps time constant had three at any step over about a picosecond, and
+  // ngspice's iteration carried a settled latch to its other state (a second
+  // hit_n fall in a long train). A cell that a short set leaves part way acts
+  // on nothing, because its readers act only past 0.9 or under 0.1 within
+  // 0.0002, and each set below lasts until its cell is past 0.9. A leak of
+  // 1e-9 of the clear, 10 ms at 10 ps, gives the operating point a solution.
+  analog function real cell_rate;
+    input state, set, clear;
+    real state, set, clear;
+    begin
+      cell_rate = set * (1.0 - state) - clear * state - 1e-9 * state;
     end
   endfunction
 
@@ -148,38 +153,40 @@ module comparator(in, vref, hit_n, vdd, vss);
     // Each fall of raw_n (y3 low) arms one request, and a request is served
     // with a low time of t_low and a high time of t_high. A fall that comes
     // while hit_n is held stays pending, and a third fall is lost.
-    // The shaper reads raw_n with hysteresis, so a slow crossing near
-    // the trip gives one request and not two.
+    // The shaper reads raw_n as low below half its swing, as the shaper's set
+    // stack does, within 1 mV so that a fall sets a request whole or not at
+    // all, and as high above 0.7 of its swing, so a slow crossing near the
+    // trip gives one request and not two.
     // Two more sections give the shaper's own delay from raw_n to hit_n.
     I(raw1, vss) <+ V(raw1, vss) - V(y3, vss);
     I(raw1, vss) <+ ddt(tau_shaper * V(raw1, vss));
     I(raw2, vss) <+ V(raw2, vss) - V(raw1, vss);
     I(raw2, vss) <+ ddt(tau_shaper * V(raw2, vss));
-    raw_low = 1.0 - beyond(V(raw2, vss), 0.3, w_logic);
+    raw_low = 1.0 - beyond(V(raw2, vss), 0.5, w_raw);
     raw_high = beyond(V(raw2, vss), 0.7, w_logic);
 
-    // armed is set while raw_n is high and nothing is pending, and cleared
-    // while a request is on; a request is set only while armed is on, so one
-    // fall makes one request, and armed cleared part way makes none.
-    I(armed, vss) <+ -cell_rate(V(armed, vss), raw_high * (1.0 - on(V(request, vss))), on(V(request, vss)));
+    // armed is set while raw_n is high and no request is left, and cleared
+    // once a request is done; a request is set only while armed is done, so
+    // one fall makes one request.
+    I(armed, vss) <+ -cell_rate(V(armed, vss), raw_high * cleared(V(request, vss)), done(V(request, vss)));
     I(armed, vss) <+ ddt(tau_latch * V(armed, vss));
 
     // A request is cleared once the low time that serves it is done, and
     // taken is set once the request is cleared, which ends the clear; as in
     // the shaper's hand-over, a fall after that stays pending until the high
     // time ends. A fall while the request is set wins over the clear.
-    request_set = raw_low * on(V(armed, vss));
+    request_set = 10.0 * raw_low * done(V(armed, vss));
     I(request, vss) <+ -cell_rate(V(request, vss), request_set,
-                             done(V(low, vss)) * (1.0 - on(V(taken, vss))) * (1.0 - request_set));
+                                  done(V(low, vss)) * cleared(V(taken, vss)) * (1.0 - request_set));
     I(request, vss) <+ ddt(tau_latch * V(request, vss));
-    I(taken, vss) <+ -cell_rate(V(taken, vss), done(V(low, vss)) * cleared(V(request, vss)), 1.0 - on(V(low, vss)));
+    I(taken, vss) <+ -cell_rate(V(taken, vss), done(V(low, vss)) * cleared(V(request, vss)), cleared(V(low, vss)));
     I(taken, vss) <+ ddt(tau_latch * V(taken, vss));
 
     // The low time runs while low is on; the high time starts when it ends,
     // and clears low once it is done itself, so the two never race. The high
     // time runs until high is cleared, so that its end holds the clear.
     low_done = beyond(V(low_time, vss), 1.0, w_time);
-    I(low, vss) <+ -cell_rate(V(low, vss), on(V(request, vss)) * (1.0 - on(V(high, vss))), done(V(high, vss)));
+    I(low, vss) <+ -cell_rate(V(low, vss), done(V(request, vss)) * cleared(V(high, vss)), done(V(high, vss)));
     I(low, vss) <+ ddt(tau_latch * V(low, vss));
     I(low_time, vss) <+ -(on(V(low, vss)) - (1.0 - on(V(low, vss))) * V(low_time, vss) * t_low / tau_latch);
     I(low_time, vss) <+ ddt(t_low * V(low_time, vss));
@@ -187,8 +194,8 @@ module comparator(in, vref, hit_n, vdd, vss);
     high_done = beyond(V(high_time, vss), 1.0, w_time);
     I(high, vss) <+ -cell_rate(V(high, vss), low_done, high_done);
     I(high, vss) <+ ddt(tau_latch * V(high, vss));
-    I(high_time, vss) <+ -((1.0 - cleared(V(high, vss)))
-                           - cleared(V(high, vss)) * V(high_time, vss) * t_high / tau_latch);
+    running = beyond(V(high, vss), 0.05, w_logic);
+    I(high_time, vss) <+ -(running - (1.0 - running) * V(high_time, vss) * t_high / tau_latch);
     I(high_time, vss) <+ ddt(t_high * V(high_time, vss));
 
     if (shaper)

@@ -96,6 +96,7 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Overshoot of x not followed.** On the transistors `x` overshoots its idle level by 45 to 150 mV after a pulse and comes back over several ns, because the dropped load unit's drain charges up while it is off. A near-trip pulse after a 64 uA one then needed 8.2 ns (tt_27C_1v80) where the model counted it from 6.1 ns. The model now gives that charge back to `x` on release. One time constant does not follow the slow tail, so `tau_store` ends at its lower bound of 0.1 ns.
 - **Count-loss windows shorter than the shaper's period.** The count-loss record reads and resets the counter 12 ns after a window's last pulse, which held while `hit_n` followed the gain stage. With the drawn shaper's T_low and T_high of 10.5 to 13.8 ns in the model, a pending fall is served after the read, so a window of 8 read 9 at tt_27C_1v80. The wait after the last pulse must cover T_low + T_high; this is not done yet.
 - **A near-trip pulse counted twice by the model.** With the shaper's final times in the model (3.72 and 2.58 ns), the count-loss record no longer had a window problem, but at 1 MHz with a -3 uA pedestal two pulses of 20.9 and 17.1 uA over the pedestal gave two falls of the model's `hit_n` each, and a window read 9 for 8 pulses. The model's gain stage falls a second time after such a pulse, and the model's shaper, which arms as soon as its input is high, serves that as a pending hit. It is not fixed, and the record is listed (recorded runs).
+- **The second fall came from the shaper's latches, not the gain stage.** The note above guessed wrong. The same 1 MHz train with a -3 uA pedestal, rerun alone through the model fitted at tt_27C_1v80 with every state of its shaper saved (scratch deck on the run's own files, not committed; commit 6486b74 with the model bench of f8e13c8), showed one fall of the gain stage's output for every pulse, and one extra fall of `hit_n` in 2,000 pulses, 5.7 ns after the first and with the gain stage's output high all along. Within one time step of 50 ps, the high-time latch and the low latch of the shaper had both jumped to their other state with no input driving them: each latch regenerated with a 10 ps time constant through a tanh of gain 25, so at any step longer than about a picosecond its implicit equation has three roots, and Newton's iteration took another one. A first fix that ended the clear of a served request on a state instead of a time still gave five extra falls. The shaper's states are now cells with no positive feedback (set pulls up, clear pulls down, neither holds), whose equation has one root at any step, and each set lasts until its cell is past 0.9. The same train then gave 1,990 falls of `hit_n` for its 2,000 pulses, each fall within 25 ns of a pulse of its own, and the count read 1,990; twelve trains of the count-loss record (its first four rates at all three pedestals) ran without a window error (scratch runs on the cached fit, commit abcbab6).
 - **Kick fit stopped at one corner.** With the `pcas` diode back at one finger, the step's overshoot of `x` at ff_0C_1v90 (0.076 V) lay beyond what the model's kick charge could give at one trial `tau_kick`, and the bisection of the charge stopped the whole model bench in CI. The charge now stops at its bound there, as `tau_kick` and `tau_store` already did, and the search over `tau_kick` goes on.
 
 ## Counter flow and benches
