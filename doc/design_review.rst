@@ -233,7 +233,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - The pair deck made its two pulses with one periodic source shorter than the pulse, so the first pulse's fall was cut and the currents never added. The recorded limits were about 0.1 ns short.
      - moderate
      - The pair deck sums two sources, and the limits and the figures taken from them were rerun.
-     - ``make pulse-pair`` (recorded runs): equal-pair limits 6.624 ns (tt_27C_1v80) and 6.851 ns (ss_0C_1v70), with unequal pairs in both orders and 320 then 32 uA. With the shaper placed, the same bisections in ``make shaper-search`` gave 6.624, 6.833 and 6.440 ns at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90. The count-loss record with the model's shaper stopped at its first train (listed as ``count-loss-law`` and ``model-double-fall``).
+     - ``make pulse-pair`` (recorded runs): equal-pair limits 6.624 ns (tt_27C_1v80) and 6.851 ns (ss_0C_1v70), with unequal pairs in both orders and 320 then 32 uA. With the shaper placed, the same bisections in ``make shaper-search`` gave 6.624, 6.833 and 6.440 ns at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90. The count-loss record with the model's shaper (recorded runs, commit f7a27b4) takes tau from the equal-pair limits it bisects again, 6.628 ns (tt_27C_1v80) and 6.860 ns (ss_0C_1v70).
    * - C4
      - The model's ``i_trip`` and ``i_hyst`` did not act as named: on its own ramp it tripped 0.43 to 0.59 uA below ``i_trip`` with about half the transistors' hysteresis, because the dropped load unit followed a tanh with a fixed 10 mV width.
      - moderate
@@ -243,7 +243,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - After a 320 uA pulse the transistors counted a 32 uA pulse 7.0 ns later and the model only from 8.5 ns, because the model sent the whole input current into ``x``.
      - moderate
      - The current that reaches ``x`` is limited as the common gate limits it, and the overload pair is part of the model's pair target.
-     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit a7a2071): 320 then 32 uA 2.15 ns late at tt_27C_1v80, where the transistors count the second pulse from 3.55 ns. Listed as ``model-pair-limits``.
+     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit f7a27b4): 320 then 32 uA 0.13 ns early at ss_0C_1v70 but 2.15 ns late at tt_27C_1v80, where the transistors count the second pulse from 3.55 ns. Listed as ``model-pair-limits``.
    * - C6
      - The model's input was a resistor with 274 fF in parallel, read at 3 GHz, while the transistors' input is inductive below the loop's crossover. With a 3 pF detector two errors of 0.22 and 0.36 ns cancelled to 0.14 ns.
      - moderate
@@ -308,4 +308,4 @@ The shaper changes the architecture, so its plan was reviewed by reading before 
      - An error in the model's dead time moves the counted fraction by about n times that error, so 0.36 ns is 3.6% at 100 MHz.
      - moderate
      - The model's pair limits must agree with the transistors' within 0.2 ns.
-     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit a7a2071): equal pairs and a near-trip pulse then 64 uA within 0.014 ns at tt_27C_1v80, 64 uA then the near-trip pulse 2.09 ns late, and at ss_0C_1v70 that pair never counted 2 on the model. Listed as ``model-pair-limits``.
+     - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit f7a27b4): equal pairs and a near-trip pulse then 64 uA within 0.10 ns at tt_27C_1v80 and ss_0C_1v70, but 64 uA then the near-trip pulse 1.75 and 2.97 ns late and 320 then 32 uA 2.15 ns late at tt_27C_1v80. Listed as ``model-pair-limits``. The count-loss record on the model with its shaper (commit f7a27b4) follows the paralysable law within 0.72% up to 20 MHz except at ss_0C_1v70 with a -3 uA pedestal (listed as ``count-loss-law``).

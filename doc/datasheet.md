@@ -231,7 +231,7 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. Its request is set whole or not at all where the gain stage's output passes half its swing, it arms again only above 0.7 of the swing, and its states are cells without positive feedback, so a long time step in a long train cannot carry one to its other state. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
@@ -243,11 +243,11 @@ The transistor `trim` bench runs exactly this procedure on the extracted core an
 
 These figures are from the `model` bench in CI (commit 49b7bed). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. At 10 and 100 MHz the model's input lies within 1.2% of the transistors' in resistance and 6% in capacitance, and with a 3 pF detector its delay error stays at 0.03 ns or less (notes Recorded runs, commit f51334b). The model is least accurate near the threshold, 0.10 to 0.32 ns off at 20 uA.
 
-The counter runs beside the model as its RTL through d_cosim with Verilator. With the shaper in both, two 32 uA pulses count apart when their starts are at least 6.614 ns apart in the model and 6.628 ns on the transistors at tt_27C_1v80, and a near-trip pulse before a 64 uA one agrees as closely, but a near-trip pulse after a 64 uA one counts 2.09 ns late in the model, and at ss_0C_1v70 never within 16 ns (`make pulse-pair-model`, commit a7a2071). The count-loss record with the model's shaper stopped, because the model gave two falls of `hit_n` for each of two near-trip pulses in its first train, so the dead-time law below is the one found without the shaper (`make count-loss`, commit 66aa734).
+The counter runs beside the model as its RTL through d_cosim with Verilator. With the shaper in both, two 32 uA pulses count apart when their starts are at least 6.614 ns apart in the model and 6.628 ns on the transistors at tt_27C_1v80 (6.888 and 6.860 ns at ss_0C_1v70), and a near-trip pulse before a 64 uA one agrees within 0.10 ns at both corners, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late in the model, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80 (`make pulse-pair-model`, commit f7a27b4). With a 3 pF detector the model's delay is within 0.02 ns of the transistors', and with 4 ns edges 0.10 ns early.
 
 ![Counted fraction against rate](count_loss.png)
 
-Long Poisson trains through the model and the counter (2,000 pulses a point, amplitudes spread from 20 to 40 uA, `make count-loss`, commit 66aa734, made with the wider `pcas` diode of a load-cascode attempt that was taken back afterwards) follow the paralysable law m = n exp(-n tau). Up to 20 MHz the counted fraction lies within 1% of the law, except at ss_0C_1v70 with a -3 uA pedestal, where the smallest pulses peak below the pulsed trip and 2.25% are lost at 1 MHz. At 50 and 100 MHz it lies up to 3.9% off, where the model before the refit gave 5.4%. The aim of 1% at every rate is therefore not met and stays listed.
+Long Poisson trains through the model, with its shaper, and the counter (2,000 pulses a point, amplitudes spread from 20 to 40 uA, `make count-loss`, commit f7a27b4) follow the paralysable law m = n exp(-n tau), with tau the transistors' equal-pair limit (6.628 ns at tt_27C_1v80, 6.860 ns at ss_0C_1v70). Up to 20 MHz the counted fraction lies within 0.72% of the law, except at ss_0C_1v70 with a -3 uA pedestal, where the smallest pulses peak near the pulsed trip and the fraction lies 1.9 to 2.6% under the law, with 2.55% lost at 1 MHz. At 50 and 100 MHz it lies up to 3.9% off. The aim of 1% at every rate and under 1% loss at 1 MHz is therefore not met and stays listed.
 
 ## Counter
 
@@ -319,10 +319,10 @@ Every row of the specification is met at every corner. The items below are still
 | Item | State |
 |---|---|
 | Shaper budgets | The greatest period is 5.71 to 7.56 ns against 6.0 ns, the delay 0.48 to 0.83 ns against 0.3 ns and the supply 32 to 38 uA at 100 MHz against 10 uA, and a pair of falls 0.7 ns apart counts 1 on the shaper's own bench at every corner but ff_0C_1v90. The channel's power and response rows hold with it. |
-| Model's pairs and double fall | The model's pair limits agree with the transistors' for equal pairs and a near-trip pulse before a large one, but not after a large one (2.09 ns late at tt_27C_1v80). In a 1 MHz train with a -3 uA pedestal the model gave two falls of `hit_n` for two near-trip pulses, so the count-loss record with the shaper did not run. |
+| Model's pairs after a large pulse | The model's pair limits agree with the transistors' within 0.10 ns for equal pairs and a near-trip pulse before a 64 uA one, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80. The aim is 0.2 ns. |
 | Trim bench time | With the shaper placed, a trim sample takes about 80 s of CPU, against the 60 s planned. |
 | Load cascodes at ff_85C_1v70 | 0.034 V inside triode at idle. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA, so both were taken back. The upper clamp's drift with supply and temperature has to come down first. |
-| Count loss against the dead-time law | The channel follows the paralysable law, within 1% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.6 to 2.1% under, 2.25% lost at 1 MHz, because the smallest pulses peak under the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
+| Count loss against the dead-time law | The channel follows the paralysable law, within 0.72% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.9 to 2.6% under, 2.55% lost at 1 MHz, because the smallest pulses peak near the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
 | Pulsed minus static trip | 0.17 to 2.53 uA over the corners (`make extra-benches`, commit 0896947), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
 | Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground, except the 54 fF of `loadmid`, which a top-level capacitor cannot reach. |
 | Broken trim bits | A dead or stuck t0 (and t1 at spans of 7.75 uA and more) is written without a flag at 39 to 121 of 136 offsets, within 0.30 uA of the threshold, because its steps read as healthy. |

@@ -94,9 +94,10 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **A rebuilt model under a running bench.** `make model` wrote the library in place while a pair run had it loaded. The library is now written beside it and renamed over it, so a running bench keeps its copy.
 - **Charge at x fitted on the pulsed trip.** Taking `c_x` from the pulsed trip put the model's pulsed trip on the transistors', but with the drawn shaper's 0.7 to 1 ns in the delay the gate fit pushed `c_x` down to 8 fF at ss_0C_1v70 and left 0.85 ns of error at 20 uA. Fitting the gate on `raw_n` instead could not reach the 24 uA step's delay, and then `c_x` could not reach the pulsed trip at all. `c_x` is fitted on the step's crossing of V_M again, the shaper's delay is a term of its own, and the pulsed trip is printed as a check (0.34 uA low at tt_27C_1v80, 0.40 uA high at ss_0C_1v70).
 - **Overshoot of x not followed.** On the transistors `x` overshoots its idle level by 45 to 150 mV after a pulse and comes back over several ns, because the dropped load unit's drain charges up while it is off. A near-trip pulse after a 64 uA one then needed 8.2 ns (tt_27C_1v80) where the model counted it from 6.1 ns. The model now gives that charge back to `x` on release. One time constant does not follow the slow tail, so `tau_store` ends at its lower bound of 0.1 ns.
-- **Count-loss windows shorter than the shaper's period.** The count-loss record reads and resets the counter 12 ns after a window's last pulse, which held while `hit_n` followed the gain stage. With the drawn shaper's T_low and T_high of 10.5 to 13.8 ns in the model, a pending fall is served after the read, so a window of 8 read 9 at tt_27C_1v80. The wait after the last pulse must cover T_low + T_high; this is not done yet.
+- **Count-loss windows shorter than the shaper's period.** The count-loss record reads and resets the counter 12 ns after a window's last pulse, which held while `hit_n` followed the gain stage. With the drawn shaper's T_low and T_high of 10.5 to 13.8 ns in the model, a pending fall is served after the read, so a window of 8 read 9 at tt_27C_1v80. The wait after the last pulse must cover T_low + T_high. The final shaper's period (6.3 ns at tt_27C_1v80, 7.4 ns at ss_0C_1v70) serves a pending fall well within the 12 ns wait, and the rerun at commit f7a27b4 read no window above its pulse count.
 - **A near-trip pulse counted twice by the model.** With the shaper's final times in the model (3.72 and 2.58 ns), the count-loss record no longer had a window problem, but at 1 MHz with a -3 uA pedestal two pulses of 20.9 and 17.1 uA over the pedestal gave two falls of the model's `hit_n` each, and a window read 9 for 8 pulses. The model's gain stage falls a second time after such a pulse, and the model's shaper, which arms as soon as its input is high, serves that as a pending hit. It is not fixed, and the record is listed (recorded runs).
-- **The second fall came from the shaper's latches, not the gain stage.** The note above guessed wrong. The same 1 MHz train with a -3 uA pedestal, rerun alone through the model fitted at tt_27C_1v80 with every state of its shaper saved (scratch deck on the run's own files, not committed; commit 6486b74 with the model bench of f8e13c8), showed one fall of the gain stage's output for every pulse, and one extra fall of `hit_n` in 2,000 pulses, 5.7 ns after the first and with the gain stage's output high all along. Within one time step of 50 ps, the high-time latch and the low latch of the shaper had both jumped to their other state with no input driving them: each latch regenerated with a 10 ps time constant through a tanh of gain 25, so at any step longer than about a picosecond its implicit equation has three roots, and Newton's iteration took another one. A first fix that ended the clear of a served request on a state instead of a time still gave five extra falls. The shaper's states are now cells with no positive feedback (set pulls up, clear pulls down, neither holds), whose equation has one root at any step, and each set lasts until its cell is past 0.9. The same train then gave 1,990 falls of `hit_n` for its 2,000 pulses, each fall within 25 ns of a pulse of its own, and the count read 1,990; twelve trains of the count-loss record (its first four rates at all three pedestals) ran without a window error (scratch runs on the cached fit, commit abcbab6).
+- **The second fall came from the shaper's latches, not the gain stage.** The note above guessed wrong. The same 1 MHz train with a -3 uA pedestal, rerun alone through the model fitted at tt_27C_1v80 with every state of its shaper saved (scratch deck on the run's own files, not committed; model of commit 6486b74), showed one fall of the gain stage's output for every pulse, and one extra fall of `hit_n` in 2,000 pulses, 5.7 ns after the first, with the gain stage's output high all along. Within one time step of 50 ps, the high-time latch and the low latch had both jumped to their other state with no input driving them: each latch regenerated with a 10 ps time constant through a tanh of gain 25, so at any step longer than about a picosecond its implicit equation has three roots, and ngspice's iteration took another one. Ending the clear of a served request on a state instead of a time gave five extra falls in the same train.
+- **Shaper cells left part way.** Cells without positive feedback (set pulls up, clear pulls down, neither holds) have one root at any step, but a shallow fall of the gain stage's output then set a request only part way. Read at half its level, a request left at 0.43 set the low cell slowly, never reached its own clear, and made `hit_n` fall every 14.4 ns for 400 ns at ss_0C_1v70, so a window read 15. Read at 0.9 and 0.1 instead, requests left part way were lost: 340 of 2,000 pulses at ss_0C_1v70 with a -3 uA pedestal at 2 MHz made the gain stage's output fall and no `hit_n` fall. A slow regeneration of 20 ns added to the cells finished them, but up to 25 ns late, and a late hit landed after a read. The request is now set whole or not at all: the shaper reads `raw_n` as low below half its swing within 1 mV, as the transistor shaper's set stack switches near half supply, with ten times the set strength, and the cells are read past 0.9 and under 0.1 within 0.0002. In the same 2 MHz train 1,943 of the 1,948 falls of the gain stage's output gave a fall of `hit_n`, none came without a pulse, and all 42 trains of the count-loss record at tt_27C_1v80 and ss_0C_1v70 ran without a window error (scratch runs on the fitted parameters of each corner, commit f7a27b4).
 - **Kick fit stopped at one corner.** With the `pcas` diode back at one finger, the step's overshoot of `x` at ff_0C_1v90 (0.076 V) lay beyond what the model's kick charge could give at one trial `tau_kick`, and the bisection of the charge stopped the whole model bench in CI. The charge now stops at its bound there, as `tau_kick` and `tau_store` already did, and the search over `tau_kick` goes on.
 
 ## Counter flow and benches

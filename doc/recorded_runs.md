@@ -628,7 +628,7 @@ Every pair counted as the shaper bench's rule allows, and every fall of `hit_n` 
 
 ### Count loss with the model's shaper, failed
 
-Command: `make count-loss` at commit a7a2071 on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it.
+Command: `make count-loss` at commit a7a2071 on 2026-12-25, with the model's shaper on and its T_low and T_high from the shaper's bench (3.72 and 2.58 ns at tt_27C_1v80). Both corners stopped at their first train (1 MHz, -3 uA pedestal) with "a window of 8 pulses read 9" and wrote no table. The same train, run alone at tt_27C_1v80 with `hit_n` saved (scratch deck from the run's own files, not committed), gave 1,992 falls of `hit_n` for 1,990 pulses, and two pulses of 23.9 and 20.1 uA (20.9 and 17.1 uA over the pedestal, just above the pulsed trip) each gave two falls, 7.7 and 5.8 ns apart. The second fall is a pending request served after the first period, so the model's gain stage fell a second time after such a pulse and its shaper took that as a new hit. With a 1 ns step instead of 4 ns the train gave 1,994 falls. The transistor shaper arms only after `raw_n` has been high for a while, and the model's shaper arms at once. Which of the two, the model's gain stage or its shaper, departs from the transistors was not found, so the count-loss record stands on the earlier run without the shaper, and the law is not confirmed with it. The cause was found later in the model's shaper, and the record was rerun (section Model shaper without regenerating latches).
 
 ### Pair limits of the model with its shaper
 
@@ -733,3 +733,45 @@ Every count was 1 or 2, and every fall of `hit_n` was counted. Below each limit 
 The five errors at ss_0C_1v70 are 64 uA then the near-trip pulse, 9.336 to 9.341 ns apart. There `raw_n` fell a second time at 36.4 ns, stayed under a quarter of the supply for 0.2 ns after a clean gap, and `hit_n` fell only once, although the shaper's period had ended about 5 ns before. A scratch run of the same deck alone at 9.339 and 9.342 ns (not committed) did not trip on the second pulse at all, so the second pulse sits at the trip's edge at this spacing, and the case was not reproduced or explained.
 
 The first run of the target at tt_27C_1v80 (commit ab27af4, before the pair bench had its own time-out) was stopped by signoff after 87 of the 113 transients. It held each count to the falls of `raw_n` through half supply and a quarter only, and read 9 errors (64 uA then the near-trip pulse 8.519 to 8.545 ns apart, and 320 then 32 uA at 3.562 ns), all of which the rerun with the shaper bench's rule allows as runts.
+
+## Model shaper without regenerating latches
+
+### Model bench fitted with the shaper off
+
+Command: `signoff sim signoff/channel.toml model --corner tt_27C_1v80 --out build/signoff/mfit_tt` at commit f8e13c8 on 2026-12-25, on one core. Every fit but the shaper's delay now runs with the model's shaper off, and the shaper's delay is fitted last with it on. The fitted parameters and the row came out as before: delay error 0.0253 ns, the model's own trip and release 0.0027 uA under and 0.0042 uA over the transistors' 14.832 and 12.638 uA, `tau_shaper` 0.183 ns, pulsed trip 16.306 uA on the transistors and 16.016 uA on the model. The earlier session timed the same bench at about 4.5 min of wall time against about 7 min before the change; this run was not timed.
+
+### The second fall of hit_n
+
+The 1 MHz train with a -3 uA pedestal of the count-loss record, run alone through the model fitted at tt_27C_1v80 (the parameters of the run above) with every state of the model's shaper saved, in scratch decks built from the record's own code and not committed. With the model of commit 6486b74, 2,000 pulses gave 1,991 falls of the gain stage's output and 1,991 of `hit_n`, one of which came 5.7 ns after the first with the gain stage's output high, where the shaper's high and low latches had jumped to their other state within one 50 ps step. The cause and the three fixes tried are in the notes Design failures (model). With the model of commit f7a27b4, the 42 trains of the record at tt_27C_1v80 and ss_0C_1v70 on the same parameters ran without a window error, and the 2 MHz train with a -3 uA pedestal at ss_0C_1v70 gave a fall of `hit_n` for 1,943 of the 1,948 falls of the gain stage's output, with no fall of `hit_n` without a pulse.
+
+### Count loss with the model's shaper
+
+Command: `make count-loss` at commit f7a27b4 on 2026-12-25, about 26 min of wall time on two cores, beside `make pulse-pair-model`. Each corner fits the model to its own block runs, bisects the equal-pair limit of the transistors and of the model (the transistors' is tau), and runs Poisson trains of 2,000 pulses a point (20 to 40 uA) with pedestals of -3, 0 and +3 uA through the model, with its shaper, and the counter RTL. Every train ran; 28 windows at tt_27C_1v80 and 23 at ss_0C_1v70, all at 50 and 100 MHz, read 15 and were left out with their pulses.
+
+| Figure | tt_27C_1v80 | ss_0C_1v70 |
+|---|---|---|
+| tau, the transistors' equal-pair limit | 6.628 ns | 6.860 ns |
+| The model's equal-pair limit | 6.614 ns | 6.888 ns |
+| Worst gap to the paralysable law, up to 20 MHz | 0.59% | 0.72% (2.57% with -3 uA) |
+| Worst gap to the paralysable law, 50 and 100 MHz | 3.71% | 3.90% |
+| Worst gap to the non-paralysable law | 12.3% | 12.9% |
+| Loss at 1 MHz, worst pedestal | 0.90% (+3 uA) | 2.55% (-3 uA) |
+
+The channel follows the paralysable law m = n exp(-n tau). At ss_0C_1v70 with a -3 uA pedestal it lies 1.9 to 2.6% under the law up to 20 MHz, because the smallest pulses peak near the pulsed trip (17.57 uA on the transistors, 17.36 uA on the model). At 100 MHz the counted fraction lies 3.7 and 3.9% under the law with +3 uA and 2.8% over it with -3 uA at tt_27C_1v80. The table is `build/model/count_loss.csv`, and the datasheet's plot is drawn from it.
+
+### Pair limits of the model with its shaper
+
+Command: `make pulse-pair-model` at commit f7a27b4 on 2026-12-25, about 26 min of wall time on two cores. The near-trip pulse is 0.5 uA above the transistors' pulsed trip.
+
+| Pair | tt_27C_1v80, transistors | model | difference | ss_0C_1v70, transistors | model | difference |
+|---|---|---|---|---|---|---|
+| 32 then 32 uA | 6.628 ns | 6.614 ns | -0.014 ns | 6.860 ns | 6.888 ns | +0.027 ns |
+| Near-trip then 64 uA | 6.491 ns | 6.478 ns | -0.014 ns | 6.867 ns | 6.772 ns | -0.096 ns |
+| 64 uA then near-trip | 8.535 ns | 10.285 ns | +1.750 ns | 9.014 ns | 11.987 ns | +2.974 ns |
+| 320 then 32 uA | 3.552 ns | 5.705 ns | +2.153 ns | 6.088 ns | 5.958 ns | -0.130 ns |
+| Pulsed trip | 16.306 uA | 15.865 uA | | 17.573 uA | 17.358 uA | |
+| Delay at 32 uA, 3 pF detector | 3.048 ns | 3.032 ns | -0.016 ns | 3.777 ns | 3.759 ns | -0.018 ns |
+| Delay at 32 uA, 4 ns edges | 2.990 ns | 2.890 ns | -0.100 ns | 3.798 ns | 3.697 ns | -0.101 ns |
+
+Every pair read 1 or 2. At ss_0C_1v70 the model now counts 64 uA then the near-trip pulse as 2 within the range, which it did not at commit a7a2071. After a large pulse the model stays late: in scratch runs at tt_27C_1v80 (not committed) its `x` peaked at 1.179 V after 64 uA where the transistors' peaked at 1.159 V, a larger `tau_store` (1 to 8 ns against the fitted 0.1 ns) lowered that peak but still left the pair 0.5 ns late, and after 320 uA the model's `x` came back through V_M about 0.6 ns after the transistors'. This stays listed as `model-pair-limits`.
+
