@@ -37,45 +37,45 @@ The core (common-gate input, feedback amplifier, gain stage and bias) is drawn b
 
 The hit shaper is drawn by `layout/hit_shaper.py`, signed off on its own configuration, and placed in the channel as a second drawn leaf, so every channel bench also simulates its extracted netlist. The counter's constraints clock it at the 4.5 ns period and 1.2 ns high time that the shaper's rows guarantee.
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 49b7bed on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's and the shaper's configurations and SIGNOFF OPEN for the channel's, whose one failing row, `counter_pulse_width_slack`, stands in the pending list. It caught all four planted faults, ran 514 unit tests (17 listed misses) and took 1,178 s on 8 cores. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 09ef50a on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's, the shaper's and the channel's configurations, with the ten open items of `signoff/pending` printed after them. It ran 530 unit tests (17 listed misses) and caught all four planted faults. It took 2,079 s (34 min 39 s) on 8 cores, over the 30 minutes that CI may take. The channel's rows took 1,720 s of it on all eight cores: the trim bench's 100 mismatch samples, 69 s of wall time each on average with the extracted shaper in every staircase, and five runs each of the model bench (about 440 s) and the train bench (about 340 s), all with the core's and the shaper's configurations running beside them (listed as `trim-bench-cpu`). The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core, routed counter | 2.17 ns | 2.66 ns | 2.63 ns | 1.84 ns | 2.16 ns | met |
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core and shaper, routed counter | 2.79 ns | 3.46 ns | 3.52 ns | 2.34 ns | 2.79 ns | met |
 | Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met |
 | Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm | met, signed off |
-| 100 MHz train (`train.count`) | exactly 12 | extracted core, routed counter | 12 | 12 | 12 | 12 | 12 | met |
-| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | met |
-| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core, routed counter | 0.761 mW | | | | | met |
-| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.17 ns | | | | | met |
+| 100 MHz train (`train.count`) | exactly 12 | extracted core and shaper, routed counter | 12 | 12 | 12 | 12 | 12 | met |
+| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.1 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core and shaper, RTL counter | -0.15 to +0.05 uA | +0.15 to +0.55 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.55 uA | met |
+| Channel power over the train (`train.power_mw`) | at most 0.8 mW at tt | extracted core and shaper, routed counter | 0.793 mW | | | | | met |
+| Stretch: response at typical | at most 3 ns, extracted | extracted | 2.79 ns | | | | | met |
 | Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | | met |
-| Function at typical (`channel.count`) | exactly 6 | extracted core, routed counter | 6 | | | | | met |
-| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core | 0.034 ns | 0.038 ns | 0.045 ns | 0.022 ns | 0.031 ns | met |
+| Function at typical (`channel.count`) | exactly 6 | extracted core and shaper, routed counter | 6 | | | | | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core and shaper | 0.033 ns | 0.035 ns | 0.036 ns | 0.023 ns | 0.032 ns | met |
 | Counter bench (`counter.failures`) | 0 failures | RTL, and RTL around the model | 0 | | | | | met |
 | Counter reset test (`counter.unknown_bits`) | 0 bits | RTL and routed netlist in Icarus | 0 | | | | | met |
-| Counter setup slack (`flow.setup_slack_ns`), slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | | met |
+| Counter setup slack (`flow.setup_slack_ns`), slow and fast Liberty, 5% derate | at least 0 ns | routed, 4.5 ns period | 0.94 ns | | | | | met |
 | Counter hold slack (`flow.hold_slack_ns`) | at least 0 ns | routed | 0.18 ns | | | | | met |
-| Counter clock pulse width slack (`flow.pulse_width_slack_ns`) | at least 0 ns | routed | -0.095 ns | | | | | open, listed |
+| Counter clock pulse width slack (`flow.pulse_width_slack_ns`), 1.2 ns high time | at least 0 ns | routed | 0.32 ns | | | | | met |
 | Counter route violations (`flow.route_violations`) | 0 | routed | 0 | | | | | met |
-| Shaper's least period (`shaper.least_period_ns`, shaper configuration), 20 samples at tt | at least 4.5 ns | extracted shaper | 6.58 ns | | | | | met, signed off |
-| Shaper's least high time (`shaper.least_high_ns`), 20 samples at tt | at least 1.2 ns | extracted shaper | 3.73 ns | | | | | met, signed off |
+| Shaper's least period (`shaper.least_period_ns`, shaper configuration), 20 samples at tt | at least 4.5 ns | extracted shaper | 5.88 ns | | | | | met, signed off |
+| Shaper's least high time (`shaper.least_high_ns`), 20 samples at tt | at least 1.2 ns | extracted shaper | 2.39 ns | | | | | met, signed off |
 
 Planted faults, each caught in that run: `amp_output_diode_wide` (input resistance), `clamp_length_copied` (response, and a move of the model's charge term), `counter_saturation_gray` (counter bench) and `clamp_well_on_vdd` (LVS of the core).
 
-The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples. Its recorded runs with 20 samples at ff_85C_1v70 and ss_0C_1v70 gave least periods of 5.26 to 5.91 ns and 6.80 to 8.10 ns and least high times of 2.09 to 2.48 ns and 2.72 to 3.05 ns (commit 488dc97). `make shaper-search` through the whole extracted channel at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90 counted 312 pairs across their limits as the shaper's pending rule allows, with no fall of `hit_n` closer than 5.78 ns to the last and no high time under 2.53 ns (commit a7a2071). The flip-flops' clock pins sit on `hit_n`, so the response row is also the delay to them.
+The shaper's configuration runs its mismatch samples at the typical corner, as signoff runs a row with samples: 5.88 to 6.60 ns of least period and 2.39 to 2.73 ns of least high time over the 20 samples in that CI run. Its recorded runs with 20 samples at ff_85C_1v70 and ss_0C_1v70 gave least periods of 5.26 to 5.91 ns and 6.80 to 8.10 ns and least high times of 2.09 to 2.48 ns and 2.72 to 3.05 ns (commit 488dc97). `make shaper-search` through the whole extracted channel at tt_27C_1v80, ss_0C_1v70 and ff_0C_1v90 counted 312 pairs across their limits as the shaper's pending rule allows, with no fall of `hit_n` closer than 5.78 ns to the last and no high time under 2.53 ns (commit a7a2071). The flip-flops' clock pins sit on `hit_n`, so the response row is also the delay to them.
 
 ### Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 49b7bed. Every sample was written within five or six readings, with a DAC span of 7.5 to 8.0 uA and no flag.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 09ef50a. Every sample was written within five or six readings, with a DAC span of 7.5 to 8.0 uA and no flag.
 
 | Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
 |---|---|---|---|---|
-| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 |
-| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 |
-| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 |
-| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 |
-| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 |
+| tt_27C_1v80 | -0.4 to +1.0 uA | -0.15 to +0.05 uA | -0.15 to +0.05 uA | -4 to +3 |
+| ss_85C_1v70 | +0.3 to +1.7 uA | -0.15 to +0.15 uA | +0.15 to +0.55 uA | -7 to 0 |
+| ss_0C_1v70 | +0.3 to +1.7 uA | -0.15 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 |
+| ff_0C_1v90 | -1.8 to +0.3 uA | -0.15 to +0.05 uA | -0.35 to +0.15 uA | 0 to +8 |
+| ff_85C_1v70 | -1.8 to +0.3 uA | -0.15 to +0.05 uA | -0.05 to +0.55 uA | 0 to +8 |
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 

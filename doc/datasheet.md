@@ -55,41 +55,42 @@ Every figure below was taken with the detector as a current source in parallel w
 
 ## Electrical characteristics
 
-Every figure in this table comes from `.ci/run` on a clean clone of commit 49b7bed (2026-12-25), in which the core's and the shaper's configurations ended SIGNOFF PASS and the channel's SIGNOFF OPEN, its one failing row standing in the pending list. "Extracted" means the drawn core as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring.
+Every figure in this table comes from `.ci/run` on a clean clone of commit 09ef50a (2026-12-25), in which the core's, the shaper's and the channel's configurations ended SIGNOFF PASS. "Extracted" means the drawn core and the drawn hit shaper as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring. The counter's four clock pins sit on `hit_n`, so the response is also the delay to them.
 
 | Parameter | Limit | Source | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
 |---|---|---|---|---|---|---|---|
-| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.17 ns | 2.66 ns | 2.63 ns | 1.84 ns | 2.16 ns |
-| Response at typical (stretch) | at most 3 ns | extracted | 2.17 ns | | | | |
-| Delay to the flip-flops' clock pins (no limit) | | extracted | 2.41 ns | 2.99 ns | 3.00 ns | 2.03 ns | 2.38 ns |
+| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.79 ns | 3.46 ns | 3.52 ns | 2.34 ns | 2.79 ns |
+| Response at typical (stretch) | at most 3 ns | extracted | 2.79 ns | | | | |
 | 100 MHz train of 12 pulses | exactly 12 | extracted, whole channel | 12 | 12 | 12 | 12 | 12 |
 | Input resistance at 10 MHz | at most 300 Ohm | extracted | 228.7 Ohm | 246.5 Ohm | 216.7 Ohm | 232.8 Ohm | 275.9 Ohm |
-| Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.0 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg |
-| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.15 to +0.15 uA | +0.15 to +0.45 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA |
-| Channel power over the 100 MHz train | at most 0.8 mW at typical | extracted, whole channel | 0.761 mW | 0.669 mW | 0.590 mW | 0.968 mW | 0.807 mW |
+| Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.1 deg | 54.5 deg | 54.2 deg | 56.5 deg | 58.6 deg |
+| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.15 to +0.05 uA | +0.15 to +0.55 uA | +0.35 to +0.65 uA | -0.35 to +0.15 uA | -0.05 to +0.55 uA |
+| Channel power over the 100 MHz train | at most 0.8 mW at typical | extracted, whole channel | 0.793 mW | 0.698 mW | 0.618 mW | 1.005 mW | 0.837 mW |
 | Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.019 to 0.093 LSB | | | | |
 | Function at typical (4 of 32 uA and 4 of 8 uA, 3 under `inhibit`, 2 more) | exactly 6 | extracted, whole channel | 6 | | | | |
-| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.034 ns | 0.038 ns | 0.045 ns | 0.022 ns | 0.031 ns |
+| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.033 ns | 0.035 ns | 0.036 ns | 0.023 ns | 0.032 ns |
 | Counter bench failures | 0 | RTL, and RTL around the model | 0 | | | | |
 | Counter outputs unknown after reset | 0 | RTL and routed netlist | 0 | | | | |
-| Counter setup slack, slow and fast Liberty, 5% derate | at least 0 ns | routed | 1.50 ns | | | | |
+| Counter setup slack at a 4.5 ns period, slow and fast Liberty, 5% derate | at least 0 ns | routed | 0.94 ns | | | | |
 | Counter hold slack | at least 0 ns | routed | 0.18 ns | | | | |
-| Counter clock pulse width slack | at least 0 ns | routed | -0.095 ns (open) | | | | |
+| Counter clock pulse width slack at a 1.2 ns high time | at least 0 ns | routed | 0.32 ns | | | | |
 | Counter route violations | 0 | routed | 0 | | | | |
+| Hit shaper's least period, 20 samples (shaper configuration) | at least 4.5 ns | extracted shaper | 5.88 to 6.60 ns | | | | |
+| Hit shaper's least high time, 20 samples (shaper configuration) | at least 1.2 ns | extracted shaper | 2.39 to 2.73 ns | | | | |
 
 Power is specified at the typical corner only. At the other corners it is given for information.
 
 ## Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 49b7bed). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 09ef50a). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
 
 | Corner | Untrimmed | Trimmed | Held at the corner | Trim codes written | DAC span read |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -1.1 to +1.0 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -4 to +3 | 7.6 to 8.0 uA |
-| ss_85C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -7 to 0 | 7.6 to 8.0 uA |
-| ss_0C_1v70 | -0.4 to +1.7 uA | -0.05 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 | 7.6 to 8.0 uA |
-| ff_0C_1v90 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.35 to +0.15 uA | 0 to +8 | 7.5 to 8.0 uA |
-| ff_85C_1v70 | -1.8 to -0.4 uA | -0.15 to +0.15 uA | -0.05 to +0.65 uA | 0 to +8 | 7.5 to 8.0 uA |
+| tt_27C_1v80 | -0.4 to +1.0 uA | -0.15 to +0.05 uA | -0.15 to +0.05 uA | -4 to +3 | 7.6 to 7.9 uA |
+| ss_85C_1v70 | +0.3 to +1.7 uA | -0.15 to +0.15 uA | +0.15 to +0.55 uA | -7 to 0 | 7.7 to 8.0 uA |
+| ss_0C_1v70 | +0.3 to +1.7 uA | -0.15 to +0.15 uA | +0.35 to +0.65 uA | -7 to 0 | 7.7 to 8.0 uA |
+| ff_0C_1v90 | -1.8 to +0.3 uA | -0.15 to +0.05 uA | -0.35 to +0.15 uA | 0 to +8 | 7.5 to 7.8 uA |
+| ff_85C_1v70 | -1.8 to +0.3 uA | -0.15 to +0.05 uA | -0.05 to +0.55 uA | 0 to +8 | 7.5 to 7.8 uA |
 
 Trimmed at 27 C and 1.8 V and held at every combination of 0 or 85 C and 1.7 or 1.9 V, 20 samples of each process stayed inside the +-1 uA row (`make trim-hold-grid`, commit 0e8bb79; the fast samples read the same at commit c1ddd72):
 
@@ -227,21 +228,21 @@ On synthetic trip curves of equal steps, with t0 or t1 dead (no current) or stuc
 
 A dead or stuck t0 leaves steps of 0 and 0.5 uA. It is refused when the search reads two adjacent codes with the same trip and then runs out of readings, and otherwise the bracket is a 0.5 uA step, which the bracket check cannot tell from a healthy sign-bit step. Healthy synthetic parts that lose 2% of their counts at random were refused at the same rate as before the DAC checks at the end of the search were added, 479 of 16,320 (2.9%): 447 as `ReadingBudgetExceeded`, 15 as `RecordError`, 16 as `DacStepOutOfRange` and 1 as `SpanOutOfRange` (`scripts/trim_refusal_rate.py`, seed 1).
 
-The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 9c376e0) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part as `SpanOutOfRange` at tt_27C_1v80 and ff_0C_1v90 (`make trim-dead-bit`, commit bb567e7). At tt_27C_1v80 the search ran out of readings at code -1, and the span reading kept for the end found code -16 above its window.
+The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 09ef50a) every sample was written within six readings and none was flagged. With t3 of the trim DAC tied off, the procedure refused the part as `SpanOutOfRange` at tt_27C_1v80 and ff_0C_1v90 (`make trim-dead-bit`, commit bb567e7). At tt_27C_1v80 the search ran out of readings at code -1, and the span reading kept for the end found code -16 above its window.
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. Its request is set whole or not at all where the gain stage's output passes half its swing, it arms again only above 0.7 of the swing, and its states are cells without positive feedback, so a long time step in a long train cannot carry one to its other state. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 49b7bed).
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. Its request is set whole or not at all where the gain stage's output passes half its swing, it arms again only above 0.7 of the swing, and its states are cells without positive feedback, so a long time step in a long train cannot carry one to its other state. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.005 uA at every corner (CI, commit 09ef50a).
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 2.197 ns | 2.163 ns | 0.034 ns | 0.211 ns | 0.015 ns |
-| ss_85C_1v70 | 2.676 ns | 2.638 ns | 0.038 ns | 0.316 ns | 0.013 ns |
-| ss_0C_1v70 | 2.676 ns | 2.631 ns | 0.045 ns | 0.299 ns | 0.011 ns |
-| ff_0C_1v90 | 1.777 ns | 1.755 ns | 0.022 ns | 0.104 ns | 0.014 ns |
-| ff_85C_1v70 | 2.152 ns | 2.121 ns | 0.031 ns | 0.171 ns | 0.015 ns |
+| tt_27C_1v80 | 2.799 ns | 2.766 ns | 0.033 ns | 0.202 ns | 0.013 ns |
+| ss_85C_1v70 | 3.453 ns | 3.419 ns | 0.035 ns | 0.291 ns | 0.010 ns |
+| ss_0C_1v70 | 3.514 ns | 3.477 ns | 0.036 ns | 0.267 ns | 0.006 ns |
+| ff_0C_1v90 | 2.263 ns | 2.240 ns | 0.023 ns | 0.105 ns | 0.013 ns |
+| ff_85C_1v70 | 2.714 ns | 2.682 ns | 0.032 ns | 0.170 ns | 0.014 ns |
 
-These figures are from the `model` bench in CI (commit 49b7bed). The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.06 ns. At 10 and 100 MHz the model's input lies within 1.2% of the transistors' in resistance and 6% in capacitance, and with a 3 pF detector its delay error stays at 0.03 ns or less (notes Recorded runs, commit f51334b). The model is least accurate near the threshold, 0.10 to 0.32 ns off at 20 uA.
+These figures are from the `model` bench in CI (commit 09ef50a), with the shaper in both. The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.08 ns. At 10 and 100 MHz the model's input lies within 1.1% of the transistors' in resistance and 6.3% in capacitance at four corners, and within 2.4% and 16% at ff_85C_1v70 (same run). With a 3 pF detector its delay error stays at 0.02 ns or less (notes Recorded runs, commit f7a27b4). The model is least accurate near the threshold, 0.10 to 0.29 ns off at 20 uA, and its pulsed trip lies 0.11 to 0.67 uA under the transistors' (same CI run).
 
 The counter runs beside the model as its RTL through d_cosim with Verilator. With the shaper in both, two 32 uA pulses count apart when their starts are at least 6.614 ns apart in the model and 6.628 ns on the transistors at tt_27C_1v80 (6.888 and 6.860 ns at ss_0C_1v70), and a near-trip pulse before a 64 uA one agrees within 0.10 ns at both corners, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late in the model, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80 (`make pulse-pair-model`, commit f7a27b4). With a 3 pF detector the model's delay is within 0.02 ns of the transistors', and with 4 ns edges 0.10 ns early.
 
@@ -257,12 +258,12 @@ The counter is `rtl/counter.sv`, synthesised by Yosys with the `inhibit` gate ke
 
 | Figure | Value | Run |
 |---|---|---|
-| Self-checking bench (directed cases and 20,000 seeded random events) and model-driven sequence | 0 failures | CI, commit 49b7bed |
-| Outputs unknown after reset, RTL and routed netlist | 0 | CI, commit 49b7bed |
-| Setup slack, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 1.50 and 3.86 ns | CI, commit 49b7bed |
-| Hold slack, slow and fast | 0.77 and 0.18 ns | CI, commit 49b7bed |
-| Clock pulse width slack at a 0.39 ns high time, slow and fast | -0.095 and +0.34 ns | CI, commit 49b7bed |
-| Route and antenna violations | 0 and 0 | CI, commit 49b7bed |
+| Self-checking bench (directed cases and 20,000 seeded random events) and model-driven sequence | 0 failures | CI, commit 09ef50a |
+| Outputs unknown after reset, RTL and routed netlist | 0 | CI, commit 09ef50a |
+| Setup slack at a 4.5 ns period, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty, 5% derate | 0.94 and 3.33 ns | CI, commit 09ef50a |
+| Hold slack, slow and fast | 0.75 and 0.18 ns | CI, commit 09ef50a |
+| Clock pulse width slack at a 1.2 ns high time, slow and fast (0.88 and 0.51 ns required) | 0.32 and 0.69 ns | CI, commit 09ef50a |
+| Route and antenna violations | 0 and 0 | CI, commit 09ef50a |
 | `inhibit` edge swept across a `hit_n` fall in 10 ps steps at counts 7 and 15 | only n or n+1 | `make inhibit-sweep`, commit 18d3156 |
 
 The constraints clock the counter on the fall of `hit_n` every 4.5 ns with a high time of 1.2 ns, exactly the least period and least high time that the shaper's rows guarantee at every corner over mismatch, and take `hit_n`'s input transition from the shaper's worst edges into the clock pins (0.29 ns rising, 0.18 ns falling). `inhibit` and `rst_n` are asynchronous and carry false paths, because the Gray state makes any arrival time give n or n+1.
