@@ -773,5 +773,5 @@ Command: `make pulse-pair-model` at commit f7a27b4 on 2026-12-25, about 26 min o
 | Delay at 32 uA, 3 pF detector | 3.048 ns | 3.032 ns | -0.016 ns | 3.777 ns | 3.759 ns | -0.018 ns |
 | Delay at 32 uA, 4 ns edges | 2.990 ns | 2.890 ns | -0.100 ns | 3.798 ns | 3.697 ns | -0.101 ns |
 
-Every pair read 1 or 2. At ss_0C_1v70 the model now counts 64 uA then the near-trip pulse as 2 within the range, which it did not at commit a7a2071. After a large pulse the model stays late: in scratch runs at tt_27C_1v80 (not committed) its `x` peaked at 1.179 V after 64 uA where the transistors' peaked at 1.159 V, a larger `tau_store` (1 to 8 ns against the fitted 0.1 ns) lowered that peak but still left the pair 0.5 ns late, and after 320 uA the model's `x` came back through V_M about 0.6 ns after the transistors'. This stays listed as `model-pair-limits`.
+Every pair read 1 or 2. At ss_0C_1v70 the model now counts 64 uA then the near-trip pulse as 2 within the range, which it did not at commit a7a2071. After a large pulse the model stays late: in scratch runs at tt_27C_1v80 (not committed) its `x` peaked at 1.179 V after 64 uA where the transistors' peaked at 1.159 V, a larger `tau_store` lowered that peak, but bisected on the model alone with the same fit the pair's limit only moved from 10.285 ns to 10.053 ns at 3 ns and 9.212 ns at 8 ns, still 0.68 ns after the transistors' 8.535 ns, while 320 then 32 uA stayed at 5.705 to 5.739 ns. After 320 uA the model's `x` came back through V_M about 0.6 ns after the transistors', and its input node had fallen 88 mV under the pulse where the transistors' fell 66 mV: the model's common gate has one gm at every current, where the transistor's gm grows with its current. This stays listed as `model-pair-limits`.
 
