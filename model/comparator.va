@@ -188,7 +188,8 @@ module comparator(in, vref, hit_n, vdd, vss);
     low_done = beyond(V(low_time, vss), 1.0, w_time);
     I(low, vss) <+ -cell_rate(V(low, vss), done(V(request, vss)) * cleared(V(high, vss)), done(V(high, vss)));
     I(low, vss) <+ ddt(tau_latch * V(low, vss));
-    I(low_time, vss) <+ -(on(V(low, vss)) - (1.0 - on(V(low, vss))) * V(low_time, vss) * t_low / tau_latch);
+    running = on(V(low, vss));
+    I(low_time, vss) <+ -(running - (1.0 - running) * V(low_time, vss) * t_low / tau_latch);
     I(low_time, vss) <+ ddt(t_low * V(low_time, vss));
 
     high_done = beyond(V(high_time, vss), 1.0, w_time);
