@@ -37,7 +37,7 @@ The core (common-gate input, feedback amplifier, gain stage and bias) is drawn b
 
 The hit shaper is drawn by `layout/hit_shaper.py`, signed off on its own configuration, and placed in the channel as a second drawn leaf, so every channel bench also simulates its extracted netlist. The counter's constraints clock it at the 4.5 ns period and 1.2 ns high time that the shaper's rows guarantee.
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 09ef50a on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's, the shaper's and the channel's configurations, with the ten open items of `signoff/pending` printed after them. It ran 530 unit tests (17 listed misses) and caught all four planted faults. It took 2,079 s (34 min 39 s) on 8 cores, over the 30 minutes that CI may take. The channel's rows took 1,720 s of it on all eight cores: the trim bench's 100 mismatch samples, 69 s of wall time each on average with the extracted shaper in every staircase, and five runs each of the model bench (about 440 s) and the train bench (about 340 s), all with the core's and the shaper's configurations running beside them (listed as `trim-bench-cpu`). The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 09ef50a on 2026-12-25, with an empty HOME. It ended with SIGNOFF PASS for the core's, the shaper's and the channel's configurations, with the ten open items of `signoff/pending` printed after them. It ran 530 unit tests (17 listed misses) and caught all four planted faults. It took 2,079 s (34 min 39 s) on 8 cores, over the 30 minutes that CI may take. The channel's rows took 1,720 s of it on all eight cores: the trim bench's 100 mismatch samples, 69 s of wall time each on average with the extracted shaper in every staircase, and five runs each of the model bench (about 440 s) and the train bench (about 340 s), all with the core's and the shaper's configurations running beside them (listed as `trim-bench-cpu`). A second clean-clone run at commit 13efb08, after a change to the model that leaves its equations as they were, gave the same figures and all three SIGNOFF PASS in 2,072 s, again over 30 minutes. The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
