@@ -47,11 +47,11 @@ The threshold current is 2 uA times the threshold code, and the trim current is 
 | `vref` | | 0.5 | | V |
 | Detector capacitance at `in` | | 2 | | pF |
 | Dark-current pedestal at `in`, either sign | -3 | | +3 | uA |
-| Pulse edges (10 to 90 % of the ngspice pulse) | | 2 | | ns |
+| Pulse edges, linear ramps (1.6 ns from 10 to 90 %) | | 2 | | ns |
 | Pulse width at half maximum | | 5 | | ns |
 | Pulse rate | | | 100 | MHz |
 
-Every figure below was taken with the detector as a current source in parallel with 2 pF, `vref` through 1 kOhm and the bias current from an ideal bench source. The threshold is code 8 (16 uA) and pulses peak at 32 uA unless a row says otherwise.
+Every figure below was taken with the detector as a current source in parallel with 2 pF, `vref` through 1 kOhm and the bias current from an ideal bench source. The threshold is code 8 (16 uA) and pulses peak at 32 uA unless a row says otherwise. Power is the mean power into every pin that a bench source drives (`vdd`, `vref`, `ibias` and `rst_n`) over the train, with `count3` to `count0` unloaded. The count outputs switch with every hit and charge their load from `vdd`, so a readout's input and wiring on those pins adds to it.
 
 ## Electrical characteristics
 
