@@ -24,7 +24,9 @@ COUNTER_MODEL = ROOT / "build" / "counter" / "counter_cosim.so"
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD_V = 1.8
-HOLD_GRID = [(0.0, 1.7), (0.0, 1.9), (85.0, 1.7), (85.0, 1.9)]
+TEMP_ENDS_C = (0.0, 85.0)
+VDD_ENDS_V = (1.7, 1.9)
+HOLD_GRID = [(temp_c, vdd_v) for temp_c in TEMP_ENDS_C for vdd_v in VDD_ENDS_V]
 TEMP_TOLERANCE_C = 0.01
 VDD_TOLERANCE_V = 0.001
 
@@ -52,6 +54,17 @@ class Phase:
 
 def phases(setting):
     return [Phase("trim", TRIM_TEMP_C, TRIM_VDD_V), Phase("hold", setting.temp_c, setting.vdd_v)]
+
+
+def grid_share(temp_c):
+    """Grid conditions held at a corner: both supply ends at its own temperature, or every
+    combination at a corner whose temperature lies inside the range."""
+    temps = [end for end in TEMP_ENDS_C if abs(end - temp_c) <= TEMP_TOLERANCE_C] or list(TEMP_ENDS_C)
+    return [(end, vdd_v) for end in temps for vdd_v in VDD_ENDS_V]
+
+
+def grid_name(temp_c, vdd_v):
+    return f"error_{temp_c:g}c_{vdd_v:.2f}".replace(".", "v") + "_ua"
 
 
 def phase_problems(phase, measured_temp_c, measured_vdd_v):
@@ -112,6 +125,11 @@ def deck(setting, includes=INCLUDES, counter_model=COUNTER_MODEL):
         "",
         "* READBACK",
         "btemperature temperature 0 v=temper",
+        "",
+        "* SHAPER AT REST",
+        "* Both latches of the shaper are cleared in the operating point, because a pending latch left at its",
+        "* balance point resolved after the reset's release on a fast part at 0 C and 1.7 V and gave a count.",
+        ".ic v(xchannel.xshaper.p)=0 v(xchannel.xshaper.l)=0",
         "",
         ".option method=gear",
         ".end",
@@ -263,15 +281,21 @@ def measure(setting, tester, hold_grid):
     figures.update(trim_temp_c=trim_temp, trim_vdd_v=trim_vdd, hold_temp_c=hold_temp, hold_vdd_v=hold_vdd)
     problems = phase_problems(trim_phase, trim_temp, trim_vdd) + phase_problems(hold_phase, hold_temp, hold_vdd)
 
-    if hold_grid:
-        for temp_c, vdd_v in HOLD_GRID:
-            name = f"error_{temp_c:g}c_{vdd_v:.2f}".replace(".", "v") + "_ua"
+    # The corner's own hold counts as its grid point where the two coincide.
+    grid_errors = []
+    for temp_c, vdd_v in (HOLD_GRID if hold_grid else grid_share(setting.temp_c)):
+        name = grid_name(temp_c, vdd_v)
+        if abs(temp_c - hold_phase.temp_c) <= TEMP_TOLERANCE_C and abs(vdd_v - hold_phase.vdd_v) <= VDD_TOLERANCE_V:
+            figures[name] = figures["error_ua"]
+        else:
             phase = Phase(name, temp_c, vdd_v)
             tester.set_phase(phase)
             trip = procedure.measure_trip(tester, result.code, centre_ua=result.trip_ua)
             measured_temp, measured_vdd = tester.phase_readback(name)
             problems += phase_problems(phase, measured_temp, measured_vdd)
             figures[name] = trip - procedure.TARGET_UA
+        grid_errors.append(figures[name])
+    figures["grid_error_ua"] = grid_errors
 
     figures["trim_staircases"] = trim_staircases
     figures["staircases"] = tester.staircases
@@ -281,7 +305,8 @@ def measure(setting, tester, hold_grid):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim one channel sample at 27 C and 1.8 V, then hold it.")
     parser.add_argument("--hold-grid", action="store_true",
-                        help="also hold the trimmed sample at 0 and 85 C, 1.7 and 1.9 V")
+                        help="hold the trimmed sample at every combination of 0 or 85 C and 1.7 or 1.9 V, "
+                             "not only at the corner's share of them")
     arguments = parser.parse_args(argv)
     try:
         setting = setting_from_environment(os.environ)
@@ -295,7 +320,8 @@ def main(argv=None):
         print(f"trim_bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.4f}" if isinstance(item, float) else f"{name} = {item}")
     for problem in problems:
         print(f"trim_bench: {problem}", file=sys.stderr)
     sys.stdout.flush()

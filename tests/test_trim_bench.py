@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import re
 import sys
@@ -21,6 +22,7 @@ class FakeSimulator:
     deck_temp_c = 85.0
     follows_temperature = True
     follows_supply = True
+    supply_slope_ua_per_v = 0.0
 
     def __init__(self, log_path=None):
         self.commands = []
@@ -49,7 +51,9 @@ class FakeSimulator:
         bits = [int(self.parameters[name]) for name in ("t4", "t3", "t2", "t1", "t0")]
         code = int("".join(map(str, bits)), 2)
         code -= 32 if code >= 16 else 0
-        return 17.1 + 0.25 * code + 0.004 * (self.temp_c - 27.0)
+        supply_v = self.parameters["vdd"] if self.follows_supply else 1.8
+        return (17.1 + 0.25 * code + 0.004 * (self.temp_c - 27.0)
+                + self.supply_slope_ua_per_v * (supply_v - 1.8))
 
     def transient(self):
         before_first = (trim_bench.pulse_start_ns(0) - trim_bench.READ_BEFORE_NEXT_NS) * 1e-9
@@ -137,6 +141,7 @@ def test_deck_starts_settled_and_counts_through_the_model(setting, tmp_path):
     sources = [line for line in lines if re.match(r"(vsupply|vvref|iibias|vthr|vtrim)", line)]
     assert len(sources) == 12 and not any("pwl" in line for line in sources)
     assert ".option method=gear" in lines
+    assert ".ic v(xchannel.xshaper.p)=0 v(xchannel.xshaper.l)=0" in lines
     assert f'.model counter_core d_cosim simulation="{files["counter_model"].resolve()}"' in lines
     assert not any("counter.spice" in line for line in lines)
     release_end = trim_bench.RESET_RELEASE_NS + trim_bench.PIN_EDGE_NS
@@ -271,6 +276,45 @@ def test_hold_grid_covers_four_conditions(setting, tmp_path):
     assert problems == []
     assert {name for name in figures if name.startswith("error_") and name != "error_ua"} == {
         "error_0c_1v70_ua", "error_0c_1v90_ua", "error_85c_1v70_ua", "error_85c_1v90_ua"}
+
+
+def test_grid_share_follows_the_corner_temperature():
+    assert trim_bench.grid_share(85.0) == [(85.0, 1.7), (85.0, 1.9)]
+    assert trim_bench.grid_share(0.0) == [(0.0, 1.7), (0.0, 1.9)]
+    assert trim_bench.grid_share(27.0) == [(0.0, 1.7), (0.0, 1.9), (85.0, 1.7), (85.0, 1.9)]
+
+
+class SupplySensitive(FakeSimulator):
+    supply_slope_ua_per_v = -2.0  # trip 0.4 uA lower at 1.9 V than at 1.7 V
+
+
+def test_corner_holds_its_share_of_the_grid(setting, tmp_path):
+    figures, problems = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=SupplySensitive)
+    assert problems == []
+    assert len(figures["grid_error_ua"]) == 2
+    assert figures["grid_error_ua"][0] == figures["error_ua"] == figures["error_85c_1v70_ua"]
+    assert figures["error_85c_1v90_ua"] - figures["error_85c_1v70_ua"] == pytest.approx(-0.4, abs=0.1)
+    assert figures["staircases"] == figures["trim_staircases"] + 2
+
+
+def test_typical_corner_holds_all_four_conditions(setting, tmp_path):
+    typical = dataclasses.replace(setting, corner="tt_27C_1v80", temp_c=27.0, vdd_v=1.8)
+    figures, problems = trim_bench.run(typical, **fake_files(tmp_path), simulator_type=SupplySensitive)
+    assert problems == []
+    assert figures["grid_error_ua"] == [figures[trim_bench.grid_name(*point)] for point in trim_bench.HOLD_GRID]
+    assert figures["error_0c_1v90_ua"] - figures["error_0c_1v70_ua"] == pytest.approx(-0.4, abs=0.1)
+    assert figures["error_85c_1v70_ua"] - figures["error_0c_1v70_ua"] == pytest.approx(0.34, abs=0.1)
+    assert figures["staircases"] >= figures["trim_staircases"] + 5
+
+
+def test_grid_errors_print_once_each(setting, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(trim_bench, "setting_from_environment", lambda environment: setting)
+    monkeypatch.setattr(trim_bench, "INCLUDES", fake_files(tmp_path)["includes"])
+    monkeypatch.setattr(trim_bench, "COUNTER_MODEL", fake_files(tmp_path)["counter_model"])
+    monkeypatch.setattr(trim_bench, "NgSpice", SupplySensitive)
+    assert trim_bench.main([]) == 0
+    printed = re.findall(r"^grid_error_ua = (\S+)$", capsys.readouterr().out, re.MULTILINE)
+    assert len(printed) == 2 and float(printed[0]) > float(printed[1])
 
 
 def test_main_exits_non_zero_on_missing_environment(monkeypatch):
