@@ -48,8 +48,8 @@ cdetector in 0 2p
 * The blocks and wire loads are those of frontend and channel, with a voltage
 * probe between the amplifier output (gamp) and the gate of M1 (g) and a
 * current probe into gamp, for Tian's two-injection loop gain.
-xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
-xinput in g x fire nbias ncas pbias pcas vclh vcll vdd 0 cg_input
+xbias ibias nbias ncas pbias pcas vclh vcll vm vdd 0 bias
+xinput in g x fire nbias ncas pbias pcas vclh vcll vm vdd 0 cg_input
 xamp vref in gamp pbias vdd 0 fb_amp
 xgain x raw_n fire vdd 0 gain_stage
 xshaper raw_n hit_n nbias pbias vdd 0 hit_shaper
@@ -78,7 +78,7 @@ chit hit_n 0 5f
 
 .control
 set num_threads=1
-save vdd in g gamp x xbias.vm xamp.tail vbreak#branch
+save vdd in g gamp x vm xamp.tail vbreak#branch
 
 * IDLE AND STATIC TRIP FROM THE RAMP
 * A DC sweep through the trip stalled for minutes in gmin stepping, so the
@@ -86,7 +86,7 @@ save vdd in g gamp x xbias.vm xamp.tail vbreak#branch
 tran 1n 2800n 1590n
 meas tran in_ramp find v(in) at=1599n
 set in_ramp = $&in_ramp
-meas tran t_trip when v(x)=v(xbias.vm) fall=1 td=1601n
+meas tran t_trip when v(x)=v(vm) fall=1 td=1601n
 let trip_ua = 10 + 10*(t_trip - 1601n)/1u
 let trip_a = trip_ua*1e-6
 echo "static_trip_ua = $&trip_ua"

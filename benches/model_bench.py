@@ -266,7 +266,7 @@ class Runner:
 
 # TRANSISTOR BLOCK RUNS
 CHANNEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "xchannel.hit_n", RAW_NODE, "xchannel.xfrontend.x",
-                 "xchannel.xfrontend.xbias_vm"]
+                 "xchannel.xfrontend.vm"]
 MODEL_NODES = ["pulse1", "pulse2", "ramp", "vdd", "hit_n"]
 MODEL_BLOCK_NODES = MODEL_NODES + [MODEL_X_NODE, MODEL_RAW_NODE]
 
@@ -333,7 +333,7 @@ def ramp_run(runner):
         "i_release": i_release,
         "v_high": measure.value_at(time, x, 0.5 * RAMP_START_NS * 1e-9, "x"),
         "v_half": measure.value_at(time, x, t_half, "x"),
-        "v_m": measure.value_at(time, traces["xchannel.xfrontend.xbias_vm"], t_half, "xbias_vm"),
+        "v_m": measure.value_at(time, traces["xchannel.xfrontend.vm"], t_half, "vm"),
     }
 
 
@@ -364,7 +364,7 @@ def transistor_pulse(runner, amplitude_ua, top_ns):
     run_ns = STEP_RUN_NS if top_ns > TOP_NS else PULSE_RUN_NS
     time, traces = runner.transient(run_ns, PULSE_STEP_NS, CHANNEL_NODES, pulse_settings(amplitude_ua, top_ns))
     x = traces["xchannel.xfrontend.x"]
-    return x_figures(time, traces, x, traces["xchannel.xfrontend.xbias_vm"], "xchannel.hit_n", top_ns,
+    return x_figures(time, traces, x, traces["xchannel.xfrontend.vm"], "xchannel.hit_n", top_ns,
                      measure.value_at(time, x, 0.5 * PULSE_START_NS * 1e-9, "x"), traces[RAW_NODE],
                      traces["vdd"] / 2)
 

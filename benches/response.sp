@@ -38,8 +38,7 @@ xdut in vref ibias thr3 thr2 thr1 thr0 trim4 trim3 trim2 trim1 trim0 inhibit rst
 
 .control
 set num_threads=1
-* The core is simulated as extracted, which flattens the bias block's vm to xbias_vm.
-save vdd pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.xbias_vm
+save vdd pulse half in xdut.hit_n xdut.xfrontend.x xdut.xfrontend.vm
 option method=gear
 tran 10p 1.63u 1.59u 1n
 meas tran t_thr when v(pulse)=16 rise=1
@@ -48,7 +47,7 @@ meas tran t_thr when v(pulse)=16 rise=1
 let t_hit = 1.63u
 let t_x = 1.63u
 meas tran t_hit when v(xdut.hit_n)=v(half) fall=1
-meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.xbias_vm) fall=1
+meas tran t_x when v(xdut.xfrontend.x)=v(xdut.xfrontend.vm) fall=1
 let delay_ns = (t_hit - t_thr)*1e9
 let x_cross_ns = (t_x - t_thr)*1e9
 echo "delay_ns = $&delay_ns"

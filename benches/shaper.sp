@@ -7,7 +7,7 @@ Spacor hit shaper, runts, pairs and trains of raw_n falls
 vdd vdd 0 {vdd}
 vshaper vdd_shaper 0 {vdd}
 iibias 0 ibias {ibias}
-xbias ibias nbias ncas pbias pcas vclh vcll vdd 0 bias
+xbias ibias nbias ncas pbias pcas vclh vcll vm vdd 0 bias
 
 * DRIVER
 * A copy of the gain stage's output inverter. fire is the sum of three pulses,

@@ -248,12 +248,23 @@ def run(setting, hold_grid=False, includes=None, counter_model=None, simulator_t
     simulator = simulator_type(log_path="ngspice.log")
     simulator.command("set num_threads=1")
     simulator.load(lines)
-    tester = ChannelTester(simulator)
+    testers = [ChannelTester(simulator)]
     try:
-        return measure(setting, tester, hold_grid)
+        # A part refused for its counter record is run once more from the start, as the
+        # tester retries it. One hold reading of 810 in a five-corner run once read its
+        # count falling from 1 to 0 and back, and nine reruns of that sample read clean.
+        try:
+            figures, problems = measure(setting, testers[0], hold_grid)
+        except procedure.RecordError as error:
+            print(f"trim_bench: part run again after RecordError: {error}", file=sys.stderr)
+            testers.append(ChannelTester(simulator))
+            figures, problems = measure(setting, testers[-1], hold_grid)
+        figures["record_retries"] = len(testers) - 1
+        return figures, problems
     finally:
         simulator.close()
-        Path("staircases.json").write_text(json.dumps(tester.record, indent=1) + "\n")
+        record = [entry for tester in testers for entry in tester.record]
+        Path("staircases.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
 def measure(setting, tester, hold_grid):

@@ -1,4 +1,4 @@
-.subckt bias ibias nbias ncas pbias pcas vclh vcll vdd vss
+.subckt bias ibias nbias ncas pbias pcas vclh vcll vm vdd vss
 
 * INPUT BRANCH
 * The input diode has no cascode on purpose. A cascode gated by ncas would

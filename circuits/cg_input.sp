@@ -1,4 +1,4 @@
-.subckt cg_input in g x fire nbias ncas pbias pcas vclh vcll vdd vss
+.subckt cg_input in g x fire nbias ncas pbias pcas vclh vcll vm vdd vss
 
 * COMMON-GATE DEVICE
 * Drawn as four fingers with two shared drain strips, so the drain area at x
@@ -38,15 +38,14 @@ xsinkc4 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=
 xsinkc5 in ncas sinkmid vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ cascode
 
 * LOAD
-* 23 fixed units, one switched unit and a stack of two units in series (about
-* 1 uA) give 49 uA against the sink's 50 uA, which sets the static trip 1.2
-* to 1.9 uA below the threshold. A pulse must still take the charge of x to V_M,
-* which adds 0.2 to 2.5 uA to the pulsed trip over the five corners, so the
-* pulsed trip before trim sits near the threshold.
+* 23 fixed units and one switched unit give 48 uA against the sink's 50 uA,
+* which sets the static trip about 2 uA below the threshold. A pulse must still
+* take the charge of x to V_M, which adds 0.5 to 2.5 uA to the pulsed trip over
+* the five corners, so the pulsed trip before trim sits near the threshold.
 * Unit 25 is dropped while the channel fires, so a pulse that has moved x through
 * V_M loses 2 uA of pull-up and commits. Both edges of raw_n still follow x
 * through V_M, and the release comes 2 uA below the trip.
-xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 23 fixed units, one switched and a stack, 49 uA at idle
+xload1 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 23 fixed units and one switched, 48 uA at idle
 xload2 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload3 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload4 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
@@ -69,8 +68,6 @@ xload20 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd
 xload21 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload22 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xload23 loadmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
-xloadsa stackmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ two units in series pass about 1 uA, re-centring the pulsed trip
-xloadsb loadmid pbias stackmid vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lower unit of the stack, shares the fixed units' cascodes
 xload25 switchmid pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ unit
 xloadc1 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit as in the bias, 24 um at x in all
 xloadc2 x pcas loadmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ cascode unit
@@ -101,4 +98,11 @@ xswitch switchleg fire switchmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 
 * CLAMPS
 xclh vss vclh x x sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ upper clamp, two fingers of 2; at half the current density x idles nearer V_M, so pulses have less to discharge and the load cascodes keep more room at ff, 85 C, 1.7 V; well on x as in its replica
 xcll vdd vcll x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lower clamp, 0.2 V below V_M at 40 uA, lvt for headroom on vcll
+
+* CLAMP CURRENT COPY
+* The upper clamp still passes 0.5 to 2.4 uA when x crosses V_M. At L = 0.15 its
+* drain-induced barrier lowering follows V_M, which its replica units do not see,
+* so that current moves with supply and temperature. A copy of the clamp, sourced
+* from the replica's V_M, returns a matching current into in and takes it out of the trip.
+xclq in vclh vm vm sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=1.74 pd=9.16 ps=13.74   $ four fingers of 2; twice the clamp, because with in at its drain it sees less barrier lowering
 .ends

@@ -10,7 +10,6 @@ GROUPS = {
     "load": ["xload", "xload25"],
     "load reference F (xpref)": ["xpref"],
     "load reference N (xpn)": ["xpn"],
-    "load half-unit stack": ["xloadsa", "xloadsb"],
     "sink": ["xsink"],
     "sink reference (xnref)": ["xnref"],
 }

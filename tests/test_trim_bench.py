@@ -23,6 +23,7 @@ class FakeSimulator:
     follows_temperature = True
     follows_supply = True
     supply_slope_ua_per_v = 0.0
+    glitched_transients = ()
 
     def __init__(self, log_path=None):
         self.commands = []
@@ -64,6 +65,9 @@ class FakeSimulator:
             amplitude = self.parameters[f"a{k}"] * 1e6
             count += 1 if amplitude > 0 and amplitude >= self.trip_ua() else 0
             counts.append(min(count, 15))
+        self.transients = getattr(self, "transients", 0) + 1
+        if self.transients in self.glitched_transients:
+            counts[1] = 1  # a count read before the first pulse
         supply = self.parameters["vdd"] if self.follows_supply else 1.8
         self.vectors = {
             "time": np.array(times),
@@ -315,6 +319,27 @@ def test_grid_errors_print_once_each(setting, tmp_path, monkeypatch, capsys):
     assert trim_bench.main([]) == 0
     printed = re.findall(r"^grid_error_ua = (\S+)$", capsys.readouterr().out, re.MULTILINE)
     assert len(printed) == 2 and float(printed[0]) > float(printed[1])
+
+
+def test_a_record_error_runs_the_part_once_more(setting, tmp_path):
+    class GlitchInHold(FakeSimulator):
+        glitched_transients = (7,)  # the grid hold at 85 C and 1.9 V, after five trim readings and the hold
+
+    clean, _ = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=FakeSimulator)
+    figures, problems = trim_bench.run(setting, **fake_files(tmp_path), simulator_type=GlitchInHold)
+    assert problems == []
+    assert clean["record_retries"] == 0 and figures["record_retries"] == 1
+    assert figures["code"] == clean["code"] and figures["grid_error_ua"] == clean["grid_error_ua"]
+    record = json.loads((tmp_path / "staircases.json").read_text())
+    assert [entry["result"] for entry in record if "result" in entry] == ["written", "written"]
+
+
+def test_a_second_record_error_refuses_the_part(setting, tmp_path):
+    class GlitchTwice(FakeSimulator):
+        glitched_transients = (1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16)
+
+    with pytest.raises(trim_bench.procedure.RecordError):
+        trim_bench.run(setting, **fake_files(tmp_path), simulator_type=GlitchTwice)
 
 
 def test_main_exits_non_zero_on_missing_environment(monkeypatch):

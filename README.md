@@ -7,7 +7,7 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 ```
             vdd                               vdd
              |                                 |
-  thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
+  thr[3:0] --[threshold DAC]--+         [PMOS load 48 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
                               |                x --+--[inv]--[inv]-- raw_n --[hit shaper]-- hit_n --> [counter] --> count[3:0]
   detector ----- in ----------+-------- M1     |   |                              ^    ^
@@ -18,10 +18,10 @@ Spacor is a hard-macro photon-counting channel for a bump-bonded multi-anode pho
 
 | Block | File | Ports |
 |---|---|---|
-| Common-gate input | `circuits/cg_input.sp` | in g x fire nbias ncas pbias pcas vclh vcll vdd vss |
+| Common-gate input | `circuits/cg_input.sp` | in g x fire nbias ncas pbias pcas vclh vcll vm vdd vss |
 | Feedback amplifier | `circuits/fb_amp.sp` | inp inn out pbias vdd vss |
 | Gain stage | `circuits/gain_stage.sp` | x raw_n fire vdd vss |
-| Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vdd vss |
+| Bias | `circuits/bias.sp` | ibias nbias ncas pbias pcas vclh vcll vm vdd vss |
 | Core (drawn) | `circuits/frontend.sp`, `layout/frontend.py` | in vref ibias raw_n nbias ncas pbias pcas vdd vss |
 | Hit shaper (drawn) | `circuits/hit_shaper.sp`, `layout/hit_shaper.py` | raw_n hit_n nbias pbias vdd vss |
 | Threshold DAC | `circuits/threshold_dac.sp` | out b3 b2 b1 b0 pbias pcas vdd vss |

@@ -5,7 +5,7 @@ Spacor is one channel of a readout chip for a bump-bonded multi-anode photomulti
 ```
             vdd                               vdd
              |                                 |
-  thr[3:0] --[threshold DAC]--+         [PMOS load 49 uA, cascoded]
+  thr[3:0] --[threshold DAC]--+         [PMOS load 48 uA, cascoded]
  trim[4:0] --[trim DAC]-------+                |
                               |                x --+--[inv]--[inv]-- hit_n --> [counter] --> count[3:0]
   detector ----- in ----------+-------- M1     |   |                              ^    ^
@@ -14,7 +14,7 @@ Spacor is one channel of a readout chip for a bump-bonded multi-anode photomulti
              [50 uA sink]    in (inverting), vref (non-inverting)
 ```
 
-The detector current, the 50 uA standing sink and both DAC currents meet at `in`. The common-gate device M1 (nfet_01v8_lvt) supplies the balance, and a PMOS-input feedback amplifier drives its gate so that `in` stays at `vref`. Its drain `x` is loaded by a cascoded PMOS source of about 49 uA. When the detector current exceeds the threshold, M1 needs more than the load gives and `x` falls through the switching point V_M of the first inverter. Two clamps hold `x` in a window around V_M, with levels taken from a replica of that inverter, so the charge that a pulse must remove from `x` before the decision is small and follows V_M over process, supply and temperature. The pulsed trip is
+The detector current, the 50 uA standing sink and both DAC currents meet at `in`. The common-gate device M1 (nfet_01v8_lvt) supplies the balance, and a PMOS-input feedback amplifier drives its gate so that `in` stays at `vref`. Its drain `x` is loaded by a cascoded PMOS source of 48 uA. When the detector current exceeds the threshold, M1 needs more than the load gives and `x` falls through the switching point V_M of the first inverter. Two clamps hold `x` in a window around V_M, with levels taken from a replica of that inverter, so the charge that a pulse must remove from `x` before the decision is small and follows V_M over process, supply and temperature. The upper clamp still passes 0.5 to 2.4 uA when `x` crosses V_M, and through drain-induced barrier lowering that current rises with the supply and the temperature. A copy of the clamp, biased from the replica, returns the same current into `in`, so it drops out of the trip. The pulsed trip is
 
     I_trip = I_thr + I_trim + (I_load - I_sink) + C_x (V_high - V_M) / t_over
 
@@ -296,7 +296,7 @@ These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five 
 
 ## Layout
 
-The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` with klayout.db in 98.8 by 183.4 um. It passes KLayout and Magic DRC and netgen LVS in CI, and every channel bench simulates its extracted netlist. The DACs and the counter are not drawn with the core. The counter's routed die is 60 by 60 um.
+The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` with klayout.db in 98.8 by 182.9 um. It passes KLayout and Magic DRC and netgen LVS in CI, and every channel bench simulates its extracted netlist. The DACs and the counter are not drawn with the core. The counter's routed die is 60 by 60 um.
 
 ![Drawn core](frontend_layout.png)
 

@@ -176,3 +176,12 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Search stopped by signoff's time-out.** The first `make shaper-search` ran 87 of its 113 transients at tt_27C_1v80 in 30 min, and signoff stopped ngspice at its default time-out. The pair bench in the sweep configuration now has 60 minutes.
 - **Runts of raw_n read as lost falls.** That first run judged each count by the falls of `raw_n` through half supply and a quarter, with no rule for runts, and read 9 pairs within 30 ps of a limit as errors where a shallow or narrow second fall of `raw_n` was not served. The deck now judges the count as the shaper's own bench does, and the rule is tested on drawn `raw_n` shapes.
 - **A clean second fall not served.** At ss_0C_1v70, 64 uA then the near-trip pulse 9.336 to 9.341 ns apart counted 1 where `raw_n` fell twice with a clean gap and a clean low, and `hit_n` fell once (`make shaper-search`, commit 7c22da3). A run of the same spacings alone did not trip on the second pulse, so the case sits at the trip's edge and was not reproduced. It is open.
+
+## Trim held over supply and temperature
+
+- **Fast parts held at 85 C and 1.9 V outside the trim row.** Once the trim bench held every sample at its corner's share of the hold grid, a fast sample trimmed at 27 C and 1.8 V read -1.05 uA at 85 C and 1.9 V (the `trim_hold_grid` row at ff_85C_1v70, 20 samples). On fast parts the upper clamp passes 1.1 to 2.4 uA when `x` crosses V_M, not the 0.5 uA that its replica sets, because at L = 0.15 um drain-induced barrier lowering acts on the V_M across the clamp and not on the 0.4 to 0.6 V across its replica units. That current follows V_M up with the supply and grows with temperature, and the trip falls by as much.
+- **Replicas that see the clamp's drain voltage.** We first tried to give the clamp and its replica the same drain voltage, in scratch schematic runs: a flipped voltage follower holding the clamp's drain at `vclh`, clamp and replica units of two devices in series, and a PMOS cascode with its gate on vss under both. Each cut the spread of a fast part's static trip over the hold grid from 1.07 to about 0.5 uA. But the clamp then lost the current that the barrier lowering had given it at idle, so `x` idled up to 0.08 V higher at ff, 85 C, 1.7 V. That raised the pulsed trip by up to 2 uA and would have pushed the load cascodes further into triode. The follower also lost its drain voltage at 85 C and 1.9 V, and the series units left `vclh` at 0.04 V at ss, 0 C, 1.7 V, where its sink starves.
+- **Clamp current returned to the input.** The clamp is unchanged. A copy of it, `xclq` (four fingers of 2 um), with its source on the replica's `vm`, its gate on `vclh` and its drain on `in`, sources the current that the clamp takes at V_M back into the input node, so the trip no longer depends on it. With `in` at its drain the copy sees less barrier lowering than the clamp, and twice the clamp's width matched it best (three and two clamp widths over- and under-compensated at 85 C in scratch runs). On the schematic, with the load stack below removed, the pulsed trip of a fast part then moved -0.04 to +0.15 uA over the hold grid from its value at 27 C and 1.8 V, against -0.83 to +0.45 uA before. The copy lowers M1's idle current by its own current, which raised the input resistance by 1.3 to 2.7% at every corner.
+- **A start-up count in the hold.** At ff_0C_1v90 one sample was refused with a count of 1 before the first pulse at 0 C and 1.7 V. The operating point left the shaper's pending latch at its balance point (`p` at 0.73 V, `p_n` at 0.74 V), and it resolved set after the reset's release. The trim bench now clears the shaper's two latches through `.ic`, as the shaper's own bench does.
+
+- **A count that fell in one hold reading.** In a five-corner run of the trim bench with 20 samples (810 staircases), one hold at 0 C and 1.7 V read 0, 0, ..., 1, 0, 1, a count that fell, which only the readout can give, and the part was refused with `RecordError`. Nine reruns of that sample, one alone and eight side by side, read 1, 2, 3 there. The bench now runs a part refused for its record once more from the start, as a tester retries it, and prints `record_retries`.
