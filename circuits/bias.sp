@@ -44,13 +44,14 @@ xnpcas pcas ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ puts the PMOS unit drains 0.33 to 0.5 V below vdd
 
 * CLAMP LEVELS
-* A replica of the first inverter of the gain stage sits at its own switching
-* point. Replicas of the two clamps hang from it, four times as wide and at
-* 2 uA, so each clamp passes 0.5 uA when x is at that point. At 1.7 V and
-* 0 C vclh sits near 0.08 V and vcll 0.2 V below vdd, so both replica
-* currents come from weak-inversion devices that stay saturated there.
-xrepn vm vm vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.24 as=0.49 pd=2.26 ps=4.52   $ as the first inverter, two fingers
-xrepp vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.87 as=1.74 pd=6.58 ps=13.16   $ as the first inverter, two fingers
+* A one-finger replica of the first inverter of the gain stage sits at its own
+* switching point vm, at half the first inverter's through-current. Replicas of
+* the two clamps hang from it, four times as wide and at 2 uA, so each clamp
+* would pass 0.5 uA with x at that point if it saw the replica's drain voltage.
+* At 1.7 V and 0 C vclh sits near 0.08 V and vcll 0.2 V below vdd, so both
+* replica currents come from weak-inversion devices that stay saturated there.
+xrepn vm vm vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ as one finger of the first inverter
+xrepp vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ as one finger of the first inverter
 xclhr1 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ as the upper clamp, two fingers
 xclhr2 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ as the upper clamp, two fingers
 xclhr3 vclh vclh vm vm sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ as the upper clamp, two fingers

@@ -181,7 +181,13 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 
 - **Fast parts held at 85 C and 1.9 V outside the trim row.** Once the trim bench held every sample at its corner's share of the hold grid, a fast sample trimmed at 27 C and 1.8 V read -1.05 uA at 85 C and 1.9 V (the `trim_hold_grid` row at ff_85C_1v70, 20 samples). On fast parts the upper clamp passes 1.1 to 2.4 uA when `x` crosses V_M, not the 0.5 uA that its replica sets, because at L = 0.15 um drain-induced barrier lowering acts on the V_M across the clamp and not on the 0.4 to 0.6 V across its replica units. That current follows V_M up with the supply and grows with temperature, and the trip falls by as much.
 - **Replicas that see the clamp's drain voltage.** We first tried to give the clamp and its replica the same drain voltage, in scratch schematic runs: a flipped voltage follower holding the clamp's drain at `vclh`, clamp and replica units of two devices in series, and a PMOS cascode with its gate on vss under both. Each cut the spread of a fast part's static trip over the hold grid from 1.07 to about 0.5 uA. But the clamp then lost the current that the barrier lowering had given it at idle, so `x` idled up to 0.08 V higher at ff, 85 C, 1.7 V. That raised the pulsed trip by up to 2 uA and would have pushed the load cascodes further into triode. The follower also lost its drain voltage at 85 C and 1.9 V, and the series units left `vclh` at 0.04 V at ss, 0 C, 1.7 V, where its sink starves.
-- **Clamp current returned to the input.** The clamp is unchanged. A copy of it, `xclq` (four fingers of 2 um), with its source on the replica's `vm`, its gate on `vclh` and its drain on `in`, sources the current that the clamp takes at V_M back into the input node, so the trip no longer depends on it. With `in` at its drain the copy sees less barrier lowering than the clamp, and twice the clamp's width matched it best (three and two clamp widths over- and under-compensated at 85 C in scratch runs). On the schematic, with the load stack below removed, the pulsed trip of a fast part then moved -0.04 to +0.15 uA over the hold grid from its value at 27 C and 1.8 V, against -0.83 to +0.45 uA before. The copy lowers M1's idle current by its own current, which raised the input resistance by 1.3 to 2.7% at every corner.
+- **Clamp current returned to the input.** The clamp is unchanged. A copy of it, `xclq` (four fingers of 2 um), with its source on the replica's `vm`, its gate on `vclh` and its drain on `in`, sources the current that the clamp takes at V_M back into the input node, so the trip no longer depends on it. With `in` at its drain the copy sees less barrier lowering than the clamp, and twice the clamp's width matched it best (three and two clamp widths over- and under-compensated at 85 C in scratch runs). On the schematic, with the load stack below removed, the pulsed trip of a fast part then moved -0.04 to +0.15 uA over the hold grid from its value at 27 C and 1.8 V, against -0.83 to +0.45 uA before. The copy lowers M1's idle current by its own current, which raised the input resistance by 1.3 to 2.7% at every corner. The stack of two load units in series that re-centred the untrimmed trip is removed, because the copy raises the pulsed trip by about as much.
 - **A start-up count in the hold.** At ff_0C_1v90 one sample was refused with a count of 1 before the first pulse at 0 C and 1.7 V. The operating point left the shaper's pending latch at its balance point (`p` at 0.73 V, `p_n` at 0.74 V), and it resolved set after the reset's release. The trim bench now clears the shaper's two latches through `.ic`, as the shaper's own bench does.
 
 - **A count that fell in one hold reading.** In a five-corner run of the trim bench with 20 samples (810 staircases), one hold at 0 C and 1.7 V read 0, 0, ..., 1, 0, 1, a count that fell, which only the readout can give, and the part was refused with `RecordError`. Nine reruns of that sample, one alone and eight side by side, read 1, 2, 3 there. The bench now runs a part refused for its record once more from the start, as a tester retries it, and prints `record_retries`.
+
+## Channel power once trimmed
+
+- **Over the power row at the typical part's trim code.** The train bench tied every trim pin low, which is the untrimmed part. At code -1, the code that the typical part is trimmed to, the train drew 0.8010 mW, and 0.8049 mW with a +3 uA sinking pedestal (`signoff sim signoff/channel.toml train --corner tt_27C_1v80`), against 0.8 mW. At code -1 the trim DAC's four PMOS bits source 3.75 uA from `vdd`, and the channel had only 7 uW of margin at code 0. The train deck now runs at code -1 and repeats the train on a +3 uA sinking pedestal, and both powers are judged by the row.
+- **Replica inverter at the first inverter's full size.** The replica that sets `vm` was a full copy of the first inverter, two fingers of each device, and it carried 46 uA of through-current at its switching point, more than the load. It is now one finger of each, which halves that current and takes 41 uW from the train at typical. The half-size replica droops more under the clamp current copy that it supplies, which moved the pulsed trip of a fast part at 85 C and 1.9 V by a further -0.19 uA in scratch schematic runs, to -0.23 to +0.21 uA over the hold grid with both changes. Over 20 mismatch samples at tt_27C_1v80 on the schematic, the standard deviation of the untrimmed pulsed trip rose from 0.55 to 0.64 uA.
+- **Tail bias from a narrower diode.** Feeding the amplifier's tail diode with 4 uA through a 4 um leg, in place of 10 uA through a 10 um leg, lowered the tail current from 182 to 156 uA at tt_27C_1v80, because the narrow leg does not match the tail's 10 um legs. Five nbias units drawing 10 uA straight from the diode gave 188 uA, so the branch saved only 4 uA. The tail bias was left as it is.
