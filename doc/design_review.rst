@@ -167,8 +167,8 @@ The channel with its core drawn and extracted was run outside CI: pulse pairs, P
    * - D3
      - Trimmed at 27 C and 1.8 V and held at ff, 85 C, 1.9 V, 20 samples read -0.95 to -0.55 uA, 0.05 uA inside the row. The recorded hold grid had only 5 samples there.
      - moderate
-     - The hold grid runs 20 samples of each process, and the datasheet gives its worst figure. A design change for the supply sensitivity (about 3.75 uA/V at fast and hot) is later work.
-     - ``make trim-hold-grid`` with 20 samples of each process (recorded runs): every sample held inside the row, the worst -0.95 uA at ff, 85 C, 1.9 V. The datasheet gives it.
+     - The hold grid runs 20 samples of each process, and the datasheet gives its worst figure. The supply sensitivity was taken out later (T1).
+     - The ``trim_hold_grid`` row in CI (T1).
    * - D4
      - Pairs of 32 uA pulses closer than 6.65 ns (tt) or 6.9 ns (ss_0C_1v70) count once, and near that limit ``hit_n`` is high for only 0.72 ns at half supply before the second fall. Nothing showed what the flip-flops do with a clock pulse narrower than their minimum width.
      - moderate
@@ -309,3 +309,28 @@ The shaper changes the architecture, so its plan was reviewed by reading before 
      - moderate
      - The model's pair limits must agree with the transistors' within 0.2 ns.
      - ``make pulse-pair-model`` with the shaper placed (recorded runs, commit f7a27b4): equal pairs and a near-trip pulse then 64 uA within 0.10 ns at tt_27C_1v80 and ss_0C_1v70, but 64 uA then the near-trip pulse 1.75 and 2.97 ns late and 320 then 32 uA 2.15 ns late at tt_27C_1v80. Listed as ``model-pair-limits``. The count-loss record on the model with its shaper (commit f7a27b4) follows the paralysable law within 0.72% up to 20 MHz except at ss_0C_1v70 with a -3 uA pedestal (listed as ``count-loss-law``).
+
+Faults in the trimmed channel
+-----------------------------
+
+Two faults were found once the shaper was placed, one by holding trimmed parts at every combination of the supply and temperature ends, and one by running the train at the typical part's trim code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Trimmed fast parts held at 85 C and 1.9 V read -1.05 uA.
+     - moderate
+     - A copy of the upper clamp returns its current at V_M into ``in``.
+     - ``trim_hold_grid`` row in CI, 20 samples a corner.
+   * - T2
+     - At trim code -1 the train drew 0.801 mW, and 0.805 mW on a +3 uA pedestal.
+     - moderate
+     - The inverter replica is halved.
+     - ``train`` at code -1, with and without the pedestal, in CI.

@@ -471,6 +471,8 @@ The rows `sink_a`, `load_a` and `load_c` are palindromes, and `sink_b` and `load
 
 ## Trim hold grid, 20 samples
 
+The figures in this section are superseded by the `trim_hold_grid` row in CI and the section Trim hold grid in the trim bench.
+
 Twenty mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V by the procedure with its DAC checks, then held at their own corner and at each combination of 0 or 85 C and 1.7 or 1.9 V, against the row's limit of +-1 uA. Command: `make trim-hold-grid` (corners tt_27C_1v80, ss_0C_1v70 and ff_85C_1v70), at commit 0e8bb79 on 2026-12-25, 67 min of CPU.
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | Codes | DAC span |
@@ -480,6 +482,62 @@ Twenty mismatch samples of each of tt, ss and ff were trimmed at 27 C and 1.8 V 
 | ff | +0.55 to +0.75 uA | -0.35 to +0.15 uA | -0.05 to +0.65 uA | -0.95 to -0.55 uA | 0 to +8 | 7.5 to 8.0 uA |
 
 All 60 samples were written within six staircases, none was flagged, and every held error is inside the limit. The worst is a fast part at 85 C and 1.9 V, -0.95 uA, 0.05 uA inside the limit; that combination is inside the specified range but is not a locked corner. The trip moves with the supply more than with temperature. The samples held at tt_27C_1v80 and ss_0C_1v70 read the same errors and codes as the trim row run above, so the two configurations draw the same mismatch.
+
+## Trim hold grid in the trim bench
+
+Since commit d85dffb the trim bench holds every trimmed sample at both supply ends at its corner's temperature, and the typical corner's samples at all four combinations, so the five corners together hold each process at every combination of 0 or 85 C and 1.7 or 1.9 V. The project row `trim_hold_grid` judges each of these values against the +-1 uA limit.
+
+Before the fix. Command: `signoff sim signoff/channel.toml trim --corner ff_85C_1v70,ff_0C_1v90 --samples 20 -j 8` at commit d85dffb, before its `.ic` on the shaper's latches, on 2026-12-26, 172 min of CPU. Fast samples only.
+
+| Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
+|---|---|---|---|---|
+| ff | +0.45 to +0.85 uA | -0.35 to +0.15 uA | -0.05 to +0.55 uA | -1.05 to -0.65 uA |
+
+Sample 18 read -1.05 uA at 85 C and 1.9 V, outside the row. Sample 9 of ff_0C_1v90 was refused with a count of 1 before the first pulse at 0 C and 1.7 V, because the operating point had left the shaper's pending latch at its balance point (design failures), so the 0 C columns have 19 samples.
+
+After the fix. Command: `signoff sim signoff/channel.toml trim --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70 --samples 20 -j 8` on the circuits of commit af4a8bd (the clamp current copy and the half-size replica) on 2026-12-26, 308 min of CPU.
+
+| Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | Untrimmed | Codes |
+|---|---|---|---|---|---|---|
+| tt | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.75 uA | -0.15 to +0.25 uA | -1.1 to +1.7 uA | -8 to +5 |
+| ss | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.65 uA | -0.05 to +0.35 uA | -0.4 to +2.4 uA | -10 to +2 |
+| ff | +0.05 to +0.45 uA | -0.45 to +0.05 uA | +0.45 to +0.75 uA | -0.35 to +0.05 uA | -2.5 to +1.0 uA | -5 to +10 |
+
+Every held value lies inside the row, the worst +0.75 uA at 85 C and 1.7 V on typical and fast parts. Every sample was written within six readings with a DAC span of 7.6 to 8.1 uA and no flag. One sample of ff_0C_1v90 was refused for a count that fell from 1 to 0 and back in its hold at 0 C and 1.7 V, so the fast 0 C columns have 19 samples. Nine reruns of that sample read it clean (+0.45 and -0.15 uA), and the bench now runs such a part once more. The untrimmed spread is wider than before the fix (tt -0.4 to +1.0 uA in CI at commit 09ef50a), mostly from the half-size replica.
+
+With the clamp's drift taken out, the highest held values are at 85 C and 1.7 V, where the load cascodes sit 0.033 V inside triode at idle on fast parts (loop bench below) and put `loadmid` onto `x` as a pulse begins.
+
+Blocks on the same circuits, on 2026-12-26 (`signoff sim signoff/channel.toml loop rin --corner ...` at all five corners, and `trip` at all five):
+
+| Corner | Input resistance | Phase margin | Load cascode margin | Static trip, code 8 | Pulsed trip, code 8 | Pulsed minus static |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 232.6 Ohm | 53.1 deg | 0.166 V | 14.55 uA | 16.13 uA | 1.57 uA |
+| ss_85C_1v70 | 251.3 Ohm | 54.2 deg | 0.044 V | 14.58 uA | 17.13 uA | 2.55 uA |
+| ss_0C_1v70 | 219.4 Ohm | 53.9 deg | 0.225 V | 14.42 uA | 17.13 uA | 2.71 uA |
+| ff_0C_1v90 | 237.1 Ohm | 56.6 deg | 0.224 V | 14.47 uA | 14.88 uA | 0.41 uA |
+| ff_85C_1v70 | 283.4 Ohm | 58.7 deg | -0.033 V | 14.26 uA | 15.63 uA | 1.37 uA |
+
+The input resistance rose by 1.3 to 2.7% at every corner, because the clamp current copy takes its own current from M1's idle current. The pulsed trips were found with 0.25 uA steps.
+
+The schematic runs that chose the fix were scratch decks (not committed) of the core's block schematics with the extracted wiring of each net lumped to ground, the DACs and a 15 fF load on `raw_n`. Each pulsed trip was bisected to 0.02 uA with one pulse of 2 ns ramps and 3 ns top from the operating point. Moves of a fast part's pulsed trip from 27 C, 1.8 V:
+
+| Circuit | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V | Pulsed trip at 27 C, 1.8 V |
+|---|---|---|---|---|---|
+| Before the fix | +0.45 uA | +0.10 uA | -0.22 uA | -0.83 uA | 15.19 uA |
+| Clamp drain held at `vclh` by a flipped voltage follower, `pcas` diode of three fingers | -0.18 uA | -0.07 uA | +0.22 uA | -0.19 uA | 17.44 uA |
+| Clamp current copy, two clamp widths, load stack removed | +0.14 uA | +0.01 uA | +0.15 uA | -0.04 uA | 15.05 uA |
+| The same with the half-size replica (committed) | +0.21 uA | +0.01 uA | +0.07 uA | -0.23 uA | 15.05 uA |
+
+## Channel power at the trimmed code
+
+The train bench runs at trim code -1 since commit b4bd55f, and repeats the train on a +3 uA sinking pedestal. Power is the mean power into `vdd`, `vref`, `ibias` and `rst_n` over each train, with the count pins unloaded. Command: `signoff sim signoff/channel.toml train --corner tt_27C_1v80`, and `--at pedestal=-3u` for the sourcing pedestal, on 2026-12-26.
+
+| Circuits | Code 0, no pedestal | Code -1, no pedestal | Code -1, +3 uA sinking | Code -1, -3 uA sourcing |
+|---|---|---|---|---|
+| Commit b4bd55f, before the fix | 0.7932 mW (CI, commit 09ef50a) | 0.8010 mW | 0.8049 mW | |
+| Commit af4a8bd, half-size replica | | 0.7574 mW | 0.7614 mW | 0.7543 mW |
+
+The same run at all five corners counted 12 on both trains at every corner (0.613 to 0.936 mW, given for information).
 
 ## Hit shaper
 
