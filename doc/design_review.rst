@@ -223,7 +223,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - A 17.8 uA pulse followed 6.9 ns later by a 64 uA one, at ss_0C_1v70, made the gain stage's output fall twice 3.08 ns apart, against the 3.50 ns that the routed counter needs at the slow Liberty corner. The constraints assumed 5 ns.
      - serious
      - A hit shaper between the gain stage (output ``raw_n``) and the counter serves every fall with one clock pulse of a guaranteed least low and high time, with one fall held pending. The constraints clock the counter at the shaper's guaranteed 4.5 ns period and 1.2 ns high time.
-     - Done. The shaper is placed and drives the four clock pins, and the constraints clock the counter at 4.5 ns and 1.2 ns. The channel draws 0.793 mW with it (recorded runs). ``make shaper-search`` through the whole extracted channel (recorded runs, commit a7a2071) found no two falls of ``hit_n`` closer than 5.78 ns at ff_0C_1v90, 6.27 ns at tt_27C_1v80 and 7.39 ns at ss_0C_1v70, and no count error in 312 pairs. The shaper's locked row holds in CI.
+     - Done. The shaper is placed and drives the four clock pins, and the constraints clock the counter at 4.5 ns and 1.2 ns. The channel draws 0.761 mW with it at trim code -1 on a +3 uA sinking pedestal (CI, commit 3cc25bb). ``make shaper-search`` through the whole extracted channel (recorded runs, commit a7a2071) found no two falls of ``hit_n`` closer than 5.78 ns at ff_0C_1v90, 6.27 ns at tt_27C_1v80 and 7.39 ns at ss_0C_1v70, and no count error in 312 pairs. The shaper's locked row holds in CI.
    * - C2
      - At the pair limit the high time between two falls closed smoothly to zero, and the flip-flops' clock pins saw 0.19 ns (tt) and 0.25 ns (ss_0C_1v70) against a 0.53 ns minimum width.
      - serious
@@ -238,7 +238,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - The model's ``i_trip`` and ``i_hyst`` did not act as named: on its own ramp it tripped 0.43 to 0.59 uA below ``i_trip`` with about half the transistors' hysteresis, because the dropped load unit followed a tanh with a fixed 10 mV width.
      - moderate
      - The trip and release are fitted on the model's own ramp, as the charge and gate terms are on the step, and the model bench prints both beside the transistors'. A test checks a fitted trip against its target.
-     - The ``model`` bench in CI prints the model's own trip and release beside the transistors'; they agree within 0.003 uA at every corner at commit f51334b and within 0.005 uA in CI at commit 09ef50a. ``tests/test_model.py`` checks a fitted trip and release against a known answer.
+     - The ``model`` bench in CI prints the model's own trip and release beside the transistors'; they agree within 0.003 uA at every corner at commit f51334b, and in CI at commit 3cc25bb within 0.007 uA at every corner but ss_0C_1v70, where the model's trip lies 0.16 uA above the transistors'. ``tests/test_model.py`` checks a fitted trip and release against a known answer.
    * - C5
      - After a 320 uA pulse the transistors counted a 32 uA pulse 7.0 ns later and the model only from 8.5 ns, because the model sent the whole input current into ``x``.
      - moderate
@@ -248,7 +248,7 @@ The channel with every row met (commit c271629) was run outside CI on the extrac
      - The model's input was a resistor with 274 fF in parallel, read at 3 GHz, while the transistors' input is inductive below the loop's crossover. With a 3 pF detector two errors of 0.22 and 0.36 ns cancelled to 0.14 ns.
      - moderate
      - The input follows the transistors' impedance at 10 and 100 MHz through the regulation loop's gain and time constant, and the gate delay follows the slew of ``x``.
-     - The ``model`` bench prints R and C at 10 and 100 MHz for both: within 1.2% in R and 6% in C at commit f51334b, and in CI at commit 09ef50a within 1.1% and 6.3% at four corners but 2.4% and 16% at ff_85C_1v70. With a 3 pF detector the delay error is 0.02 ns or less, and with 4 ns edges the model is 0.10 ns early (recorded runs, commit f7a27b4).
+     - The ``model`` bench prints R and C at 10 and 100 MHz for both: within 1.2% in R and 6% in C at commit f51334b, and in CI at commit 3cc25bb within 0.9% and 5.1% at four corners but 2.1% and 16.5% at ff_85C_1v70. With a 3 pF detector the delay error is 0.02 ns or less, and with 4 ns edges the model is 0.10 ns early (recorded runs, commit f7a27b4).
    * - C7
      - With t1 dead or stuck and a DAC span of 7.75 uA or more, 40 to 53 of 136 untrimmed offsets were written without a flag at up to 0.40 uA, beyond the procedure's own 0.35 uA bound, and a dead bit was refused as ``ReadingBudgetExceeded`` like a noisy part.
      - moderate
