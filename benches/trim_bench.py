@@ -251,8 +251,8 @@ def run(setting, hold_grid=False, includes=None, counter_model=None, simulator_t
     testers = [ChannelTester(simulator)]
     try:
         # A part refused for its counter record is run once more from the start, as the
-        # tester retries it. One hold reading of 810 in a five-corner run once read its
-        # count falling from 1 to 0 and back, and nine reruns of that sample read clean.
+        # tester retries it, because a reading that breaks the counter's rules (a count
+        # that falls, say) can come from the readout alone and did once in 810 staircases.
         try:
             figures, problems = measure(setting, testers[0], hold_grid)
         except procedure.RecordError as error:
