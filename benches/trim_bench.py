@@ -296,10 +296,10 @@ def measure(setting, tester, hold_grid):
     grid_errors = []
     for temp_c, vdd_v in (HOLD_GRID if hold_grid else grid_share(setting.temp_c)):
         name = grid_name(temp_c, vdd_v)
-        if abs(temp_c - hold_phase.temp_c) <= TEMP_TOLERANCE_C and abs(vdd_v - hold_phase.vdd_v) <= VDD_TOLERANCE_V:
+        phase = Phase(name, temp_c, vdd_v)
+        if not phase_problems(phase, hold_phase.temp_c, hold_phase.vdd_v):
             figures[name] = figures["error_ua"]
         else:
-            phase = Phase(name, temp_c, vdd_v)
             tester.set_phase(phase)
             trip = procedure.measure_trip(tester, result.code, centre_ua=result.trip_ua)
             measured_temp, measured_vdd = tester.phase_readback(name)

@@ -27,6 +27,7 @@ class FakeSimulator:
 
     def __init__(self, log_path=None):
         self.commands = []
+        self.transients = 0
         self.parameters = {"vdd": 1.7}
         self.temp_c = self.deck_temp_c
 
@@ -65,7 +66,7 @@ class FakeSimulator:
             amplitude = self.parameters[f"a{k}"] * 1e6
             count += 1 if amplitude > 0 and amplitude >= self.trip_ua() else 0
             counts.append(min(count, 15))
-        self.transients = getattr(self, "transients", 0) + 1
+        self.transients += 1
         if self.transients in self.glitched_transients:
             counts[1] = 1  # a count read before the first pulse
         supply = self.parameters["vdd"] if self.follows_supply else 1.8
