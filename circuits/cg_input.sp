@@ -103,6 +103,12 @@ xcll vdd vcll x vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * The upper clamp still passes 0.5 to 2.4 uA when x crosses V_M. At L = 0.15 its
 * drain-induced barrier lowering follows V_M, which its replica units do not see,
 * so that current moves with supply and temperature. A copy of the clamp, sourced
-* from the replica's V_M, returns a matching current into in and takes it out of the trip.
-xclq in vclh vm vm sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=1.74 pd=9.16 ps=13.74   $ four fingers of 2; twice the clamp, because with in at its drain it sees less barrier lowering
+* from the replica's V_M, measures it, and two mirrors return it into x. That takes
+* it out of the trip without taking it from M1's idle current, which sets the
+* input resistance.
+xclq clqn vclh vm vm sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=1.16 as=1.74 pd=9.16 ps=13.74   $ four fingers of 2; twice the clamp, because with its drain near in it sees less barrier lowering
+xclqn1 clqn clqn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lvt, so the copy's drain sits near in as when it was sized
+xclqn2 clqp clqn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xclqn1
+xclqp1 clqp clqp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for matching at 0.4 to 1.4 uA
+xclqp2 x clqp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xclqp1; one narrow drain adds little to x
 .ends

@@ -14,7 +14,7 @@ Spacor is one channel of a readout chip for a bump-bonded multi-anode photomulti
              [50 uA sink]    in (inverting), vref (non-inverting)
 ```
 
-The detector current, the 50 uA standing sink and both DAC currents meet at `in`. The common-gate device M1 (nfet_01v8_lvt) supplies the balance, and a PMOS-input feedback amplifier drives its gate so that `in` stays at `vref`. Its drain `x` is loaded by a cascoded PMOS source of 48 uA. When the detector current exceeds the threshold, M1 needs more than the load gives and `x` falls through the switching point V_M of the first inverter. Two clamps hold `x` in a window around V_M, with levels taken from a replica of that inverter, so the charge that a pulse must remove from `x` before the decision is small and follows V_M over process, supply and temperature. The upper clamp still passes 0.5 to 2.4 uA when `x` crosses V_M, and through drain-induced barrier lowering that current rises with the supply and the temperature. A copy of the clamp, biased from the replica, returns the same current into `in`, so it drops out of the trip. The pulsed trip is
+The detector current, the 50 uA standing sink and both DAC currents meet at `in`. The common-gate device M1 (nfet_01v8_lvt) supplies the balance, and a PMOS-input feedback amplifier drives its gate so that `in` stays at `vref`. Its drain `x` is loaded by a cascoded PMOS source of 48 uA. When the detector current exceeds the threshold, M1 needs more than the load gives and `x` falls through the switching point V_M of the first inverter. Two clamps hold `x` in a window around V_M, with levels taken from a replica of that inverter, so the charge that a pulse must remove from `x` before the decision is small and follows V_M over process, supply and temperature. The upper clamp still passes 0.5 to 2.4 uA when `x` crosses V_M, and through drain-induced barrier lowering that current rises with the supply and the temperature. A copy of the clamp, biased from the replica, measures the same current, and a pair of mirrors returns it into `x`, so it drops out of the trip without taking from M1's idle current. The pulsed trip is
 
     I_trip = I_thr + I_trim + (I_load - I_sink) + C_x (V_high - V_M) / t_over
 
@@ -323,7 +323,7 @@ Every row of the specification is met at every corner, the power row at the typi
 | Shaper budgets | The greatest period is 5.71 to 7.56 ns against 6.0 ns, the delay 0.48 to 0.83 ns against 0.3 ns and the supply 32 to 38 uA at 100 MHz against 10 uA, and a pair of falls 0.7 ns apart counts 1 on the shaper's own bench at every corner but ff_0C_1v90. The channel's power and response rows hold with it. |
 | Model's pairs after a large pulse | The model's pair limits agree with the transistors' within 0.10 ns for equal pairs and a near-trip pulse before a 64 uA one, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80. The aim is 0.2 ns. |
 | Trim bench time | A trim sample at tt_27C_1v80 without mismatch, which holds it at all four combinations of the supply and temperature ends, took 176 s of CPU, against the 60 s planned, and CI took 81 min against its 30. |
-| Load cascodes at ff_85C_1v70 | 0.033 V inside triode at idle, which puts `loadmid` onto `x` as a pulse begins, so trimmed parts held at 85 C and 1.7 V read up to +0.75 uA. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA while the upper clamp's current still moved the trip, so both were taken back. That current is now returned to the input, and a third attempt has not been made. |
+| Load cascodes at ff_85C_1v70 | 0.033 V inside triode at idle, which puts `loadmid` onto `x` as a pulse begins, so trimmed parts held at 85 C and 1.7 V read up to +0.75 uA. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA while the upper clamp's current still moved the trip, so both were taken back. The clamp current copy now takes that current out of the trip, and a third attempt has not been made. |
 | Count loss against the dead-time law | The channel follows the paralysable law, within 0.72% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.9 to 2.6% under, 2.55% lost at 1 MHz, because the smallest pulses peak near the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
 | Pulsed minus static trip | 0.41 to 2.71 uA over the corners (`trip` bench, commit af4a8bd, recorded runs), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
 | Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground, except the 54 fF of `loadmid`, which a top-level capacitor cannot reach. |

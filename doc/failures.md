@@ -191,3 +191,8 @@ Each note gives what failed, its cause and the fix. They are in the order they w
 - **Over the power row at the typical part's trim code.** The train bench tied every trim pin low, which is the untrimmed part. At code -1, the code that the typical part is trimmed to, the train drew 0.8010 mW, and 0.8049 mW with a +3 uA sinking pedestal (`signoff sim signoff/channel.toml train --corner tt_27C_1v80`), against 0.8 mW. At code -1 the trim DAC's four PMOS bits source 3.75 uA from `vdd`, and the channel had only 7 uW of margin at code 0. The train deck now runs at code -1 and repeats the train on a +3 uA sinking pedestal, and both powers are judged by the row.
 - **Replica inverter at the first inverter's full size.** The replica that sets `vm` was a full copy of the first inverter, two fingers of each device, and it carried 46 uA of through-current at its switching point, more than the load. It is now one finger of each, which halves that current and takes 41 uW from the train at typical. The half-size replica droops more under the clamp current copy that it supplies, which moved the pulsed trip of a fast part at 85 C and 1.9 V by a further -0.19 uA in scratch schematic runs, to -0.23 to +0.21 uA over the hold grid with both changes. Over 20 mismatch samples at tt_27C_1v80 on the schematic, the standard deviation of the untrimmed pulsed trip rose from 0.55 to 0.64 uA.
 - **Tail bias from a narrower diode.** Feeding the amplifier's tail diode with 4 uA through a 4 um leg, in place of 10 uA through a 10 um leg, lowered the tail current from 182 to 156 uA at tt_27C_1v80, because the narrow leg does not match the tail's 10 um legs. Five nbias units drawing 10 uA straight from the diode gave 188 uA, so the branch saved only 4 uA. The tail bias was left as it is.
+
+## Input resistance on a pedestal
+
+- **Clamp current copy on the input node.** The copy of the upper clamp sourced its current, 0.5 to 1.3 uA, into `in`, so M1 carried that much less at idle, and a sourcing pedestal takes 3 uA more. The `rin` bench measured only at idle, where ff_85C_1v70 read 283.4 Ohm. Once it also measured on pedestals of -3 and +3 uA, the same corner read 301.88 Ohm with 3 uA sourced into `in`, against the 300 Ohm row (`signoff sim signoff/channel.toml rin`, commit a4154ef). The copy's current now goes into an lvt NMOS diode, which holds the copy's drain near the voltage of `in`, and a PMOS mirror returns it into `x`. It leaves the trip as before without taking M1's idle current, and the same case reads 292.60 Ohm.
+- **No margin left for positive trim codes.** A positive trim code sources up to 3.75 uA into `in` as well, and at ff_85C_1v70 on the -3 uA pedestal the input resistance still reads 310.0 Ohm at code +10 with the copy moved. More gain in the loop costs phase margin at the typical corner's pulse peak, which has 3 deg to spare. In scratch schematic runs, M1 at 16 um with the amplifier's output diode at 0.8 um kept the phase margin (53.07 against 53.02 deg) and lowered that figure by only 1%, and M1 at 15.8 by 0.18 um with the same diode raised it by 2%. Neither was kept.
