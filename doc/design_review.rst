@@ -313,7 +313,7 @@ The shaper changes the architecture, so its plan was reviewed by reading before 
 Faults in the trimmed channel
 -----------------------------
 
-Two faults were found once the shaper was placed, one by holding trimmed parts at every combination of the supply and temperature ends, and one by running the train at the typical part's trim code.
+Three faults were found once the shaper was placed: one by holding trimmed parts at every combination of the supply and temperature ends, one by running the train at the typical part's trim code, and one by measuring the input resistance on a pedestal.
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +327,15 @@ Two faults were found once the shaper was placed, one by holding trimmed parts a
    * - T1
      - Trimmed fast parts held at 85 C and 1.9 V read -1.05 uA.
      - moderate
-     - A copy of the upper clamp returns its current at V_M into ``in``.
+     - A copy of the upper clamp takes its current at V_M out of the trip.
      - ``trim_hold_grid`` row in CI, 20 samples a corner.
    * - T2
      - At trim code -1 the train drew 0.801 mW, and 0.805 mW on a +3 uA pedestal.
      - moderate
      - The inverter replica is halved.
      - ``train`` at code -1, with and without the pedestal, in CI.
+   * - T3
+     - At ff_85C_1v70 with 3 uA sourced into ``in`` the input resistance read 301.9 Ohm.
+     - minor
+     - Mirrors return the copy's current into ``x``.
+     - ``rin`` at idle and on -3 and +3 uA pedestals in CI.

@@ -117,7 +117,7 @@ The delay grows as the pulse approaches the threshold, because the charge at `x`
 
 ![Input impedance](input_impedance.png)
 
-The input impedance at idle is flat at about 230 Ohm up to 30 MHz and peaks at 336 Ohm near 230 MHz, where the regulation loop runs out of gain and the 2 pF detector takes over above it (`rin` with an AC sweep, tt_27C_1v80).
+The input impedance at idle is flat at about 230 Ohm up to 30 MHz and peaks at 335 Ohm near 230 MHz, where the regulation loop runs out of gain and the 2 pF detector takes over above it (`rin` with an AC sweep, tt_27C_1v80, commit aeba587).
 
 ![Threshold DAC](threshold_dac.png)
 
@@ -325,7 +325,7 @@ Every row of the specification is met at every corner, the power row at the typi
 | Trim bench time | A trim sample at tt_27C_1v80 without mismatch, which holds it at all four combinations of the supply and temperature ends, took 176 s of CPU, against the 60 s planned, and CI took 81 min against its 30. |
 | Load cascodes at ff_85C_1v70 | 0.033 V inside triode at idle, which puts `loadmid` onto `x` as a pulse begins, so trimmed parts held at 85 C and 1.7 V read up to +0.75 uA. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA while the upper clamp's current still moved the trip, so both were taken back. The clamp current copy now takes that current out of the trip, and a third attempt has not been made. |
 | Count loss against the dead-time law | The channel follows the paralysable law, within 0.72% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.9 to 2.6% under, 2.55% lost at 1 MHz, because the smallest pulses peak near the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
-| Pulsed minus static trip | 0.41 to 2.71 uA over the corners (`trip` bench, commit af4a8bd, recorded runs), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
+| Pulsed minus static trip | 0.48 to 2.76 uA over the corners (`trip` bench, commit aeba587, recorded runs), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
 | Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground, except the 54 fF of `loadmid`, which a top-level capacitor cannot reach. |
 | Broken trim bits | A dead or stuck t0 (and t1 at spans of 7.75 uA and more) is written without a flag at 39 to 121 of 136 offsets, within 0.30 uA of the threshold, because its steps read as healthy. |
 | Reading budget | One synthetic good part and 2 to 5 with t1 broken are refused for the budget rather than as a DAC. |

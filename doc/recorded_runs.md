@@ -539,6 +539,46 @@ The train bench runs at trim code -1 since commit b4bd55f, and repeats the train
 
 The same run at all five corners counted 12 on both trains at every corner (0.613 to 0.936 mW, given for information).
 
+## Input resistance on a pedestal
+
+Since commit a4154ef the `rin` bench prints the input impedance at 10 MHz at idle and with 3 uA sourced into and sunk from `in`, each pedestal stepped in during the transient so that its operating point is checked against a settled state. Command: `signoff sim signoff/channel.toml rin --corner tt_27C_1v80,ss_85C_1v70,ss_0C_1v70,ff_0C_1v90,ff_85C_1v70`, on 2026-12-26. Each cell gives idle, -3 uA (sourced) and +3 uA (sunk).
+
+| Circuits | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
+|---|---|---|---|---|---|
+| Commit a4154ef, copy into `in` | 232.6, 248.0, 221.2 Ohm | 251.3, 267.8, 239.1 Ohm | 219.4, 233.8, 208.7 Ohm | 237.1, 252.3, 225.9 Ohm | 283.4, 301.9, 270.1 Ohm |
+| Commit aeba587, copy into `x` | 228.9, 243.5, 218.1 Ohm | 246.7, 262.2, 235.3 Ohm | 217.1, 231.0, 206.9 Ohm | 233.1, 247.4, 222.6 Ohm | 275.9, 292.6, 263.9 Ohm |
+
+Positive trim codes at ff_85C_1v70, from a scratch copy of the bench (not committed) with the trim pins driven from parameters, `--at t2=1` for code +4 and so on:
+
+| Circuits | Code +4 | Code +10 | Code +15 |
+|---|---|---|---|
+| Commit a4154ef | 288.7, 308.8, 273.8 Ohm | 298.1, 321.1, 280.6 Ohm | |
+| Commit aeba587 | 280.6, 298.9, 267.1 Ohm | 289.1, 310.0, 273.3 Ohm | 296.7, 319.8, 279.0 Ohm |
+
+Blocks on the circuits of commit aeba587, on 2026-12-26 (`signoff sim signoff/channel.toml response train loop trip channel` at all five corners, and `trim --samples 0` at all five). The pulsed trips were found with 0.25 uA steps, and the trim errors are without mismatch.
+
+| Corner | Response | Train count, power | Phase margin | Load cascode margin | Static trip, code 8 | Pulsed trip, code 8 | Trimmed and held over the grid |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.79 ns | 12, 0.7603 and 0.7641 mW | 53.0 deg | 0.166 V | 14.52 uA | 16.13 uA | +0.05 to +0.65 uA |
+| ss_85C_1v70 | 3.40 ns | 12, 0.679 and 0.683 mW | 54.2 deg | 0.044 V | 14.55 uA | 17.13 uA | +0.15 to +0.45 uA |
+| ss_0C_1v70 | 3.48 ns | 12, 0.615 and 0.618 mW | 53.9 deg | 0.225 V | 14.37 uA | 17.13 uA | -0.15 to +0.35 uA |
+| ff_0C_1v90 | 2.33 ns | 12, 0.936 and 0.939 mW | 56.5 deg | 0.224 V | 14.40 uA | 14.88 uA | -0.25 to +0.25 uA |
+| ff_85C_1v70 | 2.82 ns | 12, 0.789 and 0.791 mW | 58.7 deg | -0.033 V | 14.20 uA | 15.63 uA | -0.35 to +0.35 uA |
+
+The pulsed trips are the same as on the circuits of commit af4a8bd, and the static trips lie 0.03 to 0.07 uA lower, so pulsed minus static is 0.48 to 2.76 uA (0.41 to 2.71 uA before). The function sequence counted 6 at every corner.
+
+Sizings tried for margin at positive codes, in scratch runs on the block schematics (not committed): the phase margin from the `loop` bench at tt_27C_1v80 with the wiring of the drawn core lumped to ground, and the input resistance at ff_85C_1v70, code +10, -3 uA, on the schematic.
+
+| M1 | Output diode `xno` | Phase margin | Input resistance |
+|---|---|---|---|
+| 22 by 0.25 um (commit aeba587) | 0.9 um | 53.02 deg | 304.4 Ohm |
+| 16 by 0.25 um | 0.9 um | 57.25 deg | 320.1 Ohm |
+| 16 by 0.25 um | 0.8 um | 53.07 deg | 301.4 Ohm |
+| 11 by 0.25 um | 0.8 um | 58.56 deg | 324.4 Ohm |
+| 15.8 by 0.18 um | 0.9 um | 57.39 deg | 330.2 Ohm |
+| 15.8 by 0.18 um | 0.8 um | 53.21 deg | 310.8 Ohm |
+| 15.8 by 0.18 um | 0.75 um | 51.07 deg | 300.9 Ohm |
+
 ## Hit shaper
 
 The `shaper` bench drives the shaper alone from a copy of the gain stage's output inverter, with the bias block's schematic and a 9.4 fF load for the counter's clock input and its route. It runs 24 transients (a single fall, a 9 ns low, runts of swept height and width, pairs of falls 0.7 to 7 ns apart, pairs whose high time closes to nothing, three falls inside one served period) and a 100 MHz train of five falls. `greatest_period_ns` is the largest fall-to-fall time of `hit_n` over the pairs whose second fall was served from the pending flag, that is the period under back-to-back pending service. A runt may count 0 or 1 unless `raw_n` stays below a quarter of the supply for 0.2 ns (then 1) or above three quarters (then 0), and a pair whose high time closes counts 1 or 2 unless `raw_n` stays above three quarters of the supply for 0.2 ns (then 2). `fall_errors` counts the cases outside these counts and those whose `hit_n` did not rise again within 12 ns of the last event (the bench's `window`). A sample took 32 to 41 s of CPU on the schematic, above the 15 s aimed at.
