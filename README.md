@@ -37,22 +37,22 @@ The core (common-gate input, feedback amplifier, gain stage and bias) is drawn b
 
 The hit shaper is drawn by `layout/hit_shaper.py`, signed off on its own configuration, and placed in the channel as a second drawn leaf, so every channel bench also simulates its extracted netlist. The counter's constraints clock it at the 4.5 ns period and 1.2 ns high time that the shaper's rows guarantee.
 
-The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 3cc25bb on 2026-12-26, with an empty HOME. It ended with SIGNOFF PASS for the core's, the shaper's and the channel's configurations, with the open items of `signoff/pending` printed after them (ten in that run; `model-ramp-trip` was listed after it). It ran 536 unit tests (17 listed misses) and caught all four planted faults. It took 4,834 s (80 min 34 s) on 8 cores, far over the 30 minutes that CI may take, and the channel's rows took 4,156 s of it. The trim bench's 100 mismatch samples took 192 s of wall time each on average (8.0 staircases a sample, 10 or 11 at tt_27C_1v80, which holds every sample at all four combinations of the temperature and supply ends). On this machine that day a trim sample of commit f00c42a, before the hold grid, took 162 s of CPU without mismatch against the 80 s recorded for it earlier, so most of the rise is the machine's (listed as `trim-bench-cpu`). The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
+The figures below were made by `.ci/run` (that is, `make test`) on a clean clone of commit 0ac43bd on 2026-12-26, with an empty HOME. It ended with SIGNOFF PASS for the core's, the shaper's and the channel's configurations, with the twelve open items of `signoff/pending` printed after them (`trim-readout-retry` was listed after it). It ran 536 unit tests (17 listed misses) and caught all four planted faults. It took 1,902 s (31 min 42 s) on 8 cores, over the 30 minutes that CI may take, and the channel's rows took 1,724 s of it. The trim bench's 100 mismatch samples took 80 s of wall time each on average (7.9 staircases a sample, 10 or 11 at tt_27C_1v80, which holds every sample at all four combinations of the temperature and supply ends). In that run 19 of the 40 fast samples were run once more after a `RecordError` in their first staircase, where count bit 1 read low at counts 2 and 3, which the counter's logic cannot give, and every second run read clean. A second clean-clone run of the same commit took 2,127 s, ran no sample again and gave the same figures, and 31 further runs of fast samples read clean, so the cause is not found (listed as `trim-readout-retry`). The datasheet (`doc/datasheet.md`) gives the same figures with the curves, the model's parameters and the counter's timing.
 
 | Row | Limit | Netlist | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 | Status |
 |---|---|---|---|---|---|---|---|---|
-| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core and shaper, routed counter | 2.79 ns | 3.45 ns | 3.47 ns | 2.35 ns | 2.82 ns | met |
-| Input resistance at 10 MHz (`rin.zin_ohm`) | at most 300 Ohm, extracted | extracted | 232.6 Ohm | 251.3 Ohm | 219.4 Ohm | 237.1 Ohm | 283.4 Ohm | met |
-| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration) | at most 300 Ohm, extracted | extracted | 232.6 Ohm | 251.3 Ohm | 219.4 Ohm | 237.1 Ohm | 283.4 Ohm | met, signed off |
+| Response (`response.delay_ns`) | at most 5 ns, extracted | extracted core and shaper, routed counter | 2.79 ns | 3.40 ns | 3.48 ns | 2.33 ns | 2.82 ns | met |
+| Input resistance at 10 MHz (`rin.zin_ohm`), at idle, with 3 uA sourced into `in` and with 3 uA sunk, trim code 0 | at most 300 Ohm, extracted | extracted | 228.9, 243.5 and 218.1 Ohm | 246.7, 262.2 and 235.3 Ohm | 217.1, 231.0 and 206.9 Ohm | 233.1, 247.4 and 222.6 Ohm | 275.9, 292.6 and 263.9 Ohm | met |
+| Input resistance of the core alone (`rin_core.zin_ohm`, core configuration), at idle | at most 300 Ohm, extracted | extracted | 228.9 Ohm | 246.7 Ohm | 217.1 Ohm | 233.1 Ohm | 275.9 Ohm | met, signed off |
 | 100 MHz train (`train.count`) | exactly 12 | extracted core and shaper, routed counter | 12 | 12 | 12 | 12 | 12 | met |
-| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.1 deg | 54.2 deg | 53.9 deg | 56.6 deg | 58.7 deg | met |
-| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core and shaper, RTL counter | -0.05 to +0.15 uA | +0.25 to +0.65 uA | +0.15 to +0.45 uA | -0.45 to +0.05 uA | +0.45 to +0.75 uA | met |
-| Trim held at the corner's share of 0 or 85 C and 1.7 or 1.9 V (`trim.grid_error_ua`, project row), 20 samples | within +-1 uA | extracted core and shaper, RTL counter | -0.35 to +0.75 uA | -0.05 to +0.65 uA | -0.35 to +0.45 uA | -0.45 to +0.45 uA | -0.35 to +0.75 uA | met |
-| Channel power over the train (`train.power_mw`), trim code -1, count pins unloaded, no pedestal and +3 uA sinking | at most 0.8 mW at tt | extracted core and shaper, routed counter | 0.757 and 0.761 mW | | | | | met |
+| Phase margin (`loop.pm_deg`) | at least 50 deg | schematic with extracted wiring | 53.0 deg | 54.2 deg | 53.9 deg | 56.5 deg | 58.7 deg | met |
+| Threshold error after trim (`trim.error_ua`), 20 samples | within +-1 uA | extracted core and shaper, RTL counter | -0.15 to +0.15 uA | +0.25 to +0.65 uA | +0.15 to +0.45 uA | -0.35 to +0.05 uA | +0.35 to +0.75 uA | met |
+| Trim held at the corner's share of 0 or 85 C and 1.7 or 1.9 V (`trim.grid_error_ua`, project row), 20 samples | within +-1 uA | extracted core and shaper, RTL counter | -0.35 to +0.55 uA | -0.05 to +0.65 uA | -0.35 to +0.45 uA | -0.35 to +0.45 uA | -0.35 to +0.75 uA | met |
+| Channel power over the train (`train.power_mw`), trim code -1, count pins unloaded, no pedestal and +3 uA sinking | at most 0.8 mW at tt | extracted core and shaper, routed counter | 0.760 and 0.764 mW | | | | | met |
 | Stretch: response at typical | at most 3 ns, extracted | extracted | 2.79 ns | | | | | met |
-| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.019 to 0.094 LSB | | | | | met |
+| Stretch: threshold DAC DNL (`dac.dnl_max_lsb`), 20 samples | at most 0.25 LSB | schematic | 0.017 to 0.070 LSB | | | | | met |
 | Function at typical (`channel.count`) | exactly 6 | extracted core and shaper, routed counter | 6 | | | | | met |
-| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core and shaper | 0.032 ns | 0.037 ns | 0.028 ns | 0.025 ns | 0.037 ns | met |
+| Model delay error (`model.delay_error_ns`) | at most 0.7 ns | model against extracted core and shaper | 0.031 ns | 0.037 ns | 0.028 ns | 0.023 ns | 0.034 ns | met |
 | Counter bench (`counter.failures`) | 0 failures | RTL, and RTL around the model | 0 | | | | | met |
 | Counter reset test (`counter.unknown_bits`) | 0 bits | RTL and routed netlist in Icarus | 0 | | | | | met |
 | Counter setup slack (`flow.setup_slack_ns`), slow and fast Liberty, 5% derate | at least 0 ns | routed, 4.5 ns period | 0.94 ns | | | | | met |
@@ -68,15 +68,15 @@ The shaper's configuration runs its mismatch samples at the typical corner, as s
 
 ### Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 3cc25bb. Every sample was written within five or six readings, with a DAC span of 7.6 to 8.1 uA and no flag, and no part was run again for its counter record.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature (the `trim_error` row). Each range is the least and greatest over the 20 samples of each corner in the CI run of commit 0ac43bd. Every sample was written within five or six readings, with a DAC span of 7.6 to 8.1 uA and no flag.
 
 | Corner | Untrimmed, at 27 C and 1.8 V | Trimmed, at 27 C and 1.8 V | Held at the corner | Trim codes written |
 |---|---|---|---|---|
-| tt_27C_1v80 | -1.1 to +1.7 uA | -0.05 to +0.15 uA | -0.05 to +0.15 uA | -8 to +5 |
-| ss_85C_1v70 | -0.4 to +2.4 uA | -0.05 to +0.15 uA | +0.25 to +0.65 uA | -10 to +2 |
-| ss_0C_1v70 | -0.4 to +2.4 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -10 to +2 |
-| ff_0C_1v90 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | -0.45 to +0.05 uA | -5 to +10 |
-| ff_85C_1v70 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | +0.45 to +0.75 uA | -5 to +10 |
+| tt_27C_1v80 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -6 to +4 |
+| ss_85C_1v70 | -0.4 to +2.4 uA | -0.15 to +0.15 uA | +0.25 to +0.65 uA | -8 to +1 |
+| ss_0C_1v70 | -0.4 to +2.4 uA | -0.15 to +0.15 uA | +0.15 to +0.45 uA | -8 to +1 |
+| ff_0C_1v90 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | -0.35 to +0.05 uA | -2 to +9 |
+| ff_85C_1v70 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | +0.35 to +0.75 uA | -2 to +9 |
 
 The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V for the sample's process and mismatch. The untrimmed error stays inside the -3.5 to +3.25 uA that leaves 0.5 uA of trim range at each end.
 
@@ -84,11 +84,11 @@ Each corner also holds its samples at both supply ends at its own temperature, a
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
 |---|---|---|---|---|
-| tt | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.75 uA | -0.15 to +0.25 uA |
+| tt | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.55 uA | -0.15 to +0.05 uA |
 | ss | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.65 uA | -0.05 to +0.35 uA |
-| ff | +0.05 to +0.45 uA | -0.45 to +0.05 uA | +0.45 to +0.75 uA | -0.35 to +0.05 uA |
+| ff | +0.15 to +0.45 uA | -0.35 to +0.05 uA | +0.35 to +0.75 uA | -0.35 to -0.05 uA |
 
-The worst is +0.75 uA, typical and fast parts at 85 C and 1.7 V.
+The worst is +0.75 uA, fast parts at 85 C and 1.7 V.
 
 ### Start-up and low thresholds
 

@@ -55,21 +55,21 @@ Every figure below was taken with the detector as a current source in parallel w
 
 ## Electrical characteristics
 
-Every figure in this table comes from `.ci/run` on a clean clone of commit 3cc25bb (2026-12-26), in which the core's, the shaper's and the channel's configurations ended SIGNOFF PASS. "Extracted" means the drawn core and the drawn hit shaper as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring. The counter's four clock pins sit on `hit_n`, so the response is also the delay to them.
+Every figure in this table comes from `.ci/run` on a clean clone of commit 0ac43bd (2026-12-26), in which the core's, the shaper's and the channel's configurations ended SIGNOFF PASS. "Extracted" means the drawn core and the drawn hit shaper as extracted by Magic, with the DACs as schematics and the counter as its routed netlist with the routed wiring. The counter's four clock pins sit on `hit_n`, so the response is also the delay to them.
 
 | Parameter | Limit | Source | tt_27C_1v80 | ss_85C_1v70 | ss_0C_1v70 | ff_0C_1v90 | ff_85C_1v70 |
 |---|---|---|---|---|---|---|---|
-| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.79 ns | 3.45 ns | 3.47 ns | 2.35 ns | 2.82 ns |
+| Response, threshold crossing to `hit_n` at half supply, 32 uA pulse | at most 5 ns | extracted | 2.79 ns | 3.40 ns | 3.48 ns | 2.33 ns | 2.82 ns |
 | Response at typical (stretch) | at most 3 ns | extracted | 2.79 ns | | | | |
 | 100 MHz train of 12 pulses | exactly 12 | extracted, whole channel | 12 | 12 | 12 | 12 | 12 |
-| Input resistance at 10 MHz | at most 300 Ohm | extracted | 232.6 Ohm | 251.3 Ohm | 219.4 Ohm | 237.1 Ohm | 283.4 Ohm |
-| Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.1 deg | 54.2 deg | 53.9 deg | 56.6 deg | 58.7 deg |
-| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.05 to +0.15 uA | +0.25 to +0.65 uA | +0.15 to +0.45 uA | -0.45 to +0.05 uA | +0.45 to +0.75 uA |
-| Threshold error after trim, held at both supply ends at the corner's temperature (all four combinations at tt), 20 samples | within +-1 uA | extracted, RTL counter | -0.35 to +0.75 uA | -0.05 to +0.65 uA | -0.35 to +0.45 uA | -0.45 to +0.45 uA | -0.35 to +0.75 uA |
-| Channel power over the 100 MHz train, trim code -1, count pins unloaded, without and with a +3 uA sinking pedestal | at most 0.8 mW at typical | extracted, whole channel | 0.757 and 0.761 mW | 0.676 and 0.679 mW | 0.613 and 0.616 mW | 0.934 and 0.936 mW | 0.785 and 0.786 mW |
-| Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.019 to 0.094 LSB | | | | |
+| Input resistance at 10 MHz, trim code 0, at idle, with 3 uA sourced into `in` and with 3 uA sunk | at most 300 Ohm | extracted | 228.9, 243.5 and 218.1 Ohm | 246.7, 262.2 and 235.3 Ohm | 217.1, 231.0 and 206.9 Ohm | 233.1, 247.4 and 222.6 Ohm | 275.9, 292.6 and 263.9 Ohm |
+| Loop phase margin with 2 pF, lowest of four operating points | at least 50 deg | block schematics with extracted wiring | 53.0 deg | 54.2 deg | 53.9 deg | 56.5 deg | 58.7 deg |
+| Threshold error after trim, 20 samples | within +-1 uA | extracted, RTL counter | -0.15 to +0.15 uA | +0.25 to +0.65 uA | +0.15 to +0.45 uA | -0.35 to +0.05 uA | +0.35 to +0.75 uA |
+| Threshold error after trim, held at both supply ends at the corner's temperature (all four combinations at tt), 20 samples | within +-1 uA | extracted, RTL counter | -0.35 to +0.55 uA | -0.05 to +0.65 uA | -0.35 to +0.45 uA | -0.35 to +0.45 uA | -0.35 to +0.75 uA |
+| Channel power over the 100 MHz train, trim code -1, count pins unloaded, without and with a +3 uA sinking pedestal | at most 0.8 mW at typical | extracted, whole channel | 0.760 and 0.764 mW | 0.679 and 0.683 mW | 0.615 and 0.618 mW | 0.936 and 0.939 mW | 0.789 and 0.791 mW |
+| Threshold DAC DNL, 20 samples (stretch) | at most 0.25 LSB | schematic | 0.017 to 0.070 LSB | | | | |
 | Function at typical (4 of 32 uA and 4 of 8 uA, 3 under `inhibit`, 2 more) | exactly 6 | extracted, whole channel | 6 | | | | |
-| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.032 ns | 0.037 ns | 0.028 ns | 0.025 ns | 0.037 ns |
+| Model's response delay against the transistors | at most 0.7 ns | model and extracted | 0.031 ns | 0.037 ns | 0.028 ns | 0.023 ns | 0.034 ns |
 | Counter bench failures | 0 | RTL, and RTL around the model | 0 | | | | |
 | Counter outputs unknown after reset | 0 | RTL and routed netlist | 0 | | | | |
 | Counter setup slack at a 4.5 ns period, slow and fast Liberty, 5% derate | at least 0 ns | routed | 0.94 ns | | | | |
@@ -79,33 +79,33 @@ Every figure in this table comes from `.ci/run` on a clean clone of commit 3cc25
 | Hit shaper's least period, 20 samples (shaper configuration) | at least 4.5 ns | extracted shaper | 5.88 to 6.60 ns | | | | |
 | Hit shaper's least high time, 20 samples (shaper configuration) | at least 1.2 ns | extracted shaper | 2.39 to 2.73 ns | | | | |
 
-Power is specified at the typical corner only. At the other corners it is given for information. Code -1 is the code that the typical part is trimmed to. On a -3 uA sourcing pedestal the typical part drew 0.754 mW (recorded runs, commit af4a8bd).
+Power is specified at the typical corner only. At the other corners it is given for information. Code -1 is the code that the typical part is trimmed to. On a -3 uA sourcing pedestal the typical part drew 0.757 mW (recorded runs, commit aeba587).
 
 ## Offset before and after trim
 
-The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 3cc25bb). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
+The untrimmed error is the pulsed trip at threshold code 8 minus 16 uA, read from the coarse staircase of the trim procedure (0.7 uA steps). The trimmed error is read at 27 C and 1.8 V, and the held error at the corner's own supply and temperature. Each range is the least and greatest over 20 mismatch samples (CI, commit 0ac43bd). The two slow and the two fast corners share their samples up to the hold, because trimming is done at 27 C and 1.8 V.
 
 | Corner | Untrimmed | Trimmed | Held at the corner | Trim codes written | DAC span read |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -1.1 to +1.7 uA | -0.05 to +0.15 uA | -0.05 to +0.15 uA | -8 to +5 | 7.6 to 8.0 uA |
-| ss_85C_1v70 | -0.4 to +2.4 uA | -0.05 to +0.15 uA | +0.25 to +0.65 uA | -10 to +2 | 7.6 to 8.1 uA |
-| ss_0C_1v70 | -0.4 to +2.4 uA | -0.05 to +0.15 uA | +0.15 to +0.45 uA | -10 to +2 | 7.6 to 8.1 uA |
-| ff_0C_1v90 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | -0.45 to +0.05 uA | -5 to +10 | 7.6 to 7.9 uA |
-| ff_85C_1v70 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | +0.45 to +0.75 uA | -5 to +10 | 7.6 to 7.9 uA |
+| tt_27C_1v80 | -1.1 to +1.7 uA | -0.15 to +0.15 uA | -0.15 to +0.15 uA | -6 to +4 | 7.6 to 8.1 uA |
+| ss_85C_1v70 | -0.4 to +2.4 uA | -0.15 to +0.15 uA | +0.25 to +0.65 uA | -8 to +1 | 7.7 to 8.1 uA |
+| ss_0C_1v70 | -0.4 to +2.4 uA | -0.15 to +0.15 uA | +0.15 to +0.45 uA | -8 to +1 | 7.7 to 8.1 uA |
+| ff_0C_1v90 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | -0.35 to +0.05 uA | -2 to +9 | 7.6 to 8.0 uA |
+| ff_85C_1v70 | -2.5 to +1.0 uA | -0.15 to +0.15 uA | +0.35 to +0.75 uA | -2 to +9 | 7.6 to 8.0 uA |
 
 Trimmed at 27 C and 1.8 V and held at every combination of 0 or 85 C and 1.7 or 1.9 V, 20 samples of each process stayed inside the +-1 uA row (the `trim_hold_grid` row in the same CI run):
 
 | Process | 0 C, 1.7 V | 0 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
 |---|---|---|---|---|
-| tt | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.75 uA | -0.15 to +0.25 uA |
+| tt | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.55 uA | -0.15 to +0.05 uA |
 | ss | +0.15 to +0.45 uA | -0.35 to -0.05 uA | +0.25 to +0.65 uA | -0.05 to +0.35 uA |
-| ff | +0.05 to +0.45 uA | -0.45 to +0.05 uA | +0.45 to +0.75 uA | -0.35 to +0.05 uA |
+| ff | +0.15 to +0.45 uA | -0.35 to +0.05 uA | +0.35 to +0.75 uA | -0.35 to -0.05 uA |
 
-The worst case is a typical or fast part at 85 C and 1.7 V, 0.25 uA inside the limit, where the load cascodes sit at the edge of triode (Known limits). The trip falls by 0.3 to 0.8 uA from 1.7 to 1.9 V at each process and temperature.
+The worst case is a fast part at 85 C and 1.7 V, 0.25 uA inside the limit, where the load cascodes sit at the edge of triode (Known limits). The trip falls by 0.2 to 1.0 uA from 1.7 to 1.9 V in each sample at each temperature.
 
 ## Typical curves
 
-Each plot is drawn by `make plots` (`scripts/plots.py`) from bench runs that the target repeats, on the extracted core. The runs behind the plots committed here were made at commit dfd133b on 2026-12-25.
+Each plot is drawn by `make plots` (`scripts/plots.py`) from bench runs that the target repeats, on the extracted core. The runs behind the plots committed here were made at commit dfd133b on 2026-12-25, except the input impedance, made at commit aeba587 on 2026-12-26.
 
 ![Response delay against temperature](response_temperature.png)
 
@@ -229,21 +229,21 @@ On synthetic trip curves of equal steps, with t0 or t1 dead (no current) or stuc
 
 A dead or stuck t0 leaves steps of 0 and 0.5 uA. It is refused when the search reads two adjacent codes with the same trip and then runs out of readings, and otherwise the bracket is a 0.5 uA step, which the bracket check cannot tell from a healthy sign-bit step. Healthy synthetic parts that lose 2% of their counts at random were refused at the same rate as before the DAC checks at the end of the search were added, 479 of 16,320 (2.9%): 447 as `ReadingBudgetExceeded`, 15 as `RecordError`, 16 as `DacStepOutOfRange` and 1 as `SpanOutOfRange` (`scripts/trim_refusal_rate.py`, seed 1).
 
-The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 3cc25bb) every sample was written within six readings and none was flagged or run again. With t3 of the trim DAC tied off, the procedure refused the part as `SpanOutOfRange` at tt_27C_1v80 and ff_0C_1v90 (`make trim-dead-bit`, commit bb567e7). At tt_27C_1v80 the search ran out of readings at code -1, and the span reading kept for the end found code -16 above its window.
+The transistor `trim` bench runs exactly this procedure on the extracted core and prints the written code, the errors, the DAC span and slope, the number of readings and each flag as figures. Over 100 samples at five corners (CI, commit 0ac43bd) every sample was written within six readings and none was flagged. In that run 19 of the 40 fast samples were run once more after a `RecordError` in their first staircase (count bit 1 read low at counts 2 and 3), and each second run read clean. A second CI run of the same commit ran none again. With t3 of the trim DAC tied off, the procedure refused the part as `SpanOutOfRange` at tt_27C_1v80 and ff_0C_1v90 (`make trim-dead-bit`, commit bb567e7). At tt_27C_1v80 the search ran out of readings at code -1, and the span reading kept for the end found code -16 above its window.
 
 ## Behavioural model
 
-`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. Its request is set whole or not at all where the gain stage's output passes half its swing, it arms again only above 0.7 of the swing, and its states are cells without positive feedback, so a long time step in a long train cannot carry one to its other state. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.007 uA at every corner but ss_0C_1v70, where its trip lies 0.16 uA above the transistors' (CI, commit 3cc25bb).
+`model/comparator.va` is a Verilog-A model of the chain from `in` to `hit_n`, built from smooth functions only and compiled by OpenVAF. The input is the regulated common gate, gm (1 + A / (1 + s tau)) beside the node's capacitance, so it is inductive below the loop's crossover as the transistors are, and the common gate passes a limited current. The current that reaches `x` is compared with the static trip, the capacitance C_x is charged between the two clamp levels, the dropped load unit gives its stored charge back to `x` on release, the first inverter integrates the overdrive of `x`, so the gate delay follows the slew of `x`, and two more sections give the gain stage's output. The model also carries the hit shaper (parameter `shaper`), with T_low and T_high from the shaper's own bench at the same corner and two sections fitted to the shaper's delay on the step. Its request is set whole or not at all where the gain stage's output passes half its swing, it arms again only above 0.7 of the swing, and its states are cells without positive feedback, so a long time step in a long train cannot carry one to its other state. The model bench fits every parameter at each corner to block runs of the extracted core (an AC run, a slow ramp, the pulsed trip, 48 and 24 uA steps and a 400 uA pulse), never to the compared pulse, and then runs the transistors and the model on the same 32 uA pulse. The model's own static trip and release on the ramp equal the transistors' within 0.008 uA at every corner (CI, commit 0ac43bd).
 
 | Corner | Transistors | Model | Error (at most 0.7 ns) | Error at 20 uA | Error at 64 uA |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 2.791 ns | 2.758 ns | 0.032 ns | 0.211 ns | 0.013 ns |
-| ss_85C_1v70 | 3.442 ns | 3.405 ns | 0.037 ns | 0.303 ns | 0.012 ns |
-| ss_0C_1v70 | 3.481 ns | 3.453 ns | 0.028 ns | 0.215 ns | 0.010 ns |
-| ff_0C_1v90 | 2.269 ns | 2.244 ns | 0.025 ns | 0.128 ns | 0.012 ns |
-| ff_85C_1v70 | 2.743 ns | 2.706 ns | 0.037 ns | 0.221 ns | 0.015 ns |
+| tt_27C_1v80 | 2.787 ns | 2.756 ns | 0.031 ns | 0.197 ns | 0.012 ns |
+| ss_85C_1v70 | 3.442 ns | 3.405 ns | 0.037 ns | 0.283 ns | 0.012 ns |
+| ss_0C_1v70 | 3.488 ns | 3.461 ns | 0.028 ns | 0.202 ns | 0.010 ns |
+| ff_0C_1v90 | 2.261 ns | 2.238 ns | 0.023 ns | 0.116 ns | 0.011 ns |
+| ff_85C_1v70 | 2.727 ns | 2.692 ns | 0.034 ns | 0.197 ns | 0.014 ns |
 
-These figures are from the `model` bench in CI (commit 3cc25bb), with the shaper in both. The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.08 ns. At 10 and 100 MHz the model's input lies within 0.9% of the transistors' in resistance and 5.1% in capacitance at four corners, and within 2.1% and 16.5% at ff_85C_1v70 (same run). With a 3 pF detector its delay error stays at 0.02 ns or less (notes Recorded runs, commit f7a27b4). The model is least accurate near the threshold, 0.13 to 0.30 ns off at 20 uA, and its pulsed trip lies 0.18 to 0.82 uA under the transistors' (same CI run).
+These figures are from the `model` bench in CI (commit 0ac43bd), with the shaper in both. The bench's own transistor run reads the counter as its RTL and starts from the operating point, so its delays differ from the `response` row by up to 0.08 ns. At 10 and 100 MHz the model's input lies within 1.0% of the transistors' in resistance and 5.3% in capacitance at four corners, and within 2.2% and 15.4% at ff_85C_1v70 (same run). With a 3 pF detector its delay error stays at 0.02 ns or less (notes Recorded runs, commit f7a27b4). The model is least accurate near the threshold, 0.12 to 0.28 ns off at 20 uA, and its pulsed trip lies 0.16 to 0.74 uA under the transistors' (same CI run).
 
 The counter runs beside the model as its RTL through d_cosim with Verilator. With the shaper in both, two 32 uA pulses count apart when their starts are at least 6.614 ns apart in the model and 6.628 ns on the transistors at tt_27C_1v80 (6.888 and 6.860 ns at ss_0C_1v70), and a near-trip pulse before a 64 uA one agrees within 0.10 ns at both corners, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late in the model, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80 (`make pulse-pair-model`, commit f7a27b4). With a 3 pF detector the model's delay is within 0.02 ns of the transistors', and with 4 ns edges 0.10 ns early.
 
@@ -291,7 +291,7 @@ Its bench drives it from a copy of the gain stage's output inverter with runts o
 | Supply at 100 MHz | at most 10 uA | 34.9 uA | 33.1 uA | 32.2 uA | 37.9 uA | 35.0 uA |
 | Cases off the pending rule | 0 | 1 | 1 | 1 | 0 | 1 |
 
-These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch (commit 488dc97). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 5.26 to 5.91 ns at ff_85C_1v70 and 6.80 to 8.10 ns at ss_0C_1v70, and the least high time 2.09 to 2.48 ns and 2.72 to 3.05 ns (same commit). The greatest period, the delay and the supply miss the plan's budgets. The channel's power row holds with the shaper at 0.761 mW at typical, at trim code -1 on a +3 uA sinking pedestal (CI, commit 3cc25bb), and the response row with its delay. The drawn cell is 41.3 by 8.1 um, one NMOS and one PMOS row about a met1 channel, with 38.6 fF of wiring on its signal nets.
+These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five corners without mismatch (commit 488dc97). The case off the rule is a pair of falls 0.7 ns apart, which counts 1. Over 20 mismatch samples the least period was 5.26 to 5.91 ns at ff_85C_1v70 and 6.80 to 8.10 ns at ss_0C_1v70, and the least high time 2.09 to 2.48 ns and 2.72 to 3.05 ns (same commit). The greatest period, the delay and the supply miss the plan's budgets. The channel's power row holds with the shaper at 0.764 mW at typical, at trim code -1 on a +3 uA sinking pedestal (CI, commit 0ac43bd), and the response row with its delay. The drawn cell is 41.3 by 8.1 um, one NMOS and one PMOS row about a met1 channel, with 38.6 fF of wiring on its signal nets.
 
 ![Drawn hit shaper](hit_shaper_layout.png)
 
@@ -316,24 +316,26 @@ The node `x` carries 70.9 fF at idle at 10 MHz on the extraction (AC current int
 
 ## Known limits and open items
 
-Every row of the specification is met at every corner, the power row at the typical part's trim code -1 with either pedestal and the count pins unloaded, and the trim row also at every combination of the supply and temperature ends. The items below are still open, and each stands in the project's pending list, which CI prints.
+Every row of the specification is met at every corner, the input resistance at trim code 0 with either pedestal, the power row at the typical part's trim code -1 with either pedestal and the count pins unloaded, and the trim row also at every combination of the supply and temperature ends. The input resistance is not met at ff_85C_1v70 on a -3 uA pedestal at trim code +10 (first item below). The items below are still open, and each stands in the project's pending list, which CI prints.
 
 | Item | State |
 |---|---|
+| Input resistance at positive trim codes | At ff_85C_1v70 with 3 uA sourced into `in` the input resistance is 298.9 Ohm at trim code +4, 310.0 Ohm at +10 and 319.8 Ohm at +15 (scratch runs of the `rin` bench with the trim pins set, commit aeba587, recorded runs), and fast parts were written codes up to +9 in CI. A positive code sources its current into `in`, so M1 carries that much less. More loop gain would cost phase margin at the typical pulse peak, where 3 deg remain. |
 | Shaper budgets | The greatest period is 5.71 to 7.56 ns against 6.0 ns, the delay 0.48 to 0.83 ns against 0.3 ns and the supply 32 to 38 uA at 100 MHz against 10 uA, and a pair of falls 0.7 ns apart counts 1 on the shaper's own bench at every corner but ff_0C_1v90. The channel's power and response rows hold with it. |
 | Model's pairs after a large pulse | The model's pair limits agree with the transistors' within 0.10 ns for equal pairs and a near-trip pulse before a 64 uA one, but a near-trip pulse after a 64 uA one counts 1.75 ns (tt_27C_1v80) and 2.97 ns (ss_0C_1v70) late, and 32 uA after 320 uA 2.15 ns late at tt_27C_1v80. The aim is 0.2 ns. |
-| Trim bench time | A trim sample at tt_27C_1v80 without mismatch, which holds it at all four combinations of the supply and temperature ends, took 176 s of CPU, against the 60 s planned, and CI took 81 min against its 30. |
+| Trim bench time | A trim sample at tt_27C_1v80 without mismatch, which holds it at all four combinations of the supply and temperature ends, took 176 s of CPU on a slower day (commit 3cc25bb), against the 60 s planned, and CI took 32 min against its 30 (commit 0ac43bd). |
 | Load cascodes at ff_85C_1v70 | 0.033 V inside triode at idle, which puts `loadmid` onto `x` as a pulse begins, so trimmed parts held at 85 C and 1.7 V read up to +0.75 uA. `pcas` diodes of three and two fingers gave them margin but pushed trimmed fast parts at 85 C and 1.9 V to -1.15 and -1.05 uA while the upper clamp's current still moved the trip, so both were taken back. The clamp current copy now takes that current out of the trip, and a third attempt has not been made. |
 | Count loss against the dead-time law | The channel follows the paralysable law, within 0.72% of it up to 20 MHz except at ss_0C_1v70 with -3 uA (1.9 to 2.6% under, 2.55% lost at 1 MHz, because the smallest pulses peak near the pulsed trip). At 50 and 100 MHz it lies up to 3.9% off. The aim is 1% at every rate and under 1% loss at 1 MHz. |
 | Pulsed minus static trip | 0.48 to 2.76 uA over the corners (`trip` bench, commit aeba587, recorded runs), against an aim of 0.5 uA. The trim takes it out at 27 C and 1.8 V, and what is left over supply and temperature stays inside the trim row. |
 | Phase margin on the extracted netlist | The loop bench opens the loop inside the core, so it runs on the block schematics with each net's extracted wiring lumped to ground, except the 54 fF of `loadmid`, which a top-level capacitor cannot reach. |
 | Broken trim bits | A dead or stuck t0 (and t1 at spans of 7.75 uA and more) is written without a flag at 39 to 121 of 136 offsets, within 0.30 uA of the threshold, because its steps read as healthy. |
 | Reading budget | One synthetic good part and 2 to 5 with t1 broken are refused for the budget rather than as a DAC. |
-| Model's ramp trip at ss_0C_1v70 | With its shaper on, the model's static trip on the ramp lies 0.16 uA above the transistors', although the fit with the shaper off matched it. At the other corners they agree within 0.007 uA. The aim is 0.1 uA. |
+| Trim bench readout | In one CI run 19 of 40 fast samples read count bit 1 low at counts 2 and 3 in their first staircase, which the counter's logic cannot give, and the bench's retry read them clean. A second CI run of the same commit and 31 further runs of fast samples read clean. The cause in the readout path is not found. |
+| Model's ramp trip at ss_0C_1v70 | In CI at commit 3cc25bb the model's static trip on the ramp, with its shaper on, lay 0.16 uA above the transistors', although the fit with the shaper off matched it. In CI at commit 0ac43bd it agreed within 0.0001 uA. The cause of the earlier gap is not found. The aim is 0.1 uA. |
 
 Other limits of the present design:
 - `x` carries twice the capacitance budgeted before layout, and bringing it onto one row of the core is later work for the stretch response goal.
 - The drawn load and sink arrays are not common-centroid (Layout).
 - Trimmed parts held at 85 C and 1.7 V leave 0.25 uA of the trim row (Load cascodes above).
-- The clamp current copy takes its current from M1's idle current, so the input resistance at ff_85C_1v70 is 283.4 Ohm, 5.5% inside its row.
+- At ff_85C_1v70 with 3 uA sourced into `in` the input resistance at trim code 0 is 292.6 Ohm, 2.5% inside its row (275.9 Ohm at idle).
 - The DACs and the counter are not drawn with the core.

@@ -536,6 +536,7 @@ The train bench runs at trim code -1 since commit b4bd55f, and repeats the train
 |---|---|---|---|---|
 | Commit b4bd55f, before the fix | 0.7932 mW (CI, commit 09ef50a) | 0.8010 mW | 0.8049 mW | |
 | Commit af4a8bd, half-size replica | | 0.7574 mW | 0.7614 mW | 0.7543 mW |
+| Commit aeba587, clamp current copy into `x` | | 0.7603 mW | 0.7641 mW | 0.7570 mW |
 
 The same run at all five corners counted 12 on both trains at every corner (0.613 to 0.936 mW, given for information).
 
@@ -566,6 +567,8 @@ Blocks on the circuits of commit aeba587, on 2026-12-26 (`signoff sim signoff/ch
 | ff_85C_1v70 | 2.82 ns | 12, 0.789 and 0.791 mW | 58.7 deg | -0.033 V | 14.20 uA | 15.63 uA | -0.35 to +0.35 uA |
 
 The pulsed trips are the same as on the circuits of commit af4a8bd, and the static trips lie 0.03 to 0.07 uA lower, so pulsed minus static is 0.48 to 2.76 uA (0.41 to 2.71 uA before). The function sequence counted 6 at every corner.
+
+Readout retries. In the first clean-clone CI run of commit 0ac43bd, 19 of the 40 fast trim samples (ff_0C_1v90 samples 10, 13, 14, 16, 19 and 20, and 13 of ff_85C_1v70), every one started after 730 s of the trim bench's 1,136 s, read 1, 0, 1, 4 where 1, 2, 3, 4 were due in their first staircase and were run again by the bench, and each second run read clean. Reruns on 2026-12-26 that read clean: three copies of ff_85C_1v70 sample 2 side by side, samples 2, 3, 4, 5, 8, 9, 10 and 13 eight at a time (`benches/trim_bench.py` on the CI run's own header and netlist), and `signoff sim signoff/channel.toml trim --corner ff_85C_1v70 --samples 20 -j 8`. A second clean-clone CI run of the same commit ran no sample again and gave the same figures.
 
 Sizings tried for margin at positive codes, in scratch runs on the block schematics (not committed): the phase margin from the `loop` bench at tt_27C_1v80 with the wiring of the drawn core lumped to ground, and the input resistance at ff_85C_1v70, code +10, -3 uA, on the schematic.
 
