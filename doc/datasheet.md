@@ -297,7 +297,7 @@ These figures are from `signoff sim signoff/hit_shaper.toml shaper` at the five 
 
 ## Layout
 
-The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` with klayout.db in 98.8 by 182.9 um. It passes KLayout and Magic DRC and netgen LVS in CI, and every channel bench simulates its extracted netlist. The DACs and the counter are not drawn with the core. The counter's routed die is 60 by 60 um.
+The core (common-gate input, feedback amplifier, gain stage and bias) is drawn by `layout/frontend.py` with klayout.db in 98.8 by 184.9 um. It passes KLayout and Magic DRC and netgen LVS in CI, and every channel bench simulates its extracted netlist. The DACs and the counter are not drawn with the core. The counter's routed die is 60 by 60 um.
 
 ![Drawn core](frontend_layout.png)
 
